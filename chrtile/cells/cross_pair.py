@@ -1,0 +1,204 @@
+# ----------------------------------------------------------------------
+# cross_pair.py   cross-coupled NMOS pair in a cross-quad
+# ----------------------------------------------------------------------
+
+from pathlib import Path
+
+import klayout.db as kdb
+
+from chrtile.draw.canvas import Canvas, DrawError, new_layout
+from chrtile.draw.mos import RowGeometry, draw_diffusion, draw_dummy_gate, draw_gate_unit, row_geometry, stripe_width
+from chrtile.draw.ring import Ring, ptap_ring
+from chrtile.draw.via import via_stack
+from chrtile.kits import Kit, get_kit
+from chrtile.netlist import read_subcircuit
+from chrtile.place.patterns import cross_quad
+
+CELL = "cross_pair"
+UNIT_FINGERS = 2
+
+# centroid groups: group name -> unit cell name
+GROUPS = {"XM1": f"{CELL}_unit_m1", "XM2": f"{CELL}_unit_m2"}
+DUMMY_CELL = f"{CELL}_dummy"
+
+# ----------------------------------------------------------------------
+# Channel plan (um, from the Activ edge of a row)
+# ----------------------------------------------------------------------
+
+TRACK_WIDTH = 0.30
+GATE_TRACKS = (0.75, 1.35)        # middle channel, measured from the lower row
+GATE_CHANNEL = 2.10               # Activ to Activ between the two rows
+DRAIN_TRACKS = (0.90, 1.50)       # outer channels, measured away from the row
+SOURCE_REACH = 2.10               # outer Activ edge to the guard ring's Metal1
+STRAP_WIDTH = 0.40                # Metal3 straps that join the tank nets
+STRAP_GAP = 1.00                  # row end to strap centre
+RING_GAP = 0.80                   # strap edge to the ring's inner box
+
+
+def _sizes(devices):
+    pair = [devices.get("XM1"), devices.get("XM2")]
+    if None in pair:
+        raise DrawError(f"{CELL} schematic needs XM1 and XM2")
+    first, second = pair
+    if (first.width, first.length, first.fingers) != (second.width, second.length, second.fingers):
+        raise DrawError(f"{CELL}: XM1 and XM2 must match in w, l and ng")
+    if first.fingers % UNIT_FINGERS:
+        raise DrawError(f"{CELL}: ng={first.fingers} is not a whole number of {UNIT_FINGERS}-finger units")
+    return first.width / first.fingers, first.length, first.fingers // UNIT_FINGERS
+
+
+def _unit_cell(layout, kit, name, geometry) -> kdb.Cell:
+    cell = layout.create_cell(name)
+    draw_gate_unit(Canvas(layout, cell, kit), geometry, 1, UNIT_FINGERS)
+    return cell
+
+
+def _row(layout, kit, name, geometry, pattern, units, dummy, contact_side) -> tuple[kdb.Cell, dict]:
+    """One Activ strip: dummy, units in pattern order, dummy. Returns gate contacts and drains by group."""
+    cell = layout.create_cell(name)
+    canvas = Canvas(layout, cell, kit)
+    pitch = geometry.gate_x[1] - geometry.gate_x[0]
+    cont = kit.rule("Cnt.a")
+    stub = kit.snap(cont + 2 * kit.rule("M1.c1"))
+
+    contacts = {group: [] for group in units}
+    drains = {group: [] for group in units}
+    for slot, group in enumerate(pattern):
+        first = 1 + UNIT_FINGERS * slot
+        canvas.place(units[group], kit.snap(slot * UNIT_FINGERS * pitch), 0.0)
+        gate = first if contact_side == "left" else first + UNIT_FINGERS - 1
+        x = geometry.gate_x[gate]
+        y = kit.snap((geometry.strap_low + geometry.strap_high) / 2)
+        canvas.centred("Cont", x, y, cont, cont)
+        contacts[group].append((x, kit.snap(y - cont / 2), stub))
+        drains[group].append(first + 1)
+
+    last = len(geometry.gate_x) - 1
+    for gate in (0, last):
+        canvas.place(dummy, kit.snap(gate * pitch), 0.0)
+    return cell, {"contacts": contacts, "drains": drains}
+
+
+def build(kit: Kit = None, schematic: Path = None) -> tuple[kdb.Layout, kdb.Cell, list[Ring]]:
+    kit = kit or get_kit("sg13g2")
+    ports, devices = read_subcircuit(CELL, schematic)
+    finger_width, length, units = _sizes(devices)
+    finger_width = kit.snap(finger_width)
+    rows = cross_quad(units, "XM1", "XM2")
+    slots = len(rows[0])
+    gates = slots * UNIT_FINGERS + 2
+    geometry = row_geometry(kit, finger_width, length, gates)
+
+    layout = new_layout(kit)
+    top = layout.create_cell(CELL)
+    canvas = Canvas(layout, top, kit)
+    units_cells = {group: _unit_cell(layout, kit, name, geometry) for group, name in GROUPS.items()}
+    dummy = layout.create_cell(DUMMY_CELL)
+    dummy_contact = draw_dummy_gate(Canvas(layout, dummy, kit), geometry, 0)
+
+    # rows: lower one upright, upper one mirrored so both straps face the middle channel
+    lower_y = 0.0
+    upper_y = kit.snap(finger_width + GATE_CHANNEL + finger_width)
+    nets = {"XM1": ("OUTP", "OUTN"), "XM2": ("OUTN", "OUTP")}   # drain, gate
+    row_cells = []
+    for index, (pattern, side) in enumerate(zip(rows, ("left", "right"))):
+        cell, taps = _row(layout, kit, f"{CELL}_row{index}", geometry, pattern, units_cells, dummy, side)
+        row_cells.append((cell, taps))
+    half = stripe_width(kit) / 2
+    width = geometry.width
+
+    def to_top(y_local, row):
+        return kit.snap(lower_y + y_local) if row == 0 else kit.snap(upper_y - y_local)
+
+    # gate tracks in the middle channel
+    gate_track_y = {"OUTN": kit.snap(finger_width + GATE_TRACKS[0]), "OUTP": kit.snap(finger_width + GATE_TRACKS[1])}
+    track_span = {net: [] for net in ("OUTP", "OUTN")}
+    for row, (cell, taps) in enumerate(row_cells):
+        for group, points in taps["contacts"].items():
+            net = nets[group][1]
+            ty = gate_track_y[net]
+            for x, y_bottom, stub in points:
+                y_contact = to_top(y_bottom, row)
+                y_far = to_top(y_bottom + kit.rule("Cnt.a"), row)
+                via_edge = kit.snap(kit.rule("V1.a") / 2 + kit.rule("V1.c1"))
+                low = min(y_contact, y_far, ty - via_edge)
+                high = max(y_contact, y_far, ty + via_edge)
+                canvas.box("Metal1", kit.snap(x - stub / 2), low, kit.snap(x + stub / 2), high)
+                canvas.centred("Via1", x, ty, kit.rule("V1.a"), kit.rule("V1.a"))
+                track_span[net].append(x)
+
+    # drains and sources in the outer channels
+    drain_track_y = {}
+    for row in (0, 1):
+        sign = -1 if row == 0 else 1
+        edge = lower_y if row == 0 else upper_y
+        drain_track_y[("OUTP", row)] = kit.snap(edge + sign * DRAIN_TRACKS[0])
+        drain_track_y[("OUTN", row)] = kit.snap(edge + sign * DRAIN_TRACKS[1])
+    ring_inner_low = kit.snap(lower_y - SOURCE_REACH)
+    ring_inner_high = kit.snap(upper_y + SOURCE_REACH)
+    ring_metal = 0.36
+
+    stripe_ends = {}
+    for row, (cell, taps) in enumerate(row_cells):
+        ends = {}
+        drain_of = {}
+        for group, columns in taps["drains"].items():
+            for column in columns:
+                drain_of[column] = nets[group][0]
+        for column in range(gates + 1):
+            if column in drain_of:
+                ty = drain_track_y[(drain_of[column], row)]
+                reach = kit.snap(kit.rule("V1.a") / 2 + kit.rule("V1.c1"))
+                local = (lower_y - ty) if row == 0 else (ty - upper_y)
+                ends[column] = (kit.snap(-local - reach), 0.0)
+                x = geometry.diffusion_x[column]
+                canvas.centred("Via1", x, ty, kit.rule("V1.a"), kit.rule("V1.a"))
+                track_span[drain_of[column]].append(x)
+            else:
+                ends[column] = (kit.snap(-SOURCE_REACH - ring_metal / 2), 0.0)
+        stripe_ends[row] = ends
+        draw_diffusion(Canvas(layout, cell, kit), geometry, ends)
+
+        # dummies tied to the outer sources
+        row_canvas = Canvas(layout, cell, kit)
+        y = dummy_contact[1]
+        cont = kit.rule("Cnt.a")
+        for side, inner in ((0, 1), (gates, gates - 1)):
+            left = min(geometry.diffusion_x[side], geometry.diffusion_x[inner]) - half
+            right = max(geometry.diffusion_x[side], geometry.diffusion_x[inner]) + half
+            row_canvas.box("Metal1", kit.snap(left), kit.snap(y - cont / 2), kit.snap(right), kit.snap(y + cont / 2))
+
+    canvas.place(row_cells[0][0], 0.0, lower_y)
+    canvas.place(row_cells[1][0], 0.0, upper_y, mirror_x=True)
+
+    # Metal2 tracks and Metal3 straps: OUTP on the left, OUTN on the right
+    strap_x = {"OUTP": kit.snap(-STRAP_GAP), "OUTN": kit.snap(width + STRAP_GAP)}
+    edge = kit.snap(kit.rule("V1.a") / 2 + kit.rule("Vn.c1"))
+    for net in ("OUTP", "OUTN"):
+        ys = [gate_track_y[net], drain_track_y[(net, 0)], drain_track_y[(net, 1)]]
+        xs = track_span[net] + [strap_x[net]]
+        for ty in ys:
+            canvas.box("Metal2", kit.snap(min(xs) - edge), kit.snap(ty - TRACK_WIDTH / 2),
+                       kit.snap(max(xs) + edge), kit.snap(ty + TRACK_WIDTH / 2))
+            via_stack(canvas, strap_x[net], ty, "Metal2", "Metal3")
+        sx = strap_x[net]
+        canvas.box("Metal3", kit.snap(sx - STRAP_WIDTH / 2), kit.snap(min(ys) - edge),
+                   kit.snap(sx + STRAP_WIDTH / 2), kit.snap(max(ys) + edge))
+        canvas.pin("Metal3", net, kit.snap(sx - STRAP_WIDTH / 2), kit.snap(min(ys) - edge),
+                   kit.snap(sx + STRAP_WIDTH / 2), kit.snap(max(ys) + edge))
+
+    # guard ring, whose Metal1 takes every source
+    x1 = kit.snap(strap_x["OUTP"] - STRAP_WIDTH / 2 - RING_GAP)
+    x2 = kit.snap(strap_x["OUTN"] + STRAP_WIDTH / 2 + RING_GAP)
+    ring = ptap_ring(canvas, f"{CELL}_ring", "VSS", x1, ring_inner_low, x2, ring_inner_high)
+    o = ring.metal
+    canvas.pin("Metal1", "VSS", o[0], o[1], o[2], kit.snap(o[1] + ring.metal_width))
+    return layout, top, [ring]
+
+
+def write(path: Path, kit: Kit = None) -> Path:
+    layout, top, _ = build(kit)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(path))
+    return path

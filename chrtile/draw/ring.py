@@ -1,0 +1,63 @@
+# ----------------------------------------------------------------------
+# ring.py   closed substrate-tap guard rings
+# ----------------------------------------------------------------------
+
+from dataclasses import dataclass
+
+from chrtile.draw.canvas import Canvas, DrawError
+
+
+@dataclass
+class Ring:
+    name: str
+    net: str
+    inner: tuple[float, float, float, float]
+    outer: tuple[float, float, float, float]
+    metal: tuple[float, float, float, float]
+    metal_width: float
+
+
+def ptap_ring(canvas: Canvas, name: str, net: str, x1: float, y1: float, x2: float, y2: float) -> Ring:
+    """Activ, pSD, contacts and Metal1 around the box (x1, y1, x2, y2), which stays free."""
+    kit = canvas.kit
+    cont = kit.rule("Cnt.a")
+    enclosure = kit.rule("Cnt.c")
+    width = kit.snap(cont + 2 * enclosure + 0.06)
+    implant = kit.rule("pSD.c1")
+    if not all(kit.on_grid(v) for v in (x1, y1, x2, y2)):
+        raise DrawError("guard ring box is off the grid")
+    if x2 - x1 < 1.0 or y2 - y1 < 1.0:
+        raise DrawError("guard ring encloses less than 1 um")
+
+    # Activ and pSD bands, Metal1 on top
+    a = (kit.snap(x1 - implant), kit.snap(y1 - implant), kit.snap(x2 + implant), kit.snap(y2 + implant))
+    o = (kit.snap(a[0] - width), kit.snap(a[1] - width), kit.snap(a[2] + width), kit.snap(a[3] + width))
+    for layer, grow in (("Activ", 0.0), ("Metal1", 0.0), ("pSD", implant)):
+        i0, i1, i2, i3 = (kit.snap(a[0] + grow), kit.snap(a[1] + grow), kit.snap(a[2] - grow), kit.snap(a[3] - grow))
+        e0, e1, e2, e3 = (kit.snap(o[0] - grow), kit.snap(o[1] - grow), kit.snap(o[2] + grow), kit.snap(o[3] + grow))
+        canvas.box(layer, e0, e1, e2, i1)
+        canvas.box(layer, e0, i3, e2, e3)
+        canvas.box(layer, e0, i1, i0, i3)
+        canvas.box(layer, i2, i1, e2, i3)
+
+    # contacts along each side
+    pitch = kit.snap(cont + kit.rule("Cnt.b1"))
+    middle = kit.snap(width / 2)
+    for (start, stop, fixed, horizontal) in (
+        (o[0], o[2], o[1] + middle, True), (o[0], o[2], a[3] + middle, True),
+        (a[1], a[3], o[0] + middle, False), (a[1], a[3], a[2] + middle, False),
+    ):
+        if horizontal:
+            count = int((stop - start - 2 * enclosure - cont) // pitch) + 1
+            first = kit.snap((start + stop) / 2 - (count - 1) * pitch / 2)
+        else:
+            count = int((stop - start - 2 * kit.rule("Cnt.b1") - cont) // pitch) + 1
+            first = kit.snap((start + stop) / 2 - (count - 1) * pitch / 2)
+        for i in range(max(count, 0)):
+            position = kit.snap(first + i * pitch)
+            if horizontal:
+                canvas.centred("Cont", position, kit.snap(fixed), cont, cont)
+            else:
+                canvas.centred("Cont", kit.snap(fixed), position, cont, cont)
+    outer = (kit.snap(o[0] - implant), kit.snap(o[1] - implant), kit.snap(o[2] + implant), kit.snap(o[3] + implant))
+    return Ring(name, net, (x1, y1, x2, y2), outer, o, width)

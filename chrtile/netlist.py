@@ -1,0 +1,73 @@
+# ----------------------------------------------------------------------
+# netlist.py   device sizes read from hand-written schematics
+# ----------------------------------------------------------------------
+
+from dataclasses import dataclass
+from pathlib import Path
+
+from spicelib import SpiceEditor
+
+ROOT = Path(__file__).resolve().parent.parent
+SCHEMATICS = ROOT / "schematics"
+
+
+class SchematicError(ValueError):
+    pass
+
+
+@dataclass
+class Device:
+    name: str
+    model: str
+    nets: list[str]
+    width: float
+    length: float
+    fingers: int
+    multiplier: int
+
+
+def _micron(value) -> float:
+    text = str(value).strip().lower()
+    scale = {"u": 1.0, "n": 1e-3, "m": 1e3, "p": 1e-6}
+    if text and text[-1] in scale:
+        return float(text[:-1]) * scale[text[-1]]
+    return float(text) * 1e6
+
+
+def read_subcircuit(cell: str, path: Path = None) -> tuple[list[str], dict[str, Device]]:
+    """Ports and MOS devices of one subcircuit, sizes in um."""
+    path = Path(path) if path else SCHEMATICS / f"{cell}.spice"
+    if not path.is_file():
+        raise SchematicError(f"no schematic {path}")
+    try:
+        editor = SpiceEditor(str(path))
+        circuit = editor.get_subcircuit_named(cell)
+    except Exception as error:
+        raise SchematicError(f"cannot read {cell} from {path}: {error}") from None
+    if circuit is None:
+        raise SchematicError(f"{path} holds no subcircuit {cell}")
+
+    ports = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
+            ports = [word for word in words[2:] if "=" not in word]
+    devices = {}
+    for name in circuit.get_components():
+        parameters = circuit.get_component_parameters(name)
+        model = str(parameters.get("Value", ""))
+        if not model.startswith("sg13_"):
+            continue
+        try:
+            devices[name] = Device(
+                name=name,
+                model=model,
+                nets=list(circuit.get_component_nodes(name)),
+                width=_micron(parameters["w"]),
+                length=_micron(parameters["l"]),
+                fingers=int(parameters.get("ng", 1)),
+                multiplier=int(parameters.get("m", 1)),
+            )
+        except (KeyError, ValueError) as error:
+            raise SchematicError(f"{cell}: device {name} has no readable size ({error})") from None
+    return ports, devices

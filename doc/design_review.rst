@@ -1,0 +1,123 @@
+..
+   ----------------------------------------------------------------------
+   design_review.rst   design review findings of the VCO core
+   ----------------------------------------------------------------------
+
+======================
+VCO core design review
+======================
+
+---------
+1  Design
+---------
+
+The design is the 30 GHz switched-capacitor LC VCO core of chrtile on SG13G2 at 1.2 V. A cross-coupled sg13_lv_nmos pair with its sources on VSS drives the tank, and a PMOS current mirror feeds the centre tap from above, so the core is top-biased. The tank holds a MOS varactor for fine tuning and four binary-weighted switched banks of cap_cmim capacitors for coarse tuning. The inductor is a lumped model of 198 pH with Q of 30 at 30 GHz, which each bench attaches to the tank nodes.
+
+The review worked concrete failing cases against the specification and against the first version of the plan. It did so by reading, by recomputing and by running short schematic-level ngspice decks, and the simulated figures in Table 1 come from those decks. The findings are listed in Design review of the chrtile plan, Section 2, and every fix is carried in chrtile architecture. The same review recomputed the frequency table, the switch resistance and junction capacitance, bank_q at every corner, the Leeson arithmetic and the power estimate (Section 3 of that document), and found them sound.
+
+-----------
+2  Findings
+-----------
+
+The findings, their fixes and the test or run that will hold each fix are given in Table 1. An item marked step 1 belongs to the present step. Every other item is not built yet, and the later step that builds it is named.
+
+.. list-table:: Table 1. Findings of the design review
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-1
+     - A pair sized for 10 mS at 1.25 mA needs about 30 um and adds 90 fF per node against the 30 fF planned. Band 0 then tops out near 31 GHz, below the specification's bands_high limit of 33.62 GHz.
+     - high
+     - The pair devices are about 15 um wide (gm 7.5 mS, start-up margin about 2 at typical and slow). The budget is rebuilt from a simulated 3 fF per um, for a design range of 28.2 to 33.9 GHz and a varactor range of 2 steps.
+     - benches/pair_op.sp reports gm and capacitance per node of the extracted cross_pair at three corners (step 1). The bands_high row on the extracted core is not built yet (benches step).
+   * - DR-2
+     - The corner frequency fc in equation 1 was the pair device's drain-noise corner, assumed to be 0.5 MHz. Simulated, it is 20 to 35 MHz, which gives -94 to -97 dBc/Hz and fails the specification's phase_noise limit of -100 dBc/Hz.
+     - high
+     - fc is the 1/f^3 corner of the phase noise. It is derived from the device corner scaled by (Gamma_dc / Gamma_rms)^2 or from the pushing gain and the mirror's flicker noise, stated in the datasheet and checked once by hand.
+     - The noise bench and a test of the fc derivation against a hand calculation. Not built yet (benches step).
+   * - DR-3
+     - In a 4 by 4 grid the centre falls on a slot corner, so a lone LSB unit lies half a pitch (about 2 um) off against the 5 nm tolerance. Every binary array fails the centroid check.
+     - high
+     - Each side of the bank uses a 3 by 5 grid with the LSB in the centre slot and seven point-symmetric pairs for bits 1 to 3, inside a ring of dummies.
+     - The centroid check in tests/test_centroid.py, on cross_pair in step 1. On cap_bank it is not built yet (cap bank step).
+   * - DR-4
+     - Removing one MSB unit shrinks the step from code 7 to code 8 to about 0.2 step. That widens the overlap and leaves the least overlap unchanged, and monotonic (about 70 MHz) and bands_low also pass, so the fault is never caught.
+     - high
+     - A new binding row, overlap_ratio, bounds the greatest ratio of overlap to step at 3 (nominal 1), and the fault names spec:overlap_ratio.
+     - The overlap_ratio row and the msb_unit_removed fault. Not built yet (core step and benches step).
+   * - DR-5
+     - With the centre tap on VDD the tank nodes sit at 1.2 V and peak at 1.69 V in band 15 and 1.87 V in band 0. The varactor oxide and the drain-to-bulk junctions see more than the 1.6 V that the kit's thin-oxide models allow, and sign-off did not judge device voltages.
+     - high
+     - The core is top-biased. A PMOS mirror feeds the centre tap, the pair's sources sit on VSS and the tank settles near 0.7 V. The new binding row device_voltage holds the largest terminal-pair voltage to the specification's limit of 1.6 V.
+     - The top-biased topology, with the pair's sources on VSS in the cross_pair schematic (step 1). The device_voltage row is not built yet (benches step).
+   * - DR-6
+     - With the inductor inside vco_core, sign-off simulates the project's own extraction, which must match the schematic. Under msb_switch_open it cannot, so spec:monotonic errors instead of failing, and an error is no catch.
+     - high
+     - vco_core holds no inductor and is extracted by Magic. The benches attach the lumped inductor model, and the whole layout with the inductor is the separate cell vco with its own extraction.
+     - vco_core without an inductor, extracted by Magic, and the faults msb_switch_open_bands and msb_unit_removed. Not built yet (core step).
+   * - DR-7
+     - A bare patch leaves the copy's GDS and netlists as they were built before the patch, so none of the layout faults changes what sign-off reads.
+     - high
+     - Every fault entry has a build step that reruns the generator.
+     - Every fault entry, each with its build step. Not built yet (core step).
+   * - DR-8
+     - 33 runs of 16 transients at the stated 8 s cap take 70 core minutes for bands alone and about 112 in all, or 56 minutes on 2 cores with perfect packing.
+     - high
+     - The budget assumes 3 s for one extracted transient with a 0.5 ps step and costs the five fault entries and the pytest sign-off calls, 79 core minutes in all. A benchmark script measures and records the times, and no test is timed.
+     - The benchmark of one extracted bands transient and of the CI run. Not built yet (benches step). The CI time of step 1 is recorded in the closing note of step 1.
+   * - DR-9
+     - The check required a ring around each transistor group. Deleting only the outer ring leaves the inner rings in place, so guard_ring_deleted passes.
+     - medium
+     - A block declares every ring it plans, and the check requires each of them, the outer ring included.
+     - The geometric check, which requires every declared guard ring, and the fault guard_ring_deleted. Not built yet (core step).
+   * - DR-10
+     - msb_switch_open must fail both LVS and the monotonic row, but one fault entry names one check.
+     - low
+     - Two entries carry the same patch, msb_switch_open_lvs and msb_switch_open_bands.
+     - The two fault entries msb_switch_open_lvs and msb_switch_open_bands. Not built yet (core step).
+   * - DR-11
+     - With the centre tap on the 1.8 V supply, the nfet_01v8 drains sit at their 1.8 V rating at rest, before any swing.
+     - medium
+     - The SKY130 port reuses the top-biased core of DR-5.
+     - The top-biased core on SKY130. Not built yet (SKY130 step).
+   * - DR-12
+     - In a schematic-level transient, code 15 read 81 MHz low at a 1 ps step, 19 MHz low at 0.5 ps and 2 MHz low at 0.2 ps. A coarse step would eat the coverage margin.
+     - medium
+     - The transient step is at most 0.5 ps. The error nearly cancels in the step and overlap figures, and it is stated in the datasheet.
+     - One run at 0.2 ps and one at 0.5 ps on the extracted core, with both recorded. Not built yet (benches step).
+
+-----------------------------
+3  Cases from a second review
+-----------------------------
+
+A second reading of the plan found the three cases in Table 2. Nothing has been simulated for them yet, and the frequencies of case 1 come from hand arithmetic on the frequency plan. Each case is held open by the pending items named in its row.
+
+.. list-table:: Table 2. Cases from a second review
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - No.
+     - Case
+     - Severity
+     - Planned handling
+     - State
+   * - 1
+     - Tank feed wiring inductance. The 198 pH model is attached at the OUTP and OUTN ports, but the tank current runs on through the vco_core wiring to the bank, varactor and pair, and Magic extracts no inductance. About 5 pH per side moves the 33.9 GHz design point to about 33.07 GHz, below the specification's bands_high limit of 33.62 GHz.
+     - high
+     - The 198 pH is defined as the whole loop up to the bank and pair. The feed inductance is estimated from the layout and the CPW arms are shortened by that amount, and both are stated in the datasheet.
+     - Not built yet. Held by unbuilt:vco_core:cell/cpw_inductor, unbuilt:vco_core:cell/vco and vco_core:spec:bands_high.
+   * - 2
+     - Monte Carlo reset. In the bands bench, a reset that re-evaluates the random functions would give each code its own mismatch draw, so a sample would not be one chip.
+     - medium
+     - The sign-off command's help on the specification table states that a run is one sample and keeps its mismatch across alterparam and reset. The bands bench will also check that the mismatch value of one device is identical at all sixteen codes.
+     - Not built yet. Held by vco_core:spec:monotonic_mc and vco_core:spec:overlap_mc.
+   * - 3
+     - Current-leg setting per code. I1 and I2 have no table per code, so the rows could pass at different settings of the switched legs.
+     - medium
+     - One table of I1 and I2 per code is used by every bench and by the Verilog-A band table, and the datasheet states it as the permitted setting.
+     - Not built yet. Held by the rows that the benches measure, unbuilt:vco_core:view/veriloga and unbuilt:vco_core:doc/datasheet.
