@@ -1,0 +1,46 @@
+# chrtile
+
+chrtile is a Python library of layout primitives for LC oscillator cores on IHP SG13G2 and SKY130. It draws every device with its own code on klayout.db, places matched devices in common centroid, wires them, and writes a GDS layout for each cell from a hand-written SPICE schematic that holds the device sizes. Its first product is the switched-capacitor cross-coupled LC VCO core of the 60 GHz front-end paper (Section III), ported to SG13G2 1.2 V CMOS and tuned over 28.46 to 33.62 GHz.
+
+The cells signed off so far are listed below.
+
+| Cell | Kit | Contents |
+|---|---|---|
+| cross_pair | SG13G2 | two sg13_lv_nmos of 15 um (8 fingers of 1.875 um, L = 0.13 um) cross-coupled in a cross-quad, end dummies, closed ptap guard ring |
+
+Everything that is not built or not met yet is listed in signoff/pending, which CI prints.
+
+## 1. Set-up and use
+
+The machine needs the IHP SG13G2 kit under $PDK_ROOT, KLayout, Magic, Netgen, ngspice and the sign-off command `signoff`. The Python packages are klayout, numpy, scipy, spicelib and pytest. On a fresh machine, two commands build and sign off every layout, and run the tests:
+
+    make setup signoff
+    make test
+
+`make signoff` writes build/gds/CELL.gds for every cell and runs `signoff run` on every configuration in signoff/. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+`make layout` alone writes the layouts, and `python3 -m chrtile.build cross_pair` writes one cell.
+
+## 2. Sign-off
+
+Sign-off is the machine's `signoff` command, which the project needs and does not copy. It runs the kit's KLayout DRC, Magic extraction with Netgen LVS, parasitic extraction and the benches in benches/ on the extracted netlists at the typical, slow and fast corners. The project configures it in signoff/NAME.toml, each of which includes the locked specification signoff/NAME.limits.toml.
+
+## 3. Own checks
+
+The project's own checks read the drawn GDS. They are listed below.
+
+| Check | Command |
+|---|---|
+| common centroid, every group within 5 nm of the array centre | `python3 -m chrtile.checks.centroid GDS --top CELL --group NAME=UNITCELL ...` |
+| drawn sg13_lv_nmos against the kit's SG13_dev PCell | `python3 -m chrtile.checks.peer` |
+
+## 4. Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| chrtile/ | kits, drawing, placement, cells, checks |
+| schematics/ | SPICE schematics of every cell |
+| benches/ | ngspice decks run by sign-off |
+| signoff/ | configurations, locked limits and the pending list |
+| doc/ | design review table and method notes |
+| tests/ | pytest tests, tests/cases for inputs written here, tests/fixtures for files from elsewhere |
