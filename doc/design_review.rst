@@ -120,4 +120,4 @@ A second reading of the plan found the three cases in Table 2. Nothing has been 
      - Current-leg setting per code. I1 and I2 have no table per code, so the rows could pass at different settings of the switched legs.
      - medium
      - One table of I1 and I2 per code is used by every bench and by the Verilog-A band table, and the datasheet states it as the permitted setting.
-     - Not built yet. Held by the rows that the benches measure, unbuilt:vco_core:view/veriloga and unbuilt:vco_core:doc/datasheet.
+     - Not built yet. Held by the rows that the benches measure, unbuilt:vco_core:cell/tail_mirror, unbuilt:vco_core:view/veriloga and unbuilt:vco_core:doc/datasheet.

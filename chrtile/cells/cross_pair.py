@@ -128,12 +128,14 @@ def build(kit: Kit = None, schematic: Path = None) -> tuple[kdb.Layout, kdb.Cell
                 track_span[net].append(x)
 
     # drains and sources in the outer channels
+    # The upper channel swaps the track order, so the cell maps onto itself with OUTP and
+    # OUTN exchanged under a half turn and both nets see the same wiring.
     drain_track_y = {}
-    for row in (0, 1):
+    for row, (near, far) in enumerate((("OUTP", "OUTN"), ("OUTN", "OUTP"))):
         sign = -1 if row == 0 else 1
         edge = lower_y if row == 0 else upper_y
-        drain_track_y[("OUTP", row)] = kit.snap(edge + sign * DRAIN_TRACKS[0])
-        drain_track_y[("OUTN", row)] = kit.snap(edge + sign * DRAIN_TRACKS[1])
+        drain_track_y[(near, row)] = kit.snap(edge + sign * DRAIN_TRACKS[0])
+        drain_track_y[(far, row)] = kit.snap(edge + sign * DRAIN_TRACKS[1])
     ring_inner_low = kit.snap(lower_y - SOURCE_REACH)
     ring_inner_high = kit.snap(upper_y + SOURCE_REACH)
     ring_metal = 0.36
