@@ -94,6 +94,22 @@ def test_offset_against_5nm_limit(tmp_path, axis, offset_nm, ok):
     assert report.ok is ok
 
 
+def test_half_nanometre_past_the_limit_fails(tmp_path):
+    # two equal units at 5 and 6 nm put the centroid at 5.5 nm
+    drawing = Drawing()
+    for x in (-1000, 1000):
+        for y in (-1500, 1500):
+            drawing.gate("dummy", x, y)
+    drawing.gate("unit_a", 5, -400, half_height=300)
+    drawing.gate("unit_a", 6, 400, half_height=300)
+    gds = drawing.write(tmp_path / "fraction.gds")
+
+    report = check(gds, "TOP", {"A": "unit_a"}, dummies=["dummy"])
+
+    assert report.offsets["A"][0] == pytest.approx(0.0055, abs=1e-12)
+    assert not report.ok
+
+
 # ----------------------------------------------------------------------
 # Worst group in either order
 # ----------------------------------------------------------------------

@@ -85,3 +85,21 @@ def test_garbled_schematic_fails(tmp_path):
     path.write_text(".subckt cross_pair OUTP OUTN VSS\nXM1 OUTP OUTN VSS VSS sg13_lv_nmos l=0.13u\n")
     with pytest.raises(SchematicError):
         cross_pair.build(schematic=path)
+
+
+def test_half_turn_maps_the_drawing_onto_itself(tmp_path):
+    # OUTP and OUTN swap under the half turn, so both nets see the same wiring
+    layout, top, rings = cross_pair.build()
+    outer = rings[0].outer
+    centre_x = round((outer[0] + outer[2]) / 2 / layout.dbu)
+    centre_y = round((outer[1] + outer[3]) / 2 / layout.dbu)
+    turn = kdb.Trans(kdb.Trans.R180, kdb.Vector(2 * centre_x, 2 * centre_y))
+    checked = 0
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if info.datatype != 0:
+            continue
+        drawn = kdb.Region(top.begin_shapes_rec(index)).merged()
+        assert (drawn ^ drawn.transformed(turn)).is_empty(), f"layer {info.layer}/{info.datatype}"
+        checked += 1
+    assert checked >= 8

@@ -41,7 +41,8 @@ class CentroidReport:
     recognition:  tuple[str, ...] = field(default=())
 
     def passes(self, group: str) -> bool:
-        limit = self.tolerance_um + 0.5 * self.dbu
+        # offsets are exact fractions of a dbu turned into floats, so only float noise is allowed
+        limit = self.tolerance_um + 1e-9
         return all(abs(value) <= limit for value in self.offsets[group])
 
     def table(self) -> str:

@@ -165,9 +165,12 @@ def draw_nmos(layout: kdb.Layout, kit: Kit, width: float, length: float, fingers
         raise DrawError("a device needs at least one finger")
     finger_width = width / fingers
     if not kit.on_grid(finger_width):
-        raise DrawError(f"finger width {finger_width:.6g} um of {width} um in {fingers} fingers is off the grid")
+        raise DrawError(f"finger width {finger_width:.6g} um of {width} um in {fingers} fingers "
+                        f"is off the {kit.grid} um grid")
     finger_width = kit.snap(finger_width)
     check_size(kit, finger_width, length)
+    if dummies and fingers % 2:
+        raise DrawError("dummies need an even finger count, so that both ends are sources")
 
     extra = 1 if dummies else 0
     gates = fingers + 2 * extra
@@ -176,8 +179,6 @@ def draw_nmos(layout: kdb.Layout, kit: Kit, width: float, length: float, fingers
     cell = layout.create_cell(name.replace(".", "p"))
     canvas = Canvas(layout, cell, kit)
 
-    if dummies and fingers % 2:
-        raise DrawError("dummies need an even finger count, so that both ends are sources")
     cont = kit.rule("Cnt.a")
     half = stripe_width(kit) / 2
     low = kit.snap(geometry.contact_y[0] - cont / 2 - kit.rule("M1.c1"))
