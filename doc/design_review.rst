@@ -34,7 +34,7 @@ The findings, their fixes and the test or run that will hold each fix are given 
      - A pair sized for 10 mS at 1.25 mA needs about 30 um and adds 90 fF per node against the 30 fF planned. Band 0 then tops out near 31 GHz, below the specification's bands_high limit of 33.62 GHz.
      - high
      - The pair devices are about 15 um wide (gm 7.5 mS, start-up margin about 2 at typical and slow). The budget is rebuilt from a simulated 3 fF per um, for a design range of 28.2 to 33.9 GHz and a varactor range of 2 steps.
-     - benches/pair_op.sp reports gm and capacitance per node of the extracted cross_pair at three corners (step 1). The bands_high row on the extracted core is not built yet (benches step).
+     - benches/pair_op.sp reports gm and capacitance per node of the extracted cross_pair at three corners (step 1). With "rc" extraction, `signoff sim signoff/vco_core.toml pair_op` gave 63.1 fF per node and gm of 7.3 mS at typical, so the pair is 8 fF over its 55 fF share. The bands_high row on the extracted core is not built yet (benches step).
    * - DR-2
      - The corner frequency fc in equation 1 was the pair device's drain-noise corner, assumed to be 0.5 MHz. Simulated, it is 20 to 35 MHz, which gives -94 to -97 dBc/Hz and fails the specification's phase_noise limit of -100 dBc/Hz.
      - high
@@ -95,7 +95,7 @@ The findings, their fixes and the test or run that will hold each fix are given 
 3  Cases from a second review
 -----------------------------
 
-A second reading of the plan found the three cases in Table 2. Nothing has been simulated for them yet, and the frequencies of case 1 come from hand arithmetic on the frequency plan. Each case is held open by the pending items named in its row.
+A second reading of the plan found the three cases in Table 2. The frequencies of case 1 come from hand arithmetic on the frequency plan, and case 2 was simulated on cross_pair. Cases 1 and 3 are held open by the pending items named in their rows.
 
 .. list-table:: Table 2. Cases from a second review
    :header-rows: 1
@@ -114,8 +114,8 @@ A second reading of the plan found the three cases in Table 2. Nothing has been 
    * - 2
      - Monte Carlo reset. In the bands bench, a reset that re-evaluates the random functions would give each code its own mismatch draw, so a sample would not be one chip.
      - medium
-     - The sign-off command's help on the specification table states that a run is one sample and keeps its mismatch across alterparam and reset. The bands bench will also check that the mismatch value of one device is identical at all sixteen codes.
-     - Not built yet. Held by vco_core:spec:monotonic_mc and vco_core:spec:overlap_mc.
+     - The sign-off command writes the sample's seed as an option into the netlist, so every reset draws the same mismatch again. The bands bench will also check that the mismatch value of one device is identical at all sixteen codes.
+     - Already handled by the sign-off command. benches/mc_reset.sp holds cross_pair at 0.77 V and steps a parameter through 16 alterparam and reset cycles. Under `signoff sim signoff/vco_core.toml mc_reset --samples 3`, the XM1 current was 1237.9, 1210.4 and 1229.5 uA in the three samples, and it moved by 0 nA over the 16 cycles of each. The generated deck of sample 1, run in plain ngspice with its seed option deleted, moved by 63 to 78 uA over the same cycles, so the case is real without the option.
    * - 3
      - Current-leg setting per code. I1 and I2 have no table per code, so the rows could pass at different settings of the switched legs.
      - medium

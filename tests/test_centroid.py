@@ -142,7 +142,8 @@ def test_worst_group_either_order(tmp_path, order):
 # Hand-calculated patterns
 # ----------------------------------------------------------------------
 
-def test_cross_quad_is_centred(tmp_path):
+def _cross_quad(tmp_path):
+    """A B over B A, one Activ strip a row."""
     drawing = Drawing()
     for name, x, y in [("unit_a", 0, 0), ("unit_b", 500, 0), ("unit_b", 0, 2000), ("unit_a", 500, 2000)]:
         drawing.mos_unit(name)
@@ -150,6 +151,11 @@ def test_cross_quad_is_centred(tmp_path):
     for y in (0, 2000):
         drawing.activ(-300, y - 500, 800, y + 500)
     gds = drawing.write(tmp_path / "quad.gds")
+    return gds
+
+
+def test_cross_quad_is_centred(tmp_path):
+    gds = _cross_quad(tmp_path)
 
     report = check(gds, "TOP", {"A": "unit_a", "B": "unit_b"})
 
@@ -380,13 +386,7 @@ def test_bad_input_exits_2(tmp_path, make, capsys):
 # ----------------------------------------------------------------------
 
 def test_cli_passes_cross_quad(tmp_path, capsys):
-    drawing = Drawing()
-    for name, x, y in [("unit_a", 0, 0), ("unit_b", 500, 0), ("unit_b", 0, 2000), ("unit_a", 500, 2000)]:
-        drawing.mos_unit(name)
-        drawing.place(name, x, y)
-    for y in (0, 2000):
-        drawing.activ(-300, y - 500, 800, y + 500)
-    gds = drawing.write(tmp_path / "quad.gds")
+    gds = _cross_quad(tmp_path)
 
     assert main([gds, "--top", "TOP", "--group", "A=unit_a", "--group", "B=unit_b"]) == 0
     table = capsys.readouterr().out

@@ -3,16 +3,16 @@
 # ----------------------------------------------------------------------
 
 import argparse
-import os
 import sys
 from dataclasses import dataclass, field
 from fractions import Fraction
 
 import klayout.db as kdb
 
+from chrtile.checks.gds import read_gds
+
 from chrtile.kits import KitError, get_kit
 
-GDS_HEADER = b"\x00\x06\x00\x02"
 
 
 class CentroidError(Exception):
@@ -92,19 +92,8 @@ def _moments(region: kdb.Region) -> tuple[int, int, int]:
     return area2, moment_x6, moment_y6
 
 
-def _read(gds_path: str) -> kdb.Layout:
-    if not os.path.isfile(gds_path):
-        raise CentroidError(f"GDS file not found: {gds_path}")
-    with open(gds_path, "rb") as stream:
-        start = stream.read(len(GDS_HEADER))
-    if start != GDS_HEADER:
-        raise CentroidError(f"{gds_path} is not a GDS file (no GDS header record)")
-    layout = kdb.Layout()
-    try:
-        layout.read(gds_path)
-    except RuntimeError as error:
-        raise CentroidError(f"cannot read {gds_path}: {error}") from None
-    return layout
+def _read(gds_path) -> kdb.Layout:
+    return read_gds(gds_path, CentroidError)
 
 
 def _layer_index(layout: kdb.Layout, kit, name: str):

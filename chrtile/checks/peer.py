@@ -13,11 +13,12 @@ from dataclasses import dataclass
 
 import klayout.db as kdb
 
+from chrtile.checks.gds import read_gds
+
 from chrtile.draw.canvas import DrawError
 from chrtile.draw.mos import new_device
 from chrtile.kits import KitError, get_kit
 
-GDS_HEADER = b"\x00\x06\x00\x02"
 
 # PCell that each kit offers as the peer of its drawn NMOS
 PEER_PCELLS = {
@@ -93,19 +94,7 @@ class Comparison:
 # ----------------------------------------------------------------------
 
 def _read(gds_path) -> kdb.Layout:
-    gds_path = str(gds_path)
-    if not os.path.isfile(gds_path):
-        raise PeerError(f"GDS file not found: {gds_path}")
-    with open(gds_path, "rb") as stream:
-        start = stream.read(len(GDS_HEADER))
-    if start != GDS_HEADER:
-        raise PeerError(f"{gds_path} is not a GDS file (no GDS header record)")
-    layout = kdb.Layout()
-    try:
-        layout.read(gds_path)
-    except RuntimeError as error:
-        raise PeerError(f"cannot read {gds_path}: {error}") from None
-    return layout
+    return read_gds(gds_path, PeerError)
 
 
 def _flat_copy(layout: kdb.Layout, cell: kdb.Cell) -> tuple[kdb.Layout, kdb.Cell]:
