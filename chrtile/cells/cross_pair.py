@@ -25,13 +25,14 @@ DUMMY_CELL = f"{CELL}_dummy"
 # Channel plan (um, from the Activ edge of a row)
 # ----------------------------------------------------------------------
 
-TRACK_WIDTH = 0.30
-GATE_TRACKS = (0.75, 1.35)        # middle channel, measured from the lower row
-GATE_CHANNEL = 2.10               # Activ to Activ between the two rows
-DRAIN_TRACKS = (0.90, 1.50)       # outer channels, measured away from the row
-SOURCE_REACH = 2.10               # outer Activ edge to the guard ring's Metal1
-STRAP_WIDTH = 0.40                # Metal3 straps that join the tank nets
-STRAP_GAP = 1.00                  # row end to strap centre
+TRACK_WIDTH = 0.62               # Metal2 tracks, two Via1 rows high
+VIA_ROWS = 2                      # cuts on every tank connection, to halve their resistance
+GATE_TRACKS = (0.855, 1.775)      # middle channel, measured from the lower row
+GATE_CHANNEL = 2.63               # Activ to Activ between the two rows
+DRAIN_TRACKS = (0.86, 1.78)       # outer channels, measured away from the row
+SOURCE_REACH = 2.50               # outer Activ edge to the guard ring's inner edge
+STRAP_WIDTH = 0.80                # Metal3 straps that join the tank nets
+STRAP_GAP = 1.20                  # row end to strap centre
 RING_GAP = 0.80                   # strap edge to the ring's inner box
 
 
@@ -45,6 +46,17 @@ def _sizes(devices):
     if first.fingers % UNIT_FINGERS:
         raise DrawError(f"{CELL}: ng={first.fingers} is not a whole number of {UNIT_FINGERS}-finger units")
     return first.width / first.fingers, first.length, first.fingers // UNIT_FINGERS
+
+
+def _via_column(canvas: Canvas, x: float, y: float) -> float:
+    """VIA_ROWS Via1 cuts stacked on (x, y); returns the Metal1 reach above and below y."""
+    kit = canvas.kit
+    size, space = kit.rule("V1.a"), kit.rule("V1.b")
+    span = VIA_ROWS * size + (VIA_ROWS - 1) * space
+    for row in range(VIA_ROWS):
+        canvas.box("Via1", kit.snap(x - size / 2), kit.snap(y - span / 2 + row * (size + space)),
+                   kit.snap(x + size / 2), kit.snap(y - span / 2 + row * (size + space) + size))
+    return kit.snap(span / 2 + kit.rule("V1.c1"))
 
 
 def _unit_cell(layout, kit, name, geometry) -> kdb.Cell:
@@ -63,13 +75,16 @@ def _row(layout, kit, name, geometry, pattern, units, dummy, contact_side) -> tu
 
     contacts = {group: [] for group in units}
     drains = {group: [] for group in units}
+    y = kit.snap((geometry.strap_low + geometry.strap_high) / 2)
     for slot, group in enumerate(pattern):
         first = 1 + UNIT_FINGERS * slot
+        final = first + UNIT_FINGERS - 1
         canvas.place(units[group], kit.snap(slot * UNIT_FINGERS * pitch), 0.0)
-        gate = first if contact_side == "left" else first + UNIT_FINGERS - 1
-        x = geometry.gate_x[gate]
-        y = kit.snap((geometry.strap_low + geometry.strap_high) / 2)
-        canvas.centred("Cont", x, y, cont, cont)
+        for gate in (first, final):
+            canvas.centred("Cont", geometry.gate_x[gate], y, cont, cont)
+        canvas.box("Metal1", kit.snap(geometry.gate_x[first] - stub / 2), kit.snap(y - cont / 2),
+                   kit.snap(geometry.gate_x[final] + stub / 2), kit.snap(y + cont / 2))
+        x = geometry.gate_x[first if contact_side == "left" else final]
         contacts[group].append((x, kit.snap(y - cont / 2), stub))
         drains[group].append(first + 1)
 
@@ -120,11 +135,10 @@ def build(kit: Kit = None, schematic: Path = None) -> tuple[kdb.Layout, kdb.Cell
             for x, y_bottom, stub in points:
                 y_contact = to_top(y_bottom, row)
                 y_far = to_top(y_bottom + kit.rule("Cnt.a"), row)
-                via_edge = kit.snap(kit.rule("V1.a") / 2 + kit.rule("V1.c1"))
-                low = min(y_contact, y_far, ty - via_edge)
-                high = max(y_contact, y_far, ty + via_edge)
+                reach = _via_column(canvas, x, ty)
+                low = min(y_contact, y_far, ty - reach)
+                high = max(y_contact, y_far, ty + reach)
                 canvas.box("Metal1", kit.snap(x - stub / 2), low, kit.snap(x + stub / 2), high)
-                canvas.centred("Via1", x, ty, kit.rule("V1.a"), kit.rule("V1.a"))
                 track_span[net].append(x)
 
     # drains and sources in the outer channels
@@ -150,11 +164,10 @@ def build(kit: Kit = None, schematic: Path = None) -> tuple[kdb.Layout, kdb.Cell
         for column in range(gates + 1):
             if column in drain_of:
                 ty = drain_track_y[(drain_of[column], row)]
-                reach = kit.snap(kit.rule("V1.a") / 2 + kit.rule("V1.c1"))
+                x = geometry.diffusion_x[column]
+                reach = _via_column(canvas, x, ty)
                 local = (lower_y - ty) if row == 0 else (ty - upper_y)
                 ends[column] = (kit.snap(-local - reach), 0.0)
-                x = geometry.diffusion_x[column]
-                canvas.centred("Via1", x, ty, kit.rule("V1.a"), kit.rule("V1.a"))
                 track_span[drain_of[column]].append(x)
             else:
                 ends[column] = (kit.snap(-SOURCE_REACH - ring_metal / 2), 0.0)
@@ -182,12 +195,12 @@ def build(kit: Kit = None, schematic: Path = None) -> tuple[kdb.Layout, kdb.Cell
         for ty in ys:
             canvas.box("Metal2", kit.snap(min(xs) - edge), kit.snap(ty - TRACK_WIDTH / 2),
                        kit.snap(max(xs) + edge), kit.snap(ty + TRACK_WIDTH / 2))
-            via_stack(canvas, strap_x[net], ty, "Metal2", "Metal3")
+            pad = via_stack(canvas, strap_x[net], ty, "Metal2", "Metal3", columns=2, rows=VIA_ROWS)
         sx = strap_x[net]
-        canvas.box("Metal3", kit.snap(sx - STRAP_WIDTH / 2), kit.snap(min(ys) - edge),
-                   kit.snap(sx + STRAP_WIDTH / 2), kit.snap(max(ys) + edge))
-        canvas.pin("Metal3", net, kit.snap(sx - STRAP_WIDTH / 2), kit.snap(min(ys) - edge),
-                   kit.snap(sx + STRAP_WIDTH / 2), kit.snap(max(ys) + edge))
+        reach = kit.snap((pad[3] - pad[1]) / 2)
+        low, high = kit.snap(min(ys) - reach), kit.snap(max(ys) + reach)
+        canvas.box("Metal3", kit.snap(sx - STRAP_WIDTH / 2), low, kit.snap(sx + STRAP_WIDTH / 2), high)
+        canvas.pin("Metal3", net, kit.snap(sx - STRAP_WIDTH / 2), low, kit.snap(sx + STRAP_WIDTH / 2), high)
 
     # guard ring, whose Metal1 takes every source
     x1 = kit.snap(strap_x["OUTP"] - STRAP_WIDTH / 2 - RING_GAP)
