@@ -37,6 +37,8 @@ The ports of the cell are listed in the table below.
 2  Layout and checks
 --------------------
 
+Every tank connection carries two cuts. Each unit has a contact on both of its gate pads, every gate stub and drain stripe lands on its Metal2 track through two Via1, and each track reaches its Metal3 strap through four Via2. The kit's Magic extraction gives 15 Ohm to a poly contact and 9 Ohm to a via. An earlier revision of the cell with single cuts gave -5.92 mS per node at 30 GHz in the same pair_op run, against -6.47 mS now.
+
 The figures below come from `make layout` followed by `signoff run signoff/vco_core.toml` (Magic extraction with "rc" parasitics) and the centroid check `python3 -m chrtile.checks.centroid build/gds/cross_pair.gds --top cross_pair --group XM1=cross_pair_unit_m1 --group XM2=cross_pair_unit_m2 --dummy cross_pair_dummy`.
 
 .. list-table::
@@ -45,13 +47,13 @@ The figures below come from `make layout` followed by `signoff run signoff/vco_c
    * - Item
      - Result
    * - Cell outline
-     - 10.24 um by 10.89 um, 111.5 um2
+     - 11.04 um by 12.22 um, 134.9 um2
    * - KLayout DRC, full deck without density
      - no violation
    * - Magic and Netgen LVS
      - 3 devices and 3 ports match
-   * - Wiring capacitance (Magic)
-     - 14.4 fF, 128 wiring resistors
+   * - Wiring capacitance (Magic, every net)
+     - 17.3 fF, 128 wiring resistors
    * - Centroid offset of XM1 and XM2
      - 0 nm in x and y, against 5 nm
 
@@ -69,26 +71,26 @@ The bench benches/pair_op.sp holds OUTP and OUTN at the level where the pair dra
      - slow
      - fast
    * - drain level at 1.25 mA a device (V)
-     - 0.773
+     - 0.772
      - 0.829
      - 0.714
    * - gm of XM1 and XM2 (mS)
-     - 7.29, 7.31
-     - 7.02, 7.03
-     - 7.48, 7.49
+     - 7.31, 7.32
+     - 7.03, 7.04
+     - 7.49, 7.50
    * - gds (mS)
      - 0.33
      - 0.29
      - 0.36
    * - capacitance per node at 30 GHz (fF)
+     - 63.7
      - 63.1
-     - 62.4
-     - 64.1
+     - 64.5
    * - conductance per node at 30 GHz (mS)
-     - -5.92
-     - -5.71
-     - -6.03
+     - -6.47
+     - -6.25
+     - -6.61
 
-The capacitance per node is 8 fF over the 55 fF that the core's budget gives the pair, so the margin of that budget falls from 13 fF to about 5 fF. About 46.5 fF of it is the devices' own (the same bench on the schematic), about 12 fF is wiring, of which 6.3 fF is the OUTP to OUTN coupling counted twice under differential drive, and the rest comes from the gate and source resistance, which delays the transconductance at 30 GHz.
+The same bench on the schematic (`signoff sim signoff/vco_core.toml pair_op --schematic`) gives 46.5 fF and -6.83 mS per node at typical, so the layout adds 17.2 fF and 0.36 mS of loss per node. The capacitance per node is 8.7 fF over the 55 fF that the core's budget gives the pair, which leaves about 4 fF of the budget's 13 fF margin. OUTP and OUTN differ by less than 0.01 fF.
 
-The tank loses 3.4 mS per node in band 15. Against it, the pair gives a start-up margin of 2.1 at typical and slow from gm alone, and 1.74 at typical and 1.68 at slow from the negative conductance per node at 30 GHz, which includes gds and the resistive delay.
+The tank loses 3.4 mS per node in band 15. Against it, the pair gives a start-up margin of 2.1 at typical and slow from gm alone, and 1.90 at typical and 1.84 at slow from the negative conductance per node at 30 GHz, which includes gds and the wiring resistance.

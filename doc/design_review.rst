@@ -34,7 +34,7 @@ The findings, their fixes and the test or run that will hold each fix are given 
      - A pair sized for 10 mS at 1.25 mA needs about 30 um and adds 90 fF per node against the 30 fF planned. Band 0 then tops out near 31 GHz, below the specification's bands_high limit of 33.62 GHz.
      - high
      - The pair devices are about 15 um wide (gm 7.5 mS, start-up margin about 2 at typical and slow). The budget is rebuilt from a simulated 3 fF per um, for a design range of 28.2 to 33.9 GHz and a varactor range of 2 steps.
-     - benches/pair_op.sp reports gm and capacitance per node of the extracted cross_pair at three corners (step 1). With "rc" extraction, `signoff sim signoff/vco_core.toml pair_op` gave 63.1 fF per node and gm of 7.3 mS at typical, so the pair is 8 fF over its 55 fF share. The bands_high row on the extracted core is not built yet (benches step).
+     - benches/pair_op.sp reports gm and capacitance per node of the extracted cross_pair at three corners (step 1). With "rc" extraction, `signoff sim signoff/vco_core.toml pair_op` gave 63.7 fF per node and gm of 7.3 mS at typical, so the pair is 8.7 fF over its 55 fF share. The bands_high row on the extracted core is not built yet (benches step).
    * - DR-2
      - The corner frequency fc in equation 1 was the pair device's drain-noise corner, assumed to be 0.5 MHz. Simulated, it is 20 to 35 MHz, which gives -94 to -97 dBc/Hz and fails the specification's phase_noise limit of -100 dBc/Hz.
      - high
