@@ -103,3 +103,10 @@ def test_half_turn_maps_the_drawing_onto_itself(tmp_path):
         assert (drawn ^ drawn.transformed(turn)).is_empty(), f"layer {info.layer}/{info.datatype}"
         checked += 1
     assert checked >= 8
+
+
+def test_wrong_ports_are_refused(tmp_path):
+    path = _schematic(tmp_path, "15u", 8)
+    path.write_text(path.read_text().replace(".subckt cross_pair OUTP OUTN VSS", ".subckt cross_pair OUTN OUTP VSS"))
+    with pytest.raises(DrawError, match="ports"):
+        cross_pair.build(schematic=path)

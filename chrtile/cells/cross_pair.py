@@ -7,14 +7,15 @@ from pathlib import Path
 import klayout.db as kdb
 
 from chrtile.draw.canvas import Canvas, DrawError, new_layout
-from chrtile.draw.mos import RowGeometry, draw_diffusion, draw_dummy_gate, draw_gate_unit, row_geometry, stripe_width
-from chrtile.draw.ring import Ring, ptap_ring
+from chrtile.draw.mos import draw_diffusion, draw_dummy_gate, draw_gate_unit, row_geometry, stripe_width
+from chrtile.draw.ring import Ring, band_width, ptap_ring
 from chrtile.draw.via import via_stack
 from chrtile.kits import Kit, get_kit
 from chrtile.netlist import read_subcircuit
 from chrtile.place.patterns import cross_quad
 
 CELL = "cross_pair"
+PORTS = ["OUTP", "OUTN", "VSS"]
 UNIT_FINGERS = 2
 
 # centroid groups: group name -> unit cell name
@@ -97,6 +98,8 @@ def _row(layout, kit, name, geometry, pattern, units, dummy, contact_side) -> tu
 def build(kit: Kit = None, schematic: Path = None) -> tuple[kdb.Layout, kdb.Cell, list[Ring]]:
     kit = kit or get_kit("sg13g2")
     ports, devices = read_subcircuit(CELL, schematic)
+    if ports != PORTS:
+        raise DrawError(f"{CELL} schematic ports are {' '.join(ports)}, not {' '.join(PORTS)}")
     finger_width, length, units = _sizes(devices)
     finger_width = kit.snap(finger_width)
     rows = cross_quad(units, "XM1", "XM2")
@@ -152,9 +155,8 @@ def build(kit: Kit = None, schematic: Path = None) -> tuple[kdb.Layout, kdb.Cell
         drain_track_y[(far, row)] = kit.snap(edge + sign * DRAIN_TRACKS[1])
     ring_inner_low = kit.snap(lower_y - SOURCE_REACH)
     ring_inner_high = kit.snap(upper_y + SOURCE_REACH)
-    ring_metal = 0.36
+    ring_metal = band_width(kit)
 
-    stripe_ends = {}
     for row, (cell, taps) in enumerate(row_cells):
         ends = {}
         drain_of = {}
@@ -171,7 +173,6 @@ def build(kit: Kit = None, schematic: Path = None) -> tuple[kdb.Layout, kdb.Cell
                 track_span[drain_of[column]].append(x)
             else:
                 ends[column] = (kit.snap(-SOURCE_REACH - ring_metal / 2), 0.0)
-        stripe_ends[row] = ends
         draw_diffusion(Canvas(layout, cell, kit), geometry, ends)
 
         # dummies tied to the outer sources

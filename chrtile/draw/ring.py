@@ -17,12 +17,17 @@ class Ring:
     metal_width: float
 
 
+def band_width(kit) -> float:
+    """Activ and Metal1 width of a ring band, one contact row wide."""
+    return kit.snap(kit.rule("Cnt.a") + 2 * kit.rule("Cnt.c") + 0.06)
+
+
 def ptap_ring(canvas: Canvas, name: str, net: str, x1: float, y1: float, x2: float, y2: float) -> Ring:
     """Activ, pSD, contacts and Metal1 around the box (x1, y1, x2, y2), which stays free."""
     kit = canvas.kit
     cont = kit.rule("Cnt.a")
     enclosure = kit.rule("Cnt.c")
-    width = kit.snap(cont + 2 * enclosure + 0.06)
+    width = band_width(kit)
     implant = kit.rule("pSD.c1")
     if not all(kit.on_grid(v) for v in (x1, y1, x2, y2)):
         raise DrawError("guard ring box is off the grid")
