@@ -6,7 +6,7 @@ The cells signed off so far are listed below.
 
 | Cell | Kit | Contents |
 |---|---|---|
-| cross_pair | SG13G2 | two sg13_lv_nmos of 15 um (8 fingers of 1.875 um, L = 0.13 um) cross-coupled in a cross-quad, end dummies, closed ptap guard ring |
+| cross_pair | SG13G2 | two sg13_lv_nmos of 15 um (8 fingers of 1.875 um, L = 0.13 um) cross-coupled in a cross-quad, end dummies, closed ptap guard ring (doc/cross_pair.rst) |
 
 Everything that is not built or not met yet is listed in signoff/pending, which CI prints.
 
@@ -19,7 +19,7 @@ The machine needs the IHP SG13G2 kit under $PDK_ROOT, KLayout, Magic, Netgen, ng
 
 `make signoff` writes build/gds/CELL.gds for every cell and runs `signoff run` on every configuration in signoff/. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-`make layout` alone writes the layouts, and `python3 -m chrtile.build cross_pair` writes one cell.
+`make layout` alone writes the layouts, and `python3 -m chrtile.build cross_pair` writes one cell. `make pair-op` prints the operating point of the extracted pair at the three corners.
 
 ## 2. Sign-off
 
