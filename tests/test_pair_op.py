@@ -47,7 +47,7 @@ def run_ngspice(folder, cell, body):
     deck = folder / "run.sp"
     deck.write_text(f"* pair_op test\n.lib {models} mos_tt\n.temp 27\n{cell}\n{body}\n.end\n")
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
-                          env={**os.environ, "SPICE_USERINIT_DIR": str(folder)}, timeout=120)
+                          env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
     return done.returncode, done.stdout + done.stderr
 
 

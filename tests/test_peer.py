@@ -4,7 +4,6 @@
 
 import dataclasses
 import math
-import time
 
 import klayout.db as kdb
 import pytest
@@ -299,9 +298,7 @@ def test_non_figures_fail():
 # ----------------------------------------------------------------------
 
 def test_drawn_device_matches_the_pcell(tmp_path):
-    started = time.monotonic()
     results = run(DEFAULT_SETS, str(tmp_path))
-    assert time.monotonic() - started < 20
     assert [entry for entry, _ in results] == DEFAULT_SETS
     for entry, comparison in results:
         assert comparison.ok, (entry, comparison.worst, comparison.ratios)

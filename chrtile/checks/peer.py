@@ -14,9 +14,8 @@ from dataclasses import dataclass
 import klayout.db as kdb
 
 from chrtile.checks.gds import read_gds
-
 from chrtile.draw.canvas import DrawError
-from chrtile.draw.mos import new_device
+from chrtile.draw.mos import check_size, new_device
 from chrtile.kits import KitError, get_kit
 
 
@@ -365,14 +364,13 @@ def set_name(width: float, length: float, fingers: int) -> str:
 def check_set(kit, width: float, length: float, fingers: int) -> None:
     if fingers < 1 or int(fingers) != fingers:
         raise PeerError(f"finger count {fingers} is not a whole number of at least 1")
-    if not kit.on_grid(width / fingers):
-        raise PeerError(f"{width} um in {fingers} fingers is off the {kit.grid} um grid")
-    if not kit.on_grid(length):
-        raise PeerError(f"gate length {length} um is off the {kit.grid} um grid")
+    try:
+        check_size(kit, width / fingers, length)
+    except DrawError as error:
+        raise PeerError(f"set {set_name(width, length, fingers)}: {error}") from None
 
 
-def build_peers(sets, out_dir, kit_name: str = "sg13g2", klayout: str = "klayout",
-                timeout: float = 120.0) -> dict[tuple, tuple[str, str]]:
+def build_peers(sets, out_dir, kit_name: str = "sg13g2", klayout: str = "klayout") -> dict[tuple, tuple[str, str]]:
     """Writes one PCell GDS per set and returns (path, top cell) by set."""
     try:
         kit = get_kit(kit_name)
@@ -413,10 +411,7 @@ def build_peers(sets, out_dir, kit_name: str = "sg13g2", klayout: str = "klayout
                "-rd", f"TECHNOLOGY={peer['technology']}",
                "-r", script]
     environment = dict(os.environ, KLAYOUT_PATH=technology)
-    try:
-        run = subprocess.run(command, env=environment, capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise PeerError(f"KLayout took longer than {timeout:g} s to draw the PCells") from None
+    run = subprocess.run(command, env=environment, capture_output=True, text=True)
     if run.returncode != 0:
         message = (run.stdout + run.stderr).strip().splitlines()
         raise PeerError("KLayout failed to draw the PCells: " + (message[-1] if message else f"exit {run.returncode}"))
