@@ -44,7 +44,7 @@ def test_grid():
 
 def test_every_rule_is_on_the_grid():
     kit = get_kit("sg13g2")
-    areas = {"Gat.e", "M1.d", "Mn.d"}
+    areas = {"Gat.e", "M1.d", "Mn.d", "Act.d"}
     for name, value in kit.RULES.items():
         if name not in areas:
             assert kit.on_grid(value), name

@@ -158,9 +158,47 @@ def draw_dummy_gate(canvas: Canvas, geometry: RowGeometry, gate: int) -> tuple[f
 # Stand-alone device
 # ----------------------------------------------------------------------
 
+SOURCE_BUS = 0.3                  # Metal1 source bus height below the row
+POLARITIES = {"n": "nmos", "p": "pmos"}
+
+
+def source_bus(kit: Kit, geometry: RowGeometry) -> tuple[float, float, float, float]:
+    """Metal1 source bus of a stand-alone device, in the device cell."""
+    half = stripe_width(kit) / 2
+    bottom = kit.snap(geometry.under_low - kit.rule("M1.b") - SOURCE_BUS)
+    return (kit.snap(geometry.diffusion_x[0] - half), bottom,
+            kit.snap(geometry.diffusion_x[-1] + half), kit.snap(bottom + SOURCE_BUS))
+
+
+def draw_well(canvas: Canvas, geometry: RowGeometry) -> None:
+    """pSD and NWell around the Activ of a PMOS row."""
+    kit = canvas.kit
+    x1, y1, x2, y2 = geometry.activ
+    side = kit.rule("pSD.c")
+    # The gate edges lie on the Activ edges across the row, so pSD.i sets the margin there.
+    end = max(kit.rule("pSD.c"), kit.rule("pSD.i"))
+    canvas.box("pSD", kit.snap(x1 - side), kit.snap(y1 - end), kit.snap(x2 + side), kit.snap(y2 + end))
+    well = kit.rule("NW.c")
+    canvas.box("NWell", kit.snap(x1 - well), kit.snap(y1 - well), kit.snap(x2 + well), kit.snap(y2 + well))
+
+
 def draw_nmos(layout: kdb.Layout, kit: Kit, width: float, length: float, fingers: int,
               dummies: bool = False, name: str = None) -> kdb.Cell:
     """One sg13_lv_nmos of total width `width`, sources on the outer columns."""
+    return draw_mos(layout, kit, width, length, fingers, dummies, name, polarity="n")
+
+
+def draw_pmos(layout: kdb.Layout, kit: Kit, width: float, length: float, fingers: int,
+              dummies: bool = False, name: str = None) -> kdb.Cell:
+    """One sg13_lv_pmos, drawn as draw_nmos inside pSD and its own NWell."""
+    return draw_mos(layout, kit, width, length, fingers, dummies, name, polarity="p")
+
+
+def draw_mos(layout: kdb.Layout, kit: Kit, width: float, length: float, fingers: int,
+             dummies: bool = False, name: str = None, polarity: str = "n") -> kdb.Cell:
+    """One MOS row of either polarity; the body is left to the caller's ties."""
+    if polarity not in POLARITIES:
+        raise DrawError(f"polarity {polarity!r} is neither 'n' nor 'p'")
     if fingers < 1:
         raise DrawError("a device needs at least one finger")
     finger_width = width / fingers
@@ -175,15 +213,16 @@ def draw_nmos(layout: kdb.Layout, kit: Kit, width: float, length: float, fingers
     extra = 1 if dummies else 0
     gates = fingers + 2 * extra
     geometry = row_geometry(kit, finger_width, length, gates)
-    name = name or f"nmos_w{width:g}_l{length:g}_nf{fingers}{'_dummies' if dummies else ''}"
+    kind = POLARITIES[polarity]
+    name = name or f"{kind}_w{width:g}_l{length:g}_nf{fingers}{'_dummies' if dummies else ''}"
     cell = layout.create_cell(name.replace(".", "p"))
     canvas = Canvas(layout, cell, kit)
 
     cont = kit.rule("Cnt.a")
     half = stripe_width(kit) / 2
     low = kit.snap(geometry.contact_y[0] - cont / 2 - kit.rule("M1.c1"))
-    bus = 0.3
-    source_bottom = kit.snap(geometry.under_low - kit.rule("M1.b") - bus)
+    bus = SOURCE_BUS
+    source_bottom = source_bus(kit, geometry)[1]
     drains = []
     ends = {}
     for index in range(gates + 1):
@@ -221,9 +260,13 @@ def draw_nmos(layout: kdb.Layout, kit: Kit, width: float, length: float, fingers
             canvas.centred("Via1", x, y, via, via)
         edge = kit.snap(via / 2 + kit.rule("Vn.c1"))
         canvas.box("Metal2", kit.snap(drains[0] - edge), kit.snap(y - edge), kit.snap(drains[-1] + edge), kit.snap(y + edge))
+
+    if polarity == "p":
+        draw_well(canvas, geometry)
     return cell
 
 
-def new_device(kit: Kit, width: float, length: float, fingers: int, dummies: bool = False) -> tuple[kdb.Layout, kdb.Cell]:
+def new_device(kit: Kit, width: float, length: float, fingers: int, dummies: bool = False,
+               polarity: str = "n") -> tuple[kdb.Layout, kdb.Cell]:
     layout = new_layout(kit)
-    return layout, draw_nmos(layout, kit, width, length, fingers, dummies)
+    return layout, draw_mos(layout, kit, width, length, fingers, dummies, polarity=polarity)

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# ring.py   closed substrate-tap guard rings
+# ring.py   substrate guard rings and well tie strips
 # ----------------------------------------------------------------------
 
 from dataclasses import dataclass
@@ -66,3 +66,75 @@ def ptap_ring(canvas: Canvas, name: str, net: str, x1: float, y1: float, x2: flo
                 canvas.centred("Cont", kit.snap(fixed), position, cont, cont)
     outer = (kit.snap(o[0] - implant), kit.snap(o[1] - implant), kit.snap(o[2] + implant), kit.snap(o[3] + implant))
     return Ring(name, net, (x1, y1, x2, y2), outer, o, width)
+
+
+# ----------------------------------------------------------------------
+# Tie strips
+# ----------------------------------------------------------------------
+
+@dataclass
+class Strip:
+    name: str
+    net: str
+    kind: str
+    activ: tuple[float, float, float, float]
+    outer: tuple[float, float, float, float]
+    contacts: int
+
+
+def tap_strip(canvas: Canvas, kind: str, name: str, net: str, x1: float, y1: float, x2: float, y2: float) -> Strip:
+    """One row of contacts along the Activ box (x1, y1, x2, y2), Metal1 over it, pSD or NWell around it."""
+    kit = canvas.kit
+    if kind not in ("ptap", "ntap"):
+        raise DrawError(f"tie kind {kind!r} is neither 'ptap' nor 'ntap'")
+    if not all(kit.on_grid(v) for v in (x1, y1, x2, y2)):
+        raise DrawError(f"{kind} strip box is off the {kit.grid} um grid")
+    cont = kit.rule("Cnt.a")
+    enclosure = kit.rule("Cnt.c")
+    short, long = sorted((round(x2 - x1, 6), round(y2 - y1, 6)))
+    narrowest = kit.snap(cont + 2 * enclosure)
+    if short < narrowest:
+        raise DrawError(f"{kind} strip is {short:g} um wide, under the {narrowest:g} um that one contact row needs")
+    if short * long < kit.rule("Act.d") - 1e-9:
+        raise DrawError(f"{kind} strip area {short * long:.4g} um2 is under Act.d ({kit.rule('Act.d')} um2)")
+
+    # implant or well margin
+    if kind == "ptap":
+        layer, grow = "pSD", kit.rule("pSD.c1")
+        area = (short + 2 * grow) * (long + 2 * grow)
+        if area < kit.rule("pSD.k") - 1e-9:
+            raise DrawError(f"ptap strip pSD area {area:.4g} um2 is under pSD.k ({kit.rule('pSD.k')} um2)")
+    else:
+        layer, grow = "NWell", kit.rule("NW.e")
+    outer = (kit.snap(x1 - grow), kit.snap(y1 - grow), kit.snap(x2 + grow), kit.snap(y2 + grow))
+    canvas.box("Activ", x1, y1, x2, y2)
+    canvas.box("Metal1", x1, y1, x2, y2)
+    canvas.box(layer, *outer)
+
+    # contacts, one row centred along the long side
+    # Slack is split on the grid downwards, so an odd slack never takes the Cnt.c margin.
+    pitch = kit.snap(cont + kit.rule("Cnt.b"))
+    count = int((long - 2 * enclosure - cont) / pitch + 1e-9) + 1
+
+    def first(low, span, number):
+        slack = span - 2 * enclosure - cont - (number - 1) * pitch
+        return kit.snap(low + enclosure + cont / 2 + kit.grid * int(slack / 2 / kit.grid + 1e-9))
+
+    horizontal = x2 - x1 >= y2 - y1
+    if horizontal:
+        x0, y0, step_x, step_y = first(x1, x2 - x1, count), first(y1, y2 - y1, 1), pitch, 0.0
+    else:
+        x0, y0, step_x, step_y = first(x1, x2 - x1, 1), first(y1, y2 - y1, count), 0.0, pitch
+    for i in range(count):
+        canvas.centred("Cont", kit.snap(x0 + i * step_x), kit.snap(y0 + i * step_y), cont, cont)
+    return Strip(name, net, kind, (x1, y1, x2, y2), outer, count)
+
+
+def ptap_strip(canvas: Canvas, name: str, net: str, x1: float, y1: float, x2: float, y2: float) -> Strip:
+    """Substrate tie strip in pSD."""
+    return tap_strip(canvas, "ptap", name, net, x1, y1, x2, y2)
+
+
+def ntap_strip(canvas: Canvas, name: str, net: str, x1: float, y1: float, x2: float, y2: float) -> Strip:
+    """NWell tie strip, N+ Activ in its own NWell."""
+    return tap_strip(canvas, "ntap", name, net, x1, y1, x2, y2)

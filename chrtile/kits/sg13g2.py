@@ -101,3 +101,63 @@ LENGTH_RANGE = (0.13, 10.0)
 
 # Gate recognition of the centroid check and the peer comparison
 GATE_LAYERS = ("Activ", "GatPoly")
+
+# ----------------------------------------------------------------------
+# MIM capacitor, TopVia1 and TopMetal1
+# ----------------------------------------------------------------------
+RULES.update({
+    "MIM.a":   1.14,    # MIM width
+    "MIM.b":   0.60,    # MIM space
+    "MIM.c":   0.60,    # Metal5 enclosure of MIM
+    "MIM.d":   0.36,    # MIM enclosure of TopVia1
+    "MIM.e":   0.60,    # TopMetal1 space to MIM
+    "MIM.f":   1.30,    # MIM area per device (um2), least
+    "MIM.g":   5625.0,  # MIM area per device (um2), most
+    "TV1.a":   0.42,    # TopVia1 width, exact
+    "TV1.b":   0.42,    # TopVia1 space
+    "TV1.c":   0.10,    # Metal5 enclosure of TopVia1
+    "TV1.d":   0.42,    # TopMetal1 enclosure of TopVia1
+    "TM1.a":   1.64,    # TopMetal1 width
+    "TM1.b":   1.64,    # TopMetal1 space or notch
+})
+
+# ----------------------------------------------------------------------
+# rppd poly resistor, SalBlock and EXTBlock
+# ----------------------------------------------------------------------
+RULES.update({
+    "Rppd.a":  0.50,    # rppd GatPoly width
+    "Rppd.b":  0.18,    # pSD enclosure of rppd GatPoly
+    "Rppd.c":  0.20,    # SalBlock space to Cont, exact
+    "Rppd.d":  0.18,    # EXTBlock enclosure of rppd GatPoly
+    "Rppd.e":  0.50,    # SalBlock length over rppd
+    "Sal.c":   0.20,    # SalBlock extension over GatPoly
+    "EXTB.c":  0.31,    # EXTBlock space to pSD
+})
+LAYERS.update({
+    "SalBlock":   (28, 0),
+    "PolyRes":    (128, 0),
+})
+
+# ----------------------------------------------------------------------
+# NWell, PMOS implant and well ties
+# ----------------------------------------------------------------------
+RULES.update({
+    "NW.a":    0.62,    # NWell width
+    "NW.b":    0.62,    # NWell space or notch, same net
+    "NW.c":    0.31,    # NWell enclosure of P+Activ
+    "NW.d":    0.31,    # NWell space to external N+Activ
+    "NW.e":    0.24,    # NWell enclosure of an NWell tie in N+Activ
+    "NW.f":    0.24,    # NWell space to a substrate tie in P+Activ
+    "Gat.a2":  0.13,    # 1.2 V PFET channel length
+    "Act.d":   0.122,   # Activ area (um2)
+    "pSD.b":   0.31,    # pSD space or notch
+    "pSD.c":   0.18,    # pSD enclosure of P+Activ in NWell
+    "pSD.d1":  0.03,    # pSD space to N+Activ in NWell
+    "pSD.i":   0.30,    # pSD enclosure of PFET gate
+    "pSD.k":   0.25,    # pSD area (um2)
+    "Cnt.g1":  0.09,    # pSD space to Cont on nSD-Activ
+    "Cnt.g2":  0.09,    # pSD overlap of Cont on pSD-Activ
+    "LU.a":    20.0,    # P+Activ in NWell to the nearest NWell tie
+    "LU.d":    6.0,     # NWell tie Activ beyond its last Cont
+    "LU.d1":   6.0,     # substrate tie Activ beyond its last Cont
+})
