@@ -6,11 +6,12 @@ import argparse
 import sys
 from pathlib import Path
 
-from chrtile.cells import cross_pair
+from chrtile.cells import cap_bank, cross_pair
 from chrtile.netlist import ROOT
 
 CELLS = {
     "cross_pair": cross_pair.write,
+    "cap_bank":   cap_bank.write,
 }
 
 

@@ -10,6 +10,9 @@ from spicelib import SpiceEditor
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATICS = ROOT / "schematics"
 
+# models drawn by chrtile, besides the sg13_ transistors
+PASSIVES = ("cap_cmim", "rppd")
+
 
 class SchematicError(ValueError):
     pass
@@ -35,7 +38,7 @@ def _micron(value) -> float:
 
 
 def read_subcircuit(cell: str, path: Path = None) -> tuple[list[str], dict[str, Device]]:
-    """Ports and MOS devices of one subcircuit, sizes in um."""
+    """Ports and drawn devices of one subcircuit, sizes in um."""
     path = Path(path) if path else SCHEMATICS / f"{cell}.spice"
     if not path.is_file():
         raise SchematicError(f"no schematic {path}")
@@ -56,7 +59,7 @@ def read_subcircuit(cell: str, path: Path = None) -> tuple[list[str], dict[str, 
     for name in circuit.get_components():
         parameters = circuit.get_component_parameters(name)
         model = str(parameters.get("Value", ""))
-        if not model.startswith("sg13_"):
+        if not (model.startswith("sg13_") or model in PASSIVES):
             continue
         try:
             devices[name] = Device(

@@ -83,10 +83,12 @@ RULES = {
     "V1.b":    0.22,    # Via1 space
     "V1.c":    0.01,    # Metal1 enclosure of Via1
     "V1.c1":   0.05,    # Metal1 end cap enclosure of Via1
+    "V1.b1":   0.29,    # Via1 space, one way, in arrays over 3 by 3
     "Vn.a":    0.19,    # Via2 to Via4 width, exact
     "Vn.b":    0.22,    # Via2 to Via4 space
     "Vn.c":    0.005,   # Metal(n) enclosure of Via(n)
     "Vn.c1":   0.05,    # Metal(n) end cap enclosure of Via(n)
+    "Vn.b1":   0.29,    # Via1 to Via4 space, one way, in arrays over 3 by 3
     "LU.b":    20.0,    # N+Activ in PWell to the nearest substrate tie
 }
 

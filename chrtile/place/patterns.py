@@ -27,3 +27,36 @@ def centroid(rows: list[list[str]], group: str) -> tuple[float, float]:
     x = sum(column for column, _ in slots) / len(slots) - (width - 1) / 2
     y = sum(row for _, row in slots) / len(slots) - (len(rows) - 1) / 2
     return x, y
+
+
+# ----------------------------------------------------------------------
+# Binary-weighted array
+# ----------------------------------------------------------------------
+
+# Point-symmetric slot pairs of a 5 by 3 grid, (row, column) with column 0
+# nearest the switches, in the order the bits take them: one pair for bit 1,
+# two for bit 2 and four for bit 3.
+BINARY_PAIRS = [
+    ((1, 2), (3, 0)),
+    ((0, 1), (4, 1)),
+    ((1, 0), (3, 2)),
+    ((0, 0), (4, 2)),
+    ((0, 2), (4, 0)),
+    ((1, 1), (3, 1)),
+    ((2, 0), (2, 2)),
+]
+
+
+def binary_grid(bits: int = 4, rows: int = 5, columns: int = 3) -> list[list[int]]:
+    """Bit number of every slot, LSB in the centre slot, rows from the bottom."""
+    if (bits, rows, columns) != (4, 5, 3):
+        raise PatternError(f"a binary grid is drawn for 4 bits in 5 by 3 slots, not {bits} bits "
+                           f"in {rows} by {columns}")
+    grid = [[None] * columns for _ in range(rows)]
+    grid[rows // 2][columns // 2] = 0
+    pairs = iter(BINARY_PAIRS)
+    for bit in range(1, bits):
+        for _ in range(2 ** (bit - 1)):
+            for row, column in next(pairs):
+                grid[row][column] = bit
+    return grid

@@ -1,0 +1,200 @@
+# ----------------------------------------------------------------------
+# test_bank_bench.py   bank.sp deck and its post script
+# ----------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from chrtile.sizing.bank import unit_capacitance
+
+ROOT   = Path(__file__).resolve().parents[1]
+CASES  = ROOT / "tests" / "cases"
+BENCH  = ROOT / "benches" / "bank.sp"
+CELL   = ROOT / "schematics" / "cap_bank.spice"
+LIMITS = ROOT / "signoff" / "vco_core.limits.toml"
+KIT    = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+FIGURE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
+LIBRARIES = [("cornerMOSlv.lib", "mos_tt"), ("cornerCAP.lib", "cap_typ"), ("cornerRES.lib", "res_typ")]
+
+
+def q_bound():
+    specification = tomllib.loads(LIMITS.read_text())
+    row = next(spec for spec in specification["spec"] if spec["name"] == "bank_q")
+    return row["min"]
+
+
+# ----------------------------------------------------------------------
+# Deck assembly, ngspice and post script runs
+# ----------------------------------------------------------------------
+
+def without_end(lines):
+    return "\n".join(line for line in lines if line.strip().lower() != ".end")
+
+
+def bank_cell():
+    return without_end(CELL.read_text().splitlines())
+
+
+def run_deck(folder, cell):
+    osdi = [KIT / "osdi" / name for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    init = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in osdi]
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+
+    models = "\n".join(f".lib {KIT / 'models' / name} {section}" for name, section in LIBRARIES)
+    body = without_end(BENCH.read_text().splitlines()[1:])
+    deck = folder / "run.sp"
+    deck.write_text(f"* bank test\n{models}\n.temp 27\n.param vdd=1.2\n{cell}\n{body}\n.end\n")
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
+                          env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
+    log = folder / "run.log"
+    log.write_text(done.stdout + done.stderr)
+    return done.returncode, log
+
+
+def run_post(*arguments, env=None):
+    done = subprocess.run([sys.executable, "-m", "chrtile.benches.bank", *map(str, arguments)],
+                          cwd=ROOT, capture_output=True, text=True, env=env or dict(os.environ))
+    return done.returncode, done.stdout, done.stderr
+
+
+def figures(text):
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match[1]] = float(match[2])
+    return found
+
+
+def post_figures(log):
+    code, out, err = run_post(log)
+    assert code == 0, err
+    return figures(out)
+
+
+# ----------------------------------------------------------------------
+# Post script on synthetic logs
+# ----------------------------------------------------------------------
+
+def test_q_just_under_bound():
+    bound = q_bound()
+    found = post_figures(CASES / "bank_q_under.log")
+    assert found["q_bankcap"] == pytest.approx(bound - 0.01, abs=1e-9)
+    assert found["q_bankcap"] < bound
+    assert found["q_worst_code"] == 15
+
+
+def test_q_just_over_bound():
+    bound = q_bound()
+    found = post_figures(CASES / "bank_q_over.log")
+    assert found["q_bankcap"] == pytest.approx(bound + 0.01, abs=1e-9)
+    assert found["q_worst_code"] == 15
+
+
+@pytest.mark.parametrize("case, worst, runner_up", [("least_low", 2, 13), ("least_high", 13, 2)])
+def test_least_q_both_orders(case, worst, runner_up):
+    found = post_figures(CASES / f"bank_{case}.log")
+    assert found["q_worst_code"] == worst
+    assert found["q_bankcap"] == pytest.approx(33)
+    assert found[f"q_code_{runner_up}"] == pytest.approx(34)
+
+
+def test_code_zero_not_picked():
+    found = post_figures(CASES / "bank_code0_lowest.log")
+    assert found["q_code_0"] == pytest.approx(5)
+    assert found["q_worst_code"] != 0
+    assert found["q_bankcap"] > found["q_code_0"]
+    assert len([name for name in found if name.startswith("q_code_")]) == 16
+
+
+def test_capacitance_figures():
+    found = post_figures(CASES / "bank_steps.log")
+    assert found["c_off_ff"] == pytest.approx(100)
+    assert found["c_node_ff_8"] == pytest.approx(174)
+    assert [found[f"c_bit_ff_{bit}"] for bit in range(4)] == pytest.approx([10, 20, 40, 74])
+    assert found["c_least_step_ff"] == pytest.approx(4)
+    assert found["c_greatest_step_ff"] == pytest.approx(16)
+    assert found["c_node_mismatch_ff"] == pytest.approx(3)
+
+
+def test_log_from_signoff_dir(tmp_path):
+    (tmp_path / "run.log").write_text((CASES / "bank_q_over.log").read_text())
+    code, out, err = run_post(env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    assert code == 0, err
+    assert figures(out)["q_worst_code"] == 15
+
+
+@pytest.mark.parametrize("case, message", [
+    ("missing_code",  "no line for code 7"),
+    ("repeated_code", "code 7 appears twice"),
+    ("garbled",       "cannot be read"),
+    ("nan",           "im_z is nan"),
+    ("re_zero",       "Re(Z) of code 6 is 0.0 ohm"),
+    ("re_negative",   "Re(Z) of code 6 is -0.1 ohm"),
+])
+def test_bad_log_fails(case, message):
+    code, out, err = run_post(CASES / f"bank_{case}.log")
+    assert code != 0
+    assert message in err
+    assert not figures(out)
+
+
+def test_missing_log_fails(tmp_path):
+    code, out, err = run_post(tmp_path / "run.log")
+    assert code != 0
+    assert "no bench log" in err
+    assert not figures(out)
+
+    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
+    code, out, err = run_post(env=environment)
+    assert code != 0
+    assert not figures(out)
+
+
+# ----------------------------------------------------------------------
+# Deck on the schematic at typical
+# ----------------------------------------------------------------------
+
+def test_typical_schematic(tmp_path):
+    code, log = run_deck(tmp_path, bank_cell())
+    assert code == 0, log.read_text()
+    found = post_figures(log)
+
+    assert len([name for name in found if name.startswith("q_code_")]) == 16
+    assert 20 < found["q_bankcap"] < 80
+    capacitance = [found[f"c_node_ff_{code}"] for code in range(16)]
+    assert capacitance == sorted(capacitance)
+    assert found["c_least_step_ff"] > 0
+
+    # With every switch on, each node sees the fifteen units of its side.
+    assert found["c_node_ff_15"] == pytest.approx(15e15 * unit_capacitance("typical"), rel=0.05)
+
+
+@pytest.mark.parametrize("cell, message", [
+    ("missing", "unknown subckt"),
+    ("garbled", "too few nodes"),
+    ("truncated", "Mismatch of .subckt ... .ends"),
+])
+def test_broken_schematic_fails(tmp_path, cell, message):
+    text = bank_cell()
+    if cell == "missing":
+        text = ""
+    elif cell == "garbled":
+        text = text.replace("XS3  SP3 B3 SN3 VSS", "XS3  SP3 B3")
+        assert text != bank_cell()
+    elif cell == "truncated":
+        text = "\n".join(text.splitlines()[:20])
+
+    code, log = run_deck(tmp_path, text)
+    assert code != 0
+    assert message in log.read_text()
+
+    code, out, err = run_post(log)
+    assert code != 0
+    assert not figures(out)
