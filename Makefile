@@ -5,7 +5,7 @@
 PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup layout signoff pair-op test clean
+.PHONY: setup layout signoff centroid pair-op test clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -e .
@@ -17,6 +17,16 @@ signoff: layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "open items (signoff/pending):"; grep -v '^#' signoff/pending | grep -v '^ *$$' || true; \
 	exit $$status
+
+centroid: layout
+	$(PYTHON) -m chrtile.checks.centroid build/gds/cross_pair.gds --top cross_pair \
+	    --group XM1=cross_pair_unit_m1 --group XM2=cross_pair_unit_m2 --dummy cross_pair_dummy
+	@for side in p n; do \
+	    $(PYTHON) -m chrtile.checks.centroid build/gds/cap_bank.gds --top cap_bank --recognition MIM \
+	        --group bit0=cap_bank_$${side}_bit0 --group bit1=cap_bank_$${side}_bit1 \
+	        --group bit2=cap_bank_$${side}_bit2 --group bit3=cap_bank_$${side}_bit3 \
+	        --dummy cap_bank_$${side}_dummy || exit 1; \
+	done
 
 pair-op: layout
 	signoff sim signoff/vco_core.toml pair_op

@@ -44,7 +44,7 @@ The findings, their fixes and the test or run that will hold each fix are given 
      - In a 4 by 4 grid the centre falls on a slot corner, so a lone LSB unit lies half a pitch (about 2 um) off against the 5 nm tolerance. Every binary array fails the centroid check.
      - high
      - Each side of the bank uses a 3 by 5 grid with the LSB in the centre slot and seven point-symmetric pairs for bits 1 to 3, inside a ring of dummies.
-     - The centroid check in tests/test_centroid.py, on cross_pair in step 1. On cap_bank it is not built yet (cap bank step).
+     - The centroid check in tests/test_centroid.py, on cross_pair in step 1. On cap_bank (`make centroid` and tests/test_cap_bank.py) every bit of both grids lies 0 nm from its array centre, one bit-3 unit moved by 45 nm fails the check and one moved by 40 nm sits on the limit. The cap_array of the primitive set is not built yet.
    * - DR-4
      - Removing one MSB unit shrinks the step from code 7 to code 8 to about 0.2 step. That widens the overlap and leaves the least overlap unchanged, and monotonic (about 70 MHz) and bands_low also pass, so the fault is never caught.
      - high
@@ -121,3 +121,24 @@ A second reading of the plan found the three cases in Table 2. The frequencies o
      - medium
      - One table of I1 and I2 per code is used by every bench and by the Verilog-A band table, and the datasheet states it as the permitted setting.
      - Not built yet. Held by the rows that the benches measure, unbuilt:vco_core:cell/tail_mirror, unbuilt:vco_core:view/veriloga and unbuilt:vco_core:doc/datasheet.
+
+------------------------------
+4  Cases from the bank layout
+------------------------------
+
+The extraction of cap_bank found the case in Table 3. Its figures come from `signoff run signoff/vco_core.toml` on the "rc" extraction at typical, and the band edge from hand arithmetic on the budget of chrtile architecture, Section 2.4.
+
+.. list-table:: Table 3. Cases from the bank layout
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Planned handling
+     - State
+   * - DR-16
+     - The extracted bank holds 168.1 fF per node with every bit off, against 108 fF in the budget, and switches 61.5 fF against 87.5 fF. With the other shares of the budget (varactor 6 fF, extracted pair 63.7 fF, mirror 10 fF, inductor 10 fF, wiring 20 fF) the top of the band holds 277.8 fF per node, which puts the highest frequency near 30.4 GHz, below the specification's bands_high limit of 33.62 GHz. The excess lies in the SP to SN coupling of the switch stripes (4.8 fF a unit, counted twice), in the lanes from the grids to the switches (about 4.4 fF a unit to VSS) and in 16.9 fF from each tank node to VSS.
+     - high
+     - None in this step, because every change found so far trades the 1.7 % margin of bank_q at the slow corner. The budget must be rebuilt before the core is laid out. The candidates are shorter lanes with the switches nearer their units, fewer metals on the lanes, and more space between the switch stripes.
+     - Open. Held by vco_core:spec:bands_high and the band rows, which the core step measures.

@@ -36,6 +36,8 @@ LAYERS = {
     "Vmim":       (129, 0),
     "TopVia2":    (133, 0),
     "TopMetal2":  (134, 0),
+    "SalBlock":   (28, 0),
+    "PolyRes":    (128, 0),
 }
 
 # Port pins and labels sit on the metal's pin (2) and text (25) datatypes.
@@ -90,24 +92,8 @@ RULES = {
     "Vn.c1":   0.05,    # Metal(n) end cap enclosure of Via(n)
     "Vn.b1":   0.29,    # Via1 to Via4 space, one way, in arrays over 3 by 3
     "LU.b":    20.0,    # N+Activ in PWell to the nearest substrate tie
-}
 
-# ----------------------------------------------------------------------
-# Devices
-# ----------------------------------------------------------------------
-
-NMOS = "sg13_lv_nmos"
-PMOS = "sg13_lv_pmos"
-FINGER_WIDTH_RANGE = (0.15, 10.0)
-LENGTH_RANGE = (0.13, 10.0)
-
-# Gate recognition of the centroid check and the peer comparison
-GATE_LAYERS = ("Activ", "GatPoly")
-
-# ----------------------------------------------------------------------
-# MIM capacitor, TopVia1 and TopMetal1
-# ----------------------------------------------------------------------
-RULES.update({
+    # MIM capacitor, TopVia1 and TopMetal1
     "MIM.a":   1.14,    # MIM width
     "MIM.b":   0.60,    # MIM space
     "MIM.c":   0.60,    # Metal5 enclosure of MIM
@@ -121,12 +107,8 @@ RULES.update({
     "TV1.d":   0.42,    # TopMetal1 enclosure of TopVia1
     "TM1.a":   1.64,    # TopMetal1 width
     "TM1.b":   1.64,    # TopMetal1 space or notch
-})
 
-# ----------------------------------------------------------------------
-# rppd poly resistor, SalBlock and EXTBlock
-# ----------------------------------------------------------------------
-RULES.update({
+    # rppd resistor, SalBlock and EXTBlock
     "Rppd.a":  0.50,    # rppd GatPoly width
     "Rppd.b":  0.18,    # pSD enclosure of rppd GatPoly
     "Rppd.c":  0.20,    # SalBlock space to Cont, exact
@@ -134,16 +116,8 @@ RULES.update({
     "Rppd.e":  0.50,    # SalBlock length over rppd
     "Sal.c":   0.20,    # SalBlock extension over GatPoly
     "EXTB.c":  0.31,    # EXTBlock space to pSD
-})
-LAYERS.update({
-    "SalBlock":   (28, 0),
-    "PolyRes":    (128, 0),
-})
 
-# ----------------------------------------------------------------------
-# NWell, PMOS implant and well ties
-# ----------------------------------------------------------------------
-RULES.update({
+    # NWell, PMOS implant and well ties
     "NW.a":    0.62,    # NWell width
     "NW.b":    0.62,    # NWell space or notch, same net
     "NW.c":    0.31,    # NWell enclosure of P+Activ
@@ -162,4 +136,16 @@ RULES.update({
     "LU.a":    20.0,    # P+Activ in NWell to the nearest NWell tie
     "LU.d":    6.0,     # NWell tie Activ beyond its last Cont
     "LU.d1":   6.0,     # substrate tie Activ beyond its last Cont
-})
+}
+
+# ----------------------------------------------------------------------
+# Devices
+# ----------------------------------------------------------------------
+
+NMOS = "sg13_lv_nmos"
+PMOS = "sg13_lv_pmos"
+FINGER_WIDTH_RANGE = (0.15, 10.0)
+LENGTH_RANGE = (0.13, 10.0)
+
+# Gate recognition of the centroid check and the peer comparison
+GATE_LAYERS = ("Activ", "GatPoly")

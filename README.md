@@ -7,6 +7,7 @@ The cells signed off so far are listed below.
 | Cell | Kit | Contents |
 |---|---|---|
 | cross_pair | SG13G2 | two sg13_lv_nmos of 15 um (8 fingers of 1.875 um, L = 0.13 um) cross-coupled in a cross-quad, end dummies, closed ptap guard ring (doc/cross_pair.rst) |
+| cap_bank | SG13G2 | four-bit switched bank of 2.9 um cap_cmim units in two mirrored 3 by 5 common-centroid grids with dummy rings, unit switches of 31.6 um, rppd bias resistors and bit inverters in a ptap guard ring (doc/cap_bank.rst) |
 
 Everything that is not built or not met yet is listed in signoff/pending, which CI prints.
 
@@ -19,7 +20,7 @@ The machine needs the IHP SG13G2 kit under $PDK_ROOT, KLayout, Magic, Netgen, ng
 
 `make signoff` writes build/gds/CELL.gds for every cell and runs `signoff run` on every configuration in signoff/. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-`make layout` alone writes the layouts, and `python3 -m chrtile.build cross_pair` writes one cell. `make pair-op` prints the operating point of the extracted pair at the three corners.
+`make layout` alone writes the layouts, and `python3 -m chrtile.build cross_pair` writes one cell. `make pair-op` prints the operating point of the extracted pair at the three corners, and `make centroid` runs the centroid check on every matched array.
 
 ## 2. Sign-off
 
@@ -31,7 +32,7 @@ The project's own checks read the drawn GDS. They are listed below.
 
 | Check | Command |
 |---|---|
-| common centroid, every group within 5 nm of the array centre | `python3 -m chrtile.checks.centroid GDS --top CELL --group NAME=UNITCELL ...` |
+| common centroid, every group within 5 nm of the array centre | `python3 -m chrtile.checks.centroid GDS --top CELL --group NAME=UNITCELL ...` (`make centroid` for cross_pair and both grids of cap_bank, on MIM) |
 | drawn sg13_lv_nmos against the kit's SG13_dev PCell | `python3 -m chrtile.checks.peer` |
 
 ## 4. Layout of the repository
@@ -40,7 +41,7 @@ The project's own checks read the drawn GDS. They are listed below.
 |---|---|
 | chrtile/ | kits, drawing, placement, cells, checks |
 | schematics/ | SPICE schematics of every cell |
-| benches/ | ngspice decks run by sign-off |
+| benches/ | ngspice decks run by sign-off; their post scripts are in chrtile/benches |
 | signoff/ | configurations, locked limits and the pending list |
 | doc/ | design review table and method notes |
 | tests/ | pytest tests, tests/cases for inputs written here, tests/fixtures for files from elsewhere |
