@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------
 
 import os
-import re
 import subprocess
 import sys
 import tomllib
@@ -12,14 +11,13 @@ from pathlib import Path
 import pytest
 
 from chrtile.sizing.bank import unit_capacitance
+from chrtile.spice import figures, models, run_ngspice
 
 ROOT   = Path(__file__).resolve().parents[1]
 CASES  = ROOT / "tests" / "cases"
 BENCH  = ROOT / "benches" / "bank.sp"
 CELL   = ROOT / "schematics" / "cap_bank.spice"
 LIMITS = ROOT / "signoff" / "vco_core.limits.toml"
-KIT    = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-FIGURE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 LIBRARIES = [("cornerMOSlv.lib", "mos_tt"), ("cornerCAP.lib", "cap_typ"), ("cornerRES.lib", "res_typ")]
 
 
@@ -42,34 +40,18 @@ def bank_cell():
 
 
 def run_deck(folder, cell):
-    osdi = [KIT / "osdi" / name for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
-    init = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in osdi]
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
-
-    models = "\n".join(f".lib {KIT / 'models' / name} {section}" for name, section in LIBRARIES)
+    libraries = "\n".join(f".lib {models() / name} {section}" for name, section in LIBRARIES)
     body = without_end(BENCH.read_text().splitlines()[1:])
-    deck = folder / "run.sp"
-    deck.write_text(f"* bank test\n{models}\n.temp 27\n.param vdd=1.2\n{cell}\n{body}\n.end\n")
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
-                          env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
+    code, text = run_ngspice(folder, f"* bank test\n{libraries}\n.temp 27\n.param vdd=1.2\n{cell}\n{body}\n.end\n")
     log = folder / "run.log"
-    log.write_text(done.stdout + done.stderr)
-    return done.returncode, log
+    log.write_text(text)
+    return code, log
 
 
 def run_post(*arguments, env=None):
     done = subprocess.run([sys.executable, "-m", "chrtile.benches.bank", *map(str, arguments)],
                           cwd=ROOT, capture_output=True, text=True, env=env or dict(os.environ))
     return done.returncode, done.stdout, done.stderr
-
-
-def figures(text):
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            found[match[1]] = float(match[2])
-    return found
 
 
 def post_figures(log):

@@ -170,6 +170,12 @@ def test_missing_device_is_refused(tmp_path):
         cap_bank.build(schematic=path)
 
 
+def test_unequal_inverters_are_refused(tmp_path):
+    path = _schematic(tmp_path, "XIP2 NB2 B2 VDD VDD sg13_lv_pmos w=1u", "XIP2 NB2 B2 VDD VDD sg13_lv_pmos w=2u")
+    with pytest.raises(DrawError, match="XIP2"):
+        cap_bank.build(schematic=path)
+
+
 def test_wrong_ports_are_refused(tmp_path):
     path = _schematic(tmp_path, ".subckt cap_bank OUTP OUTN B0 B1 B2 B3 VDD VSS",
                       ".subckt cap_bank OUTP OUTN B0 B1 B2 B3 VSS VDD")

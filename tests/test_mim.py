@@ -3,10 +3,6 @@
 # ----------------------------------------------------------------------
 
 import math
-import os
-import re
-import subprocess
-from pathlib import Path
 
 import klayout.db as kdb
 import pytest
@@ -14,9 +10,10 @@ import pytest
 from chrtile.draw.canvas import Canvas, DrawError, new_layout
 from chrtile.draw.mim import cmim_capacitance, cmim_parts, cmim_side_for, draw_cmim
 from chrtile.kits import get_kit
+from chrtile.spice import figures, models, run_ngspice
 
 KIT     = get_kit("sg13g2")
-MODELS  = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+MODELS  = models()
 LIBRARY = {"typical": "cap_typ", "slow": "cap_wcs", "fast": "cap_bcs"}
 UNIT    = 13.1e-15
 
@@ -39,21 +36,17 @@ def _um(value):
 # ----------------------------------------------------------------------
 
 def simulated(folder, width, length, corner):
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n")
-    deck = folder / "cmim.sp"
-    deck.write_text(f"* cap_cmim at 1 GHz\n"
-                    f".lib {MODELS / 'cornerCAP.lib'} {LIBRARY[corner]}\n"
-                    f".temp 27\n"
-                    f"v1 plus 0 dc 0 ac 1\n"
-                    f"xc1 plus 0 cap_cmim w={width}u l={length}u\n"
-                    f".control\nac lin 1 1e9 1e9\n"
-                    f"let farads = -imag(i(v1)) / (2 * pi * 1e9)\nprint farads\n.endc\n.end\n")
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
-                          env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
-    assert done.returncode == 0, done.stdout + done.stderr
-    match = re.search(r"^farads\s*=\s*([-+0-9.eE]+)", done.stdout, re.MULTILINE)
-    assert match, done.stdout
-    return float(match[1])
+    code, text = run_ngspice(folder, f"* cap_cmim at 1 GHz\n"
+                                     f".lib {MODELS / 'cornerCAP.lib'} {LIBRARY[corner]}\n"
+                                     f".temp 27\n"
+                                     f"v1 plus 0 dc 0 ac 1\n"
+                                     f"xc1 plus 0 cap_cmim w={width}u l={length}u\n"
+                                     f".control\nac lin 1 1e9 1e9\n"
+                                     f"let farads = -imag(i(v1)) / (2 * pi * 1e9)\nprint farads\n.endc\n.end\n")
+    assert code == 0, text
+    found = figures(text)
+    assert "farads" in found, text
+    return found["farads"]
 
 
 @pytest.mark.parametrize("width, length, corner", [

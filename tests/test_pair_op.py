@@ -3,21 +3,20 @@
 # ----------------------------------------------------------------------
 
 import math
-import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from chrtile.spice import figures, kit_ngspice, run_ngspice
+
 ROOT   = Path(__file__).resolve().parents[1]
 BENCH  = ROOT / "benches" / "pair_op.sp"
 CELL   = ROOT / "schematics" / "cross_pair.spice"
-KIT    = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+KIT    = kit_ngspice()
 OMEGA  = 2 * math.pi * 30e9
 DEVICE = "@n.xdut.xm{index}.nsg13_lv_nmos[{name}]"
 PROBES = ["ids", "gm", "gds", "rg", "cdd", "cdg", "cgg", "cgd", "cjd", "cgsol", "cgdol"]
-FIGURE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 # ----------------------------------------------------------------------
@@ -38,30 +37,13 @@ def pair_cell(width1="15u", width2="15u"):
     return re.sub(r"(XM2 .*?)w=\S+", rf"\g<1>w={width2}", text)
 
 
-def run_ngspice(folder, cell, body):
-    osdi = sorted((KIT / "osdi").glob("*.osdi"))
-    init = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in osdi]
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
-
+def run_pair(folder, cell, body):
     models = KIT / "models" / "cornerMOSlv.lib"
-    deck = folder / "run.sp"
-    deck.write_text(f"* pair_op test\n.lib {models} mos_tt\n.temp 27\n{cell}\n{body}\n.end\n")
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
-                          env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
-    return done.returncode, done.stdout + done.stderr
-
-
-def figures(text):
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            found[match[1]] = float(match[2])
-    return found
+    return run_ngspice(folder, f"* pair_op test\n.lib {models} mos_tt\n.temp 27\n{cell}\n{body}\n.end\n")
 
 
 def run_bench(folder, cell):
-    code, text = run_ngspice(folder, cell, deck_body(BENCH))
+    code, text = run_pair(folder, cell, deck_body(BENCH))
     assert code == 0, text
     return figures(text)
 
@@ -73,7 +55,7 @@ def run_probes(folder, cell, volts):
             lines.append(f"let m{index}_{name} = {DEVICE.format(index=index, name=name)}")
             lines.append(f"print m{index}_{name}")
     lines.append(".endc")
-    code, text = run_ngspice(folder, cell, "\n".join(lines))
+    code, text = run_pair(folder, cell, "\n".join(lines))
     assert code == 0, text
     found = figures(text)
     return [{name: found[f"m{index}_{name}"] for name in PROBES} for index in (1, 2)]
@@ -163,14 +145,14 @@ def test_pair_just_inside_sweep(tmp_path):
 
 
 def test_pair_just_past_sweep_fails(tmp_path):
-    code, text = run_ngspice(tmp_path, pair_cell("3.25u", "3.25u"), deck_body(BENCH))
+    code, text = run_pair(tmp_path, pair_cell("3.25u", "3.25u"), deck_body(BENCH))
     assert code != 0
     assert "Error: the pair does not carry 2.5 mA" in text
     assert not figures(text)
 
 
 def test_missing_cell_fails(tmp_path):
-    code, text = run_ngspice(tmp_path, "", deck_body(BENCH))
+    code, text = run_pair(tmp_path, "", deck_body(BENCH))
     assert code != 0
     assert "unknown subckt" in text
     assert not figures(text)
@@ -178,7 +160,7 @@ def test_missing_cell_fails(tmp_path):
 
 def test_garbled_cell_fails(tmp_path):
     cell = pair_cell().replace("XM2 OUTN OUTP VSS VSS", "XM2 OUTN OUTP")
-    code, text = run_ngspice(tmp_path, cell, deck_body(BENCH))
+    code, text = run_pair(tmp_path, cell, deck_body(BENCH))
     assert code != 0
     assert "too few nodes" in text
     assert not figures(text)

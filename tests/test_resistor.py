@@ -3,10 +3,6 @@
 # ----------------------------------------------------------------------
 
 import math
-import os
-import re
-import subprocess
-from pathlib import Path
 
 import klayout.db as kdb
 import pytest
@@ -14,9 +10,10 @@ import pytest
 from chrtile.draw.canvas import Canvas, DrawError, new_layout
 from chrtile.draw.resistor import draw_rppd, rppd_length_for, rppd_resistance
 from chrtile.kits import get_kit
+from chrtile.spice import figures, models, run_ngspice
 
 KIT     = get_kit("sg13g2")
-MODELS  = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+MODELS  = models()
 LIBRARY = {"typical": "res_typ", "slow": "res_wcs", "fast": "res_bcs"}
 BANK    = (0.5, 21.575)
 
@@ -154,24 +151,16 @@ def test_bad_model_input_is_refused(call, message):
 # ----------------------------------------------------------------------
 
 def ngspice_resistance(folder, width, length, corner):
-    osdi = sorted((MODELS / "osdi").glob("*.osdi"))
-    init = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in osdi]
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
-
-    deck = folder / "rppd.sp"
-    deck.write_text(
-        f"* rppd resistance test\n"
-        f".lib {MODELS / 'models' / 'cornerRES.lib'} {LIBRARY[corner]}\n"
-        f".temp 27\n"
-        f"xr1 a 0 0 rppd w={width}u l={length}u\n"
-        f"va a 0 dc 0.01\n"
-        f".control\nop\nlet ohms = -0.01 / i(va)\nprint ohms\n.endc\n.end\n")
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
-                          env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
-    assert done.returncode == 0, done.stdout + done.stderr
-    found = re.search(r"^ohms\s*=\s*([-+0-9.eE]+)", done.stdout, re.MULTILINE)
-    assert found, done.stdout + done.stderr
-    return float(found[1])
+    code, text = run_ngspice(folder, f"* rppd resistance test\n"
+                                     f".lib {MODELS / 'cornerRES.lib'} {LIBRARY[corner]}\n"
+                                     f".temp 27\n"
+                                     f"xr1 a 0 0 rppd w={width}u l={length}u\n"
+                                     f"va a 0 dc 0.01\n"
+                                     f".control\nop\nlet ohms = -0.01 / i(va)\nprint ohms\n.endc\n.end\n")
+    assert code == 0, text
+    found = figures(text)
+    assert "ohms" in found, text
+    return found["ohms"]
 
 
 @pytest.mark.parametrize("width, length, corner", [

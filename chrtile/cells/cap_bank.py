@@ -7,6 +7,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from chrtile.cells import write_gds
 from chrtile.cells.inverter import draw_inverter
 from chrtile.draw.canvas import Canvas, DrawError, new_layout
 from chrtile.draw.mim import Cmim, draw_cmim
@@ -92,7 +93,7 @@ class BankSizes:
     inverter_length: float
 
 
-def _binary(devices, name, bit, value, expected):
+def _binary(name, bit, value, expected):
     if abs(value - expected) > 1e-6 * max(1.0, abs(expected)):
         raise DrawError(f"{CELL}: {name}{bit} is {value:g}, not {expected:g} for bit {bit}")
 
@@ -110,16 +111,20 @@ def _sizes(kit: Kit, devices) -> BankSizes:
             cap = devices[f"{side}{bit}"]
             if (cap.width, cap.length) != (unit_cap.width, unit_cap.length):
                 raise DrawError(f"{CELL}: {side}{bit} is not the unit capacitor")
-            _binary(devices, side, bit, cap.multiplier, weight)
+            _binary(side, bit, cap.multiplier, weight)
         switch = devices[f"XS{bit}"]
-        _binary(devices, "XS", bit, switch.width, weight * unit_switch.width)
-        _binary(devices, "XS", bit, switch.fingers, weight * unit_switch.fingers)
+        _binary("XS", bit, switch.width, weight * unit_switch.width)
+        _binary("XS", bit, switch.fingers, weight * unit_switch.fingers)
         if switch.length != unit_switch.length or switch.multiplier != 1:
             raise DrawError(f"{CELL}: XS{bit} must have the unit's length and m=1")
         for side in ("XRP", "XRN"):
             part = devices[f"{side}{bit}"]
             if (part.width, part.length) != (resistor.width, resistor.length):
                 raise DrawError(f"{CELL}: {side}{bit} differs from XRP0")
+        for side in ("XIN", "XIP"):
+            part, first = devices[f"{side}{bit}"], devices[f"{side}0"]
+            if (part.width, part.length, part.fingers) != (first.width, first.length, first.fingers):
+                raise DrawError(f"{CELL}: {side}{bit} differs from {side}0")
     dummy = devices["XCD"]
     if (dummy.width, dummy.length) != (unit_cap.width, unit_cap.length):
         raise DrawError(f"{CELL}: XCD is not the unit capacitor")
@@ -304,10 +309,10 @@ def build(kit: Kit = None, schematic: Path = None) -> tuple[kdb.Layout, kdb.Cell
     layout = new_layout(kit)
     top = layout.create_cell(CELL)
     canvas = Canvas(layout, top, kit)
-    unit_cells = {side: {bit: _unit_cell(layout, kit, GROUPS[side][f"bit{bit}"], sizes)[0] for bit in range(BITS)}
-                  for side in SIDES}
-    cmim = _unit_cell(new_layout(kit), kit, "probe", sizes)[1]
-    top_half = kit.snap(cmim.top[2])
+    units = {(side, bit): _unit_cell(layout, kit, GROUPS[side][f"bit{bit}"], sizes)
+             for side in SIDES for bit in range(BITS)}
+    unit_cells = {side: {bit: units[side, bit][0] for bit in range(BITS)} for side in SIDES}
+    top_half = kit.snap(units["p", 0][1].top[2])
     dummy_cells = {side: _dummy_cell(layout, kit, DUMMY_CELLS[side], sizes) for side in SIDES}
     plate = kit.snap(sizes.cap_width / 2 + kit.rule("MIM.c"))
 
@@ -480,8 +485,4 @@ def _grow(box, other):
 
 
 def write(path: Path, kit: Kit = None) -> Path:
-    layout, top, _ = build(kit)
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(path))
-    return path
+    return write_gds(build, path, kit)

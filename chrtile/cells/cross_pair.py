@@ -6,6 +6,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from chrtile.cells import write_gds
 from chrtile.draw.canvas import Canvas, DrawError, new_layout
 from chrtile.draw.mos import draw_diffusion, draw_dummy_gate, draw_gate_unit, row_geometry, stripe_width
 from chrtile.draw.ring import Ring, band_width, ptap_ring
@@ -213,8 +214,4 @@ def build(kit: Kit = None, schematic: Path = None) -> tuple[kdb.Layout, kdb.Cell
 
 
 def write(path: Path, kit: Kit = None) -> Path:
-    layout, top, _ = build(kit)
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(path))
-    return path
+    return write_gds(build, path, kit)

@@ -4,9 +4,7 @@
 
 import math
 import numbers
-import os
 import re
-import subprocess
 import tempfile
 from pathlib import Path
 
@@ -14,6 +12,7 @@ from spicelib import SpiceEditor
 
 from chrtile.draw.mim import cmim_capacitance
 from chrtile.netlist import SCHEMATICS, SchematicError, _micron, read_subcircuit
+from chrtile.spice import models, run_ngspice
 
 CELL   = "cap_bank"
 SWITCH = "XS0"
@@ -94,19 +93,9 @@ def unit_capacitance(corner: str = "typical", path=None) -> float:
 # Switch on-resistance by DC sweep
 # ----------------------------------------------------------------------
 
-def _kit() -> Path:
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-
-
 def _run_ngspice(folder: Path, deck: str) -> str:
-    osdi = sorted((_kit() / "osdi").glob("*.osdi"))
-    init = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {file}" for file in osdi]
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
-    (folder / "ron.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "ron.sp"], cwd=folder, capture_output=True, text=True,
-                          env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
-    text = done.stdout + done.stderr
-    if done.returncode != 0:
+    code, text = run_ngspice(folder, deck, "ron.sp")
+    if code != 0:
         raise SizingError(f"ngspice failed on the unit switch sweep:\n{text}")
     return text
 
@@ -121,7 +110,7 @@ def switch_ron(corner: str = "typical", path=None, folder=None) -> float:
     # switch sits in the bank, with source and drain at the same level.
     deck = "\n".join([
         "* unit switch on-resistance",
-        f".lib {_kit() / 'models' / 'cornerMOSlv.lib'} {MOS_CORNERS[corner]}",
+        f".lib {models() / 'cornerMOSlv.lib'} {MOS_CORNERS[corner]}",
         ".temp 27",
         f"xs  drain gate 0 0 sg13_lv_nmos w={switch.width}u l={switch.length}u ng={switch.fingers} m=1",
         f"vg  gate  0 dc {GATE_V}",
