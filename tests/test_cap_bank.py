@@ -136,51 +136,27 @@ def test_guard_ring_is_closed():
     layout, top, rings = cap_bank.build()
     assert [ring.net for ring in rings] == ["VSS"]
     activ = kdb.Region(top.shapes(layout.layer(*KIT.layer("Activ")))).merged()
-    assert [polygon.holes() for polygon in activ.each() if polygon.holes()] == [1]
-    hole = kdb.Region([polygon for polygon in activ.each() if polygon.holes()][0]).holes()
-    switches = activ - kdb.Region([polygon for polygon in activ.each() if polygon.holes()][0])
-    assert switches.count() == 15 and (switches - hole).is_empty()
+    closed = [polygon for polygon in activ.each() if polygon.holes()]
+    assert [polygon.holes() for polygon in closed] == [1]
+    switches = activ - kdb.Region(closed[0])
+    assert switches.count() == 15 and (switches - kdb.Region(closed[0]).holes()).is_empty()
 
 
 # ----------------------------------------------------------------------
 # Refused schematics
 # ----------------------------------------------------------------------
 
-def test_switch_off_the_binary_weight_is_refused(tmp_path):
-    path = _schematic(tmp_path, "w=126.4u l=0.13u ng=16", "w=120u l=0.13u ng=16")
-    with pytest.raises(DrawError, match="XS2"):
-        cap_bank.build(schematic=path)
-
-
-def test_capacitor_count_off_the_binary_weight_is_refused(tmp_path):
-    path = _schematic(tmp_path, "XCN3 OUTN SN3 cap_cmim w=2.9u l=2.9u m=8", "XCN3 OUTN SN3 cap_cmim w=2.9u l=2.9u m=7")
-    with pytest.raises(DrawError, match="XCN3"):
-        cap_bank.build(schematic=path)
-
-
-def test_dummy_count_off_the_ring_is_refused(tmp_path):
-    path = _schematic(tmp_path, "m=40", "m=36")
-    with pytest.raises(DrawError, match="40 drawn dummies"):
-        cap_bank.build(schematic=path)
-
-
-def test_missing_device_is_refused(tmp_path):
-    path = _schematic(tmp_path, "XRN2 SN2 NB2 VSS rppd w=0.5u l=21.575u m=1\n", "")
-    with pytest.raises(DrawError, match="XRN2"):
-        cap_bank.build(schematic=path)
-
-
-def test_unequal_inverters_are_refused(tmp_path):
-    path = _schematic(tmp_path, "XIP2 NB2 B2 VDD VDD sg13_lv_pmos w=1u", "XIP2 NB2 B2 VDD VDD sg13_lv_pmos w=2u")
-    with pytest.raises(DrawError, match="XIP2"):
-        cap_bank.build(schematic=path)
-
-
-def test_wrong_ports_are_refused(tmp_path):
-    path = _schematic(tmp_path, ".subckt cap_bank OUTP OUTN B0 B1 B2 B3 VDD VSS",
-                      ".subckt cap_bank OUTP OUTN B0 B1 B2 B3 VSS VDD")
-    with pytest.raises(DrawError, match="ports"):
-        cap_bank.build(schematic=path)
+@pytest.mark.parametrize("old, new, message", [
+    ("w=126.4u l=0.13u ng=16", "w=120u l=0.13u ng=16", "XS2"),
+    ("XCN3 OUTN SN3 cap_cmim w=2.9u l=2.9u m=8", "XCN3 OUTN SN3 cap_cmim w=2.9u l=2.9u m=7", "XCN3"),
+    ("m=40", "m=36", "40 drawn dummies"),
+    ("XRN2 SN2 NB2 VSS rppd w=0.5u l=21.575u m=1\n", "", "XRN2"),
+    ("XIP2 NB2 B2 VDD VDD sg13_lv_pmos w=1u", "XIP2 NB2 B2 VDD VDD sg13_lv_pmos w=2u", "XIP2"),
+    (".subckt cap_bank OUTP OUTN B0 B1 B2 B3 VDD VSS", ".subckt cap_bank OUTP OUTN B0 B1 B2 B3 VSS VDD", "ports"),
+])
+def test_schematic_off_the_bank_is_refused(tmp_path, old, new, message):
+    with pytest.raises(DrawError, match=message):
+        cap_bank.build(schematic=_schematic(tmp_path, old, new))
 
 
 def test_missing_schematic_fails(tmp_path):
