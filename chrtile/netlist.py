@@ -2,6 +2,7 @@
 # netlist.py   device sizes read from hand-written schematics
 # ----------------------------------------------------------------------
 
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -74,3 +75,22 @@ def read_subcircuit(cell: str, path: Path = None) -> tuple[list[str], dict[str, 
         except (KeyError, ValueError) as error:
             raise SchematicError(f"{cell}: device {name} has no readable size ({error})") from None
     return ports, devices
+
+
+def logical_lines(text: str, title: bool = False) -> list[tuple[int, str]]:
+    """(first line number, line) with '+' continuations joined and comments dropped.
+
+    With title, the first line is the deck's title, as ngspice reads it, and is skipped.
+    """
+    lines = []
+    for number, raw in enumerate(text.splitlines(), start=1):
+        if title and number == 1:
+            continue
+        line = re.split(r";|\s\$|//", raw, maxsplit=1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
+        else:
+            lines.append((number, line))
+    return lines

@@ -19,7 +19,7 @@ The review worked concrete failing cases against the specification and against t
 2  Findings
 -----------
 
-The findings, their fixes and the test or run that will hold each fix are given in Table 1. An item marked step 1 belongs to the present step. Every other item is not built yet, and the later step that builds it is named.
+The findings, their fixes and the test or run that holds each fix are given in Table 1. Each item names the step that built it, and an item that is not built yet names the later step that will build it.
 
 .. list-table:: Table 1. Findings of the design review
    :header-rows: 1
@@ -34,7 +34,7 @@ The findings, their fixes and the test or run that will hold each fix are given 
      - A pair sized for 10 mS at 1.25 mA needs about 30 um and adds 90 fF per node against the 30 fF planned. Band 0 then tops out near 31 GHz, below the specification's bands_high limit of 33.62 GHz.
      - high
      - The pair devices are about 15 um wide (gm 7.5 mS, start-up margin about 2 at typical and slow). The budget is rebuilt from a simulated 3 fF per um, for a design range of 28.2 to 33.9 GHz and a varactor range of 2 steps.
-     - benches/pair_op.sp reports gm and capacitance per node of the extracted cross_pair at three corners (step 1). With "rc" extraction, `signoff sim signoff/vco_core.toml pair_op` gave 63.7 fF per node and gm of 7.3 mS at typical, so the pair is 8.7 fF over its 55 fF share. The bands_high row on the extracted core is not built yet (benches step).
+     - benches/pair_op.sp reports gm and capacitance per node of the extracted cross_pair at three corners (step 1). With "rc" extraction, `signoff sim signoff/vco_core.toml pair_op` gave 63.7 fF per node and gm of 7.3 mS at typical, so the pair is 8.7 fF over its 55 fF share. In step 3 the core's schematic with every block gave 31.11 to 39.17 GHz at typical (`signoff sim signoff/vco_core.toml bands --schematic --samples 0`). The budget rebuilt from extracted shares (doc/vco_core.rst, Section 6) predicts 28.00 to 31.74 GHz after layout. The top misses the 33.9 GHz design end by 31.4 fF per node, most of it from the bank (DR-16), so the bands_high row stays pending.
    * - DR-2
      - The corner frequency fc in equation 1 was the pair device's drain-noise corner, assumed to be 0.5 MHz. Simulated, it is 20 to 35 MHz, which gives -94 to -97 dBc/Hz and fails the specification's phase_noise limit of -100 dBc/Hz.
      - high
@@ -49,12 +49,12 @@ The findings, their fixes and the test or run that will hold each fix are given 
      - Removing one MSB unit shrinks the step from code 7 to code 8 to about 0.2 step. That widens the overlap and leaves the least overlap unchanged, and monotonic (about 70 MHz) and bands_low also pass, so the fault is never caught.
      - high
      - A new binding row, overlap_ratio, bounds the greatest ratio of overlap to step at 3 (nominal 1), and the fault names spec:overlap_ratio.
-     - The overlap_ratio row and the msb_unit_removed fault. Not built yet (core step and benches step).
+     - The figure greatest_overlap_ratio is printed by chrtile.benches.bands from benches/bands.sp (step 3), with the step taken as the mean fall at the two VTUNE ends. tests/test_bands_post.py picks the greatest ratio in both input orders, and cases just under and over 3. At schematic level it is 0.947, 0.617 and 1.406 at typical, slow and fast. The msb_unit_removed fault is not built yet (core step).
    * - DR-5
      - With the centre tap on VDD the tank nodes sit at 1.2 V and peak at 1.69 V in band 15 and 1.87 V in band 0. The varactor oxide and the drain-to-bulk junctions see more than the 1.6 V that the kit's thin-oxide models allow, and sign-off did not judge device voltages.
      - high
      - The core is top-biased. A PMOS mirror feeds the centre tap, the pair's sources sit on VSS and the tank settles near 0.7 V. The new binding row device_voltage holds the largest terminal-pair voltage to the specification's limit of 1.6 V.
-     - The top-biased topology, with the pair's sources on VSS in the cross_pair schematic (step 1). The device_voltage row is not built yet (benches step).
+     - The top-biased topology, with the pair's sources on VSS in the cross_pair schematic (step 1). In step 3 the figure max_device_v covers every terminal pair of every device in the simulated netlist. At schematic level it is 1.459, 1.463 and 1.448 V at typical, slow and fast, set by the drain and gate of the bank's off bit-2 switch at code 11, whose nodes sit at 1.2 V plus the swing that the unit capacitors pass. A trial with 2.2 mA at every code put the pair's drain-gate voltage at 1.587 V, and the I1 and I2 table keeps codes 0 to 6 at 1.2 and 1.5 mA. The row stays pending until the core is extracted.
    * - DR-6
      - With the inductor inside vco_core, sign-off simulates the project's own extraction, which must match the schematic. Under msb_switch_open it cannot, so spec:monotonic errors instead of failing, and an error is no catch.
      - high
@@ -89,7 +89,7 @@ The findings, their fixes and the test or run that will hold each fix are given 
      - In a schematic-level transient, code 15 read 81 MHz low at a 1 ps step, 19 MHz low at 0.5 ps and 2 MHz low at 0.2 ps. A coarse step would eat the coverage margin.
      - medium
      - The transient step is at most 0.5 ps. The error nearly cancels in the step and overlap figures, and it is stated in the datasheet.
-     - One run at 0.2 ps and one at 0.5 ps on the extracted core, with both recorded. Not built yet (benches step).
+     - benches/bands.sp runs at a step of at most 0.5 ps (step 3). At schematic level, code 15 at VTUNE = 0 V reads 31.112 GHz at 0.5 ps and 31.133 GHz at 0.2 ps, 21 MHz low (`python3 -m pytest -s tests/test_bands_second_method.py`). The same comparison on the extracted core is not made yet (core step).
 
 -----------------------------
 3  Cases from a second review
@@ -115,12 +115,12 @@ A second reading of the plan found the three cases in Table 2. The frequencies o
      - Monte Carlo reset. In the bands bench, a reset that re-evaluates the random functions would give each code its own mismatch draw, so a sample would not be one chip.
      - medium
      - The sign-off command writes the sample's seed as an option into the netlist, so every reset draws the same mismatch again. The bands bench will also check that the mismatch value of one device is identical at all sixteen codes.
-     - Already handled by the sign-off command. benches/mc_reset.sp holds cross_pair at 0.77 V and steps a parameter through 16 alterparam and reset cycles. Under `signoff sim signoff/vco_core.toml mc_reset --samples 3`, the XM1 current was 1237.9, 1210.4 and 1229.5 uA in the three samples, and it moved by 0 nA over the 16 cycles of each. The generated deck of sample 1, run in plain ngspice with its seed option deleted, moved by 63 to 78 uA over the same cycles, so the case is real without the option.
+     - Handled by the sign-off command, and checked by the bands bench from step 3: benches/bands.sp prints IBIAS at the operating point of each code, which depends on the mirror diode's mismatch and on no code, and chrtile.benches.bands fails a run in which it spreads by more than 100 uV (ngspice itself spreads it by up to 5 uV). benches/mc_reset.sp holds cross_pair at 0.77 V and steps a parameter through 16 alterparam and reset cycles. Under `signoff sim signoff/vco_core.toml mc_reset --samples 3`, the XM1 current was 1237.9, 1210.4 and 1229.5 uA in the three samples, and it moved by 0 nA over the 16 cycles of each. The generated deck of sample 1, run in plain ngspice with its seed option deleted, moved by 63 to 78 uA over the same cycles, so the case is real without the option.
    * - 3
      - Current-leg setting per code. I1 and I2 have no table per code, so the rows could pass at different settings of the switched legs.
      - medium
      - One table of I1 and I2 per code is used by every bench and by the Verilog-A band table, and the datasheet states it as the permitted setting.
-     - Not built yet. Held by the rows that the benches measure, unbuilt:vco_core:cell/tail_mirror, unbuilt:vco_core:view/veriloga and unbuilt:vco_core:doc/datasheet.
+     - The table is benches/legs.spice (step 3), which sign-off adds to every bench. tests/test_legs.py refuses a bench that sets I1 or I2 other than through the table, and chrtile.benches.bands refuses a run whose applied I1 and I2 differ from it. The Verilog-A band model and the core's full datasheet are not built yet. Held by unbuilt:vco_core:cell/tail_mirror, unbuilt:vco_core:view/veriloga and unbuilt:vco_core:doc/datasheet.
 
 ------------------------------
 4  Cases from the bank layout
@@ -141,4 +141,4 @@ The extraction of cap_bank found the case in Table 3. Its figures come from `sig
      - The extracted bank holds 168.1 fF per node with every bit off, against 108 fF in the budget, and switches 61.5 fF against 87.5 fF. With the other shares of the budget (varactor 6 fF, extracted pair 63.7 fF, mirror 10 fF, inductor 10 fF, wiring 20 fF) the top of the band holds 277.8 fF per node, which puts the highest frequency near 30.4 GHz, below the specification's bands_high limit of 33.62 GHz. The excess lies in the SP to SN coupling of the switch stripes (4.8 fF a unit, counted twice), in the lanes from the grids to the switches (about 4.4 fF a unit to VSS) and in 16.9 fF from each tank node to VSS.
      - high
      - None in this step, because every change found so far trades the 1.7 % margin of bank_q at the slow corner. The budget must be rebuilt before the core is laid out. The candidates are shorter lanes with the switches nearer their units, fewer metals on the lanes, and more space between the switch stripes.
-     - Open. Held by vco_core:spec:bands_high and the band rows, which the core step measures.
+     - Open. Step 3 rebuilt the budget from extracted shares (doc/vco_core.rst, Section 6). The predicted band after layout is 28.00 to 31.74 GHz at typical, with a capacitance ratio of 1.284 against the 1.445 that the design ends need. The extracted bank switches 1.37 times its off capacitance, against 1.80 on the schematic, and it must reach about 1.64 (at most 135.8 fF off and at least 223.2 fF on per node). Even with no fixed capacitance, 1.37 and a varactor of two steps give only 1.41, so no trim and no inductance recovers the ratio. Held by vco_core:spec:bands_high and the band rows.

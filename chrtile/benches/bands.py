@@ -1,0 +1,397 @@
+# ----------------------------------------------------------------------
+# bands.py   band table and figures of vco_core from bands.sp
+# ----------------------------------------------------------------------
+
+import argparse
+import itertools
+import math
+import os
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from spicelib import RawRead
+
+from chrtile.legs import LegTableError, check_applied
+from chrtile.netlist import logical_lines
+
+CODES      = range(16)
+INSTANCE   = "xdut"
+CELL       = "vco_core"
+SETTLE     = 0.75e-9
+MIN_CYCLES = 20
+SAME_DRAW  = 1e-4       # V, IBIAS spread over the codes of one run; ngspice gives 5 uV
+
+# Lines that start with the tag must match LINE in full.
+TAG  = re.compile(r"^\s*bands\s+code\b")
+LINE = re.compile(r"^\s*bands\s+code\s+(\S+)\s+i1_v\s+(\S+)\s+i2_v\s+(\S+)\s+ibias_v\s+(\S+)"
+                  r"\s+points\s+(\S+)\s*$")
+HALF = re.compile(r"^\s*\.param\s+thalf\s*=\s*([0-9.eE+-]+)(n|p)?\s*$", re.IGNORECASE | re.MULTILINE)
+
+# terminal names by model, in netlist order
+TERMINALS = {
+    "sg13_lv_nmos": ("drain", "gate", "source", "bulk"),
+    "sg13_lv_pmos": ("drain", "gate", "source", "bulk"),
+    "cap_cmim":     ("top", "bottom"),
+    "rppd":         ("end1", "end2", "bulk"),
+}
+
+
+class BandsError(ValueError):
+    pass
+
+
+@dataclass
+class Stress:
+    volts:  float
+    device: str
+    pair:   str
+    code:   int
+
+    def __str__(self):
+        return f"{self.volts:.4f} V across {self.pair} of {self.device} at code {self.code}"
+
+
+@dataclass
+class Band:
+    code:         int
+    f_low_hz:     float    # VTUNE at 0 V
+    f_high_hz:    float    # VTUNE at 1.2 V
+    cycles:       tuple
+    power_w:      float
+    amplitude_v:  float
+    stress:       Stress
+
+
+# ----------------------------------------------------------------------
+# Frequency from interpolated zero crossings
+# ----------------------------------------------------------------------
+
+def rising_crossings(time, value):
+    """Times at which value rises through zero, linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    index = np.nonzero((value[:-1] < 0) & (value[1:] >= 0))[0]
+    return time[index] - value[index] * (time[index + 1] - time[index]) / (value[index + 1] - value[index])
+
+
+def frequency(time, value, start, stop):
+    """Frequency (Hz) and whole cycles between the first and last rising crossing in [start, stop]."""
+    crossings = rising_crossings(time, value)
+    crossings = crossings[(crossings >= start) & (crossings <= stop)]
+    cycles = len(crossings) - 1
+    if cycles < 1:
+        return math.nan, max(cycles, 0), crossings
+    return cycles / (crossings[-1] - crossings[0]), cycles, crossings
+
+
+def mean_over(time, value, start, stop):
+    """Time average of value between start and stop, by the trapezoid rule."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise BandsError(f"fewer than two points between {start:.4g} s and {stop:.4g} s")
+    return float(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+# ----------------------------------------------------------------------
+# Devices of the core, from the simulated netlist
+# ----------------------------------------------------------------------
+
+def subcircuits(text):
+    """Ports and X cards of every .subckt in a netlist, by lower-case name."""
+    found, current = {}, None
+    for _, card in logical_lines(text):
+        words = card.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if len(words) < 2:
+                raise BandsError(f"a .subckt line without a name: {card!r}")
+            current = words[1].lower()
+            found[current] = ([w.lower() for w in words[2:] if "=" not in w], [])
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and keyword.startswith("x"):
+            found[current][1].append([w.lower() for w in words if "=" not in w])
+    return found
+
+
+def instance_nets(deck_text, instance=INSTANCE, cell=CELL):
+    """Nets on which the deck's instance of the core sits, in port order."""
+    for _, card in logical_lines(deck_text, title=True):
+        words = [w.lower() for w in card.split() if "=" not in w]
+        if words[0] == instance:
+            if words[-1] != cell:
+                raise BandsError(f"{instance} is an instance of {words[-1]}, not {cell}")
+            return words[1:-1]
+    raise BandsError(f"the deck has no instance {instance} of {cell}")
+
+
+def devices(cells_text, deck_text, instance=INSTANCE, cell=CELL):
+    """Every leaf device under the core's instance, as (path, model, top-level nets)."""
+    library = subcircuits(cells_text)
+    if cell not in library:
+        raise BandsError(f"the simulated netlist holds no subcircuit {cell}")
+
+    found = []
+
+    def walk(name, path, nets):
+        ports, cards = library[name]
+        if len(ports) != len(nets):
+            raise BandsError(f"{path} has {len(nets)} nets for the {len(ports)} ports of {name}")
+        local = dict(zip(ports, nets))
+
+        def net(word):
+            if word in ("0", "gnd"):
+                return "0"
+            return local.get(word, f"{path}.{word}")
+
+        for words in cards:
+            child, model, pins = f"{path}.{words[0]}", words[-1], words[1:-1]
+            if model in library:
+                walk(model, child, [net(pin) for pin in pins])
+            else:
+                found.append((child, model, [net(pin) for pin in pins]))
+
+    top = instance_nets(deck_text, instance, cell)
+    walk(cell, instance, top)
+    if not found:
+        raise BandsError(f"no device found under {instance}")
+    return found
+
+
+def terminal_names(model, count):
+    names = TERMINALS.get(model)
+    if names is None or len(names) != count:
+        return tuple(f"pin{index + 1}" for index in range(count))
+    return names
+
+
+# ----------------------------------------------------------------------
+# One code from its waveform file
+# ----------------------------------------------------------------------
+
+def _trace(raw, name, path):
+    try:
+        return np.asarray(raw.get_trace(name).get_wave(), dtype=float)
+    except Exception:
+        raise BandsError(f"{path} has no trace {name}") from None
+
+
+def read_code(path, code, half, device_list):
+    path = Path(path)
+    if not path.is_file():
+        raise BandsError(f"no waveform file {path}")
+    try:
+        raw = RawRead(str(path), verbose=False)
+    except Exception as error:
+        raise BandsError(f"cannot read {path}: {error}") from None
+
+    time = np.abs(_trace(raw, "time", path))
+    waves = {}
+
+    def wave(net):
+        if net == "0":
+            return np.zeros_like(time)
+        if net not in waves:
+            waves[net] = _trace(raw, f"v({net})", path)
+        return waves[net]
+
+    for net in ("outp", "outn", "vdd"):
+        wave(net)
+    supply = _trace(raw, "i(vdd)", path)
+    for name, values in [("time", time), ("i(vdd)", supply)] + list(waves.items()):
+        if len(values) != len(time) or not np.all(np.isfinite(values)):
+            raise BandsError(f"{path}: trace {name} is short or not finite")
+    # the run ends at twice the half period, within rounding
+    if time[-1] < 2 * half * (1 - 1e-9):
+        raise BandsError(f"{path} ends at {time[-1]:.4g} s, before {2 * half:.4g} s")
+
+    differential = wave("outp") - wave("outn")
+    windows = ((SETTLE, half), (half + SETTLE, time[-1]))
+    frequencies, cycles, power, amplitude, spans = [], [], [], 0.0, []
+    for start, stop in windows:
+        found, count, crossings = frequency(time, differential, start, stop)
+        if count < MIN_CYCLES:
+            raise BandsError(f"code {code}: {count} cycles between {start * 1e9:.3f} and "
+                             f"{stop * 1e9:.3f} ns, fewer than {MIN_CYCLES}")
+        frequencies.append(found)
+        cycles.append(count)
+        spans.append((crossings[0], crossings[-1]))
+        power.append(-mean_over(time, wave("vdd") * supply, crossings[0], crossings[-1]))
+        inside = (time >= crossings[0]) & (time <= crossings[-1])
+        amplitude = max(amplitude, float(np.max(np.abs(differential[inside]))))
+
+    steady = np.zeros_like(time, dtype=bool)
+    for first, last in spans:
+        steady |= (time >= first) & (time <= last)
+    worst = None
+    for name, model, nets in device_list:
+        labels = terminal_names(model, len(nets))
+        for (label_a, net_a), (label_b, net_b) in itertools.combinations(zip(labels, nets), 2):
+            if net_a == net_b:
+                continue
+            volts = float(np.max(np.abs(wave(net_a)[steady] - wave(net_b)[steady])))
+            if worst is None or volts > worst.volts:
+                worst = Stress(volts, name, f"{label_a}-{label_b}", code)
+
+    return Band(code, frequencies[0], frequencies[1], tuple(cycles), max(power), amplitude, worst)
+
+
+# ----------------------------------------------------------------------
+# Run folder
+# ----------------------------------------------------------------------
+
+def read_log(path):
+    """I1 and I2 volts by code from the bands lines of a run log.
+
+    Raises when IBIAS differs between codes, which means that the mismatch
+    of the run was drawn again between them."""
+    path = Path(path)
+    if not path.is_file():
+        raise BandsError(f"no bench log {path}")
+    applied, reference = {}, {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        if not TAG.match(line):
+            continue
+        match = LINE.match(line)
+        if not match:
+            raise BandsError(f"line {number} cannot be read: {line.strip()!r}")
+        code_text, i1_text, i2_text, ibias_text, _ = match.groups()
+        if not code_text.isdigit() or int(code_text) not in CODES:
+            raise BandsError(f"line {number}: code {code_text!r} is not one of 0 to 15")
+        try:
+            volts = (float(i1_text), float(i2_text))
+            reference[int(code_text)] = float(ibias_text)
+        except ValueError:
+            raise BandsError(f"line {number}: I1, I2 or IBIAS is not a number") from None
+        if int(code_text) in applied:
+            raise BandsError(f"line {number}: code {code_text} appears twice")
+        applied[int(code_text)] = volts
+    missing = [code for code in CODES if code not in applied]
+    if missing:
+        raise BandsError(f"{path} has no line for code {', '.join(map(str, missing))}")
+    spread = max(reference.values()) - min(reference.values())
+    if not spread <= SAME_DRAW:
+        raise BandsError(f"IBIAS spreads {spread:.3g} V over the codes; the mismatch was drawn again")
+    return applied
+
+
+def half_period(deck_text):
+    match = HALF.search(deck_text)
+    if not match:
+        raise BandsError("the deck sets no .param thalf")
+    scale = {"n": 1e-9, "p": 1e-12, None: 1.0}[match[2] and match[2].lower()]
+    return float(match[1]) * scale
+
+
+def read_run(folder, vdd):
+    """Bands of the sixteen codes from a bands.sp run folder."""
+    folder = Path(folder)
+    for name in ("run.sp", "cells.spice"):
+        if not (folder / name).is_file():
+            raise BandsError(f"no {name} in {folder}")
+    deck = (folder / "run.sp").read_text()
+    try:
+        check_applied(read_log(folder / "run.log"), vdd)
+    except LegTableError as error:
+        raise BandsError(f"I1 and I2 differ from the table: {error}") from None
+
+    device_list = devices((folder / "cells.spice").read_text(), deck)
+    half = half_period(deck)
+    return {code: read_code(folder / f"bands_code{code}", code, half, device_list) for code in CODES}
+
+
+# ----------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------
+
+def figures(bands):
+    """Row figures and the band table, in print order."""
+    missing = [code for code in CODES if code not in bands]
+    if missing:
+        raise BandsError(f"no band for code {', '.join(map(str, missing))}")
+    for code in CODES:
+        band = bands[code]
+        for value in (band.f_low_hz, band.f_high_hz, band.power_w, band.stress.volts):
+            if not math.isfinite(value):
+                raise BandsError(f"code {code} has a figure that is not finite")
+        if not band.f_low_hz > 0 or not band.f_high_hz > 0:
+            raise BandsError(f"code {code} has a frequency that is not positive")
+
+    low  = [bands[code].f_low_hz for code in CODES]
+    high = [bands[code].f_high_hz for code in CODES]
+
+    # A higher code adds capacitance, so the frequency falls from code k to k + 1.
+    falls_low  = [low[code] - low[code + 1] for code in CODES[:-1]]
+    falls_high = [high[code] - high[code + 1] for code in CODES[:-1]]
+    overlaps   = [high[code + 1] - low[code] for code in CODES[:-1]]
+    steps      = [(a + b) / 2 for a, b in zip(falls_low, falls_high)]
+    ratios     = [overlap / step if step > 0 else math.inf for overlap, step in zip(overlaps, steps)]
+
+    found = {
+        "f_low_ghz":              min(low + high) / 1e9,
+        "f_high_ghz":             max(low + high) / 1e9,
+        "least_step_mhz":         min(falls_low + falls_high) / 1e6,
+        "least_overlap_mhz":      min(overlaps) / 1e6,
+        "greatest_overlap_ratio": max(ratios),
+        "max_power_mw":           max(bands[code].power_w for code in CODES) * 1e3,
+        "max_device_v":           max(bands[code].stress.volts for code in CODES),
+    }
+    for code in CODES:
+        found[f"f_code_{code}_vtune_0_ghz"]   = low[code] / 1e9
+        found[f"f_code_{code}_vtune_1v2_ghz"] = high[code] / 1e9
+    for code in CODES:
+        found[f"amp_code_{code}_mv"] = bands[code].amplitude_v * 1e3
+    return found
+
+
+def worst_stress(bands):
+    return max((bands[code].stress for code in CODES), key=lambda stress: stress.volts)
+
+
+def _number(value):
+    # An undefined ratio (no fall between two codes) prints as a number that fails its row.
+    if math.isinf(value):
+        return "1e+99"
+    return format(value, ".12g")
+
+
+# ----------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m chrtile.benches.bands",
+                                     description="Band table and figures of vco_core from a bands.sp run.")
+    parser.add_argument("folder", nargs="?", help="run folder (default: $SIGNOFF_DIR)")
+    parser.add_argument("--vdd", type=float, help="supply in V (default: $SIGNOFF_VDD)")
+    args = parser.parse_args(argv)
+
+    folder = args.folder or os.environ.get("SIGNOFF_DIR")
+    vdd = args.vdd if args.vdd is not None else os.environ.get("SIGNOFF_VDD")
+    if not folder or vdd is None:
+        print("bands: give the run folder and --vdd, or set SIGNOFF_DIR and SIGNOFF_VDD", file=sys.stderr)
+        return 2
+
+    try:
+        bands = read_run(folder, float(vdd))
+        found = figures(bands)
+    except (BandsError, ValueError) as error:
+        print(f"bands: {error}", file=sys.stderr)
+        return 1
+
+    print("bands table: code, f at VTUNE 0 V and 1.2 V (GHz), cycles, power (mW), amplitude (mV)")
+    for code in range(16):
+        band = bands[code]
+        print(f"bands row {code:2d}  {band.f_low_hz / 1e9:9.4f}  {band.f_high_hz / 1e9:9.4f}  "
+              f"{band.cycles[0]:3d} {band.cycles[1]:3d}  {band.power_w * 1e3:7.3f}  {band.amplitude_v * 1e3:7.1f}")
+    print(f"bands stress: {worst_stress(bands)}")
+    for name, value in found.items():
+        print(f"{name} = {_number(value)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,370 @@
+..
+   ----------------------------------------------------------------------
+   vco_core.rst   datasheet of the SG13G2 VCO core, schematic level
+   ----------------------------------------------------------------------
+
+====================
+vco_core datasheet
+====================
+
+---------
+1  Design
+---------
+
+vco_core is the active part of the 30 GHz switched-capacitor LC VCO on SG13G2 at 1.2 V. The cross-coupled sg13_lv_nmos pair (cross_pair) has its sources on VSS and drives the tank nodes OUTP and OUTN. A PMOS mirror (tail_mirror) feeds the centre tap CT from VDD, so the core is top-biased and the tank settles at the pair's gate-source voltage. The tank holds the four-bit switched MIM bank (cap_bank) for coarse tuning and two inversion-mode sg13_lv_nmos varactors (varactor) for fine tuning. CT is decoupled to VSS by a MIM capacitor. The inductor is not part of the cell. Every bench attaches the lumped model models/tank_inductor.spice between OUTP, OUTN and CT.
+
+This step covers the schematic of the core and its benches. The core has no layout yet, so every figure below is at schematic level unless it is marked as extracted, and every specification row of the core stays on the pending list.
+
+The ports are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Meaning
+   * - OUTP, OUTN
+     - inout
+     - tank nodes, to the inductor ends
+   * - CT
+     - inout
+     - centre tap, fed by the mirror, to the inductor's centre
+   * - VTUNE
+     - input
+     - fine tuning, 0 to 1.2 V, a higher voltage raises the frequency
+   * - B0 to B3
+     - input
+     - bank bits, 1.2 V switches capacitance in
+   * - I1, I2
+     - input
+     - enables of the switched mirror legs, set by code from the table of Section 3
+   * - IBIAS
+     - output
+     - reference current drawn out of the mirror diode, 100 uA
+   * - VDD, VSS
+     - supply
+     - 1.2 V and ground
+
+The device sizes are given in the table below. They are read from the schematics in schematics/, which are the only source of sizes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Devices
+   * - cross_pair
+     - two sg13_lv_nmos, 15 um in 8 fingers, L = 0.13 um, and a dummy of 7.5 um
+   * - cap_bank
+     - 2.90 um cap_cmim units, 31.6 um unit switches, bits of 1, 2, 4 and 8 units a side (doc/cap_bank.rst)
+   * - varactor
+     - one sg13_lv_nmos a node, W = 2.6 um in 2 fingers, L = 0.5 um, gate on the node, source and drain on VTUNE, bulk on VSS
+   * - tail_mirror
+     - sg13_lv_pmos units of W = 16 um in 2 fingers, L = 1 um: one diode, a fixed leg of 12 units, a leg of 3 units enabled by I1 and a leg of 7 units enabled by I2, two end dummies
+   * - leg switches
+     - for each switched leg, an sg13_lv_nmos of 1 um that passes IBIAS to the leg's gate when enabled and an sg13_lv_pmos of 1 um that pulls the gate to VDD when not
+   * - CT decoupling
+     - cap_cmim, two 20 um by 20 um plates, 1.21 pF at typical
+
+The switched legs are enabled by switching their gates, not their drains, because a switch in the drain would take headroom from the 0.4 to 0.6 V that the mirror has between VDD and CT.
+
+-----------------------
+2  Tank inductor model
+-----------------------
+
+The model is 99 pH and 0.622 Ohm in each arm from an end to CT, so the whole loop is 198 pH with Q = 30 at 30 GHz. Its shunt capacitance was estimated by hand from the CPW plan of chrtile architecture, Section 3.7. A 60 Ohm line of 240 um an arm has L' = 0.4125 pH/um and C' = L' / Z0^2 = 0.1146 fF/um, or 27.5 fF an arm. An arm shorted at its far end looks, to first order in (beta l)^2, like its inductance in parallel with one third of its capacitance. The model therefore holds 9.17 fF from each end to VSS and the other 36.7 fF at CT, so that the common mode sees the whole 55.0 fF of the line. R is constant, so Q = 30 holds at 30 GHz only, and no mutual inductance is modelled between the arms.
+
+`python3 -m pytest -s tests/test_tank_inductor.py` runs the model's .ac at 30 GHz with a differential drive and removes the admittance of the two end capacitors. It gives 198.000 pH and Q = 30.0017, which the hand value 2 pi f L / R = 30.0018 matches. With the end capacitors left in, the model reads 204.59 pH and Q = 29.03 at 30 GHz.
+
+-----------------------------
+3  Tail mirror and leg table
+-----------------------------
+
+The mirror copies the 100 uA reference into 12, 15, 19 or 22 units of current. Its units are long (L = 1 um) and wide, so that the output moves by 2.4 % as CT goes from 0.6 to 0.8 V. The mean of CT in the oscillating core lies between 0.53 and 0.69 V in the runs of Section 5, where the mirror has more headroom than at 0.8 V. The output currents by leg state are given in the table below. They were made by `python3 -m pytest -s tests/test_tail_mirror.py`, which requires each within 5 % of the unit ratio times 100 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - I1, I2
+     - Ratio
+     - typical, CT 0.6 / 0.7 / 0.8 V (mA)
+     - slow (mA)
+     - fast (mA)
+   * - 0, 0
+     - 12
+     - 1.190 / 1.179 / 1.161
+     - 1.187 / 1.176 / 1.158
+     - 1.193 / 1.182 / 1.164
+   * - 1, 0
+     - 15
+     - 1.487 / 1.474 / 1.451
+     - 1.484 / 1.471 / 1.447
+     - 1.491 / 1.478 / 1.455
+   * - 0, 1
+     - 19
+     - 1.884 / 1.867 / 1.838
+     - 1.879 / 1.863 / 1.833
+     - 1.889 / 1.872 / 1.844
+   * - 1, 1
+     - 22
+     - 2.181 / 2.162 / 2.128
+     - 2.176 / 2.157 / 2.123
+     - 2.187 / 2.168 / 2.135
+
+The state of I1 and I2 for each code is set in one file, benches/legs.spice, which sign-off adds to every bench. It is the only permitted setting. Every bench sets I1 and I2 through leg_i1(code) and leg_i2(code), tests/test_legs.py refuses a bench that sets them in any other way, and the bands post script refuses a run whose applied I1 and I2 differ from the table. The table is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Codes
+     - I1
+     - I2
+     - Current into CT at CT = 0.7 V, typical
+   * - 0 to 2
+     - 0
+     - 0
+     - 1.18 mA
+   * - 3 to 6
+     - 1
+     - 0
+     - 1.47 mA
+   * - 7 to 10
+     - 0
+     - 1
+     - 1.87 mA
+   * - 11 to 15
+     - 1
+     - 1
+     - 2.16 mA
+
+The current rises with the code because the tank resistance falls as bank capacitors are switched in, and the amplitude at one current falls by about 3.7 % a code. The lowest codes, which have the highest tank resistance, run at the lowest current because of the device voltage limit (Section 5.3). A change of current shifts the frequency, by about 0.33 MHz per uA at code 0 in trial runs at the slow corner with one leg state at every code, because the amplitude moves the nonlinear capacitances. Each change therefore lies on a step in which only bit 0 turns on (codes 2 to 3, 6 to 7 and 10 to 11), where the overlap is largest. A first trial table, which changed the current at codes 4, 8 and 12, left 5 MHz of overlap between codes 7 and 8 at the slow corner. The trial tables were scratch copies and are not kept.
+
+--------------
+4  Varactor
+--------------
+
+The varactor was sized for a small-signal range of about two bank steps. `python3 -m pytest -s tests/test_varactor_range.py` gives 15.66 fF per node at VTUNE = 0 V and 3.88 fF at 1.2 V, with the tank nodes at 0.65 V, a range of 11.78 fF, or 2.02 steps of 5.83 fF. Q at 30 GHz is 33.8 at VTUNE = 0 V and 136.5 at 1.2 V. The same test compares the largest value with the oxide capacitance of the gate area (15.4 fF/um2 from the model's 2.24 nm oxide), which it must match within 35 %.
+
+The large-signal range is smaller. From the band table at typical (Section 5), VTUNE moves the node capacitance by 9.24 fF at code 0 and 10.24 fF at code 15, or 1.6 and 1.8 steps.
+
+--------------------------
+5  Bands at schematic level
+--------------------------
+
+5.1  Benches
+============
+
+benches/bands.sp runs one transient of 3.2 ns for each of the 16 codes, with a time step of at most 0.5 ps. VTUNE is 0 V for the first 1.6 ns and 1.2 V after it. Each run starts from the operating point with a current kick of 16 mA for 8 ps, which puts the tank near its steady amplitude. An .ic on the tank nodes was tried first and was dropped, because the inductor then starts with the whole DC current of the forced difference and rings down for nanoseconds. The post script chrtile.benches.bands reads the waveform of each code and takes the frequency from interpolated rising zero crossings of OUTP - OUTN between 0.75 ns after the start of each half and its end, which holds 25 to 33 whole cycles and must hold at least 20. It fails a run without figures for a missing or garbled log or waveform, a code missing or repeated, fewer than 20 cycles, I1 and I2 other than the table, and an IBIAS that differs between codes by more than 100 uV, which would mean that a mismatch sample was drawn again between codes.
+
+The figures are defined as follows. The band of code k runs from f(k, 0 V) to f(k, 1.2 V). least_step_mhz is the least fall of frequency from code k to code k + 1 at either end of VTUNE. least_overlap_mhz is the least f(k + 1, 1.2 V) - f(k, 0 V). greatest_overlap_ratio is the greatest ratio of that overlap to the mean of the two falls between the same codes, and is printed as 1e+99 when that mean is not positive. max_power_mw is VDD times the mean supply current over whole cycles of either half, the reference current included. max_device_v is the largest voltage across any pair of terminals of any device under the core's instance in the netlist that the run simulated, over the measured cycles of both halves. The device list is read from that netlist, so the extracted core will be judged on its own devices.
+
+benches/startup.sp holds VTUNE at 0 V, where the varactor's loss is largest, runs codes 0 and 15 from the operating point with a 20 uA kick of 5 ps, and prints the differential peak amplitude over the last 0.5 ns of 6 ns.
+
+5.2  Band table
+===============
+
+The band table at typical is given below. It was made by `signoff sim signoff/vco_core.toml bands --schematic --samples 0`, which runs the three corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - f at VTUNE 0 V (GHz)
+     - f at VTUNE 1.2 V (GHz)
+     - Amplitude (mV)
+     - Power (mW)
+   * - 0
+     - 38.131
+     - 39.174
+     - 1114
+     - 1.59
+   * - 1
+     - 37.590
+     - 38.592
+     - 1076
+     - 1.59
+   * - 2
+     - 37.006
+     - 37.967
+     - 1035
+     - 1.60
+   * - 3
+     - 36.395
+     - 37.330
+     - 1143
+     - 1.95
+   * - 4
+     - 35.803
+     - 36.696
+     - 1104
+     - 1.95
+   * - 5
+     - 35.347
+     - 36.209
+     - 1076
+     - 1.95
+   * - 6
+     - 34.855
+     - 35.684
+     - 1044
+     - 1.95
+   * - 7
+     - 34.329
+     - 35.139
+     - 1181
+     - 2.43
+   * - 8
+     - 33.776
+     - 34.549
+     - 1145
+     - 2.43
+   * - 9
+     - 33.390
+     - 34.138
+     - 1123
+     - 2.43
+   * - 10
+     - 32.972
+     - 33.695
+     - 1099
+     - 2.43
+   * - 11
+     - 32.555
+     - 33.259
+     - 1185
+     - 2.79
+   * - 12
+     - 32.124
+     - 32.802
+     - 1158
+     - 2.79
+   * - 13
+     - 31.789
+     - 32.448
+     - 1141
+     - 2.79
+   * - 14
+     - 31.426
+     - 32.065
+     - 1120
+     - 2.79
+   * - 15
+     - 31.112
+     - 31.733
+     - 1104
+     - 2.79
+
+5.3  Figures at three corners
+=============================
+
+The figures of the bands and startup benches are given in the table below, from the same command and from `signoff sim signoff/vco_core.toml startup --schematic --samples 0`. They belong to the schematic, which carries none of the layout's capacitance, so the band lies 2.5 to 6 GHz above the coverage rows. Section 6 predicts the band after layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Row limit
+     - typical
+     - slow
+     - fast
+   * - f_low_ghz
+     - at most 28.46
+     - 31.112
+     - 30.180
+     - 32.105
+   * - f_high_ghz
+     - at least 33.62
+     - 39.174
+     - 38.623
+     - 39.762
+   * - least_step_mhz
+     - at least 10
+     - 314.5
+     - 331.8
+     - 295.2
+   * - least_overlap_mhz
+     - at least 10
+     - 219.7
+     - 91.0
+     - 372.6
+   * - greatest_overlap_ratio
+     - at most 3
+     - 0.947
+     - 0.617
+     - 1.406
+   * - max_power_mw
+     - at most 10.92
+     - 2.789
+     - 2.798
+     - 2.782
+   * - max_device_v
+     - at most 1.6
+     - 1.459
+     - 1.463
+     - 1.448
+   * - band0_amp_mv
+     - at least 200
+     - 1045
+     - 1095
+     - 989
+   * - band15_amp_mv
+     - at least 200
+     - 1066
+     - 1042
+     - 1062
+
+max_device_v is set at every corner by the drain and gate of the bank's bit-2 switch (xdut.x2.xs2) at code 11, where that bit is off. An off branch holds its nodes at 1.2 V through its bias resistors, the tank swing reaches them through the unit capacitors, and the gate sits at 0 V. The pair's own drain-gate voltage is the differential amplitude, at most 1.19 V with this table. In a trial run with both legs on at every code (2.2 mA), the pair's drain and gate reached 1.587 V at code 0 at the slow corner, which is why codes 0 to 6 run at 1.2 and 1.5 mA.
+
+5.4  Second method and time step
+================================
+
+The frequency was compared once with the resonance of the tank's .ac impedance. `python3 -m pytest -s tests/test_bands_second_method.py` runs code 15 at VTUNE = 0 V at typical. The transient, read by the post script's own crossing function, gives 31.112 GHz over 25 cycles, and the zero of the reactance of OUTP - OUTN, taken at the operating point with the pair's negative conductance in place, lies at 30.929 GHz. They agree within 0.59 % against a tolerance of 1 %. One counted edge too many would move the transient figure by 4 %, and a factor of 2 by 100 %.
+
+The same test runs the transient at a step of 0.2 ps. It gives 31.133 GHz, so the bench's 0.5 ps step reads code 15 low by 21 MHz (0.07 %), against 19 MHz in design review finding DR-12.
+
+----------------------------------------
+6  Capacitance budget from extracted shares
+----------------------------------------
+
+The budget of chrtile architecture, Section 2.4, was rebuilt from the schematic-level band ends and the shares that layout adds to them. chrtile.sizing.budget turns a frequency into capacitance per node on half of 198 pH and back. The top of the band is code 0 at VTUNE = 1.2 V (39.174 GHz, 166.73 fF per node at schematic level) and the bottom is code 15 at VTUNE = 0 V (31.112 GHz, 264.33 fF). Both already hold the pair, bank, varactor and mirror of the schematics and the inductor's 9.17 fF of shunt capacitance. The shares added after layout are given in the table below, per node and at typical.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Top (fF)
+     - Bottom (fF)
+     - Source
+   * - cross_pair
+     - 17.2
+     - 17.2
+     - extracted 63.7 fF against 46.5 fF on the schematic, pair_op bench (doc/cross_pair.rst)
+   * - cap_bank
+     - 59.1
+     - 33.7
+     - extracted against schematic, bank bench at typical: 168.08 against 108.96 fF at code 0, and 229.58 against 195.86 fF at code 15
+   * - varactor
+     - 1.0
+     - 1.0
+     - allowance for its wiring, not drawn yet
+   * - tail_mirror
+     - 0
+     - 0
+     - on CT only, which the differential mode does not see
+   * - tank wiring between the cells
+     - 10.0
+     - 10.0
+     - allowance, half of the plan's 20 fF, because each cell's own wiring is in its extracted share
+   * - total
+     - 87.3
+     - 61.9
+     -
+
+With these shares the band after layout is predicted at 28.00 to 31.74 GHz at typical. The bottom keeps 4.5 fF per node beyond the 321.74 fF of the 28.2 GHz design end. The top misses the 222.64 fF of the 33.9 GHz design end by 31.4 fF per node, and the 226.37 fF of the bands_high row (33.62 GHz) by 27.7 fF. The band cannot be centred with these shares. The design ends need a capacitance ratio of 1.445 between the bottom and the top, and the predicted band has 1.284. Scaling the unit capacitance, with the switch scaled alongside to hold the bank's Q, would centre the band at 29.08 to 32.88 GHz, with each end 3.1 % short of its design end and 2.2 % short of its coverage row.
+
+The shortfall lies in the bank. On the schematic a switched-on unit holds 1.80 times the capacitance of a switched-off one, and after extraction 1.37 times, because the switch's node between its unit capacitor and its channel carries the lane capacitance to VSS, the coupling of the switch's own source and drain stripes, and the coupling to the lanes of the other bits. With 83 fF per node that does not tune (pair, inductor shunt, wiring and the varactor's least value), a varactor of two steps and 198 pH, the extracted bank must reach about 1.64 with at most 135.8 fF per node switched off and at least 223.2 fF switched on. With no fixed capacitance at all, the extracted bank's 1.37 and a varactor of two steps give 1.41, short of 1.445, so no inductance and no trim can recover the ratio. The extracted bank's per-unit ratio is the knob that must move first. A fixed MIM trim on each tank node, set from the first extraction of the assembled core, will then centre the band. Nothing was resized for the ratio in this step, because every change of the bank trades the 1.7 % margin of bank_q at the slow corner.
+
+--------------------
+7  Open items
+--------------------
+
+The specification rows of vco_core stay on the pending list until the core is laid out and extracted, and each reason gives the schematic-level figure. The bank's ratio (Section 6) holds bands_high and the rows that follow it.

@@ -1,0 +1,341 @@
+# ----------------------------------------------------------------------
+# test_bands_post.py   band figures of bands.sp and their picks
+# ----------------------------------------------------------------------
+
+import math
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from chrtile.benches import bands as post
+from chrtile.benches.bands import Band, BandsError, Stress, figures
+from chrtile.spice import figures as printed, run_ngspice
+
+ROOT   = Path(__file__).resolve().parents[1]
+CASES  = ROOT / "tests" / "cases"
+LIMITS = ROOT / "signoff" / "vco_core.limits.toml"
+CODES  = range(16)
+
+
+def limit(row, bound):
+    specification = tomllib.loads(LIMITS.read_text())
+    return next(spec for spec in specification["spec"] if spec["name"] == row)[bound]
+
+
+def band_map(low=None, high=None, power=2e-3, volts=1.3):
+    """Sixteen bands, 38 GHz falling 450 MHz a code, 900 MHz of tuning."""
+    low = low or [38e9 - code * 450e6 for code in CODES]
+    high = high or [f + 900e6 for f in low]
+    powers = power if isinstance(power, list) else [power] * 16
+    stress = volts if isinstance(volts, list) else [volts] * 16
+    return {code: Band(code, low[code], high[code], (25, 25), powers[code], 1.2,
+                       Stress(stress[code], f"xdut.x{code}", "gate-bulk", code)) for code in CODES}
+
+
+# ----------------------------------------------------------------------
+# Picks, each in both input orders
+# ----------------------------------------------------------------------
+
+def test_nominal_map():
+    found = figures(band_map())
+    assert found["f_low_ghz"] == pytest.approx(38 - 15 * 0.45)
+    assert found["f_high_ghz"] == pytest.approx(38.9)
+    assert found["least_step_mhz"] == pytest.approx(450)
+    assert found["least_overlap_mhz"] == pytest.approx(450)
+    assert found["greatest_overlap_ratio"] == pytest.approx(1)
+
+
+@pytest.mark.parametrize("code", [0, 14])
+def test_lowest_band_in_both_orders(code):
+    # the lowest frequency sits at code 15 in a monotonic map; here it is put elsewhere
+    low = [38e9 - k * 450e6 for k in CODES]
+    low[code] = 30e9
+    found = figures(band_map(low=low, high=[f + 900e6 for f in low]))
+    assert found["f_low_ghz"] == pytest.approx(30)
+
+
+@pytest.mark.parametrize("code", [1, 15])
+def test_highest_band_in_both_orders(code):
+    low = [38e9 - k * 450e6 for k in CODES]
+    high = [f + 900e6 for f in low]
+    high[code] = 40e9
+    assert figures(band_map(low=low, high=high))["f_high_ghz"] == pytest.approx(40)
+
+
+@pytest.mark.parametrize("code", [2, 11])
+def test_least_step_in_both_orders(code):
+    low = [38e9 - k * 450e6 for k in CODES]
+    for k in range(code + 1, 16):
+        low[k] += 300e6        # the fall from code to code + 1 is 150 MHz
+    found = figures(band_map(low=low))
+    assert found["least_step_mhz"] == pytest.approx(150)
+
+
+@pytest.mark.parametrize("code", [3, 12])
+def test_least_step_at_one_end_only(code):
+    low = [38e9 - k * 450e6 for k in CODES]
+    high = [f + 900e6 for f in low]
+    high[code + 1] += 400e6    # only the VTUNE = 1.2 V end falls by 50 MHz
+    found = figures(band_map(low=low, high=high))
+    assert found["least_step_mhz"] == pytest.approx(50)
+
+
+@pytest.mark.parametrize("code", [4, 13])
+def test_least_overlap_in_both_orders(code):
+    low = [38e9 - k * 450e6 for k in CODES]
+    high = [f + 900e6 for f in low]
+    high[code + 1] -= 430e6    # the band above code keeps 20 MHz of overlap
+    found = figures(band_map(low=low, high=high))
+    assert found["least_overlap_mhz"] == pytest.approx(20)
+
+
+@pytest.mark.parametrize("code", [5, 10])
+def test_greatest_ratio_in_both_orders(code):
+    low = [38e9 - k * 450e6 for k in CODES]
+    for k in range(code + 1, 16):
+        low[k] += 360e6        # a step of 90 MHz between code and code + 1
+    found = figures(band_map(low=low))
+    # overlap 900 - 90 MHz over a step of 90 MHz
+    assert found["greatest_overlap_ratio"] == pytest.approx(810 / 90)
+
+
+@pytest.mark.parametrize("code", [0, 15])
+def test_greatest_power_and_stress_in_both_orders(code):
+    power = [2e-3] * 16
+    power[code] = 3e-3
+    volts = [1.3] * 16
+    volts[code] = 1.45
+    found = figures(band_map(power=power, volts=volts))
+    assert found["max_power_mw"] == pytest.approx(3)
+    assert found["max_device_v"] == pytest.approx(1.45)
+
+
+# ----------------------------------------------------------------------
+# Cases just past each limit
+# ----------------------------------------------------------------------
+
+def test_bands_low_limit():
+    bound = limit("bands_low", "max") * 1e9
+    for offset, passes in ((-1e6, True), (1e6, False)):
+        low = [bound + offset + (15 - k) * 450e6 for k in CODES]
+        found = figures(band_map(low=low))
+        assert (found["f_low_ghz"] <= bound / 1e9) is passes
+
+
+def test_bands_high_limit():
+    bound = limit("bands_high", "min") * 1e9
+    for offset, passes in ((1e6, True), (-1e6, False)):
+        low = [bound + offset - 900e6 - k * 450e6 for k in CODES]
+        found = figures(band_map(low=low))
+        assert (found["f_high_ghz"] >= bound / 1e9) is passes
+
+
+def test_step_and_overlap_limits():
+    step_bound = limit("monotonic", "min")
+    overlap_bound = limit("overlap", "min")
+    for margin, passes in ((0.5, True), (-0.5, False)):
+        low = [38e9 - k * 450e6 for k in CODES]
+        for k in range(8, 16):
+            low[k] += 450e6 - (step_bound + margin) * 1e6
+        found = figures(band_map(low=low))
+        assert (found["least_step_mhz"] >= step_bound) is passes
+
+        high = [f + 900e6 for f in low]
+        high[8] = low[7] + (overlap_bound + margin) * 1e6
+        found = figures(band_map(low=low, high=high))
+        assert (found["least_overlap_mhz"] >= overlap_bound) is passes
+
+
+def test_ratio_power_and_voltage_limits():
+    ratio_bound = limit("overlap_ratio", "max")
+    power_bound = limit("core_power", "max")
+    volts_bound = limit("device_voltage", "max")
+    for margin, passes in ((-0.01, True), (0.01, False)):
+        low = [38e9 - k * 450e6 for k in CODES]
+        step = 900e6 / (1 + ratio_bound + margin)
+        for k in range(8, 16):
+            low[k] += 450e6 - step
+        found = figures(band_map(low=low, power=(power_bound + margin) * 1e-3, volts=volts_bound + margin))
+        assert (found["greatest_overlap_ratio"] <= ratio_bound) is passes
+        assert (found["max_power_mw"] <= power_bound) is passes
+        assert (found["max_device_v"] <= volts_bound) is passes
+
+
+# ----------------------------------------------------------------------
+# Maps that must fail
+# ----------------------------------------------------------------------
+
+def test_map_that_is_not_monotonic():
+    low = [38e9 - k * 450e6 for k in CODES]
+    low[8], low[7] = low[7], low[8]
+    high = [f + 900e6 for f in low]
+    found = figures(band_map(low=low, high=high))
+    assert found["least_step_mhz"] == pytest.approx(-450)
+    assert math.isinf(found["greatest_overlap_ratio"])
+    assert post._number(found["greatest_overlap_ratio"]) == "1e+99"
+
+
+def test_fewer_than_sixteen_codes():
+    bands = band_map()
+    del bands[9]
+    with pytest.raises(BandsError, match="code 9"):
+        figures(bands)
+
+
+def test_frequency_that_is_not_finite():
+    bands = band_map()
+    bands[3].f_high_hz = math.nan
+    with pytest.raises(BandsError, match="code 3"):
+        figures(bands)
+
+
+# ----------------------------------------------------------------------
+# Zero crossings against a hand calculation
+# ----------------------------------------------------------------------
+
+def test_frequency_of_a_sampled_sine():
+    generator = np.random.default_rng(1219)
+    time = np.sort(generator.uniform(0, 1e-9, 4000))
+    found, cycles, _ = post.frequency(time, np.sin(2 * np.pi * 31.234e9 * time + 0.3), 0, 1e-9)
+    assert cycles >= 20
+    assert found == pytest.approx(31.234e9, rel=1e-5)
+
+
+# ----------------------------------------------------------------------
+# A run folder made by ngspice with known waveforms
+# ----------------------------------------------------------------------
+
+def fake_run(folder):
+    shutil.copy(CASES / "bands_fake_cells.spice", folder / "cells.spice")
+    shutil.copy(ROOT / "benches" / "legs.spice", folder / "legs.spice")
+    deck = (CASES / "bands_fake_run.sp").read_text()
+    code, log = run_ngspice(folder, deck, "run.sp")
+    (folder / "run.log").write_text(log)
+    assert code == 0, log
+    return folder
+
+
+@pytest.fixture(scope="module")
+def run_folder(tmp_path_factory):
+    return fake_run(tmp_path_factory.mktemp("bands"))
+
+
+def run_post(folder):
+    done = subprocess.run([sys.executable, "-m", "chrtile.benches.bands", str(folder), "--vdd", "1.2"],
+                          cwd=ROOT, capture_output=True, text=True)
+    return done.returncode, done.stdout, done.stderr
+
+
+def test_fake_run_against_hand_figures(run_folder):
+    code, out, err = run_post(run_folder)
+    assert code == 0, err
+    found = printed(out)
+    assert found["f_low_ghz"] == pytest.approx(31.25, rel=1e-5)
+    assert found["f_high_ghz"] == pytest.approx(38.9, rel=1e-5)
+    assert found["least_step_mhz"] == pytest.approx(450, rel=1e-3)
+    assert found["least_overlap_mhz"] == pytest.approx(450, rel=1e-3)
+    assert found["greatest_overlap_ratio"] == pytest.approx(1, rel=1e-3)
+    assert found["max_power_mw"] == pytest.approx(1.2 ** 2 / 600 * 1e3, rel=1e-6)
+    # OUTP peaks at 0.7 + 0.5 V over VSS, across pin1 and pin3 of XD1
+    assert found["max_device_v"] == pytest.approx(1.2, abs=2e-3)
+    assert "pin1-pin3 of xdut.xd1" in out
+
+
+def broken_copy(run_folder, tmp_path):
+    folder = tmp_path / "run"
+    shutil.copytree(run_folder, folder)
+    return folder
+
+
+def edited_log(run_folder, tmp_path, code, old, new):
+    """A copy of the run whose log line of code has old replaced by new."""
+    folder = broken_copy(run_folder, tmp_path)
+    log = folder / "run.log"
+    text = log.read_text()
+    line = next(line for line in text.splitlines() if line.startswith(f"bands code {code} "))
+    assert old in line
+    log.write_text(text.replace(line, line.replace(old, new)))
+    return folder
+
+
+def test_missing_waveform_fails(run_folder, tmp_path):
+    folder = broken_copy(run_folder, tmp_path)
+    (folder / "bands_code6").unlink()
+    code, out, err = run_post(folder)
+    assert code != 0 and "bands_code6" in err and " = " not in out
+
+
+def test_truncated_waveform_fails(run_folder, tmp_path):
+    folder = broken_copy(run_folder, tmp_path)
+    raw = folder / "bands_code2"
+    raw.write_bytes(raw.read_bytes()[: raw.stat().st_size // 3])
+    code, out, err = run_post(folder)
+    assert code != 0 and " = " not in out
+
+
+def test_garbled_log_line_fails(run_folder, tmp_path):
+    code, out, err = run_post(edited_log(run_folder, tmp_path, 4, "i1_v", "i1_v ?? i1_v"))
+    assert code != 0 and "cannot be read" in err
+
+
+def test_missing_code_in_log_fails(run_folder, tmp_path):
+    folder = broken_copy(run_folder, tmp_path)
+    log = folder / "run.log"
+    log.write_text("\n".join(line for line in log.read_text().splitlines()
+                             if not line.startswith("bands code 11 ")))
+    code, out, err = run_post(folder)
+    assert code != 0 and "code 11" in err
+
+
+def test_legs_other_than_the_table_fail(run_folder, tmp_path):
+    code, out, err = run_post(edited_log(run_folder, tmp_path, 0, "i1_v 0 ", "i1_v 1.2 "))
+    assert code != 0 and "table" in err
+
+
+def test_missing_netlist_fails(run_folder, tmp_path):
+    folder = broken_copy(run_folder, tmp_path)
+    (folder / "cells.spice").unlink()
+    code, out, err = run_post(folder)
+    assert code != 0 and "cells.spice" in err
+
+
+def test_too_few_cycles_fail(run_folder, tmp_path):
+    # A half of 0.8 ns leaves 0.05 ns of the first half to measure.
+    folder = broken_copy(run_folder, tmp_path)
+    deck = folder / "run.sp"
+    deck.write_text(deck.read_text().replace(".param thalf = 1.6n", ".param thalf = 0.8n"))
+    code, out, err = run_post(folder)
+    assert code != 0 and "fewer than 20" in err and " = " not in out
+
+
+def test_devices_read_from_the_netlist():
+    cells = (CASES / "bands_fake_cells.spice").read_text()
+    deck = (CASES / "bands_fake_run.sp").read_text()
+    found = post.devices(cells, deck)
+    assert found == [("xdut.xd1", "fake_three", ["outp", "outn", "0"]),
+                     ("xdut.xd2", "fake_two", ["ct", "0"])]
+
+
+def test_core_of_the_real_schematics():
+    cells = "\n".join((ROOT / "schematics" / f"{name}.spice").read_text()
+                      for name in ("cross_pair", "cap_bank", "varactor", "tail_mirror", "vco_core"))
+    deck = (ROOT / "benches" / "bands.sp").read_text()
+    found = {path: nets for path, _, nets in post.devices(cells, deck)}
+    assert found["xdut.x1.xm1"] == ["outp", "outn", "0", "0"]
+    assert found["xdut.x2.xs3"] == ["xdut.x2.sp3", "b3", "xdut.x2.sn3", "0"]
+    assert found["xdut.x4.xm1"] == ["ct", "xdut.x4.g1", "vdd", "vdd"]
+
+
+def test_mismatch_drawn_again_fails(run_folder, tmp_path):
+    code, out, err = run_post(edited_log(run_folder, tmp_path, 13, "ibias_v 0.45 ", "ibias_v 0.4502 "))
+    assert code != 0 and "drawn again" in err
+
+
+def test_ibias_spread_just_inside_passes(run_folder, tmp_path):
+    code, out, err = run_post(edited_log(run_folder, tmp_path, 13, "ibias_v 0.45 ", "ibias_v 0.45009 "))
+    assert code == 0, err

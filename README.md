@@ -9,6 +9,8 @@ The cells signed off so far are listed below.
 | cross_pair | SG13G2 | two sg13_lv_nmos of 15 um (8 fingers of 1.875 um, L = 0.13 um) cross-coupled in a cross-quad, end dummies, closed ptap guard ring (doc/cross_pair.rst) |
 | cap_bank | SG13G2 | four-bit switched bank of 2.9 um cap_cmim units in two mirrored 3 by 5 common-centroid grids with dummy rings, unit switches of 31.6 um, rppd bias resistors and bit inverters in a ptap guard ring (doc/cap_bank.rst) |
 
+The core itself has a schematic but no layout yet. schematics/vco_core.spice joins cross_pair, cap_bank, the MOS varactor (schematics/varactor.spice) and the PMOS tail mirror with two switched legs (schematics/tail_mirror.spice), and its benches run at schematic level with the lumped tank inductor of models/tank_inductor.spice (doc/vco_core.rst).
+
 Everything that is not built or not met yet is listed in signoff/pending, which CI prints.
 
 ## 1. Set-up and use
@@ -20,7 +22,9 @@ The machine needs the IHP SG13G2 kit under $PDK_ROOT, KLayout, Magic, Netgen, ng
 
 `make signoff` writes build/gds/CELL.gds for every cell and runs `signoff run` on every configuration in signoff/. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-`make layout` alone writes the layouts, and `python3 -m chrtile.build cross_pair` writes one cell. `make pair-op` prints the operating point of the extracted pair at the three corners, and `make centroid` runs the centroid check on every matched array.
+`make layout` alone writes the layouts, and `python3 -m chrtile.build cross_pair` writes one cell. `make pair-op` prints the operating point of the extracted pair at the three corners, and `make centroid` runs the centroid check on every matched array. `signoff sim signoff/vco_core.toml bands --schematic --samples 0` prints the band table of the core's schematic at the three corners, and the same with startup prints its start-up amplitudes.
+
+The state of the mirror's switched legs I1 and I2 for each bank code is set in benches/legs.spice, which sign-off adds to every bench. It is the only permitted setting.
 
 ## 2. Sign-off
 
@@ -41,7 +45,8 @@ The project's own checks read the drawn GDS. They are listed below.
 |---|---|
 | chrtile/ | kits, drawing, placement, cells, checks |
 | schematics/ | SPICE schematics of every cell |
-| benches/ | ngspice decks run by sign-off; their post scripts are in chrtile/benches |
+| benches/ | ngspice decks run by sign-off, and the I1 and I2 table; their post scripts are in chrtile/benches |
+| models/ | the lumped tank inductor model |
 | signoff/ | configurations, locked limits and the pending list |
 | doc/ | design review table and method notes |
 | tests/ | pytest tests, tests/cases for inputs written here, tests/fixtures for files from elsewhere |
