@@ -141,4 +141,4 @@ The extraction of cap_bank found the case in Table 3. Its figures come from `sig
      - The extracted bank holds 168.1 fF per node with every bit off, against 108 fF in the budget, and switches 61.5 fF against 87.5 fF. With the other shares of the budget (varactor 6 fF, extracted pair 63.7 fF, mirror 10 fF, inductor 10 fF, wiring 20 fF) the top of the band holds 277.8 fF per node, which puts the highest frequency near 30.4 GHz, below the specification's bands_high limit of 33.62 GHz. The excess lies in the SP to SN coupling of the switch stripes (4.8 fF a unit, counted twice), in the lanes from the grids to the switches (about 4.4 fF a unit to VSS) and in 16.9 fF from each tank node to VSS.
      - high
      - None in this step, because every change found so far trades the 1.7 % margin of bank_q at the slow corner. The budget must be rebuilt before the core is laid out. The candidates are shorter lanes with the switches nearer their units, fewer metals on the lanes, and more space between the switch stripes.
-     - Open. Step 3 rebuilt the budget from extracted shares (doc/vco_core.rst, Section 6). The predicted band after layout is 28.00 to 31.74 GHz at typical, with a capacitance ratio of 1.284 against the 1.445 that the design ends need. The extracted bank switches 1.37 times its off capacitance, against 1.80 on the schematic, and it must reach about 1.64 (at most 135.8 fF off and at least 223.2 fF on per node). Even with no fixed capacitance, 1.37 and a varactor of two steps give only 1.41, so no trim and no inductance recovers the ratio. Held by vco_core:spec:bands_high and the band rows.
+     - Open. Step 3 rebuilt the budget from extracted shares (doc/vco_core.rst, Section 6). The predicted band after layout is 28.00 to 31.74 GHz at typical, with a capacitance ratio of 1.284 against the 1.445 that the design ends need. The extracted bank switches 1.37 times its off capacitance, against 1.80 on the schematic, and it must reach about 1.64 (at most 135.8 fF off and at least 223.2 fF on per node). Even with no fixed capacitance, 1.37 and a varactor of two steps give only 1.41, so no trim and no inductance recovers the ratio. Fifteen layout variants of the bank, tried on a scratch copy and not kept, reached at most 1.434, and 1.417 while bank_q still held at the slow corner, and the extracted netlist with every wiring capacitance deleted stops at 1.659. The bank's schematic must change (doc/vco_core.rst, Section 6), which moves the frequency plan. Held by vco_core:spec:bands_high and the band rows.

@@ -153,7 +153,7 @@ The large-signal range is smaller. From the band table at typical (Section 5), V
 5.1  Benches
 ============
 
-benches/bands.sp runs one transient of 3.2 ns for each of the 16 codes, with a time step of at most 0.5 ps. VTUNE is 0 V for the first 1.6 ns and 1.2 V after it. Each run starts from the operating point with a current kick of 16 mA for 8 ps, which puts the tank near its steady amplitude. An .ic on the tank nodes was tried first and was dropped, because the inductor then starts with the whole DC current of the forced difference and rings down for nanoseconds. The post script chrtile.benches.bands reads the waveform of each code and takes the frequency from interpolated rising zero crossings of OUTP - OUTN between 0.75 ns after the start of each half and its end, which holds 25 to 33 whole cycles and must hold at least 20. It fails a run without figures for a missing or garbled log or waveform, a code missing or repeated, fewer than 20 cycles, I1 and I2 other than the table, and an IBIAS that differs between codes by more than 100 uV, which would mean that a mismatch sample was drawn again between codes.
+benches/bands.sp runs one transient of 3.2 ns for each of the 16 codes, with a time step of at most 0.5 ps. VTUNE is 0 V for the first 1.6 ns and 1.2 V after it. Each run starts from the operating point with a current kick of 16 mA for 8 ps, which puts the tank near its steady amplitude. An .ic on the tank nodes was tried first and was dropped, because the inductor then starts with the whole DC current of the forced difference and rings down for nanoseconds. The post script chrtile.benches.bands reads the waveform of each code and takes the frequency from interpolated rising zero crossings of OUTP - OUTN between 0.75 ns after the start of each half and its end, which holds 25 to 33 whole cycles and must hold at least 20. It fails a run without figures for a missing or garbled log or waveform, a code missing or repeated, fewer than 20 cycles, I1 and I2 other than the table, and an IBIAS that differs between codes by more than 100 uV, which would mean that a mismatch sample was drawn again between codes. Under sign-off the post script deletes the 16 waveform files of a run (about 140 MB) once it has printed every figure, and keeps them when it fails.
 
 The figures are defined as follows. The band of code k runs from f(k, 0 V) to f(k, 1.2 V). least_step_mhz is the least fall of frequency from code k to code k + 1 at either end of VTUNE. least_overlap_mhz is the least f(k + 1, 1.2 V) - f(k, 0 V). greatest_overlap_ratio is the greatest ratio of that overlap to the mean of the two falls between the same codes, and is printed as 1e+99 when that mean is not positive. max_power_mw is VDD times the mean supply current over whole cycles of either half, the reference current included. max_device_v is the largest voltage across any pair of terminals of any device under the core's instance in the netlist that the run simulated, over the measured cycles of both halves. The device list is read from that netlist, so the extracted core will be judged on its own devices.
 
@@ -361,7 +361,9 @@ The budget of chrtile architecture, Section 2.4, was rebuilt from the schematic-
 
 With these shares the band after layout is predicted at 28.00 to 31.74 GHz at typical. The bottom keeps 4.5 fF per node beyond the 321.74 fF of the 28.2 GHz design end. The top misses the 222.64 fF of the 33.9 GHz design end by 31.4 fF per node, and the 226.37 fF of the bands_high row (33.62 GHz) by 27.7 fF. The band cannot be centred with these shares. The design ends need a capacitance ratio of 1.445 between the bottom and the top, and the predicted band has 1.284. Scaling the unit capacitance, with the switch scaled alongside to hold the bank's Q, would centre the band at 29.08 to 32.88 GHz, with each end 3.1 % short of its design end and 2.2 % short of its coverage row.
 
-The shortfall lies in the bank. On the schematic a switched-on unit holds 1.80 times the capacitance of a switched-off one, and after extraction 1.37 times, because the switch's node between its unit capacitor and its channel carries the lane capacitance to VSS, the coupling of the switch's own source and drain stripes, and the coupling to the lanes of the other bits. With 83 fF per node that does not tune (pair, inductor shunt, wiring and the varactor's least value), a varactor of two steps and 198 pH, the extracted bank must reach about 1.64 with at most 135.8 fF per node switched off and at least 223.2 fF switched on. With no fixed capacitance at all, the extracted bank's 1.37 and a varactor of two steps give 1.41, short of 1.445, so no inductance and no trim can recover the ratio. The extracted bank's per-unit ratio is the knob that must move first. A fixed MIM trim on each tank node, set from the first extraction of the assembled core, will then centre the band. Nothing was resized for the ratio in this step, because every change of the bank trades the 1.7 % margin of bank_q at the slow corner.
+The shortfall lies in the bank. On the schematic a switched-on unit holds 1.80 times the capacitance of a switched-off one, and after extraction 1.37 times, because the switch's node between its unit capacitor and its channel carries the lane capacitance to VSS, the coupling of the switch's own source and drain stripes, and the coupling to the lanes of the other bits. With 83 fF per node that does not tune (pair, inductor shunt, wiring and the varactor's least value), a varactor of two steps and 198 pH, the extracted bank must reach about 1.64 with at most 135.8 fF per node switched off and at least 223.2 fF switched on. With no fixed capacitance at all, the extracted bank's 1.37 and a varactor of two steps give 1.41, short of 1.445, so no inductance and no trim can recover the ratio. The extracted bank's ratio is the knob that must move first. A fixed MIM trim on each tank node, set from the first extraction of the assembled core, will then centre the band.
+
+How far layout alone moves that ratio was tried on a scratch copy of the project, with 15 variants of the cap_bank generator (lanes on fewer metals, narrower switch stripes with a Metal2 strap, no TopMetal1 port bar, and their combinations). Every variant passed DRC, LVS and extraction under `signoff run signoff/vco_core.toml --only drc,lvs,pex`, and each was measured with the bank bench at typical and slow. The variants were not kept in the project. The ratio at typical rose from 1.366 to at most 1.434, and the best variant that still met bank_q at the slow corner reached 1.417 (154.0 fF off, 218.3 fF at code 15, bank_q 30.54 at slow). With every wiring capacitance deleted from the extracted netlist the ratio stops at 1.659, set by the switch's own junction and overlap capacitance, and every wiring resistance removed gives bank_q of 42.2 at typical. The 1.64 that the band needs lies just under that bound, which no drawn wiring can approach, so the bank's schematic must change, for example larger unit capacitors with the switch scaled to hold Q, which moves the frequency plan of chrtile architecture, Section 2.3. Nothing was resized for the ratio in this step.
 
 --------------------
 7  Open items

@@ -225,8 +225,8 @@ def run_folder(tmp_path_factory):
     return fake_run(tmp_path_factory.mktemp("bands"))
 
 
-def run_post(folder):
-    done = subprocess.run([sys.executable, "-m", "chrtile.benches.bands", str(folder), "--vdd", "1.2"],
+def run_post(folder, *options):
+    done = subprocess.run([sys.executable, "-m", "chrtile.benches.bands", str(folder), "--vdd", "1.2", *options],
                           cwd=ROOT, capture_output=True, text=True)
     return done.returncode, done.stdout, done.stderr
 
@@ -339,3 +339,18 @@ def test_mismatch_drawn_again_fails(run_folder, tmp_path):
 def test_ibias_spread_just_inside_passes(run_folder, tmp_path):
     code, out, err = run_post(edited_log(run_folder, tmp_path, 13, "ibias_v 0.45 ", "ibias_v 0.45009 "))
     assert code == 0, err
+
+
+def test_waves_dropped_only_on_request(run_folder, tmp_path):
+    folder = broken_copy(run_folder, tmp_path)
+    code, out, err = run_post(folder)
+    assert code == 0 and (folder / "bands_code15").is_file()
+    code, again, err = run_post(folder, "--drop-waves")
+    assert code == 0 and again == out
+    assert not any(folder.glob("bands_code*"))
+
+
+def test_waves_kept_when_the_run_fails(run_folder, tmp_path):
+    folder = edited_log(run_folder, tmp_path, 0, "i1_v 0 ", "i1_v 1.2 ")
+    code, out, err = run_post(folder, "--drop-waves")
+    assert code != 0 and (folder / "bands_code0").is_file()

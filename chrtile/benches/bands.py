@@ -367,6 +367,8 @@ def main(argv=None):
                                      description="Band table and figures of vco_core from a bands.sp run.")
     parser.add_argument("folder", nargs="?", help="run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--vdd", type=float, help="supply in V (default: $SIGNOFF_VDD)")
+    parser.add_argument("--drop-waves", action="store_true",
+                        help="delete the waveform files once every figure is printed")
     args = parser.parse_args(argv)
 
     folder = args.folder or os.environ.get("SIGNOFF_DIR")
@@ -390,6 +392,11 @@ def main(argv=None):
     print(f"bands stress: {worst_stress(bands)}")
     for name, value in found.items():
         print(f"{name} = {_number(value)}")
+
+    # A run of all 16 codes leaves about 140 MB of waveforms, and sign-off makes 33 runs.
+    if args.drop_waves:
+        for code in CODES:
+            (Path(folder) / f"bands_code{code}").unlink()
     return 0
 
 
