@@ -354,3 +354,24 @@ def test_waves_kept_when_the_run_fails(run_folder, tmp_path):
     folder = edited_log(run_folder, tmp_path, 0, "i1_v 0 ", "i1_v 1.2 ")
     code, out, err = run_post(folder, "--drop-waves")
     assert code != 0 and (folder / "bands_code0").is_file()
+
+
+def test_device_net_that_is_not_finite_fails(run_folder, monkeypatch):
+    # v(ct) reaches the post script only through the stress of XD2
+    real = post.RawRead
+
+    class Spoiled:
+        def __init__(self, *args, **kwargs):
+            self.raw = real(*args, **kwargs)
+
+        def get_trace(self, name):
+            trace = self.raw.get_trace(name)
+            if name != "v(ct)":
+                return trace
+            values = np.array(trace.get_wave(), dtype=float)
+            values[len(values) // 2] = np.nan
+            return type("Trace", (), {"get_wave": lambda self: values})()
+
+    monkeypatch.setattr(post, "RawRead", Spoiled)
+    with pytest.raises(BandsError, match="v\\(ct\\)"):
+        post.read_run(run_folder, 1.2)

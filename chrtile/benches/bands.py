@@ -191,19 +191,22 @@ def read_code(path, code, half, device_list):
     time = np.abs(_trace(raw, "time", path))
     waves = {}
 
+    def checked(name):
+        values = _trace(raw, name, path)
+        if len(values) != len(time) or not np.all(np.isfinite(values)):
+            raise BandsError(f"{path}: trace {name} is short or not finite")
+        return values
+
     def wave(net):
         if net == "0":
             return np.zeros_like(time)
         if net not in waves:
-            waves[net] = _trace(raw, f"v({net})", path)
+            waves[net] = checked(f"v({net})")
         return waves[net]
 
-    for net in ("outp", "outn", "vdd"):
-        wave(net)
-    supply = _trace(raw, "i(vdd)", path)
-    for name, values in [("time", time), ("i(vdd)", supply)] + list(waves.items()):
-        if len(values) != len(time) or not np.all(np.isfinite(values)):
-            raise BandsError(f"{path}: trace {name} is short or not finite")
+    if not np.all(np.isfinite(time)):
+        raise BandsError(f"{path}: time is not finite")
+    supply = checked("i(vdd)")
     # the run ends at twice the half period, within rounding
     if time[-1] < 2 * half * (1 - 1e-9):
         raise BandsError(f"{path} ends at {time[-1]:.4g} s, before {2 * half:.4g} s")
