@@ -32,7 +32,7 @@ pair-op: layout
 	signoff sim signoff/vco_core.toml pair_op
 
 test:
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -rx
 
 clean:
 	rm -rf build spec

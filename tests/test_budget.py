@@ -48,3 +48,29 @@ def test_margins_change_sign_at_the_design_ends():
 def test_refused_ends(top, bottom):
     with pytest.raises(BudgetError):
         predict(top, bottom, [])
+
+
+# ----------------------------------------------------------------------
+# Prediction of step 3, a listed miss
+# ----------------------------------------------------------------------
+
+# Schematic-level band ends at typical from `signoff sim signoff/vco_core.toml bands
+# --schematic --samples 0`, and per-node shares that layout adds (doc/vco_core.rst, Section 6)
+SCHEMATIC_TOP    = 39.1735805015e9
+SCHEMATIC_BOTTOM = 31.1118215269e9
+SHARES = [Share("cross_pair", 17.2e-15, 17.2e-15), Share("cap_bank", 59.12e-15, 33.73e-15),
+          Share("varactor", 1.0e-15, 1.0e-15), Share("tail_mirror", 0.0, 0.0),
+          Share("tank wiring", 10.0e-15, 10.0e-15)]
+
+
+def test_prediction_of_step_3():
+    found = predict(SCHEMATIC_TOP, SCHEMATIC_BOTTOM, SHARES)
+    assert found.f_top == pytest.approx(31.735e9, rel=1e-4)
+    assert found.f_bottom == pytest.approx(28.004e9, rel=1e-4)
+
+
+@pytest.mark.xfail(strict=True, reason="miss: the extracted bank switches 1.37 times its off "
+                   "capacitance, and both design ends need about 1.64 (doc/vco_core.rst, Section 6)")
+def test_predicted_band_keeps_both_design_ends():
+    found = predict(SCHEMATIC_TOP, SCHEMATIC_BOTTOM, SHARES)
+    assert found.top_margin >= 0 and found.bottom_margin >= 0
