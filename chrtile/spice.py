@@ -38,3 +38,19 @@ def figures(text: str) -> dict[str, float]:
         if match:
             found[match[1]] = float(match[2])
     return found
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def simulate(folder, deck: str, *names: str) -> dict[str, float]:
+    """Figures of one ngspice run; raises when it fails or misses one of names."""
+    code, text = run_ngspice(folder, deck)
+    if code != 0:
+        raise SpiceError(f"ngspice exited with {code}:\n{text}")
+    found = figures(text)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SpiceError(f"ngspice printed no {', '.join(missing)}:\n{text}")
+    return found

@@ -8,7 +8,7 @@ import pytest
 from spicelib import RawRead
 
 from chrtile.benches.bands import MIN_CYCLES, SETTLE, frequency
-from chrtile.spice import figures, models, run_ngspice
+from chrtile.spice import models, simulate
 
 ROOT      = Path(__file__).resolve().parents[1]
 CELLS     = ("cross_pair", "cap_bank", "varactor", "tail_mirror", "vco_core")
@@ -71,9 +71,7 @@ print crossings
 @pytest.fixture(scope="module")
 def both(tmp_path_factory):
     folder = tmp_path_factory.mktemp("second")
-    code, log = run_ngspice(folder, deck(CODE, VTUNE))
-    assert code == 0, log
-    found = figures(log)
+    found = simulate(folder, deck(CODE, VTUNE), "f_res", "crossings")
     raw = RawRead(str(folder / "tran.raw"), verbose=False)
     time = abs(raw.get_trace("time").get_wave())
     wave = raw.get_trace("v(outp)").get_wave() - raw.get_trace("v(outn)").get_wave()
@@ -100,8 +98,7 @@ def test_tolerance_catches_one_edge_too_many(both):
 def test_time_step_error(both, tmp_path):
     # DR-12: the 0.5 ps step of the bench against a 0.2 ps step, same code and VTUNE
     f_tran, _, _ = both
-    code, log = run_ngspice(tmp_path, deck(CODE, VTUNE, step="0.2p"))
-    assert code == 0, log
+    simulate(tmp_path, deck(CODE, VTUNE, step="0.2p"))
     raw = RawRead(str(tmp_path / "tran.raw"), verbose=False)
     time = abs(raw.get_trace("time").get_wave())
     wave = raw.get_trace("v(outp)").get_wave() - raw.get_trace("v(outn)").get_wave()

@@ -9,6 +9,7 @@ import pytest
 
 from chrtile.cells import cap_bank
 from chrtile.checks import centroid
+from chrtile.checks.gds import labels
 from chrtile.draw.canvas import DrawError
 from chrtile.draw.mim import cmim_capacitance
 from chrtile.kits import get_kit
@@ -124,12 +125,7 @@ def test_switch_gate_area_follows_the_schematic(built):
 def test_ports_are_labelled(built):
     _, layout = built
     top = layout.cell("cap_bank")
-    labels = set()
-    for index in layout.layer_indexes():
-        for shape in top.shapes(index).each():
-            if shape.is_text():
-                labels.add(shape.text.string)
-    assert labels == set(cap_bank.PORTS)
+    assert set(labels(layout, top)) == set(cap_bank.PORTS)
 
 
 def test_guard_ring_is_closed():

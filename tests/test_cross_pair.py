@@ -9,6 +9,7 @@ import pytest
 
 from chrtile.cells import cross_pair
 from chrtile.checks import centroid
+from chrtile.checks.gds import labels
 from chrtile.draw.canvas import DrawError
 from chrtile.netlist import SCHEMATICS, SchematicError
 from chrtile.place.patterns import PatternError
@@ -46,13 +47,7 @@ def test_gate_area_follows_the_schematic(tmp_path):
 
 def test_ports_are_labelled_on_metal(tmp_path):
     layout, top, _ = cross_pair.build()
-    labels = {}
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        for shape in top.shapes(index).each():
-            if shape.is_text():
-                labels[shape.text.string] = (info.layer, info.datatype)
-    assert labels == {"OUTP": (30, 25), "OUTN": (30, 25), "VSS": (8, 25)}
+    assert labels(layout, top) == {"OUTP": (30, 25), "OUTN": (30, 25), "VSS": (8, 25)}
 
 
 def test_guard_ring_is_closed(tmp_path):

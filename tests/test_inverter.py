@@ -8,6 +8,7 @@ import klayout.db as kdb
 import pytest
 
 from chrtile.cells.inverter import PORTS, draw_inverter
+from chrtile.checks.gds import labels
 from chrtile.draw.canvas import Canvas, DrawError, new_layout
 from chrtile.draw.mos import draw_mos, draw_nmos, draw_pmos
 from chrtile.draw.ring import ntap_strip, ptap_strip, tap_strip
@@ -227,20 +228,13 @@ def test_ports_lie_on_their_metal_and_carry_no_labels():
     for name, port in ports.items():
         box = kdb.Region(kdb.Box(*(KIT.dbu_of(value) for value in port.box)))
         assert (box - _region(layout, cell, port.layer)).is_empty(), name
-    texts = [shape for index in layout.layer_indexes() for shape in cell.shapes(index).each() if shape.is_text()]
-    assert texts == []
+    assert labels(layout, cell) == {}
 
 
 def test_labels_for_a_trial_sit_on_the_port_metal():
     layout = new_layout(KIT)
     cell, ports = draw_inverter(layout, KIT, "bit_inverter", labels=True)
-    labels = {}
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        for shape in cell.shapes(index).each():
-            if shape.is_text():
-                labels[shape.text.string] = (info.layer, info.datatype)
-    assert labels == {name: KIT.label(port.layer) for name, port in ports.items()}
+    assert labels(layout, cell) == {name: KIT.label(port.layer) for name, port in ports.items()}
 
 
 @pytest.mark.parametrize("sizes, message", [

@@ -10,7 +10,7 @@ import pytest
 from chrtile.draw.canvas import Canvas, DrawError, new_layout
 from chrtile.draw.mim import cmim_capacitance, cmim_parts, cmim_side_for, draw_cmim
 from chrtile.kits import get_kit
-from chrtile.spice import figures, models, run_ngspice
+from chrtile.spice import models, simulate
 
 KIT     = get_kit("sg13g2")
 MODELS  = models()
@@ -36,17 +36,14 @@ def _um(value):
 # ----------------------------------------------------------------------
 
 def simulated(folder, width, length, corner):
-    code, text = run_ngspice(folder, f"* cap_cmim at 1 GHz\n"
-                                     f".lib {MODELS / 'cornerCAP.lib'} {LIBRARY[corner]}\n"
-                                     f".temp 27\n"
-                                     f"v1 plus 0 dc 0 ac 1\n"
-                                     f"xc1 plus 0 cap_cmim w={width}u l={length}u\n"
-                                     f".control\nac lin 1 1e9 1e9\n"
-                                     f"let farads = -imag(i(v1)) / (2 * pi * 1e9)\nprint farads\n.endc\n.end\n")
-    assert code == 0, text
-    found = figures(text)
-    assert "farads" in found, text
-    return found["farads"]
+    return simulate(folder, f"* cap_cmim at 1 GHz\n"
+                            f".lib {MODELS / 'cornerCAP.lib'} {LIBRARY[corner]}\n"
+                            f".temp 27\n"
+                            f"v1 plus 0 dc 0 ac 1\n"
+                            f"xc1 plus 0 cap_cmim w={width}u l={length}u\n"
+                            f".control\nac lin 1 1e9 1e9\n"
+                            f"let farads = -imag(i(v1)) / (2 * pi * 1e9)\nprint farads\n.endc\n.end\n",
+                            "farads")["farads"]
 
 
 @pytest.mark.parametrize("width, length, corner", [

@@ -10,7 +10,7 @@ import pytest
 from chrtile.draw.canvas import Canvas, DrawError, new_layout
 from chrtile.draw.resistor import draw_rppd, rppd_length_for, rppd_resistance
 from chrtile.kits import get_kit
-from chrtile.spice import figures, models, run_ngspice
+from chrtile.spice import models, simulate
 
 KIT     = get_kit("sg13g2")
 MODELS  = models()
@@ -151,16 +151,13 @@ def test_bad_model_input_is_refused(call, message):
 # ----------------------------------------------------------------------
 
 def ngspice_resistance(folder, width, length, corner):
-    code, text = run_ngspice(folder, f"* rppd resistance test\n"
-                                     f".lib {MODELS / 'cornerRES.lib'} {LIBRARY[corner]}\n"
-                                     f".temp 27\n"
-                                     f"xr1 a 0 0 rppd w={width}u l={length}u\n"
-                                     f"va a 0 dc 0.01\n"
-                                     f".control\nop\nlet ohms = -0.01 / i(va)\nprint ohms\n.endc\n.end\n")
-    assert code == 0, text
-    found = figures(text)
-    assert "ohms" in found, text
-    return found["ohms"]
+    return simulate(folder, f"* rppd resistance test\n"
+                            f".lib {MODELS / 'cornerRES.lib'} {LIBRARY[corner]}\n"
+                            f".temp 27\n"
+                            f"xr1 a 0 0 rppd w={width}u l={length}u\n"
+                            f"va a 0 dc 0.01\n"
+                            f".control\nop\nlet ohms = -0.01 / i(va)\nprint ohms\n.endc\n.end\n",
+                            "ohms")["ohms"]
 
 
 @pytest.mark.parametrize("width, length, corner", [

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from chrtile.netlist import read_subcircuit
-from chrtile.spice import figures, models, run_ngspice
+from chrtile.spice import models, simulate
 
 ROOT      = Path(__file__).resolve().parents[1]
 CELL      = ROOT / "schematics" / "tail_mirror.spice"
@@ -57,10 +57,9 @@ print i_0v6_ua i_0v7_ua i_0v8_ua
 .endc
 .end
 """
-    code, log = run_ngspice(folder, deck)
-    assert code == 0, log
-    found = figures(log)
-    return [found[f"i_{level:.1f}".replace(".", "v") + "_ua"] * 1e-6 for level in LEVELS]
+    names = [f"i_{level:.1f}".replace(".", "v") + "_ua" for level in LEVELS]
+    found = simulate(folder, deck, *names)
+    return [found[name] * 1e-6 for name in names]
 
 
 @pytest.mark.parametrize("corner", CORNERS)

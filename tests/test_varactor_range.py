@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from chrtile.netlist import read_subcircuit
-from chrtile.spice import figures, models, run_ngspice
+from chrtile.spice import models, simulate
 
 ROOT      = Path(__file__).resolve().parents[1]
 CELL      = ROOT / "schematics" / "varactor.spice"
@@ -41,9 +41,7 @@ print c_node_ff q_node
 .endc
 .end
 """
-    code, log = run_ngspice(folder, deck)
-    assert code == 0, log
-    return figures(log)
+    return simulate(folder, deck, "c_node_ff", "q_node")
 
 
 @pytest.fixture(scope="module")

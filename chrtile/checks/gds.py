@@ -24,3 +24,14 @@ def read_gds(gds_path, error: type[Exception]) -> kdb.Layout:
     except RuntimeError as failure:
         raise error(f"cannot read {gds_path}: {failure}") from None
     return layout
+
+
+def labels(layout: kdb.Layout, cell: kdb.Cell) -> dict[str, tuple[int, int]]:
+    """Text labels of one cell, not its children, as name -> (layer, datatype)."""
+    found = {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        for shape in cell.shapes(index).each():
+            if shape.is_text():
+                found[shape.text.string] = (info.layer, info.datatype)
+    return found

@@ -59,24 +59,22 @@ def _sheet(corner: str) -> float:
     return SHEET[corner]
 
 
+def _checked(kit: Kit, name, value, rule, meaning, error) -> float:
+    value = _number(name, value, error)
+    least = kit.rule(rule)
+    if value < least - 1e-9:
+        raise error(f"rppd {name} {value} um is under {rule}{meaning} ({least} um)")
+    if not kit.on_grid(value):
+        raise error(f"rppd {name} {value} um is off the {kit.grid} um grid")
+    return value
+
+
 def check_width(kit: Kit, width, error=DrawError) -> float:
-    width = _number("width", width, error)
-    least = kit.rule("Rppd.a")
-    if width < least - 1e-9:
-        raise error(f"rppd width {width} um is under Rppd.a ({least} um)")
-    if not kit.on_grid(width):
-        raise error(f"rppd width {width} um is off the {kit.grid} um grid")
-    return width
+    return _checked(kit, "width", width, "Rppd.a", "", error)
 
 
 def check_length(kit: Kit, length, error=DrawError) -> float:
-    length = _number("length", length, error)
-    least = kit.rule("Rppd.e")
-    if length < least - 1e-9:
-        raise error(f"rppd length {length} um is under Rppd.e, the least SalBlock length ({least} um)")
-    if not kit.on_grid(length):
-        raise error(f"rppd length {length} um is off the {kit.grid} um grid")
-    return length
+    return _checked(kit, "length", length, "Rppd.e", ", the least SalBlock length", error)
 
 
 # ----------------------------------------------------------------------
