@@ -149,3 +149,14 @@ LENGTH_RANGE = (0.13, 10.0)
 
 # Gate recognition of the centroid check and the peer comparison
 GATE_LAYERS = ("Activ", "GatPoly")
+
+# ----------------------------------------------------------------------
+# Wide-line spacing thresholds, for the router
+# ----------------------------------------------------------------------
+RULES.update({
+    "M1.e.w":  0.30,    # Metal1 line width above which M1.e applies
+    "Mn.e.w":  0.39,    # Metal2 to Metal5 line width above which Mn.e applies
+})
+
+# preferred routing direction of each metal
+DIRECTIONS = {"Metal1": "v", "Metal2": "h", "Metal3": "v", "Metal4": "h", "Metal5": "v"}
