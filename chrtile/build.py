@@ -6,12 +6,13 @@ import argparse
 import sys
 from pathlib import Path
 
-from chrtile.cells import cap_bank, cross_pair
+from chrtile.cells import cap_bank, cross_pair, varactor
 from chrtile.netlist import ROOT
 
 CELLS = {
     "cross_pair": cross_pair.write,
     "cap_bank":   cap_bank.write,
+    "varactor":   varactor.write,
 }
 
 

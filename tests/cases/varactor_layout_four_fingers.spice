@@ -1,0 +1,8 @@
+* varactor with four fingers a device
+
+.subckt varactor OUTP OUTN VTUNE VSS
+* one varactor a tank node, gate on the node, channel on VTUNE
+XVP VTUNE OUTP VTUNE VSS sg13_lv_nmos w=5.2u l=0.5u ng=4 m=1
+XVN VTUNE OUTN VTUNE VSS sg13_lv_nmos w=5.2u l=0.5u ng=4 m=1
+.ends varactor
+.end

@@ -1,0 +1,8 @@
+* varactor with XVP given as two devices
+
+.subckt varactor OUTP OUTN VTUNE VSS
+* one varactor a tank node, gate on the node, channel on VTUNE
+XVP VTUNE OUTP VTUNE VSS sg13_lv_nmos w=2.6u l=0.5u ng=2 m=2
+XVN VTUNE OUTN VTUNE VSS sg13_lv_nmos w=2.6u l=0.5u ng=2 m=1
+.ends varactor
+.end
