@@ -21,6 +21,9 @@ signoff: layout
 centroid: layout
 	$(PYTHON) -m chrtile.checks.centroid build/gds/cross_pair.gds --top cross_pair \
 	    --group XM1=cross_pair_unit_m1 --group XM2=cross_pair_unit_m2 --dummy cross_pair_dummy
+	$(PYTHON) -m chrtile.checks.centroid build/gds/tail_mirror.gds --top tail_mirror \
+	    --group XMD=tail_mirror_unit_md --group XM0=tail_mirror_unit_m0 --group XM1=tail_mirror_unit_m1 \
+	    --group XM2=tail_mirror_unit_m2 --dummy tail_mirror_dummy --dummy tail_mirror_spare
 	@for side in p n; do \
 	    $(PYTHON) -m chrtile.checks.centroid build/gds/cap_bank.gds --top cap_bank --recognition MIM \
 	        --group bit0=cap_bank_$${side}_bit0 --group bit1=cap_bank_$${side}_bit1 \

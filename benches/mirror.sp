@@ -57,6 +57,14 @@ repeat 16
   setplot const
   let index = index + 1
 end
+
+* output capacitance on CT at code 15, at the second harmonic that CT carries
+alterparam code = 15
+reset
+alter @vct[acmag] = 1
+ac lin 1 60g 60g
+let c_ct_ff = 1e15 * imag(-i(vct)) / (2 * pi * 60e9)
+print c_ct_ff
 .endc
 
 .end

@@ -6,13 +6,14 @@ import argparse
 import sys
 from pathlib import Path
 
-from chrtile.cells import cap_bank, cross_pair, varactor
+from chrtile.cells import cap_bank, cross_pair, tail_mirror, varactor
 from chrtile.netlist import ROOT
 
 CELLS = {
-    "cross_pair": cross_pair.write,
-    "cap_bank":   cap_bank.write,
-    "varactor":   varactor.write,
+    "cross_pair":  cross_pair.write,
+    "cap_bank":    cap_bank.write,
+    "varactor":    varactor.write,
+    "tail_mirror": tail_mirror.write,
 }
 
 

@@ -15,7 +15,8 @@ XU1 G1 I1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XP2 IBIAS I2 G2 VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XU2 G2 I2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 
-* end dummies, gate tied to source
-XDM VDD VDD VDD VDD sg13_lv_pmos w=16u l=1u ng=2 m=2
+* dummies, every terminal on VDD: a finger at both ends of the three rows, and the spare units
+XDM VDD VDD VDD VDD sg13_lv_pmos w=8u l=1u ng=1 m=6
+XDS VDD VDD VDD VDD sg13_lv_pmos w=16u l=1u ng=2 m=4
 .ends tail_mirror
 .end

@@ -68,6 +68,54 @@ def ptap_ring(canvas: Canvas, name: str, net: str, x1: float, y1: float, x2: flo
     return Ring(name, net, (x1, y1, x2, y2), outer, o, width)
 
 
+def ntap_gap(kit) -> float:
+    """Box edge to the Activ band of an ntap ring.
+
+    The box may hold pSD up to its edge, so the band keeps pSD.d1 from it and its contacts keep Cnt.g1.
+    """
+    return kit.snap(max(kit.rule("pSD.d1"), kit.rule("Cnt.g1") - (band_width(kit) - kit.rule("Cnt.a")) / 2))
+
+
+def ntap_ring(canvas: Canvas, name: str, net: str, x1: float, y1: float, x2: float, y2: float) -> Ring:
+    """N+ Activ, contacts and Metal1 around the box (x1, y1, x2, y2), in one NWell over ring and box."""
+    kit = canvas.kit
+    cont = kit.rule("Cnt.a")
+    width = band_width(kit)
+    if not all(kit.on_grid(v) for v in (x1, y1, x2, y2)):
+        raise DrawError("ntap ring box is off the grid")
+    if x2 - x1 < 1.0 or y2 - y1 < 1.0:
+        raise DrawError("ntap ring encloses less than 1 um")
+
+    gap = ntap_gap(kit)
+    a = (kit.snap(x1 - gap), kit.snap(y1 - gap), kit.snap(x2 + gap), kit.snap(y2 + gap))
+    o = (kit.snap(a[0] - width), kit.snap(a[1] - width), kit.snap(a[2] + width), kit.snap(a[3] + width))
+    for layer in ("Activ", "Metal1"):
+        canvas.box(layer, o[0], o[1], o[2], a[1])
+        canvas.box(layer, o[0], a[3], o[2], o[3])
+        canvas.box(layer, o[0], a[1], a[0], a[3])
+        canvas.box(layer, a[2], a[1], o[2], a[3])
+
+    # contacts, corners first, sides kept Cnt.b1 from them
+    pitch = kit.snap(cont + kit.rule("Cnt.b1"))
+    middle = kit.snap(width / 2)
+    for start, stop, fixed, horizontal in (
+        (o[0], o[2], o[1] + middle, True), (o[0], o[2], a[3] + middle, True),
+        (a[1], a[3], o[0] + middle, False), (a[1], a[3], a[2] + middle, False),
+    ):
+        margin = kit.rule("Cnt.c") if horizontal else kit.rule("Cnt.b1")
+        count = int((stop - start - 2 * margin - cont) // pitch) + 1
+        first = kit.snap((start + stop) / 2 - (count - 1) * pitch / 2)
+        for i in range(max(count, 0)):
+            position = kit.snap(first + i * pitch)
+            x, y = (position, fixed) if horizontal else (fixed, position)
+            canvas.centred("Cont", kit.snap(x), kit.snap(y), cont, cont)
+
+    well = kit.rule("NW.e")
+    outer = (kit.snap(o[0] - well), kit.snap(o[1] - well), kit.snap(o[2] + well), kit.snap(o[3] + well))
+    canvas.box("NWell", *outer)
+    return Ring(name, net, (x1, y1, x2, y2), outer, o, width)
+
+
 # ----------------------------------------------------------------------
 # Tie strips
 # ----------------------------------------------------------------------
