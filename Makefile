@@ -5,7 +5,7 @@
 PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup layout signoff centroid pair-op test clean
+.PHONY: setup layout signoff centroid pair-op cell-benches test clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -e .
@@ -33,6 +33,10 @@ centroid: layout
 
 pair-op: layout
 	signoff sim signoff/vco_core.toml pair_op
+
+cell-benches: layout
+	signoff sim signoff/vco_core.toml mirror
+	signoff sim signoff/vco_core.toml varactor
 
 test:
 	$(PYTHON) -m pytest -q -rx

@@ -10,10 +10,10 @@ from chrtile.cells import cap_bank, cross_pair, tail_mirror, varactor
 from chrtile.netlist import ROOT
 
 CELLS = {
-    "cross_pair":  cross_pair.write,
-    "cap_bank":    cap_bank.write,
-    "varactor":    varactor.write,
-    "tail_mirror": tail_mirror.write,
+    "cross_pair":  cross_pair,
+    "cap_bank":    cap_bank,
+    "varactor":    varactor,
+    "tail_mirror": tail_mirror,
 }
 
 
@@ -29,8 +29,18 @@ def main(argv=None) -> int:
         print(f"unknown cells: {', '.join(unknown)}; known: {', '.join(CELLS)}", file=sys.stderr)
         return 2
     for name in names:
-        path = CELLS[name](Path(args.out) / f"{name}.gds")
-        print(f"wrote {path}")
+        path = Path(args.out) / f"{name}.gds"
+        module = CELLS[name]
+        if hasattr(module, "route"):
+            # routed cells print what the router spent on them
+            placement, routing = module.route()
+            path.parent.mkdir(parents=True, exist_ok=True)
+            placement.layout.write(str(path))
+            print(f"wrote {path}")
+            for line in routing.summary():
+                print(f"  {name} {line}")
+        else:
+            print(f"wrote {module.write(path)}")
     return 0
 
 

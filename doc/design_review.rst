@@ -74,7 +74,7 @@ The findings, their fixes and the test or run that holds each fix are given in T
      - The check required a ring around each transistor group. Deleting only the outer ring leaves the inner rings in place, so guard_ring_deleted passes.
      - medium
      - A block declares every ring it plans, and the check requires each of them, the outer ring included.
-     - The geometric check, which requires every declared guard ring, and the fault guard_ring_deleted. Not built yet (core step).
+     - The geometric check, which requires every declared guard ring, and the fault guard_ring_deleted. Not built yet (core step). Each cell returns the rings it draws, and tests/test_rings.py requires each declared ring closed on Activ and Metal1 around its inner box, and sees a ring with one side cut as open. Step 4 adds the rings of two cells: varactor, one ptap ring on VSS around both varactors, and tail_mirror, an ntap ring on VDD around the PMOS array and a ptap ring on VSS around the two NMOS gate switches. The outer ring of the core is declared with the core.
    * - DR-10
      - msb_switch_open must fail both LVS and the monotonic row, but one fault entry names one check.
      - low

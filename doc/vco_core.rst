@@ -13,7 +13,7 @@ vco_core datasheet
 
 vco_core is the active part of the 30 GHz switched-capacitor LC VCO on SG13G2 at 1.2 V. The cross-coupled sg13_lv_nmos pair (cross_pair) has its sources on VSS and drives the tank nodes OUTP and OUTN. A PMOS mirror (tail_mirror) feeds the centre tap CT from VDD, so the core is top-biased and the tank settles at the pair's gate-source voltage. The tank holds the four-bit switched MIM bank (cap_bank) for coarse tuning and two inversion-mode sg13_lv_nmos varactors (varactor) for fine tuning. CT is decoupled to VSS by a MIM capacitor. The inductor is not part of the cell. Every bench attaches the lumped model models/tank_inductor.spice between OUTP, OUTN and CT.
 
-This step covers the schematic of the core and its benches. The core has no layout yet, so every figure below is at schematic level unless it is marked as extracted, and every specification row of the core stays on the pending list.
+The four cells of the core are laid out and pass DRC, LVS and extraction as cells of signoff/vco_core.toml (doc/cross_pair.rst, doc/cap_bank.rst, doc/varactor.rst and doc/tail_mirror.rst). The core itself has no layout yet, so every figure below is at schematic level unless it is marked as extracted, and every specification row of the core stays on the pending list.
 
 The ports are listed in the table below.
 
@@ -138,6 +138,8 @@ The state of I1 and I2 for each code is set in one file, benches/legs.spice, whi
 
 The current rises with the code because the tank resistance falls as bank capacitors are switched in, and the amplitude at one current falls by about 3.7 % a code. The lowest codes, which have the highest tank resistance, run at the lowest current because of the device voltage limit (Section 5.3). A change of current shifts the frequency, by about 0.33 MHz per uA at code 0 in trial runs at the slow corner with one leg state at every code, because the amplitude moves the nonlinear capacitances. Each change therefore lies on a step in which only bit 0 turns on (codes 2 to 3, 6 to 7 and 10 to 11), where the overlap is largest. A first trial table, which changed the current at codes 4, 8 and 12, left 5 MHz of overlap between codes 7 and 8 at the slow corner. The trial tables were scratch copies and are not kept.
 
+The extracted tail_mirror cell delivers 0.3 to 0.9 % more than the schematic in every state, and each code gives the current of its state within 0.1 % (doc/tail_mirror.rst).
+
 --------------
 4  Varactor
 --------------
@@ -145,6 +147,8 @@ The current rises with the code because the tank resistance falls as bank capaci
 The varactor was sized for a small-signal range of about two bank steps. `python3 -m pytest -s tests/test_varactor_range.py` gives 15.66 fF per node at VTUNE = 0 V and 3.88 fF at 1.2 V, with the tank nodes at 0.65 V, a range of 11.78 fF, or 2.02 steps of 5.83 fF. Q at 30 GHz is 33.8 at VTUNE = 0 V and 136.5 at 1.2 V. The same test compares the largest value with the oxide capacitance of the gate area (15.4 fF/um2 from the model's 2.24 nm oxide), which it must match within 35 %.
 
 The large-signal range is smaller. From the band table at typical (Section 5), VTUNE moves the node capacitance by 9.24 fF at code 0 and 10.24 fF at code 15, or 1.6 and 1.8 steps.
+
+The extracted varactor cell gives 16.54 and 5.43 fF per node at typical, a range of 11.11 fF, and Q of 20.3 at VTUNE = 0 V (doc/varactor.rst). Its contacts, vias and wiring add about 6 Ohm in series at the largest capacitance, which lowers Q from 33.8 on the schematic to 20.3.
 
 --------------------------
 5  Bands at schematic level
@@ -343,23 +347,25 @@ The budget of chrtile architecture, Section 2.4, was rebuilt from the schematic-
      - 33.7
      - extracted against schematic, bank bench at typical: 168.08 against 108.96 fF at code 0, and 229.58 against 195.86 fF at code 15
    * - varactor
-     - 1.0
-     - 1.0
-     - allowance for its wiring, not drawn yet
+     - 1.55
+     - 0.89
+     - extracted against schematic, varactor bench at typical: 5.43 against 3.88 fF at VTUNE = 1.2 V, and 16.54 against 15.66 fF at 0 V (doc/varactor.rst)
    * - tail_mirror
      - 0
      - 0
-     - on CT only, which the differential mode does not see
+     - on CT only, which the differential mode does not see; extracted 177.5 fF on CT at 60 GHz against 175.2 fF on the schematic (doc/tail_mirror.rst)
    * - tank wiring between the cells
      - 10.0
      - 10.0
      - allowance, half of the plan's 20 fF, because each cell's own wiring is in its extracted share
    * - total
-     - 87.3
-     - 61.9
+     - 87.9
+     - 61.8
      -
 
-With these shares the band after layout is predicted at 28.00 to 31.74 GHz at typical. The bottom keeps 4.5 fF per node beyond the 321.74 fF of the 28.2 GHz design end. The top misses the 222.64 fF of the 33.9 GHz design end by 31.4 fF per node, and the 226.37 fF of the bands_high row (33.62 GHz) by 27.7 fF. The band cannot be centred with these shares. The design ends need a capacitance ratio of 1.445 between the bottom and the top, and the predicted band has 1.284. Scaling the unit capacitance, with the switch scaled alongside to hold the bank's Q, would centre the band at 29.08 to 32.88 GHz, with each end 3.1 % short of its design end and 2.2 % short of its coverage row.
+With these shares the band after layout is predicted at 28.01 to 31.70 GHz at typical. The bottom keeps 4.4 fF per node beyond the 321.74 fF of the 28.2 GHz design end. The top misses the 222.64 fF of the 33.9 GHz design end by 32.0 fF per node, and the 226.37 fF of the bands_high row (33.62 GHz) by 28.2 fF. The band cannot be centred with these shares. The design ends need a capacitance ratio of 1.445 between the bottom and the top, and the predicted band has 1.281. The step 3 budget, with a 1 fF allowance for the undrawn varactor, predicted 28.00 to 31.74 GHz. With the step 3 shares, scaling the unit capacitance, with the switch scaled alongside to hold the bank's Q, would centre the band at 29.08 to 32.88 GHz, with each end 3.1 % short of its design end and 2.2 % short of its coverage row. That estimate was not repeated with the step 4 shares.
+
+The varactor and the mirror now have extracted shares, which compare with chrtile architecture, Section 2.4, as follows. The plan holds 6 fF per node for the varactor at its minimum, and the extracted cell gives 5.43 fF at VTUNE = 1.2 V, its own device and wiring together. The plan holds 10 fF per node for the mirror output, the centre tap and the decoupling wiring. In the differential mode the centre tap is a virtual ground, so the extracted mirror adds nothing to the tank, and its 177.5 fF load on CT only slows the common mode. That 10 fF of the plan therefore stays as margin for the tank wiring between the cells, which is still an allowance until the core is assembled.
 
 The shortfall lies in the bank. On the schematic a switched-on unit holds 1.80 times the capacitance of a switched-off one, and after extraction 1.37 times, because the switch's node between its unit capacitor and its channel carries the lane capacitance to VSS, the coupling of the switch's own source and drain stripes, and the coupling to the lanes of the other bits. With 83 fF per node that does not tune (pair, inductor shunt, wiring and the varactor's least value), a varactor of two steps and 198 pH, the extracted bank must reach about 1.64 with at most 135.8 fF per node switched off and at least 223.2 fF switched on. With no fixed capacitance at all, the extracted bank's 1.37 and a varactor of two steps give 1.41, short of 1.445, so no inductance and no trim can recover the ratio. The extracted bank's ratio is the knob that must move first. A fixed MIM trim on each tank node, set from the first extraction of the assembled core, will then centre the band.
 

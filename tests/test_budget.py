@@ -58,15 +58,29 @@ def test_refused_ends(top, bottom):
 # --schematic --samples 0`, and per-node shares that layout adds (doc/vco_core.rst, Section 6)
 SCHEMATIC_TOP    = 39.1735805015e9
 SCHEMATIC_BOTTOM = 31.1118215269e9
-SHARES = [Share("cross_pair", 17.2e-15, 17.2e-15), Share("cap_bank", 59.12e-15, 33.73e-15),
+STEP_3 = [Share("cross_pair", 17.2e-15, 17.2e-15), Share("cap_bank", 59.12e-15, 33.73e-15),
           Share("varactor", 1.0e-15, 1.0e-15), Share("tail_mirror", 0.0, 0.0),
+          Share("tank wiring", 10.0e-15, 10.0e-15)]
+
+# The varactor's share is now extracted (varactor bench, typical, VTUNE 1.2 V at the top
+# and 0 V at the bottom); the mirror stays on CT, which the differential mode does not see.
+SHARES = [Share("cross_pair", 17.2e-15, 17.2e-15), Share("cap_bank", 59.12e-15, 33.73e-15),
+          Share("varactor", 1.553e-15, 0.885e-15), Share("tail_mirror", 0.0, 0.0),
           Share("tank wiring", 10.0e-15, 10.0e-15)]
 
 
 def test_prediction_of_step_3():
-    found = predict(SCHEMATIC_TOP, SCHEMATIC_BOTTOM, SHARES)
+    found = predict(SCHEMATIC_TOP, SCHEMATIC_BOTTOM, STEP_3)
     assert found.f_top == pytest.approx(31.735e9, rel=1e-4)
     assert found.f_bottom == pytest.approx(28.004e9, rel=1e-4)
+
+
+def test_prediction_of_step_4():
+    found = predict(SCHEMATIC_TOP, SCHEMATIC_BOTTOM, SHARES)
+    assert found.f_top == pytest.approx(31.701e9, rel=1e-4)
+    assert found.f_bottom == pytest.approx(28.009e9, rel=1e-4)
+    assert found.top_margin == pytest.approx(-31.96e-15, abs=0.01e-15)
+    assert found.bottom_margin == pytest.approx(4.41e-15, abs=0.01e-15)
 
 
 @pytest.mark.xfail(strict=True, reason="miss: the extracted bank switches 1.37 times its off "

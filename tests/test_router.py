@@ -259,3 +259,21 @@ def test_layout_piece_on_two_nets_is_refused():
     router.net("B", "signal", [("Metal2", (5.5, 1, 6, 1.5))])
     with pytest.raises(RouteError, match=r"terminals of A and B touch one piece of Metal2"):
         router.read_layout(layout, top)
+
+
+def test_rip_up_fits_a_limit_of_two_passes():
+    assert rip_up_case(2).route().passes == 2
+
+
+def test_nets_declared_in_either_order_route_the_same():
+    def routed(order):
+        router = Router(KIT, (0, 0, 20, 20), [SIGNAL])
+        nets = {"A": [("Metal2", pad(1, 1)), ("Metal2", pad(8, 15))],
+                "B": [("Metal2", pad(1, 15)), ("Metal2", pad(8, 1))]}
+        for name in order:
+            router.net(name, "signal", nets[name])
+        router.obstacle("Metal2", (3, 0, 3.5, 12))
+        routing = router.route()
+        return {name: sorted(route.shapes) for name, route in routing.routes.items()}
+
+    assert routed("AB") == routed("BA")
