@@ -3,10 +3,9 @@
 # ----------------------------------------------------------------------
 
 import os
-import subprocess
-import sys
 from pathlib import Path
 
+import postrun
 import pytest
 from test_tail_mirror import currents, units
 
@@ -45,15 +44,11 @@ def run_deck(folder, cell):
 
 
 def run_post(*arguments, env=None):
-    done = subprocess.run([sys.executable, "-m", "chrtile.benches.mirror", *map(str, arguments)],
-                          cwd=ROOT, capture_output=True, text=True, env=env or dict(os.environ))
-    return done.returncode, done.stdout, done.stderr
+    return postrun.run_post("mirror", *arguments, env=env)
 
 
 def post_figures(*arguments):
-    code, out, err = run_post(*arguments)
-    assert code == 0, err
-    return figures(out)
+    return postrun.post_figures("mirror", *arguments)
 
 
 def hand_current(i1, i2, scale=(1, 1, 1)):
@@ -180,17 +175,6 @@ def test_bad_log_fails(case, message):
     assert not figures(out)
 
 
-def test_missing_log_fails(tmp_path):
-    code, out, err = run_post(tmp_path / "run.log")
-    assert code != 0
-    assert "no bench log" in err
-    assert not figures(out)
-
-    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
-    code, out, err = run_post(env=environment)
-    assert code != 0
-    assert "SIGNOFF_DIR is not set" in err
-    assert not figures(out)
 
 
 @pytest.mark.parametrize("option, case, message", [

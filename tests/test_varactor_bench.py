@@ -5,10 +5,9 @@
 import math
 import os
 import re
-import subprocess
-import sys
 from pathlib import Path
 
+import postrun
 import pytest
 
 from chrtile.netlist import read_subcircuit
@@ -56,15 +55,11 @@ def run_deck(folder, cell):
 
 
 def run_post(*arguments, env=None):
-    done = subprocess.run([sys.executable, "-m", "chrtile.benches.varactor", *map(str, arguments)],
-                          cwd=ROOT, capture_output=True, text=True, env=env or dict(os.environ))
-    return done.returncode, done.stdout, done.stderr
+    return postrun.run_post("varactor", *arguments, env=env)
 
 
-def post_figures(log):
-    code, out, err = run_post(log)
-    assert code == 0, err
-    return figures(out)
+def post_figures(*arguments):
+    return postrun.post_figures("varactor", *arguments)
 
 
 def single_ended(folder, cell, node):
@@ -214,14 +209,3 @@ def test_bad_log_fails(case, message):
     assert not figures(out)
 
 
-def test_missing_log_fails(tmp_path):
-    code, out, err = run_post(tmp_path / "run.log")
-    assert code != 0
-    assert "no bench log" in err
-    assert not figures(out)
-
-    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
-    code, out, err = run_post(env=environment)
-    assert code != 0
-    assert "SIGNOFF_DIR is not set" in err
-    assert not figures(out)

@@ -1,3 +1,61 @@
 # ----------------------------------------------------------------------
 # __init__.py   post scripts of the sign-off benches
 # ----------------------------------------------------------------------
+
+import math
+import os
+import sys
+from pathlib import Path
+
+
+def finite(text: str, name: str, number: int, error: type) -> float:
+    """A number read from line `number` of a log; error is raised on anything else."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise error(f"line {number}: {name} {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise error(f"line {number}: {name} is {text}")
+    return value
+
+
+def bench_log(bench: str, given) -> Path:
+    """The log named on the command line, or run.log in $SIGNOFF_DIR; None when neither is there."""
+    if given is not None:
+        return Path(given)
+    if not os.environ.get("SIGNOFF_DIR"):
+        print(f"{bench}: no log given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return None
+    return Path(os.environ["SIGNOFF_DIR"]) / "run.log"
+
+
+def report(bench: str, compute, errors, number=lambda value: format(value, ".12g")) -> int:
+    """Prints the figures that compute() returns as 'name = value', or the refusal and 1."""
+    try:
+        found = compute()
+    except errors as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {number(value)}")
+    return 0
+
+
+def tagged_rows(path, tag, parse, key, name, error: type) -> dict:
+    """Rows that parse(line, number) makes of the log lines matching tag, by key(row).
+
+    A missing log or a key seen twice raises error; name(key) words the key in messages.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"no bench log {path}")
+    rows, first = {}, {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        if not tag.match(line):
+            continue
+        row = parse(line, number)
+        found = key(row)
+        if found in rows:
+            raise error(f"line {number}: {name(found)} appears twice (first on line {first[found]})")
+        rows[found], first[found] = row, number
+    return rows

@@ -3,12 +3,11 @@
 # ----------------------------------------------------------------------
 
 import argparse
-import math
-import os
 import re
 import sys
 from dataclasses import dataclass
-from pathlib import Path
+
+from chrtile.benches import bench_log, finite, report, tagged_rows
 
 CODES = range(16)
 BITS  = range(4)
@@ -44,16 +43,6 @@ class Row:
 # Log reading
 # ----------------------------------------------------------------------
 
-def _finite(text: str, name: str, number: int) -> float:
-    try:
-        value = float(text)
-    except ValueError:
-        raise BankLogError(f"line {number}: {name} {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise BankLogError(f"line {number}: {name} is {text}")
-    return value
-
-
 def _row(line: str, number: int) -> Row:
     match = LINE.match(line)
     if not match:
@@ -63,10 +52,10 @@ def _row(line: str, number: int) -> Row:
         raise BankLogError(f"line {number}: code {code_text!r} is not one of 0 to 15")
 
     row = Row(int(code_text),
-              _finite(re_text, "re_z", number),
-              _finite(im_text, "im_z", number),
-              _finite(outp_text, "c_outp_ff", number),
-              _finite(outn_text, "c_outn_ff", number))
+              finite(re_text, "re_z", number, BankLogError),
+              finite(im_text, "im_z", number, BankLogError),
+              finite(outp_text, "c_outp_ff", number, BankLogError),
+              finite(outn_text, "c_outn_ff", number, BankLogError))
     if not row.re_z > 0:
         raise BankLogError(f"line {number}: Re(Z) of code {row.code} is {row.re_z} ohm, not positive")
     return row
@@ -74,19 +63,7 @@ def _row(line: str, number: int) -> Row:
 
 def read_log(path) -> dict[int, Row]:
     """Rows of the sixteen codes in a bank.sp log, by code."""
-    path = Path(path)
-    if not path.is_file():
-        raise BankLogError(f"no bench log {path}")
-
-    rows = {}
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        if not TAG.match(line):
-            continue
-        row = _row(line, number)
-        if row.code in rows:
-            raise BankLogError(f"line {number}: code {row.code} appears twice")
-        rows[row.code] = row
-
+    rows = tagged_rows(path, TAG, _row, lambda row: row.code, lambda code: f"code {code}", BankLogError)
     missing = [code for code in CODES if code not in rows]
     if missing:
         raise BankLogError(f"{path} has no line for code {', '.join(map(str, missing))}")
@@ -134,21 +111,11 @@ def main(argv=None) -> int:
     parser.add_argument("log", nargs="?", help="bench log (default: $SIGNOFF_DIR/run.log)")
     args = parser.parse_args(argv)
 
-    log = args.log
+    log = bench_log("bank", args.log)
     if log is None:
-        if not os.environ.get("SIGNOFF_DIR"):
-            print("bank: no log given and SIGNOFF_DIR is not set", file=sys.stderr)
-            return 2
-        log = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-
-    try:
-        found = figures(read_log(log))
-    except BankLogError as error:
-        print(f"bank: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {_number(value)}")
-    return 0
+        return 2
+    return report("bank", lambda: figures(read_log(log)),
+                  BankLogError, _number)
 
 
 if __name__ == "__main__":

@@ -4,12 +4,11 @@
 
 import argparse
 import math
-import os
 import re
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
+from chrtile.benches import bench_log, finite, report, tagged_rows
 from chrtile.legs import TABLE, LegTableError, check_applied, read_table
 from chrtile.netlist import SCHEMATICS, SchematicError, read_subcircuit
 
@@ -47,16 +46,6 @@ class Row:
 # Log reading
 # ----------------------------------------------------------------------
 
-def _finite(text: str, name: str, number: int) -> float:
-    try:
-        value = float(text)
-    except ValueError:
-        raise MirrorLogError(f"line {number}: {name} {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise MirrorLogError(f"line {number}: {name} is {text}")
-    return value
-
-
 def _row(line: str, number: int) -> Row:
     match = LINE.match(line)
     if not match:
@@ -65,7 +54,7 @@ def _row(line: str, number: int) -> Row:
     if not code_text.isdigit() or int(code_text) not in CODES:
         raise MirrorLogError(f"line {number}: code {code_text!r} is not one of 0 to 15")
     names = ["vdd_v", "i1_v", "i2_v", "ref_ua"] + [f"ct{level}_ua" for level in LEVELS]
-    values = [_finite(text, name, number) for text, name in zip(fields, names)]
+    values = [finite(text, name, number, MirrorLogError) for text, name in zip(fields, names)]
 
     # every ratio below divides by these
     for name, value in zip(names[3:], values[3:]):
@@ -76,19 +65,7 @@ def _row(line: str, number: int) -> Row:
 
 def read_log(path) -> dict[int, Row]:
     """Rows of the sixteen codes in a mirror.sp log, by code."""
-    path = Path(path)
-    if not path.is_file():
-        raise MirrorLogError(f"no bench log {path}")
-
-    rows = {}
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        if not TAG.match(line):
-            continue
-        row = _row(line, number)
-        if row.code in rows:
-            raise MirrorLogError(f"line {number}: code {row.code} appears twice")
-        rows[row.code] = row
-
+    rows = tagged_rows(path, TAG, _row, lambda row: row.code, lambda code: f"code {code}", MirrorLogError)
     if not rows:
         raise MirrorLogError(f"{path} holds no 'mirror code' line")
     missing = [code for code in CODES if code not in rows]
@@ -180,21 +157,11 @@ def main(argv=None) -> int:
                         help="leg sizes (default: schematics/tail_mirror.spice)")
     args = parser.parse_args(argv)
 
-    log = args.log
+    log = bench_log("mirror", args.log)
     if log is None:
-        if not os.environ.get("SIGNOFF_DIR"):
-            print("mirror: no log given and SIGNOFF_DIR is not set", file=sys.stderr)
-            return 2
-        log = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-
-    try:
-        found = figures(read_log(log), read_table(args.table), units(args.schematic))
-    except (MirrorLogError, LegTableError, SchematicError) as error:
-        print(f"mirror: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.12g}")
-    return 0
+        return 2
+    return report("mirror", lambda: figures(read_log(log), read_table(args.table), units(args.schematic)),
+                  (MirrorLogError, LegTableError, SchematicError))
 
 
 if __name__ == "__main__":

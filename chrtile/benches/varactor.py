@@ -4,11 +4,11 @@
 
 import argparse
 import math
-import os
 import re
 import sys
 from dataclasses import dataclass
-from pathlib import Path
+
+from chrtile.benches import bench_log, finite, report, tagged_rows
 
 LEVELS    = {"0v0": 0.0, "0v6": 0.6, "1v2": 1.2}   # VTUNE in V
 TOLERANCE = 1e-3                                  # V, applied VTUNE against its level
@@ -43,16 +43,6 @@ class Node:
 # Log reading
 # ----------------------------------------------------------------------
 
-def _finite(text: str, name: str, number: int) -> float:
-    try:
-        value = float(text)
-    except ValueError:
-        raise VaractorLogError(f"line {number}: {name} {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise VaractorLogError(f"line {number}: {name} is {text}")
-    return value
-
-
 def _level(volts: float, number: int) -> str:
     for label, level in LEVELS.items():
         if abs(volts - level) <= TOLERANCE:
@@ -66,7 +56,7 @@ def _row(line: str, number: int) -> tuple[str, dict[str, Node]]:
     if not match:
         raise VaractorLogError(f"line {number} cannot be read: {line.strip()!r}")
     names = ["vtune", "freq_hz", "re_yp_s", "im_yp_s", "re_yn_s", "im_yn_s"]
-    vtune, frequency, re_p, im_p, re_n, im_n = (_finite(text, name, number)
+    vtune, frequency, re_p, im_p, re_n, im_n = (finite(text, name, number, VaractorLogError)
                                                  for text, name in zip(match.groups(), names))
     label = _level(vtune, number)
     if not frequency > 0:
@@ -85,20 +75,9 @@ def _row(line: str, number: int) -> tuple[str, dict[str, Node]]:
 
 def read_log(path) -> dict[str, dict[str, Node]]:
     """Node admittances at the three VTUNE levels of a varactor.sp log, by level."""
-    path = Path(path)
-    if not path.is_file():
-        raise VaractorLogError(f"no bench log {path}")
-
-    rows, first = {}, {}
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        if not TAG.match(line):
-            continue
-        label, nodes = _row(line, number)
-        if label in rows:
-            raise VaractorLogError(f"line {number}: VTUNE {LEVELS[label]:g} V appears twice "
-                                   f"(first on line {first[label]})")
-        rows[label], first[label] = nodes, number
-
+    rows = tagged_rows(path, TAG, _row, lambda row: row[0], lambda label: f"VTUNE {LEVELS[label]:g} V",
+                       VaractorLogError)
+    rows = {label: nodes for label, (_, nodes) in rows.items()}
     if not rows:
         raise VaractorLogError(f"{path} holds no 'varactor vtune' line")
     missing = [f"{level:g}" for label, level in LEVELS.items() if label not in rows]
@@ -137,21 +116,11 @@ def main(argv=None) -> int:
     parser.add_argument("log", nargs="?", help="bench log (default: $SIGNOFF_DIR/run.log)")
     args = parser.parse_args(argv)
 
-    log = args.log
+    log = bench_log("varactor", args.log)
     if log is None:
-        if not os.environ.get("SIGNOFF_DIR"):
-            print("varactor: no log given and SIGNOFF_DIR is not set", file=sys.stderr)
-            return 2
-        log = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-
-    try:
-        found = figures(read_log(log))
-    except VaractorLogError as error:
-        print(f"varactor: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.12g}")
-    return 0
+        return 2
+    return report("varactor", lambda: figures(read_log(log)),
+                  VaractorLogError)
 
 
 if __name__ == "__main__":

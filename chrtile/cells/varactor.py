@@ -11,9 +11,8 @@ from chrtile.draw.mos import draw_diffusion, draw_gate_unit, row_geometry
 from chrtile.draw.ring import ptap_ring
 from chrtile.kits import Kit, get_kit
 from chrtile.netlist import read_subcircuit
-from chrtile.cells import write_gds
+from chrtile.cells import drawn, route_cell, write_gds
 from chrtile.place.placement import Placement
-from chrtile.route.place import route_placement
 
 CELL = "varactor"
 PORTS = ["OUTP", "OUTN", "VTUNE", "VSS"]
@@ -206,14 +205,11 @@ def place(kit: Kit = None, schematic: Path = None) -> Placement:
 
 def route(kit: Kit = None, schematic: Path = None):
     """The placement with its routes drawn, and the routing."""
-    kit = kit or get_kit("sg13g2")
-    placement = place(kit, schematic)
-    return placement, route_placement(placement, kit)
+    return route_cell(place, kit, schematic)
 
 
 def build(kit: Kit = None, schematic: Path = None):
-    placement, _ = route(kit, schematic)
-    return placement.layout, placement.top, placement.rings
+    return drawn(route(kit, schematic)[0])
 
 
 def write(path: Path, kit: Kit = None) -> Path:
