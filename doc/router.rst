@@ -77,4 +77,4 @@ tests/test_router.py holds each of these cases, the class refusals, a pair check
 3  Cost on the SG13G2 cells
 -------------------------
 
-`python3 -m chrtile.build` prints what the router spent on each routed cell. Both cells routed in one pass. The varactor's pair OUTP and OUTN takes 0 um and one via on each side, because each gate pad lies under its port, and VTUNE takes 3.12 um with no via. The tail mirror's six nets are listed in its datasheet, 359 um and 40 vias in all.
+`python3 -m chrtile.build` prints what the router spent on each routed cell. The varactor routed in one pass. Its pair OUTP and OUTN takes 0 um and one via on each side, because each gate pad lies under its port, and VTUNE takes 5.20 um with no via. The tail mirror needed two passes, and its six nets, listed in its datasheet, take 340.7 um and 28 vias in all.

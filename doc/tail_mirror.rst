@@ -65,11 +65,11 @@ The layout results below come from `make layout`, `signoff run signoff/vco_core.
    * - Magic and Netgen LVS
      - 10 devices and 6 ports match (the shorted dummies are dropped)
    * - Wiring capacitance (Magic, every net)
-     - 117.6 fF, 420 wiring resistors
+     - 115.6 fF, 411 wiring resistors
    * - Centroid offset of XMD, XM0, XM1 and XM2
      - 0 nm in x and y, against 5 nm
 
-The router's cost on the cell, from `python3 -m chrtile.build tail_mirror`, is given in the table below. It finished in one pass.
+The router's cost on the cell, from `python3 -m chrtile.build tail_mirror`, is given in the table below. It finished in two passes, the second after ripping up the nets that blocked the first pass.
 
 .. list-table::
    :header-rows: 1
@@ -80,27 +80,27 @@ The router's cost on the cell, from `python3 -m chrtile.build tail_mirror`, is g
      - Vias
    * - CT
      - wide
-     - 86.32
+     - 85.28
      - 3
    * - IBIAS
      - signal
-     - 108.65
-     - 14
+     - 103.73
+     - 8
    * - G1
      - signal
-     - 62.73
-     - 7
+     - 54.12
+     - 6
    * - G2
      - signal
-     - 77.08
-     - 8
+     - 72.98
+     - 5
    * - I1
      - signal
-     - 10.66
-     - 4
+     - 9.84
+     - 2
    * - I2
      - signal
-     - 13.53
+     - 14.76
      - 4
 
 ---------------------
@@ -119,27 +119,27 @@ benches/mirror.sp draws 100 uA out of IBIAS, holds CT at 0.6, 0.7 and 0.8 V and 
      - Fast
    * - 0, 0
      - 0 to 2
-     - 1193.6 / 1182.8 / 1163.6
-     - 1190.9 / 1180.1 / 1160.8
-     - 1196.9 / 1186.2 / 1167.3
+     - 1194.8 / 1183.9 / 1164.7
+     - 1192.1 / 1181.2 / 1161.9
+     - 1198.1 / 1187.3 / 1168.4
    * - 1, 0
      - 3 to 6
-     - 1496.1 / 1482.4 / 1458.1
-     - 1492.7 / 1479.0 / 1454.6
-     - 1500.3 / 1486.7 / 1462.8
+     - 1495.6 / 1482.0 / 1457.7
+     - 1492.2 / 1478.6 / 1454.1
+     - 1499.8 / 1486.2 / 1462.4
    * - 0, 1
      - 7 to 10
-     - 1898.9 / 1881.4 / 1850.2
-     - 1894.6 / 1877.1 / 1845.8
-     - 1904.2 / 1886.9 / 1856.2
+     - 1896.3 / 1878.9 / 1847.8
+     - 1892.0 / 1874.6 / 1843.3
+     - 1901.6 / 1884.3 / 1853.8
    * - 1, 1
      - 11 to 15
-     - 2201.7 / 2181.3 / 2144.8
-     - 2196.7 / 2176.3 / 2139.6
-     - 2207.9 / 2187.6 / 2151.8
+     - 2197.5 / 2177.2 / 2140.8
+     - 2192.5 / 2172.2 / 2135.7
+     - 2203.6 / 2183.5 / 2147.8
 
-Every code gives the current of its state within 0.1 %, which the post script requires. From 0.6 to 0.8 V the current falls by at most 2.60 % (slow), and at 0.7 V no state lies more than 1.66 % from its width ratio times the measured reference (slow). The schematic gives 1179.1, 1473.9, 1866.9 and 2161.7 uA at 0.7 V and typical, so the extracted cell delivers 0.3 to 0.9 % more.
+Every code gives the current of its state within 0.1 %, which the post script requires. From 0.6 to 0.8 V the current falls by at most 2.59 % (slow), and at 0.7 V no state lies more than 1.57 % from its width ratio times the measured reference (slow). The schematic gives 1179.1, 1473.9, 1866.9 and 2161.7 uA at 0.7 V and typical, so the extracted cell delivers 0.4 to 0.7 % more.
 
 The state currents were compared with the width ratio times the reference, (12 + 3 I1 + 7 I2) x 100 uA, on the schematic at typical (`python3 -m pytest tests/test_mirror_bench.py`). The largest error is 1.74 % against a tolerance of 5 %, and a leg of half or double its width misses by at least 5.4 %.
 
-The same bench reads the output capacitance on CT at 60 GHz, the second harmonic that the centre tap carries, at code 15. It is 177.5, 180.0 and 174.7 fF at typical, slow and fast, against 175.2, 177.3 and 172.8 fF on the schematic. The centre tap is a virtual ground for the differential tank, so this capacitance does not enter the band.
+The same bench reads the output capacitance on CT at 60 GHz, the second harmonic that the centre tap carries, at code 15. It is 176.7, 179.2 and 173.9 fF at typical, slow and fast, against 175.2, 177.3 and 172.8 fF on the schematic. The centre tap is a virtual ground for the differential tank, so this capacitance does not enter the band.

@@ -53,7 +53,7 @@ The layout results below come from `make layout` and `signoff run signoff/vco_co
    * - Wiring capacitance (Magic, every net)
      - 4.15 fF, 21 wiring resistors
    * - Routes (router, one pass)
-     - OUTP and OUTN 0 um and one via each (the gate pad lies under the port), VTUNE 3.12 um on Metal2
+     - OUTP and OUTN 0 um and one via each (the gate pad lies under the port), VTUNE 5.20 um on Metal2
 
 The first drawing contacted the strap once on each finger and took two Via1 on each diffusion column. Its extraction put 11.5 Ohm between OUTP and the gate and up to 10.2 Ohm on a VTUNE column, and the bench gave Q = 14.2 at VTUNE = 0 V at typical. The second contact row and the third Via1 row bring the gate to 5.3 Ohm and Q to 20.3, in the same run of `signoff sim signoff/vco_core.toml varactor --samples 0`.
 

@@ -138,7 +138,7 @@ The state of I1 and I2 for each code is set in one file, benches/legs.spice, whi
 
 The current rises with the code because the tank resistance falls as bank capacitors are switched in, and the amplitude at one current falls by about 3.7 % a code. The lowest codes, which have the highest tank resistance, run at the lowest current because of the device voltage limit (Section 5.3). A change of current shifts the frequency, by about 0.33 MHz per uA at code 0 in trial runs at the slow corner with one leg state at every code, because the amplitude moves the nonlinear capacitances. Each change therefore lies on a step in which only bit 0 turns on (codes 2 to 3, 6 to 7 and 10 to 11), where the overlap is largest. A first trial table, which changed the current at codes 4, 8 and 12, left 5 MHz of overlap between codes 7 and 8 at the slow corner. The trial tables were scratch copies and are not kept.
 
-The extracted tail_mirror cell delivers 0.3 to 0.9 % more than the schematic in every state, and each code gives the current of its state within 0.1 % (doc/tail_mirror.rst).
+The extracted tail_mirror cell delivers 0.4 to 0.7 % more than the schematic in every state, and each code gives the current of its state within 0.1 % (doc/tail_mirror.rst).
 
 --------------
 4  Varactor
@@ -353,7 +353,7 @@ The budget of chrtile architecture, Section 2.4, was rebuilt from the schematic-
    * - tail_mirror
      - 0
      - 0
-     - on CT only, which the differential mode does not see; extracted 177.5 fF on CT at 60 GHz against 175.2 fF on the schematic (doc/tail_mirror.rst)
+     - on CT only, which the differential mode does not see; extracted 176.7 fF on CT at 60 GHz against 175.2 fF on the schematic (doc/tail_mirror.rst)
    * - tank wiring between the cells
      - 10.0
      - 10.0
@@ -365,7 +365,7 @@ The budget of chrtile architecture, Section 2.4, was rebuilt from the schematic-
 
 With these shares the band after layout is predicted at 28.01 to 31.70 GHz at typical. The bottom keeps 4.4 fF per node beyond the 321.74 fF of the 28.2 GHz design end. The top misses the 222.64 fF of the 33.9 GHz design end by 32.0 fF per node, and the 226.37 fF of the bands_high row (33.62 GHz) by 28.2 fF. The band cannot be centred with these shares. The design ends need a capacitance ratio of 1.445 between the bottom and the top, and the predicted band has 1.281. The step 3 budget, with a 1 fF allowance for the undrawn varactor, predicted 28.00 to 31.74 GHz. With the step 3 shares, scaling the unit capacitance, with the switch scaled alongside to hold the bank's Q, would centre the band at 29.08 to 32.88 GHz, with each end 3.1 % short of its design end and 2.2 % short of its coverage row. That estimate was not repeated with the step 4 shares.
 
-The varactor and the mirror now have extracted shares, which compare with chrtile architecture, Section 2.4, as follows. The plan holds 6 fF per node for the varactor at its minimum, and the extracted cell gives 5.43 fF at VTUNE = 1.2 V, its own device and wiring together. The plan holds 10 fF per node for the mirror output, the centre tap and the decoupling wiring. In the differential mode the centre tap is a virtual ground, so the extracted mirror adds nothing to the tank, and its 177.5 fF load on CT only slows the common mode. That 10 fF of the plan therefore stays as margin for the tank wiring between the cells, which is still an allowance until the core is assembled.
+The varactor and the mirror now have extracted shares, which compare with chrtile architecture, Section 2.4, as follows. The plan holds 6 fF per node for the varactor at its minimum, and the extracted cell gives 5.43 fF at VTUNE = 1.2 V, its own device and wiring together. The plan holds 10 fF per node for the mirror output, the centre tap and the decoupling wiring. In the differential mode the centre tap is a virtual ground, so the extracted mirror adds nothing to the tank, and its 176.7 fF load on CT only slows the common mode. That 10 fF of the plan therefore stays as margin for the tank wiring between the cells, which is still an allowance until the core is assembled.
 
 The shortfall lies in the bank. On the schematic a switched-on unit holds 1.80 times the capacitance of a switched-off one, and after extraction 1.37 times, because the switch's node between its unit capacitor and its channel carries the lane capacitance to VSS, the coupling of the switch's own source and drain stripes, and the coupling to the lanes of the other bits. With 83 fF per node that does not tune (pair, inductor shunt, wiring and the varactor's least value), a varactor of two steps and 198 pH, the extracted bank must reach about 1.64 with at most 135.8 fF per node switched off and at least 223.2 fF switched on. With no fixed capacitance at all, the extracted bank's 1.37 and a varactor of two steps give 1.41, short of 1.445, so no inductance and no trim can recover the ratio. The extracted bank's ratio is the knob that must move first. A fixed MIM trim on each tank node, set from the first extraction of the assembled core, will then centre the band.
 

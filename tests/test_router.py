@@ -7,7 +7,7 @@ import pytest
 
 from chrtile.draw.canvas import Canvas, new_layout
 from chrtile.kits import get_kit
-from chrtile.route import NetClass, RouteError, Router
+from chrtile.route import NetClass, Route, RouteError, Router
 from chrtile.route.router import ROUTING
 
 KIT    = get_kit("sg13g2")
@@ -168,9 +168,10 @@ def test_nets_are_joined_and_drawn_clean():
     routing = router.route()
     for name in ("A", "B", "W"):
         assert connected(router, routing, name), name
-    # the wide net is drawn at its class width
-    widths = {min(box[2] - box[0], box[3] - box[1]) for layer, box in routing.routes["W"].shapes}
-    assert min(widths) >= 800
+    # the wide net is drawn at its class width on every metal it uses
+    for layer in ("Metal2", "Metal3", "Metal4"):
+        wires = kdb.Region([kdb.Box(*box) for lay, box in routing.routes["W"].shapes if lay == layer]).merged()
+        assert wires.width_check(800).is_empty(), layer
 
 
 def test_pair_is_a_mirror_image_with_equal_length_and_vias():
@@ -277,3 +278,59 @@ def test_nets_declared_in_either_order_route_the_same():
         return {name: sorted(route.shapes) for name, route in routing.routes.items()}
 
     assert routed("AB") == routed("BA")
+
+
+def test_single_terminal_net_is_left_alone():
+    # a port with nothing to join may sit in a crowded corner
+    router = Router(KIT, (0, 0, 20, 20), [SIGNAL])
+    router.net("A", "signal", [("Metal2", pad(2, 2)), ("Metal2", pad(8, 12))])
+    router.net("P", "signal", [("Metal2", pad(15, 15))])
+    for box in ((14.5, 14.5, 15.6, 14.7), (14.5, 15.3, 15.6, 15.5), (14.5, 14.7, 14.7, 15.3), (15.3, 14.7, 15.5, 15.3)):
+        router.obstacle("Metal2", box)
+    routing = router.route()
+    assert "P" not in routing.routes and connected(router, routing, "A")
+
+
+# ----------------------------------------------------------------------
+# Final check of the drawn routes
+# ----------------------------------------------------------------------
+
+def checked(route_boxes, foreign):
+    """Runs the router's final check on hand-made Metal2 routes of net A beside foreign metal."""
+    router = Router(KIT, (0, 0, 20, 20), [SIGNAL, WIDE])
+    router.net("A", "signal", [("Metal2", (1, 1, 1.5, 1.5)), ("Metal2", (15, 1, 15.5, 1.5))])
+    for box in foreign:
+        router.obstacle("Metal2", box)
+    router._prepare()
+    route = Route("A", shapes=[("Metal2", tuple(KIT.dbu_of(value) for value in box)) for box in route_boxes])
+    router.routes = {"A": route}
+    router._final_check()
+
+
+@pytest.mark.parametrize("gap, fails", [(0.21, False), (0.205, True)])
+def test_final_check_space(gap, fails):
+    wire = (1.5, 1.15, 15, 1.35)
+    foreign = (5, 1.35 + gap, 6, 2.5)
+    if fails:
+        with pytest.raises(RouteError, match=r"router fault: net A comes too close to another net on Metal2"):
+            checked([wire], [foreign])
+    else:
+        checked([wire], [foreign])
+
+
+@pytest.mark.parametrize("gap, fails", [(0.24, False), (0.235, True)])
+def test_final_check_wide_line_space(gap, fails):
+    # 0.8 um wire beside a foreign line over a parallel run of 2 um
+    wire = (1.5, 0.9, 15, 1.7)
+    foreign = (5, 1.7 + gap, 7, 2.5)
+    if fails:
+        with pytest.raises(RouteError, match=r"router fault: net A comes too close"):
+            checked([wire], [foreign])
+    else:
+        checked([wire], [foreign])
+
+
+def test_final_check_sees_a_neck():
+    # a wire that clips the terminal's corner joins it through 0.17 um
+    with pytest.raises(RouteError, match=r"router fault: net A is narrower than the width rule on Metal2"):
+        checked([(1.38, 1.38, 15, 1.58)], [])

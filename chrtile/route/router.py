@@ -372,8 +372,9 @@ class Router:
             for layer, shapes in self.fixed.items():
                 for box, owner, wide in shapes:
                     grid.mark(grid.fixed, layer, box, self._ident(owner), wide)
+        # a net of one terminal has nothing to join, so its terminal needs no free node
         self.access = {name: [self._access(net, index) for index in range(len(net.terminals))]
-                       for name, net in self.nets.items() if not net.follower}
+                       for name, net in self.nets.items() if not net.follower and len(net.terminals) > 1}
 
     def _ident(self, owner):
         return SHARED if owner is None else self.nets[owner].ident
@@ -412,9 +413,11 @@ class Router:
                 if grid.fixed[layer]["node"][i, j] not in (FREE, ident):
                     continue
                 x, y = int(xs[i]), int(ys[j])
-                if box[0] <= x <= box[2] and box[1] <= y <= box[3]:
+                if box[0] <= x - half and x + half <= box[2] and box[1] <= y - half and y + half <= box[3]:
                     found.append((level, i, j, None))
                     continue
+                # A wire end that only clips the terminal would join it through a neck under
+                # the width rule, so every other node gets a patch a full wire wide.
                 patch = self._patch(box, x, y, half)
                 partner = self.nets[net.mirror] if net.mirror else None
                 if not self._clear(layer, patch, net.name, grid, wires=False):
@@ -829,7 +832,7 @@ class Router:
                         route.shapes.append((layer, (box.left, box.bottom, box.right, box.top)))
 
     def _final_check(self):
-        """Raises when a route comes closer to another net than the kit allows; that is a router fault."""
+        """Raises when a route comes closer to another net, or narrower, than the kit allows; that is a router fault."""
         for layer in ROUTING:
             rules = metal_rules(self.kit, layer)
             for name, route in self.routes.items():
@@ -857,4 +860,10 @@ class Router:
                 if not touching.is_empty() or faults:
                     where = (touching.bbox() if not touching.is_empty() else faults[0].bbox()).center()
                     raise RouteError(f"router fault: net {name} comes too close to another net on {layer} at "
+                                     f"({where.x * self.kit.dbu:.3f}, {where.y * self.kit.dbu:.3f})")
+                narrow = [pair for pair in self._regions(layer, name).width_check(rules.width).each()
+                          if not mine.interacting(kdb.Region(pair.bbox())).is_empty()]
+                if narrow:
+                    where = narrow[0].bbox().center()
+                    raise RouteError(f"router fault: net {name} is narrower than the width rule on {layer} at "
                                      f"({where.x * self.kit.dbu:.3f}, {where.y * self.kit.dbu:.3f})")
