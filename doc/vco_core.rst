@@ -353,7 +353,7 @@ The budget of chrtile architecture, Section 2.4, was rebuilt from the schematic-
    * - tail_mirror
      - 0
      - 0
-     - on CT only, which the differential mode does not see; extracted 176.7 fF on CT at 60 GHz against 175.2 fF on the schematic (doc/tail_mirror.rst)
+     - on CT only, which the differential mode does not see; extracted 175.3 to 176.7 fF on CT at 60 GHz against 175.2 fF on the schematic (doc/tail_mirror.rst)
    * - tank wiring between the cells
      - 10.0
      - 10.0
