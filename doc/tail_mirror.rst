@@ -142,4 +142,4 @@ Every code gives the current of its state within 0.1 %, which the post script re
 
 The state currents were compared with the width ratio times the reference, (12 + 3 I1 + 7 I2) x 100 uA, on the schematic at typical (`python3 -m pytest tests/test_mirror_bench.py`). The largest error is 1.74 % against a tolerance of 5 %, and a leg of half or double its width misses by at least 5.4 %.
 
-The same bench reads the output capacitance on CT at 60 GHz, the second harmonic that the centre tap carries, at code 15. It is 176.7, 179.2 and 173.9 fF at typical, slow and fast, against 175.2, 177.3 and 172.8 fF on the schematic. The figure moves between extractions of the same layout: three more runs at typical (two by hand and the CI run) gave 175.3, 175.4 and 176.7 fF. Magic ties the unit drains to different taps of the CT resistor network from run to run, and at 60 GHz that network's resistance shows in the capacitance. The output currents are the same in every run. The centre tap is a virtual ground for the differential tank, so this capacitance does not enter the band.
+The same bench reads the output capacitance on CT at 60 GHz, the second harmonic that the centre tap carries, at code 15. It is 176.7, 179.2 and 173.9 fF at typical, slow and fast, against 175.2, 177.3 and 172.8 fF on the schematic. The figure moves between extractions of the same layout: three more runs at typical (two runs of `signoff sim signoff/vco_core.toml mirror --corner typical` and the CI run) gave 175.3, 175.4 and 176.7 fF. Magic ties the unit drains to different taps of the CT resistor network from run to run, and at 60 GHz that network's resistance shows in the capacitance. The output currents are the same in every run. The centre tap is a virtual ground for the differential tank, so this capacitance does not enter the band.
