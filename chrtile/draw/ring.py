@@ -22,11 +22,29 @@ def band_width(kit) -> float:
     return kit.snap(kit.rule("Cnt.a") + 2 * kit.rule("Cnt.c") + 0.06)
 
 
+def _band_contacts(canvas: Canvas, inner, outer, width: float) -> None:
+    """One contact row along each band of a ring; the sides keep Cnt.b1 from the corner rows."""
+    kit = canvas.kit
+    cont = kit.rule("Cnt.a")
+    pitch = kit.snap(cont + kit.rule("Cnt.b1"))
+    middle = kit.snap(width / 2)
+    a, o = inner, outer
+    for start, stop, fixed, horizontal in (
+        (o[0], o[2], o[1] + middle, True), (o[0], o[2], a[3] + middle, True),
+        (a[1], a[3], o[0] + middle, False), (a[1], a[3], a[2] + middle, False),
+    ):
+        margin = kit.rule("Cnt.c") if horizontal else kit.rule("Cnt.b1")
+        count = int((stop - start - 2 * margin - cont) // pitch) + 1
+        first = kit.snap((start + stop) / 2 - (count - 1) * pitch / 2)
+        for i in range(max(count, 0)):
+            position = kit.snap(first + i * pitch)
+            x, y = (position, fixed) if horizontal else (fixed, position)
+            canvas.centred("Cont", kit.snap(x), kit.snap(y), cont, cont)
+
+
 def ptap_ring(canvas: Canvas, name: str, net: str, x1: float, y1: float, x2: float, y2: float) -> Ring:
     """Activ, pSD, contacts and Metal1 around the box (x1, y1, x2, y2), which stays free."""
     kit = canvas.kit
-    cont = kit.rule("Cnt.a")
-    enclosure = kit.rule("Cnt.c")
     width = band_width(kit)
     implant = kit.rule("pSD.c1")
     if not all(kit.on_grid(v) for v in (x1, y1, x2, y2)):
@@ -45,25 +63,7 @@ def ptap_ring(canvas: Canvas, name: str, net: str, x1: float, y1: float, x2: flo
         canvas.box(layer, e0, i1, i0, i3)
         canvas.box(layer, i2, i1, e2, i3)
 
-    # contacts along each side
-    pitch = kit.snap(cont + kit.rule("Cnt.b1"))
-    middle = kit.snap(width / 2)
-    for (start, stop, fixed, horizontal) in (
-        (o[0], o[2], o[1] + middle, True), (o[0], o[2], a[3] + middle, True),
-        (a[1], a[3], o[0] + middle, False), (a[1], a[3], a[2] + middle, False),
-    ):
-        if horizontal:
-            count = int((stop - start - 2 * enclosure - cont) // pitch) + 1
-            first = kit.snap((start + stop) / 2 - (count - 1) * pitch / 2)
-        else:
-            count = int((stop - start - 2 * kit.rule("Cnt.b1") - cont) // pitch) + 1
-            first = kit.snap((start + stop) / 2 - (count - 1) * pitch / 2)
-        for i in range(max(count, 0)):
-            position = kit.snap(first + i * pitch)
-            if horizontal:
-                canvas.centred("Cont", position, kit.snap(fixed), cont, cont)
-            else:
-                canvas.centred("Cont", kit.snap(fixed), position, cont, cont)
+    _band_contacts(canvas, a, o, width)
     outer = (kit.snap(o[0] - implant), kit.snap(o[1] - implant), kit.snap(o[2] + implant), kit.snap(o[3] + implant))
     return Ring(name, net, (x1, y1, x2, y2), outer, o, width)
 
@@ -79,7 +79,6 @@ def ntap_gap(kit) -> float:
 def ntap_ring(canvas: Canvas, name: str, net: str, x1: float, y1: float, x2: float, y2: float) -> Ring:
     """N+ Activ, contacts and Metal1 around the box (x1, y1, x2, y2), in one NWell over ring and box."""
     kit = canvas.kit
-    cont = kit.rule("Cnt.a")
     width = band_width(kit)
     if not all(kit.on_grid(v) for v in (x1, y1, x2, y2)):
         raise DrawError("ntap ring box is off the grid")
@@ -95,20 +94,7 @@ def ntap_ring(canvas: Canvas, name: str, net: str, x1: float, y1: float, x2: flo
         canvas.box(layer, o[0], a[1], a[0], a[3])
         canvas.box(layer, a[2], a[1], o[2], a[3])
 
-    # contacts, corners first, sides kept Cnt.b1 from them
-    pitch = kit.snap(cont + kit.rule("Cnt.b1"))
-    middle = kit.snap(width / 2)
-    for start, stop, fixed, horizontal in (
-        (o[0], o[2], o[1] + middle, True), (o[0], o[2], a[3] + middle, True),
-        (a[1], a[3], o[0] + middle, False), (a[1], a[3], a[2] + middle, False),
-    ):
-        margin = kit.rule("Cnt.c") if horizontal else kit.rule("Cnt.b1")
-        count = int((stop - start - 2 * margin - cont) // pitch) + 1
-        first = kit.snap((start + stop) / 2 - (count - 1) * pitch / 2)
-        for i in range(max(count, 0)):
-            position = kit.snap(first + i * pitch)
-            x, y = (position, fixed) if horizontal else (fixed, position)
-            canvas.centred("Cont", kit.snap(x), kit.snap(y), cont, cont)
+    _band_contacts(canvas, a, o, width)
 
     well = kit.rule("NW.e")
     outer = (kit.snap(o[0] - well), kit.snap(o[1] - well), kit.snap(o[2] + well), kit.snap(o[3] + well))
