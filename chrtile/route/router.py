@@ -139,9 +139,8 @@ class Grid:
         self.width = kit.dbu_of(net_class.width)
         self.space = kit.dbu_of(net_class.space)
         self.rules = {layer: metal_rules(kit, layer) for layer in ROUTING}
-        pitch = max(self.width + self.space, max(self.width + rules.space for layer, rules in self.rules.items()
-                                                  if layer in net_class.layers))
-        self.pitch = -(-pitch // grid) * grid
+        # check_class holds the space at or over every layer's rule
+        self.pitch = -(-(self.width + self.space) // grid) * grid
 
         # via pads and cut arrays, each pad square and on the double grid
         self.cuts = {}
