@@ -263,7 +263,7 @@ class Router:
             check_class(kit, net_class)
             self.classes[net_class.name] = net_class
         self.nets = {}
-        self.obstacles = []            # (layer, box, owner name or None, wide)
+        self.obstacles = []            # (layer, box, owner name or None)
         self.pairs = []
 
     # ------------------------------------------------------------------
