@@ -334,3 +334,25 @@ def test_final_check_sees_a_neck():
     # a wire that clips the terminal's corner joins it through 0.17 um
     with pytest.raises(RouteError, match=r"router fault: net A is narrower than the width rule on Metal2"):
         checked([(1.38, 1.38, 15, 1.58)], [])
+
+
+def test_reported_length_and_vias_against_hand():
+    # Metal2 runs along x: 1.23 um to 9.43 um on one track is 8.20 um and no via. Along y,
+    # Metal3 takes the run, 2.05 um to 12.30 um, with a via at each end.
+    router = Router(KIT, (0, 0, 20, 20), [SIGNAL])
+    router.net("X", "signal", [("Metal2", pad(1.23, 2.05)), ("Metal2", pad(9.43, 2.05))])
+    router.net("Y", "signal", [("Metal2", pad(16.4, 2.05)), ("Metal2", pad(16.4, 12.3))])
+    routing = router.route()
+    assert routing.routes["X"].length == pytest.approx(8.20) and routing.routes["X"].vias == 0
+    assert routing.routes["Y"].length == pytest.approx(10.25) and routing.routes["Y"].vias == 2
+    assert len(routing.routes["Y"].cuts) == 2
+
+
+def test_nearest_terminal_goes_next_in_either_order():
+    def routed(terminals):
+        router = Router(KIT, (0, 0, 20, 20), [SIGNAL])
+        router.net("T", "signal", terminals)
+        return sorted(router.route().routes["T"].shapes)
+
+    first, near, far = ("Metal2", pad(1.23, 2.05)), ("Metal2", pad(5.33, 2.05)), ("Metal2", pad(15.17, 9.43))
+    assert routed([first, near, far]) == routed([first, far, near])
