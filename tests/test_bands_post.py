@@ -283,6 +283,20 @@ def test_garbled_log_line_fails(run_folder, tmp_path):
     assert code != 0 and "cannot be read" in err
 
 
+def test_nan_in_log_fails(run_folder, tmp_path):
+    code, out, err = run_post(edited_log(run_folder, tmp_path, 5, "i1_v 1.2 ", "i1_v nan "))
+    assert code != 0 and "I1 is nan" in err and " = " not in out
+
+
+def test_repeated_code_in_log_fails(run_folder, tmp_path):
+    folder = broken_copy(run_folder, tmp_path)
+    log = folder / "run.log"
+    line = next(line for line in log.read_text().splitlines() if line.startswith("bands code 9 "))
+    log.write_text(log.read_text() + line + "\n")
+    code, out, err = run_post(folder)
+    assert code != 0 and "code 9 appears twice" in err
+
+
 def test_missing_code_in_log_fails(run_folder, tmp_path):
     folder = broken_copy(run_folder, tmp_path)
     log = folder / "run.log"

@@ -14,6 +14,7 @@ from pathlib import Path
 import numpy as np
 from spicelib import RawRead
 
+from chrtile.benches import finite, tagged_rows
 from chrtile.legs import LegTableError, check_applied
 from chrtile.netlist import logical_lines
 
@@ -251,27 +252,20 @@ def read_log(path):
 
     Raises when IBIAS differs between codes, which means that the mismatch
     of the run was drawn again between them."""
-    path = Path(path)
-    if not path.is_file():
-        raise BandsError(f"no bench log {path}")
-    applied, reference = {}, {}
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        if not TAG.match(line):
-            continue
+    def parse(line, number):
         match = LINE.match(line)
         if not match:
             raise BandsError(f"line {number} cannot be read: {line.strip()!r}")
         code_text, i1_text, i2_text, ibias_text, _ = match.groups()
         if not code_text.isdigit() or int(code_text) not in CODES:
             raise BandsError(f"line {number}: code {code_text!r} is not one of 0 to 15")
-        try:
-            volts = (float(i1_text), float(i2_text))
-            reference[int(code_text)] = float(ibias_text)
-        except ValueError:
-            raise BandsError(f"line {number}: I1, I2 or IBIAS is not a number") from None
-        if int(code_text) in applied:
-            raise BandsError(f"line {number}: code {code_text} appears twice")
-        applied[int(code_text)] = volts
+        values = [finite(text, name, number, BandsError)
+                  for text, name in ((i1_text, "I1"), (i2_text, "I2"), (ibias_text, "IBIAS"))]
+        return int(code_text), values
+
+    rows = tagged_rows(path, TAG, parse, lambda row: row[0], lambda code: f"code {code}", BandsError)
+    applied = {code: (values[0], values[1]) for code, values in rows.values()}
+    reference = {code: values[2] for code, values in rows.values()}
     missing = [code for code in CODES if code not in applied]
     if missing:
         raise BandsError(f"{path} has no line for code {', '.join(map(str, missing))}")
