@@ -6,14 +6,15 @@ import argparse
 import sys
 from pathlib import Path
 
-from chrtile.cells import cap_bank, cross_pair, tail_mirror, varactor
+from chrtile.cells import bank_unit, cap_bank, cross_pair, tail_mirror, varactor
 from chrtile.netlist import ROOT
 
 CELLS = {
-    "cross_pair":  cross_pair,
-    "cap_bank":    cap_bank,
-    "varactor":    varactor,
-    "tail_mirror": tail_mirror,
+    "cross_pair":    cross_pair,
+    "cap_bank_unit": bank_unit,
+    "cap_bank":      cap_bank,
+    "varactor":      varactor,
+    "tail_mirror":   tail_mirror,
 }
 
 

@@ -51,3 +51,32 @@ def via_stack(canvas: Canvas, x: float, y: float, bottom: str, top: str,
         _pad(canvas, metals[level + 1], *box)
         extent = box
     return extent
+
+
+def cut_array(canvas: Canvas, cut: str, x1: float, y1: float, x2: float, y2: float) -> int:
+    """Cuts of one via layer filling the box less its end cap enclosure; returns the count.
+
+    Arrays over 3 by 3 cuts take the wider array space (Vn.b1) between columns.
+    """
+    kit = canvas.kit
+    family = "V1" if cut == "Via1" else "Vn"
+    size, space, enclosure = kit.rule(f"{family}.a"), kit.rule(f"{family}.b"), kit.rule(f"{family}.c1")
+
+    def fit(extent, gap):
+        return int((extent - 2 * enclosure + gap) / (size + gap) + 1e-9)
+
+    rows = fit(y2 - y1, space)
+    columns = fit(x2 - x1, space)
+    column_space = space
+    if rows > 3 and columns > 3:
+        column_space = kit.rule(f"{family}.b1")
+        columns = fit(x2 - x1, column_space)
+    if columns < 1 or rows < 1:
+        raise DrawError(f"no room for {cut} in ({x1}, {y1}, {x2}, {y2})")
+    x0 = kit.snap((x1 + x2) / 2 - (columns * size + (columns - 1) * column_space) / 2)
+    y0 = kit.snap((y1 + y2) / 2 - (rows * size + (rows - 1) * space) / 2)
+    for i in range(columns):
+        for j in range(rows):
+            x, y = kit.snap(x0 + i * (size + column_space)), kit.snap(y0 + j * (size + space))
+            canvas.box(cut, x, y, kit.snap(x + size), kit.snap(y + size))
+    return columns * rows

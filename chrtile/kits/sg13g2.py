@@ -107,6 +107,12 @@ RULES = {
     "TV1.d":   0.42,    # TopMetal1 enclosure of TopVia1
     "TM1.a":   1.64,    # TopMetal1 width
     "TM1.b":   1.64,    # TopMetal1 space or notch
+    "TV2.a":   0.90,    # TopVia2 width, exact
+    "TV2.b":   1.06,    # TopVia2 space
+    "TV2.c":   0.50,    # TopMetal1 enclosure of TopVia2
+    "TV2.d":   0.50,    # TopMetal2 enclosure of TopVia2
+    "TM2.a":   2.00,    # TopMetal2 width
+    "TM2.b":   2.00,    # TopMetal2 space or notch
 
     # rppd resistor, SalBlock and EXTBlock
     "Rppd.a":  0.50,    # rppd GatPoly width
