@@ -24,12 +24,9 @@ centroid: layout
 	$(PYTHON) -m chrtile.checks.centroid build/gds/tail_mirror.gds --top tail_mirror \
 	    --group XMD=tail_mirror_unit_md --group XM0=tail_mirror_unit_m0 --group XM1=tail_mirror_unit_m1 \
 	    --group XM2=tail_mirror_unit_m2 --dummy tail_mirror_dummy --dummy tail_mirror_spare
-	@for side in p n; do \
-	    $(PYTHON) -m chrtile.checks.centroid build/gds/cap_bank.gds --top cap_bank --recognition MIM \
-	        --group bit0=cap_bank_$${side}_bit0 --group bit1=cap_bank_$${side}_bit1 \
-	        --group bit2=cap_bank_$${side}_bit2 --group bit3=cap_bank_$${side}_bit3 \
-	        --dummy cap_bank_$${side}_dummy || exit 1; \
-	done
+	$(PYTHON) -m chrtile.checks.centroid build/gds/cap_bank.gds --top cap_bank --recognition MIM \
+	    --group bit0=cap_bank_bit0 --group bit1=cap_bank_bit1 --group bit2=cap_bank_bit2 \
+	    --group bit3=cap_bank_bit3 --dummy cap_bank_dummy
 
 pair-op: layout
 	signoff sim signoff/vco_core.toml pair_op

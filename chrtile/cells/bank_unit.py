@@ -62,6 +62,7 @@ class UnitGeometry:
     plate: tuple[float, float, float, float]            # OUTP-side Metal5 plate
     top_plate: tuple[float, float, float, float]        # OUTP-side TopMetal1
     stub: tuple[float, float, float, float]             # OUTP-side TopMetal2 stub
+    spine: tuple[float, float]                          # OUTP-side spine, left and right edge
     gate_pad: tuple[float, float]                       # Via1 of the top left gate contact
     bias_head: tuple[float, float]                      # NB end of the OUTP-side resistor
     resistor: tuple[float, float, float, float]         # OUTP-side resistor outline
@@ -221,7 +222,8 @@ def _draw_half(canvas: Canvas, sizes: UnitSizes) -> UnitGeometry:
         raise DrawError(f"{CELL}: a bias resistor of {sizes.resistor_length:g} um puts its NB head "
                         f"within {riser:g} um of the gate contact")
     return UnitGeometry(width=s(2 * (EDGE - plate[0])), height=s(plate[3] - plate[1]), mim_x=mim_x,
-                        plate=plate, top_plate=cmim.top, stub=stub, gate_pad=(pad_x, via_y),
+                        plate=plate, top_plate=cmim.top, stub=stub, spine=(spine_left, spine_right),
+                        gate_pad=(pad_x, via_y),
                         bias_head=(s((tail[0] + tail[2]) / 2), s((tail[1] + tail[3]) / 2)),
                         resistor=resistor.outline)
 
