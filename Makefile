@@ -5,7 +5,7 @@
 PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup layout signoff centroid pair-op cell-benches test clean
+.PHONY: setup layout signoff centroid pair-op cell-benches unit-split test clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -e .
@@ -30,6 +30,12 @@ centroid: layout
 
 pair-op: layout
 	signoff sim signoff/vco_core.toml pair_op
+
+unit-split: layout
+	signoff extract signoff/vco_core.toml cap_bank_unit
+	@for corner in typical slow fast; do \
+	    $(PYTHON) -m chrtile.benches.cp_split build/extracted/cap_bank_unit.spice --corner $$corner || exit 1; \
+	done
 
 cell-benches: layout
 	signoff sim signoff/vco_core.toml mirror

@@ -11,7 +11,7 @@ cap_bank datasheet
 1  Design
 ---------
 
-cap_bank is the coarse tuning bank of the VCO core. Each bit b is a differential branch of 2^b unit cap_cmim capacitors from OUTP to node SPb, an sg13_lv_nmos switch from SPb to SNb with its gate on Bb, and 2^b units from SNb to OUTN. SPb and SNb are biased through one rppd resistor each to NBb, the inverse of the bit, which an inverter inside the bank makes. A switched-off branch therefore holds its nodes at 1.2 V with the junctions reverse biased, and an on branch holds them at 0 V. Forty dummy units, with both plates on VSS, ring the two grids. The sizes are read from schematics/cap_bank.spice, and the layout refuses a schematic whose bits are not binary weighted.
+cap_bank is the coarse tuning bank of the VCO core. It is built from fifteen differential unit cells, cap_bank_unit, of which bit b holds 2^b with their gates joined. A unit cell holds a cap_cmim from OUTP to node SP, an sg13_lv_nmos switch from SP to SN with its gate on the bit, a cap_cmim from SN to OUTN, and one rppd resistor from each of SP and SN to NBb, the inverse of the bit. A switched-off unit therefore holds SP and SN at 1.2 V with the junctions reverse biased, and an on unit holds them at 0 V. Ron times C is the same for every bit by construction. Twenty dummy cells, each two MIMs with both plates on VSS and no switch, ring the array. The unit sizes are read from schematics/cap_bank_unit.spice, and the bank's own schematic, schematics/cap_bank.spice, lists the unit cells, the four bit inverters and the dummy MIMs. The layout refuses a bank schematic that is not binary weighted, holds a unit other than a plain cap_bank_unit, or lacks a port, an inverter or the dummies.
 
 The device sizes are given in the table below.
 
@@ -21,17 +21,15 @@ The device sizes are given in the table below.
    * - Part
      - Size
    * - unit capacitor
-     - cap_cmim, 2.90 um by 2.90 um, 13.08 fF at typical (12.62 fF area and 0.46 fF perimeter)
+     - cap_cmim, 2.40 um by 4.20 um, 15.65 fF at typical
    * - unit switch
-     - sg13_lv_nmos, 31.6 um in 4 fingers of 7.9 um, L = 0.13 um
-   * - bit b
-     - 2^b units a side and 2^b unit switches (bit 3: 8 units, 252.8 um)
+     - sg13_lv_nmos, 44.8 um in 7 fingers of 6.4 um, L = 0.13 um
    * - bias resistor
-     - rppd, w = 0.5 um, l = 21.575 um, 11.10 kOhm at typical and 10.00 kOhm at fast
+     - rppd, w = 0.5 um, l = 6.4 um, 3.39 kOhm at typical
+   * - bit b
+     - 2^b unit cells
    * - bit inverter
      - sg13_lv_nmos 0.5 um and sg13_lv_pmos 1 um, L = 0.13 um
-
-The unit switch is 14 % wider than the 27.7 um of the frequency plan. The plan sized the switch for Ron C = 295 fs with Ron from the device alone. A trial extraction with resistance of a lone 27.7 um switch in the same drawing style, made while the cell was drawn and not kept in the project, gave 14 to 20 % more resistance than its schematic, most of it in the diffusion contacts and stripes. At 31.6 um the schematic-level bank gives 109 fF per node with every bit off and a mean step of 5.79 fF, against the plan's 108 fF and 5.83 fF.
 
 The ports are listed in the table below.
 
@@ -41,12 +39,15 @@ The ports are listed in the table below.
    * - Port
      - Layer
      - Meaning
-   * - OUTP, OUTN
-     - TopMetal1, bars at the outer edges
-     - tank nodes, top plates of the units
+   * - OUTP
+     - TopMetal2, bar over the top dummy row
+     - tank node, top plates of the OUTP-side MIMs
+   * - OUTN
+     - TopMetal2, bar over the bottom dummy row
+     - tank node, top plates of the OUTN-side MIMs
    * - B0 to B3
      - Metal5, below the guard ring
-     - bits, 1.2 V switches the branch in
+     - bits, 1.2 V switches the unit cells in
    * - VDD
      - Metal2, below the guard ring
      - supply of the bit inverters
@@ -54,11 +55,81 @@ The ports are listed in the table below.
      - Metal1, guard ring
      - substrate, switch bodies, dummies
 
+--------------
+2  Unit cell
+--------------
+
+The unit cell holds the OUTP-side MIM on the left, the switch slice in the middle and the OUTN-side MIM on the right. The switch fingers run across the cell, so its diffusion stripes alternate between SP and SN from bottom to top. Every SP stripe leaves to the left on Metal1 and every SN stripe to the right, each to a spine of four columns of Via1 to Via4 under the inner edge of its MIM's Metal5 plate. No lane joins a switch to its MIM. Each top plate carries two TopVia2 and a TopMetal2 stub. The poly fingers are strapped at both ends and contacted above the row on the left and below it on the right, and the bias resistors lie in the bands above and below the MIMs.
+
+The cell is drawn as one half, placed as drawn and turned by 180 degrees about the cell centre. Because the finger count is odd, the half turn maps the SP stripes on the SN stripes, so the OUTP side of the cell is the exact image of its OUTN side under that turn and both tank nodes see the same devices and wiring. A mirror image about the vertical axis cannot give this, because a stripe that leaves to the left would have to leave to the right as well.
+
+The slice is drawn for low SP to SN coupling. Each stripe carries Metal1 of the contact width only (0.16 um, no side enclosure), and the contacts stand 0.05 um further from the gate than Cnt.f requires. That leaves 0.45 um between facing stripes against 0.25 um in the step 2 bank.
+
+The unit is signed off as the cell cap_bank_unit of signoff/vco_core.toml, with its own G and NB lines and a ptap ring, and passes drc, lvs and pex. Its bench, benches/bank_unit.sp with the post script chrtile.benches.bank_unit, drives the tank nodes differentially at 30 GHz with the switch on and off. The Cp split comes from `python3 -m chrtile.benches.cp_split build/extracted/cap_bank_unit.spice` on the netlist of `signoff extract signoff/vco_core.toml cap_bank_unit`. The device part is an ngspice run of the extracted devices with every parasitic capacitor and both MIMs removed, and the wiring parts are sums of the extracted capacitors. The extracted unit at the three corners is given in the table below (`signoff sim signoff/vco_core.toml bank_unit --samples 0`).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - per-node C, switch on (fF)
+     - 16.73
+     - 18.23
+     - 15.23
+   * - per-node C, switch off (fF)
+     - 12.26
+     - 13.07
+     - 11.42
+   * - unit ratio
+     - 1.365
+     - 1.396
+     - 1.334
+   * - Q at 30 GHz, switch on
+     - 38.98
+     - 34.54
+     - 43.15
+
+At typical the Cp of node SP is 41.2 fF, of which 29.1 fF is the switch and resistor themselves, 4.0 fF is wiring to AC ground (2.2 fF to VSS, 1.0 fF to the gate, 0.6 fF to NB) and 4.05 fF is wiring to SN, counted twice. 1 + C / Cp with the drawn MIM's 15.65 fF and the 0.40 fF that the stub and spine add in parallel gives 1.389, against 1.365 from the bench, which also carries 0.67 fF from OUTP to VSS.
+
+Three slice drawings were measured on the extracted unit with a 36.4 um switch, as listed in the table below. The kept drawing is the third, resized to 44.8 um so that the bank holds bank_q with margin at the slow corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drawing
+     - Unit ratio, typical
+     - Q on, typical / slow / fast
+     - SP to SN (fF)
+   * - 3.2 um square MIM, one TopVia2, two via columns, stripes 0.35 um apart
+     - 1.453
+     - 27.2 / 24.1 / 30.2
+     - 4.04
+   * - 2.4 um by 4.2 um MIM, two TopVia2, four via columns, stripes 0.35 um apart
+     - 1.433
+     - 32.8 / 29.0 / 36.4
+     - 4.12
+   * - the same with stripes 0.45 um apart
+     - 1.435
+     - 32.8 / 29.0 / 36.4
+     - 3.40
+   * - the same at 40.6 um
+     - 1.398
+     - 36.0 / 31.9 / 39.9
+     - 3.71
+   * - the same at 44.8 um (kept)
+     - 1.365
+     - 39.0 / 34.5 / 43.1
+     - 4.05
+
+The first drawing lost 8 Ohm to its one TopVia2 (1.1 Ohm each side) and its via stacks (about 2.3 Ohm each side at 9 Ohm a cut), so its Q was far below the bank_q row. The wider stripe space cut the SP to SN coupling by 0.7 fF but added almost as much junction capacitance, so it gained only 0.002 in ratio.
+
 -------------
-2  Floor plan
+3  Floor plan
 -------------
 
-Each side holds a 3 by 5 grid of units at a pitch of 4.6 um across and 9 um along the axis, inside a ring of 20 dummies. The N grid is the mirror image of the P grid about the axis. The bits take the slots shown below, with column 0 nearest the switches. The LSB is in the centre slot and the other 14 slots form seven point-symmetric pairs.
+The unit cells sit in a 3 by 5 grid at a pitch of 18.17 um across and 8.8 um along the columns, inside a ring of dummy cells. The bits take the slots given below, with the LSB in the centre slot and the other 14 slots in seven point-symmetric pairs. The middle column is mirrored about its own axis, so that the OUTN-side MIMs of the first two columns face each other, and so do the OUTP-side MIMs of the last two. The array is then point-symmetric with OUTP and OUTN exchanged.
 
 .. list-table::
    :header-rows: 1
@@ -88,39 +159,35 @@ Each side holds a 3 by 5 grid of units at a pitch of 4.6 um across and 9 um alon
      - 2
      - 3
 
-A TopMetal1 plane joins the top plates of a side and leaves through four necks between the outer dummies to the port bar. Every unit has its own lane, a 2.3 um band of Metal2, Metal3 and Metal4 tied by Via2 and Via3 along its length. The unit's bottom plate reaches the lane through 50 Via4. The fifteen lanes of a side lie 3 um apart, three to a row of units, so each lane runs straight to the axis.
-
-The fifteen unit switches sit on the axis, one at the end of each lane, inside a ptap guard ring tied to VSS. Each unit switch has its gates along x. Its SP stripes run left on Metal1 to the P lane and its SN stripes run right to the N lane, where 40 Via1 lift them onto Metal2. No metal runs over a switch on Metal2. The gate strap lies left of the fingers and is contacted above the row, and a Metal1 stub and a via stack take it to the Metal5 line of its bit. Below the switches, the same ring holds the eight bias resistors under their Metal5 bias lines and the four bit inverters under the gate lines, which leave the ring as the ports B0 to B3.
+A 3.4 um band lies between each pair of rows. It holds the bias resistors of the two rows, a ptap strip along its middle, four NB lines on Metal3 and four bit lines on Metal4. Each unit reaches its bit line from the gate contact above its switch, and its NB line from each resistor, on Metal2 risers. The lines join eight Metal5 risers in the left dummy column, which run down to the four bit inverters under the array, and the bit risers go on to the ports B0 to B3. The OUTP-side stubs of each column form a TopMetal2 bus up to the OUTP bar over the top dummy row, and the OUTN-side stubs form a bus down to the OUTN bar over the bottom dummy row. Neighbouring buses of one net are merged, because the buses and bars carry the current of every unit and with the 40.6 um switch a first drawing with the bars beyond the ring and the bias block gave bank_q of 28.3 at the slow corner, against 29.2 with the bars over the dummy rows.
 
 ---------
-3  Checks
+4  Checks
 ---------
 
-The figures below come from `make layout` followed by `signoff run signoff/vco_core.toml` (Magic extraction with "rc" parasitics) and from `make centroid`.
+The figures below come from `make layout` followed by `signoff run signoff/vco_core.toml` and from `make centroid`. The DRC and LVS results of both cells were also seen with the kit's run_drc.py and `signoff extract` while the cells were drawn.
 
 .. list-table::
    :header-rows: 1
 
    * - Item
-     - Result
-   * - Cell outline
-     - 6581 um2
+     - cap_bank_unit
+     - cap_bank
    * - KLayout DRC, full deck without density
      - no violation
+     - no violation
    * - Magic and Netgen LVS
-     - 29 devices and 8 ports match
-   * - Wiring capacitance (Magic, every net)
-     - 493.6 fF
-   * - Centroid offset of bits 0 to 3, P grid and N grid
+     - match
+     - match
+   * - Centroid offset of bits 0 to 3 on MIM
+     -
      - 0 nm in x and y for every bit, against 5 nm
 
 ----------------------
-4  Switch and bank Q
+5  Bank Q and capacitance
 ----------------------
 
-The bench benches/bank.sp holds OUTP and OUTN at 0.7 V, drives them differentially at 30 GHz and sets the code by alterparam. The post script chrtile.benches.bank gives the Q of each code as -Im(Z)/Re(Z) of the differential impedance, and q_bankcap as the least Q over codes 1 to 15. The hand figure is Q_BankCap = 1 / (2 pi f Ron C_series), with Ron from an ngspice DC run of the unit switch and C_series the drawn unit's capacitance halved. Equation 2 of the reference paper prints 2 pi f Ron Cu, which is 1/Q, and that form is not used.
-
-The table below sets the hand figure beside the bench on the schematic (`signoff sim signoff/vco_core.toml bank --schematic`) and on the extracted netlist (`signoff run signoff/vco_core.toml`). Code 15 gives the least Q at every corner.
+The bench benches/bank.sp holds OUTP and OUTN at 0.7 V, drives them differentially at 30 GHz and sets the code by alterparam. The post script chrtile.benches.bank gives the Q of each code as -Im(Z)/Re(Z) of the differential impedance, q_bankcap as the least Q over codes 1 to 15, c_off_ff as the per-node capacitance at code 0 and c_ratio as code 15 over code 0. The extracted bank (`signoff sim signoff/vco_core.toml bank --samples 0`) is given in the table below, with the schematic beside it (`--schematic`).
 
 .. list-table::
    :header-rows: 1
@@ -129,109 +196,67 @@ The table below sets the hand figure beside the bench on the schematic (`signoff
      - typical
      - slow
      - fast
-   * - Ron of the unit switch (Ohm)
-     - 19.14
-     - 19.81
-     - 19.23
-   * - unit capacitance (fF)
-     - 13.08
-     - 14.34
-     - 11.82
-   * - hand Q
-     - 42.39
-     - 37.35
-     - 46.70
-   * - .ac Q of code 15, schematic
-     - 42.31
-     - 37.30
-     - 46.60
-   * - q_bankcap, extracted
-     - 34.33
-     - 30.51
-     - 37.77
+   * - q_bankcap, extracted (worst code)
+     - 35.24 (15)
+     - 31.32 (15)
+     - 39.02 (15)
+   * - c_off_ff, extracted
+     - 189.61
+     - 201.78
+     - 177.00
+   * - code 15 per node, extracted (fF)
+     - 256.69
+     - 279.18
+     - 234.12
+   * - c_ratio, extracted
+     - 1.354
+     - 1.384
+     - 1.323
+   * - c_off_ff and c_ratio, schematic
+     - 142.86, 1.641
+     - 151.77, 1.693
+     - 133.51, 1.586
 
-The bank_q row needs at least 30, so the extracted bank meets it at all three corners, with 1.7 % to spare at the slow corner. The extraction takes 19 % off the Q at typical. The trial of section 1 puts most of it in the switch's contacts and diffusion stripes, and the rest lies in the Via1 spines, the lanes and the Via4 under the plates.
+bank_q holds at every corner, with 4.4 % of margin at the slow corner. At typical the extracted steps from one code to the next lie between 4.41 and 4.57 fF, and bits 0 to 3 add 4.57, 9.02, 18.10 and 36.09 fF. OUTP and OUTN differ by at most 0.021 fF in any code. The step 2 bank gave 168.08 fF off, 229.58 fF at code 15 (a ratio of 1.37), steps from 3.22 to 5.40 fF and 5.28 fF between OUTP and OUTN, with bank_q of 30.51 at the slow corner.
 
-An earlier revision ran a Metal2 stripe over every diffusion stripe of the switches. It gave 29.53 at the slow corner and 177 fF per node with every bit off, because the Metal2 stripes of SP and SN side by side added 4.8 fF of SP to SN coupling to each unit switch.
+--------------------
+6  Current density
+--------------------
 
---------------------------
-5  Capacitance per node
---------------------------
-
-The table below gives the capacitance per node at 30 GHz at typical from the same runs. The step is the rise from the previous code.
+At code 15 the tank carries about 1.04 V of differential peak amplitude at about 31 GHz (start-up bench on the schematic). One unit then carries 1.12 mA rms, with its two MIMs of 15.65 fF in series across the tank. The SG13G2 Process Specification, Section 2.15 (Maximum Current Densities), gives limits for 11 years at 105 C and does not say whether they are DC or rms, so the rms current is held against them as DC limits. The table below gives each conductor of one unit against its limit.
 
 .. list-table::
    :header-rows: 1
 
-   * - Code
-     - Schematic (fF)
-     - Extracted (fF)
-     - Extracted step (fF)
-   * - 0
-     - 108.96
-     - 168.08
-     -
-   * - 1
-     - 114.26
-     - 173.48
-     - 5.40
-   * - 2
-     - 120.21
-     - 178.39
-     - 4.90
-   * - 3
-     - 125.51
-     - 183.10
-     - 4.72
-   * - 4
-     - 132.16
-     - 187.55
-     - 4.45
-   * - 5
-     - 137.47
-     - 192.10
-     - 4.54
-   * - 6
-     - 143.41
-     - 195.52
-     - 3.42
-   * - 7
-     - 148.72
-     - 199.55
-     - 4.03
-   * - 8
-     - 156.10
-     - 203.38
-     - 3.83
-   * - 9
-     - 161.41
-     - 207.67
-     - 4.29
-   * - 10
-     - 167.35
-     - 212.25
-     - 4.58
-   * - 11
-     - 172.66
-     - 216.00
-     - 3.74
-   * - 12
-     - 179.30
-     - 219.42
-     - 3.43
-   * - 13
-     - 184.61
-     - 223.06
-     - 3.64
-   * - 14
-     - 190.55
-     - 226.36
-     - 3.30
-   * - 15
-     - 195.86
-     - 229.58
-     - 3.22
+   * - Conductor
+     - Current
+     - Limit
+     - Use
+   * - Metal1 stripe, 0.16 um, inner stripe (2/7 of the unit)
+     - 0.32 mA
+     - 0.36 mA a line
+     - 90 %
+   * - diffusion contacts, 18 a stripe and 4 stripes a node
+     - 0.016 mA a contact
+     - 0.3 mA
+     - 6 %
+   * - Via1 to Via4, 48 cuts a level
+     - 0.024 mA a cut
+     - 0.4 mA
+     - 6 %
+   * - TopVia2, two a MIM
+     - 0.57 mA a cut
+     - 10 mA
+     - 6 %
+   * - TopMetal2 bus of 2 um, five units
+     - 2.8 mA/um
+     - 16 mA/um
+     - 18 %
 
-The step added by each bit alone, extracted at typical, is 5.40, 10.30, 19.47 and 35.30 fF for bits 0 to 3, or 5.40, 5.15, 4.87 and 4.41 fF a unit. The plan has 108 fF with every bit off and 5.83 fF a step. The extracted bank has 60 fF more per node with every bit off and a mean step of 4.10 fF, so it holds 61.5 fF of switched range against the plan's 87.5 fF. OUTP and OUTN differ by at most 5.3 fF in any code.
+The inner Metal1 stripes are closest to their limit. The finger count is odd and at least 7 for that reason, because with 5 fingers an inner stripe carries 2/5 of the unit current, 0.45 mA, over the 0.36 mA that a line of 0.16 to 0.36 um may carry.
 
-Summed by net pair in the extracted netlist, bit 3 carries 38.5 fF between SP3 and SN3 and 35.5 fF from SP3 to VSS, or about 4.8 fF and 4.4 fF a unit. The first lies mostly between the interleaved Metal1 stripes of the switch and counts twice in the differential mode. The second lies in the lane, the Via1 spine and the dummies above the lanes. Each tank node has another 16.9 fF to VSS in its port bar, its necks and the dummy top plates beside its plane. With this bank the core cannot reach the top of the band on the budget of the plan, so the budget must be rebuilt before the core is laid out. The case is recorded in the design review table as DR-16.
+--------------
+7  Open items
+--------------
+
+The unit ratio of 1.365 lies below 1.48, under which the specification's bands_low and bands_high cannot both be met at typical (chrtile architecture, Section 2.3). The ratio is set by the switch's own capacitance, 29.1 of the 41.2 fF of Cp at typical, and by the width that bank_q needs once the via stacks and TopVia2 add about 3.6 Ohm to the switch's 14 Ohm at the slow corner. The record of the attempts is DR-16 in the design review table, and the band rows stay on the pending list.

@@ -329,7 +329,7 @@ The same test runs the transient at a step of 0.2 ps. It gives 31.133 GHz, so th
 6  Capacitance budget from extracted shares
 ----------------------------------------
 
-The budget of chrtile architecture, Section 2.4, was rebuilt from the schematic-level band ends and the shares that layout adds to them. chrtile.sizing.budget turns a frequency into capacitance per node on half of 198 pH and back. The top of the band is code 0 at VTUNE = 1.2 V (39.174 GHz, 166.73 fF per node at schematic level) and the bottom is code 15 at VTUNE = 0 V (31.112 GHz, 264.33 fF). Both already hold the pair, bank, varactor and mirror of the schematics and the inductor's 9.17 fF of shunt capacitance. The shares added after layout are given in the table below, per node and at typical.
+The budget of chrtile architecture, Section 2.4, adds to the schematic-level band ends the shares that layout adds to them. chrtile.sizing.budget turns a frequency into capacitance per node on half of 198 pH and back, and `python3 -m chrtile.sizing.budget` prints every case below. The top of the band is code 0 at VTUNE = 1.2 V (39.174 GHz, 166.73 fF per node at schematic level) and the bottom is code 15 at VTUNE = 0 V (31.112 GHz, 264.33 fF). Both come from the step 3 schematic, which holds the lane bank's schematic (108.96 fF per node at code 0 and 195.86 fF at code 15), the pair, the varactor, the mirror and the inductor's 9.17 fF of shunt capacitance. The shares per node at typical are given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -343,33 +343,27 @@ The budget of chrtile architecture, Section 2.4, was rebuilt from the schematic-
      - 17.2
      - extracted 63.7 fF against 46.5 fF on the schematic, pair_op bench (doc/cross_pair.rst)
    * - cap_bank
-     - 59.1
-     - 33.7
-     - extracted against schematic, bank bench at typical: 168.08 against 108.96 fF at code 0, and 229.58 against 195.86 fF at code 15
+     - 80.65
+     - 60.83
+     - the extracted unit-cell bank, bank bench at typical, 189.61 fF at code 0 and 256.69 fF at code 15 (doc/cap_bank.rst), against the lane bank's schematic
    * - varactor
      - 1.55
      - 0.89
-     - extracted against schematic, varactor bench at typical: 5.43 against 3.88 fF at VTUNE = 1.2 V, and 16.54 against 15.66 fF at 0 V (doc/varactor.rst)
+     - extracted against schematic, varactor bench at typical (doc/varactor.rst)
    * - tail_mirror
      - 0
      - 0
-     - on CT only, which the differential mode does not see; extracted 175.3 to 176.7 fF on CT at 60 GHz against 175.2 fF on the schematic (doc/tail_mirror.rst)
+     - on CT only, which the differential mode does not see (doc/tail_mirror.rst)
    * - tank wiring between the cells
      - 10.0
      - 10.0
-     - allowance, half of the plan's 20 fF, because each cell's own wiring is in its extracted share
-   * - total
-     - 87.9
-     - 61.8
-     -
+     - allowance
 
-With these shares the band after layout is predicted at 28.01 to 31.70 GHz at typical. The bottom keeps 4.4 fF per node beyond the 321.74 fF of the 28.2 GHz design end. The top misses the 222.64 fF of the 33.9 GHz design end by 32.0 fF per node, and the 226.37 fF of the bands_high row (33.62 GHz) by 28.2 fF. The band cannot be centred with these shares. The design ends need a capacitance ratio of 1.445 between the bottom and the top, and the predicted band has 1.281. The step 3 budget, with a 1 fF allowance for the undrawn varactor, predicted 28.00 to 31.74 GHz. With the step 3 shares, scaling the unit capacitance, with the switch scaled alongside to hold the bank's Q, would centre the band at 29.08 to 32.88 GHz, with each end 3.1 % short of its design end and 2.2 % short of its coverage row. That estimate was not repeated with the step 4 shares.
+With these shares the band after layout is predicted at 26.91 to 30.44 GHz at typical, a capacitance ratio of 1.279 between 353.25 fF at the bottom and 276.13 fF at the top. The design ends of a prediction from cell shares (28.2 to 33.9 GHz) need 1.445, and those of the extracted core (28.37 to 33.72 GHz) need 1.413. The top misses the 33.9 GHz end by 53.49 fF per node and the bottom lies 31.51 fF past the 28.2 GHz end. The lane bank of step 2 gave 28.01 to 31.70 GHz and a ratio of 1.281, so the unit-cell bank is larger but switches no better.
 
-The varactor and the mirror now have extracted shares, which compare with chrtile architecture, Section 2.4, as follows. The plan holds 6 fF per node for the varactor at its minimum, and the extracted cell gives 5.43 fF at VTUNE = 1.2 V, its own device and wiring together. The plan holds 10 fF per node for the mirror output, the centre tap and the decoupling wiring. In the differential mode the centre tap is a virtual ground, so the extracted mirror adds nothing to the tank, and its 176.7 fF load on CT only slows the common mode. That 10 fF of the plan therefore stays as margin for the tank wiring between the cells, which is still an allowance until the core is assembled.
+With the pair and varactor targets of the architecture (42 fF per node for the pair, 7 and 21.5 fF for the varactor) and 6 fF of tank wiring, the prediction becomes 27.74 to 31.86 GHz, a ratio of 1.319. The top then misses 33.9 GHz by 29.36 fF and the bottom lies 10.76 fF past 28.2 GHz.
 
-The shortfall lies in the bank. On the schematic a switched-on unit holds 1.80 times the capacitance of a switched-off one, and after extraction 1.37 times, because the switch's node between its unit capacitor and its channel carries the lane capacitance to VSS, the coupling of the switch's own source and drain stripes, and the coupling to the lanes of the other bits. With 83 fF per node that does not tune (pair, inductor shunt, wiring and the varactor's least value), a varactor of two steps and 198 pH, the extracted bank must reach about 1.64 with at most 135.8 fF per node switched off and at least 223.2 fF switched on. With no fixed capacitance at all, the extracted bank's 1.37 and a varactor of two steps give 1.41, short of 1.445, so no inductance and no trim can recover the ratio. The extracted bank's ratio is the knob that must move first. A fixed MIM trim on each tank node, set from the first extraction of the assembled core, will then centre the band.
-
-How far layout alone moves that ratio was tried on a scratch copy of the project, with 15 variants of the cap_bank generator (lanes on fewer metals, narrower switch stripes with a Metal2 strap, no TopMetal1 port bar, and their combinations). Every variant passed DRC, LVS and extraction under `signoff run signoff/vco_core.toml --only drc,lvs,pex`, and each was measured with the bank bench at typical and slow. The variants were not kept in the project. The ratio at typical rose from 1.366 to at most 1.434, and the best variant that still met bank_q at the slow corner reached 1.417 (154.0 fF off, 218.3 fF at code 15, bank_q 30.54 at slow). With every wiring capacitance deleted from the extracted netlist the ratio stops at 1.659, set by the switch's own junction and overlap capacitance, and every wiring resistance removed gives bank_q of 42.2 at typical. The 1.64 that the band needs lies just under that bound, which no drawn wiring can approach, so the bank's schematic must change, for example larger unit capacitors with the switch scaled to hold Q, which moves the frequency plan of chrtile architecture, Section 2.3. Nothing was resized for the ratio in this step.
+A trim added equally to both ends moves both capacitances and keeps their difference, so the band can be centred only where the difference between the ends reaches that of the design ends (99.1 fF per node for 28.2 to 33.9 GHz, 92.9 fF for 28.37 to 33.72 GHz). The present shares give 77.1 fF and the targets 80.5 fF. A change of the unit MIM scales the bank's off and on capacitance together, and the ratio of the whole tank can then never exceed the bank's own c_ratio of 1.354, which lies below both 1.445 and 1.413. The unit ratio of 1.365 lies below the threshold of 1.48 in chrtile architecture, Section 2.3, under which bands_low and bands_high cannot both be met at typical. No unit MIM size and no trim centres the band, so the unit MIM stays at 15.65 fF, near the 15.8 fF of the plan. tests/test_budget.py::test_predicted_band_keeps_both_design_ends stays a listed miss with these figures.
 
 --------------------
 7  Open items

@@ -38,9 +38,9 @@ def bank_cell():
     return without_end(CELL.read_text().splitlines())
 
 
-def run_deck(folder, cell):
+def run_deck(folder, cell, bench=BENCH):
     libraries = "\n".join(f".lib {models() / name} {section}" for name, section in LIBRARIES)
-    body = without_end(BENCH.read_text().splitlines()[1:])
+    body = without_end(bench.read_text().splitlines()[1:])
     code, text = run_ngspice(folder, f"* bank test\n{libraries}\n.temp 27\n.param vdd=1.2\n{cell}\n{body}\n.end\n")
     log = folder / "run.log"
     log.write_text(text)
@@ -122,6 +122,33 @@ def test_bad_log_fails(case, message):
     assert not figures(out)
 
 
+# ----------------------------------------------------------------------
+# Ratio of code 15 to code 0
+# ----------------------------------------------------------------------
+
+def test_ratio_from_the_two_lines():
+    found = post_figures(CASES / "bank_ratio.log")
+    code_0, code_15 = (96.5 + 101.5) / 2, (240.0 + 251.4) / 2
+    assert found["c_off_ff"] == pytest.approx(code_0)
+    assert found["c_ratio"] == pytest.approx(code_15 / code_0, rel=1e-9)
+    assert found["c_ratio"] != pytest.approx(240.0 / 96.5, rel=1e-3)
+    assert found["c_ratio"] != pytest.approx(251.4 / 101.5, rel=1e-3)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("missing_code0",  "no line for code 0"),
+    ("missing_code15", "no line for code 15"),
+    ("garbled_code0",  "c_outp_ff '1O8.042' is not a number"),
+    ("garbled_code15", "c_outn_ff '195.8.59' is not a number"),
+    ("nan_code0",      "c_outn_ff is nan"),
+    ("nan_code15",     "c_outp_ff is nan"),
+    ("code0_zero",     "node capacitance of code 0 is 0.0 fF, not positive"),
+])
+def test_bad_ratio_line_fails(case, message):
+    code, out, err = run_post(CASES / f"bank_{case}.log")
+    assert code != 0
+    assert message in err
+    assert not figures(out)
 
 
 # ----------------------------------------------------------------------
@@ -138,6 +165,8 @@ def test_typical_schematic(tmp_path):
     capacitance = [found[f"c_node_ff_{code}"] for code in range(16)]
     assert capacitance == sorted(capacitance)
     assert found["c_least_step_ff"] > 0
+    assert found["c_ratio"] == pytest.approx(capacitance[15] / capacitance[0], rel=1e-9)
+    assert found["c_ratio"] > 1
 
     # With every switch on, each node sees the fifteen units of its side.
     assert found["c_node_ff_15"] == pytest.approx(15e15 * unit_capacitance("typical"), rel=0.05)

@@ -10,7 +10,7 @@ from postrun import run_post
 from chrtile.spice import figures
 
 
-@pytest.mark.parametrize("bench", ["bank", "mirror", "varactor"])
+@pytest.mark.parametrize("bench", ["bank", "bank_unit", "mirror", "varactor"])
 def test_missing_log_fails(tmp_path, bench):
     code, out, err = run_post(bench, tmp_path / "run.log")
     assert code != 0

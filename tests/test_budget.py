@@ -3,11 +3,17 @@
 # ----------------------------------------------------------------------
 
 import math
+import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 
-from chrtile.sizing.budget import (BOTTOM, TOP, BudgetError, Share, node_capacitance, predict,
-                                   resonance)
+from chrtile.sizing.budget import (BOTTOM, CASES, EXTRACTED_ENDS, PREDICTION_ENDS, TOP, BudgetError,
+                                   Ends, Share, available_ratio, centring, needed_ratio,
+                                   node_capacitance, predict, resonance)
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 @pytest.mark.parametrize("frequency, femtofarads", [
@@ -50,6 +56,107 @@ def test_refused_ends(top, bottom):
         predict(top, bottom, [])
 
 
+@pytest.mark.parametrize("shares", [
+    [Share("pair", "17.2e-15", 17.2e-15)], [Share("pair", 17.2e-15, None)],
+    [Share("pair", math.nan, 0.0)], [Share("pair", 0.0, math.inf)], [Share("pair", True, 0.0)],
+    [("pair", 17.2e-15, 17.2e-15)]])
+def test_refused_shares(shares):
+    with pytest.raises(BudgetError):
+        predict(TOP, BOTTOM, shares)
+
+
+@pytest.mark.parametrize("share, end", [
+    (Share("pair", -300e-15, 0.0), "top"), (Share("pair", 0.0, -400e-15), "bottom"),
+    (Share("pair", -node_capacitance(TOP) - 0.01e-15, 0.0), "top")])
+def test_refused_negative_capacitance(share, end):
+    with pytest.raises(BudgetError, match=f"fF per node at the {end}"):
+        predict(TOP, BOTTOM, [share])
+
+
+def test_share_just_above_no_capacitance():
+    found = predict(TOP, BOTTOM, [Share("pair", -node_capacitance(TOP) + 0.01e-15, 0.0)])
+    assert found.c_top == pytest.approx(0.01e-15, rel=1e-6)
+
+
+# ----------------------------------------------------------------------
+# Design ends and centring
+# ----------------------------------------------------------------------
+
+def test_hand_ratios():
+    # (33.9 / 28.2)^2 = 1.20213^2 and (33.72 / 28.37)^2 = 1.18858^2
+    assert needed_ratio(PREDICTION_ENDS) == pytest.approx(1.44511, abs=1e-5)
+    assert needed_ratio(EXTRACTED_ENDS) == pytest.approx(1.41272, abs=1e-5)
+    found = predict(resonance(200e-15), resonance(300e-15), [Share("fixed", 10e-15, 20e-15)])
+    assert available_ratio(found) == pytest.approx(320 / 210, rel=1e-12)
+
+
+def test_hand_margins():
+    # (2 pi 33.72 GHz)^2 99 pH = 4.44396e12, so 225.025 fF at the top end of the extracted core;
+    # (2 pi 28.2 GHz)^2 99 pH = 3.10809e12, so 321.741 fF at the bottom end of a prediction
+    found = predict(resonance(200e-15), resonance(300e-15), [Share("fixed", 10e-15, 20e-15)])
+    assert centring(found, EXTRACTED_ENDS).top_margin == pytest.approx(15.025e-15, abs=0.001e-15)
+    assert centring(found, PREDICTION_ENDS).bottom_margin == pytest.approx(-1.741e-15, abs=0.001e-15)
+
+
+@pytest.mark.parametrize("ends", [PREDICTION_ENDS, EXTRACTED_ENDS], ids=lambda ends: ends.name)
+def test_margins_flip_just_past_each_design_end(ends):
+    inside = centring(predict(ends.top * 1.0001, ends.bottom * 0.9999, []), ends)
+    assert inside.top_margin > 0 and inside.bottom_margin > 0
+    short_at_top = centring(predict(ends.top * 0.9999, ends.bottom * 0.9999, []), ends)
+    assert short_at_top.top_margin < 0 and short_at_top.bottom_margin > 0
+    short_at_bottom = centring(predict(ends.top * 1.0001, ends.bottom * 1.0001, []), ends)
+    assert short_at_bottom.top_margin > 0 and short_at_bottom.bottom_margin < 0
+
+
+def test_hand_trim():
+    # Ends of 225 and 324 fF: (170 + T)(395 + T) = 225 x 324 = 72900 = 180 x 405, so T = 10 fF,
+    # and both trimmed ends clear by 225 / 180 = 405 / 324 = 1.25 in capacitance
+    ends = Ends("round", resonance(225e-15), resonance(324e-15))
+    plan = centring(predict(resonance(170e-15), resonance(395e-15), []), ends)
+    assert plan.trim == pytest.approx(10e-15, abs=1e-21)
+    assert plan.top_margin == pytest.approx(55e-15, abs=1e-21)
+    assert plan.bottom_margin == pytest.approx(71e-15, abs=1e-21)
+    assert 225e-15 / (170e-15 + plan.trim) == pytest.approx(1.25, rel=1e-9)
+    assert (395e-15 + plan.trim) / 324e-15 == pytest.approx(1.25, rel=1e-9)
+    assert plan.centred
+
+
+@pytest.mark.parametrize("shift", [5e-15, -5e-15])
+def test_trim_takes_back_a_common_shift(shift):
+    plan = centring(predict(TOP, BOTTOM, [Share("fixed", shift, shift)]), PREDICTION_ENDS)
+    assert plan.trim == pytest.approx(-shift, abs=1e-21)
+    assert plan.centred
+
+
+@pytest.mark.parametrize("ends", [PREDICTION_ENDS, EXTRACTED_ENDS], ids=lambda ends: ends.name)
+@pytest.mark.parametrize("excess, centred", [(0.01e-15, True), (-0.01e-15, False)])
+def test_centred_just_past_the_needed_swing(ends, excess, centred):
+    c_top, c_bottom = node_capacitance(ends.top), node_capacitance(ends.bottom)
+    low = c_top + 20e-15
+    plan = centring(predict(resonance(low), resonance(low + c_bottom - c_top + excess), []), ends)
+    assert plan.centred is centred
+    trimmed_top = c_top - (low + plan.trim)
+    assert (trimmed_top >= 0) is centred
+
+
+def test_centring_needs_the_swing_not_the_ratio():
+    # 150 / 100 fF beats the ratio of 1.445 but spans 50 fF of the 99.1 needed;
+    # 400 / 300 fF falls short of it but spans 100 fF
+    ratio_only = predict(resonance(100e-15), resonance(150e-15), [])
+    assert available_ratio(ratio_only) > needed_ratio(PREDICTION_ENDS)
+    assert not centring(ratio_only, PREDICTION_ENDS).centred
+    swing_only = predict(resonance(300e-15), resonance(400e-15), [])
+    assert available_ratio(swing_only) < needed_ratio(PREDICTION_ENDS)
+    assert centring(swing_only, PREDICTION_ENDS).centred
+
+
+@pytest.mark.parametrize("top, bottom", [(28e9, 33e9), (28e9, 28e9), ("33.9e9", 28.2e9), (None, 28.2e9),
+                                         (33.9e9, math.nan)])
+def test_refused_design_ends(top, bottom):
+    with pytest.raises(BudgetError):
+        Ends("garbled", top, bottom)
+
+
 # ----------------------------------------------------------------------
 # Prediction of step 3, a listed miss
 # ----------------------------------------------------------------------
@@ -83,8 +190,46 @@ def test_prediction_of_step_4():
     assert found.bottom_margin == pytest.approx(4.41e-15, abs=0.01e-15)
 
 
-@pytest.mark.xfail(strict=True, reason="miss: the extracted bank switches 1.37 times its off "
-                   "capacitance, and both design ends need about 1.64 (doc/vco_core.rst, Section 6)")
+def test_prediction_of_step_5():
+    found = predict(SCHEMATIC_TOP, SCHEMATIC_BOTTOM, CASES["present"])
+    assert found.f_top == pytest.approx(30.440e9, rel=1e-4)
+    assert found.f_bottom == pytest.approx(26.913e9, rel=1e-4)
+    assert found.c_bottom / found.c_top == pytest.approx(1.279, abs=0.001)
+    assert found.top_margin == pytest.approx(-53.49e-15, abs=0.01e-15)
+    assert found.bottom_margin == pytest.approx(31.51e-15, abs=0.01e-15)
+
+
+@pytest.mark.xfail(strict=True, reason="miss: the extracted unit-cell bank switches 1.354 times its off "
+                   "capacitance (unit ratio 1.365), so the present shares give a ratio of 1.279 and the "
+                   "targets 1.319, against 1.445 for the design ends (doc/vco_core.rst, Section 6)")
 def test_predicted_band_keeps_both_design_ends():
-    found = predict(SCHEMATIC_TOP, SCHEMATIC_BOTTOM, SHARES)
+    found = predict(SCHEMATIC_TOP, SCHEMATIC_BOTTOM, CASES["present"])
     assert found.top_margin >= 0 and found.bottom_margin >= 0
+
+
+# ----------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------
+
+def run_budget(*arguments):
+    return subprocess.run([sys.executable, "-m", "chrtile.sizing.budget", *arguments],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+def test_command_prints_both_cases():
+    done = run_budget()
+    assert done.returncode == 0, done.stderr
+    lines = done.stdout.splitlines()
+    for name in ("present", "targets"):
+        found = predict(SCHEMATIC_TOP, SCHEMATIC_BOTTOM, CASES[name])
+        rows = [line.split() for line in lines if line.startswith(name + " ")]
+        assert len(rows) == 3
+        assert rows[0][1:3] == [f"{found.f_top / 1e9:.3f}", f"{found.f_bottom / 1e9:.3f}"]
+        assert [row[1] for row in rows[1:]] == ["prediction", "extracted"]
+        assert rows[1][3] == f"{centring(found).top_margin * 1e15:+.2f}"
+
+
+def test_command_refuses_an_unknown_case():
+    done = run_budget("present", "guessed")
+    assert done.returncode == 2
+    assert "no case guessed" in done.stderr

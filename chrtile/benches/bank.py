@@ -83,9 +83,12 @@ def figures(rows: dict[int, Row]) -> dict[str, float]:
         found[f"q_code_{code}"] = rows[code].q
 
     capacitance = [rows[code].c_node_ff for code in CODES]
+    if not capacitance[0] > 0:
+        raise BankLogError(f"node capacitance of code 0 is {capacitance[0]} fF, not positive")
     for code in CODES:
         found[f"c_node_ff_{code}"] = capacitance[code]
     found["c_off_ff"] = capacitance[0]
+    found["c_ratio"]  = capacitance[15] / capacitance[0]
     for bit in BITS:
         found[f"c_bit_ff_{bit}"] = capacitance[2 ** bit] - capacitance[0]
 

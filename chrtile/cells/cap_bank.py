@@ -86,30 +86,32 @@ def _instances(path: Path) -> dict[str, list[str]]:
 
 
 def plan(kit: Kit, schematic: Path = None, unit_schematic: Path = None) -> BankPlan:
-    """Bank plan from its schematic: 2^b unit cells on bit b, one inverter a bit, and the dummies."""
+    """Bank plan from its schematic: 2^b unit cells on bit b (m counts), one inverter a bit, and the dummies."""
     path = Path(schematic) if schematic else SCHEMATICS / f"{CELL}.spice"
     ports, devices = read_subcircuit(CELL, path)
     if ports != PORTS:
         raise DrawError(f"{CELL} schematic ports are {' '.join(ports)}, not {' '.join(PORTS)}")
     instances = _instances(path)
 
-    units = {bit: [] for bit in range(BITS)}
+    units = {bit: 0 for bit in range(BITS)}
     for name, words in instances.items():
         if name in devices:
             continue
         nets = [word for word in words if "=" not in word]
-        if nets[-1] != bank_unit.CELL or any("=" in word for word in words):
-            raise DrawError(f"{CELL}: {name} is not a plain {bank_unit.CELL}; every unit must be equal")
+        settings = dict(word.lower().split("=", 1) for word in words if "=" in word)
+        count = settings.pop("m", "1")
+        if nets[-1] != bank_unit.CELL or settings or not count.isdigit() or int(count) < 1:
+            raise DrawError(f"{CELL}: {name} is not a plain {bank_unit.CELL} with a whole m; every unit must be equal")
         nets = nets[:-1]
         if len(nets) != 5 or nets[0] != "OUTP" or nets[1] != "OUTN" or nets[4] != "VSS":
             raise DrawError(f"{CELL}: {name} joins {' '.join(nets)}, not OUTP OUTN Bb NBb VSS")
         bit = nets[2][1:] if nets[2].startswith("B") else ""
         if not bit.isdigit() or int(bit) not in units or nets[3] != f"NB{bit}":
             raise DrawError(f"{CELL}: {name} has gate {nets[2]} and bias {nets[3]}, not a bit and its NB")
-        units[int(bit)].append(name)
-    for bit, names in units.items():
-        if len(names) != 2 ** bit:
-            raise DrawError(f"{CELL}: bit {bit} has {len(names)} unit cells, not {2 ** bit}; "
+        units[int(bit)] += int(count)
+    for bit, count in units.items():
+        if count != 2 ** bit:
+            raise DrawError(f"{CELL}: bit {bit} has {count} unit cells, not {2 ** bit}; "
                             f"the bank must be binary weighted")
 
     needed = [f"{side}{bit}" for bit in range(BITS) for side in ("XIN", "XIP")] + ["XCD"]

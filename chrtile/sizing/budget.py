@@ -2,17 +2,26 @@
 # budget.py   tank capacitance budget and predicted band ends
 # ----------------------------------------------------------------------
 
+import argparse
 import math
 import numbers
+import sys
 from dataclasses import dataclass
 
-INDUCTANCE = 198e-12        # between OUTP and OUTN; each node sees half
-TOP        = 33.9e9         # design ends, 0.8 % outside the coverage rows
-BOTTOM     = 28.2e9
+INDUCTANCE       = 198e-12      # between OUTP and OUTN; each node sees half
+TOP              = 33.9e9       # ends of a prediction, 0.8 % outside the coverage rows
+BOTTOM           = 28.2e9
+EXTRACTED_TOP    = 33.72e9      # ends of the extracted core, 0.3 % outside
+EXTRACTED_BOTTOM = 28.37e9
 
 
 class BudgetError(ValueError):
     pass
+
+
+def _finite(name, value):
+    if isinstance(value, bool) or not (isinstance(value, numbers.Real) and math.isfinite(value)):
+        raise BudgetError(f"{name} {value!r} must be a finite number")
 
 
 def _positive(name, value):
@@ -33,6 +42,10 @@ def resonance(capacitance, inductance=INDUCTANCE):
     _positive("inductance", inductance)
     return 1 / (2 * math.pi * math.sqrt(capacitance * inductance / 2))
 
+
+# ----------------------------------------------------------------------
+# Prediction
+# ----------------------------------------------------------------------
 
 @dataclass
 class Share:
@@ -58,7 +71,152 @@ def predict(f_top, f_bottom, shares):
     _positive("bottom", f_bottom)
     if not f_top > f_bottom:
         raise BudgetError(f"the top {f_top!r} Hz must lie above the bottom {f_bottom!r} Hz")
+    shares = list(shares)
+    for share in shares:
+        if not isinstance(share, Share):
+            raise BudgetError(f"{share!r} is not a Share")
+        _finite(f"{share.name} top share", share.top)
+        _finite(f"{share.name} bottom share", share.bottom)
     c_top = node_capacitance(f_top) + sum(share.top for share in shares)
     c_bottom = node_capacitance(f_bottom) + sum(share.bottom for share in shares)
+    for end, capacitance in (("top", c_top), ("bottom", c_bottom)):
+        if not capacitance > 0:
+            raise BudgetError(f"the shares leave {capacitance * 1e15:.3f} fF per node at the {end}")
     return Prediction(c_top, c_bottom, resonance(c_top), resonance(c_bottom),
                       node_capacitance(TOP) - c_top, c_bottom - node_capacitance(BOTTOM))
+
+
+def available_ratio(prediction):
+    """Capacitance ratio c_bottom / c_top of a prediction."""
+    return prediction.c_bottom / prediction.c_top
+
+
+# ----------------------------------------------------------------------
+# Design ends and centring
+# ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Ends:
+    """A pair of design ends (Hz) that the band must reach."""
+    name:   str
+    top:    float
+    bottom: float
+
+    def __post_init__(self):
+        _positive(f"{self.name} top", self.top)
+        _positive(f"{self.name} bottom", self.bottom)
+        if not self.top > self.bottom:
+            raise BudgetError(f"{self.name}: the top {self.top!r} Hz must lie above "
+                              f"the bottom {self.bottom!r} Hz")
+
+
+PREDICTION_ENDS = Ends("prediction", TOP, BOTTOM)
+EXTRACTED_ENDS  = Ends("extracted", EXTRACTED_TOP, EXTRACTED_BOTTOM)
+
+
+def needed_ratio(ends):
+    """Capacitance ratio between the bottom and top design ends."""
+    return node_capacitance(ends.bottom) / node_capacitance(ends.top)
+
+
+@dataclass
+class Centring:
+    ends:          Ends
+    top_margin:    float     # F per node below the top end's capacitance; negative misses
+    bottom_margin: float     # F per node above the bottom end's capacitance
+    trim:          float     # F per node added at both ends; negative removes
+    centred:       bool      # both ends met once the trim is added
+
+
+def centring(prediction, ends=PREDICTION_ENDS):
+    """Margins of a prediction against a pair of design ends and the trim that centres it."""
+    c_top, c_bottom = node_capacitance(ends.top), node_capacitance(ends.bottom)
+    swing = prediction.c_bottom - prediction.c_top
+    # trim that puts the geometric mean of the band's capacitances on that of the ends
+    trim = (math.sqrt(swing ** 2 + 4 * c_top * c_bottom) - prediction.c_top - prediction.c_bottom) / 2
+    # A common trim keeps the difference between the band's capacitances, not their ratio,
+    # so the band can be centred only if that difference reaches the ends' difference.
+    return Centring(ends, c_top - prediction.c_top, prediction.c_bottom - c_bottom, trim,
+                    swing >= c_bottom - c_top)
+
+
+# ----------------------------------------------------------------------
+# Cases
+# ----------------------------------------------------------------------
+
+# Schematic-level band ends at typical from `signoff sim signoff/vco_core.toml bands
+# --schematic --samples 0`
+SCHEMATIC_TOP    = 39.1735805015e9
+SCHEMATIC_BOTTOM = 31.1118215269e9
+
+# Shares per node against those ends. The bank's share is the extracted unit-cell bank
+# (bank bench, typical: 189.61 fF at code 0 and 256.69 fF at code 15) against the lane
+# bank's schematic that the ends hold (108.96 and 195.86 fF). The targets (chrtile
+# architecture, Section 2.4) enter less what the schematic already holds: a pair of
+# 46.5 fF and a varactor of 3.88 fF at the top and 15.66 fF at the bottom.
+CASES = {
+    "lane bank": [Share("cross_pair",   17.2e-15,  17.2e-15),
+                  Share("cap_bank",     59.12e-15, 33.73e-15),
+                  Share("varactor",     1.553e-15, 0.885e-15),
+                  Share("tail_mirror",  0.0,       0.0),
+                  Share("tank wiring",  10.0e-15,  10.0e-15)],
+    "present":   [Share("cross_pair",   17.2e-15,  17.2e-15),
+                  Share("cap_bank",     80.65e-15, 60.83e-15),
+                  Share("varactor",     1.553e-15, 0.885e-15),
+                  Share("tail_mirror",  0.0,       0.0),
+                  Share("tank wiring",  10.0e-15,  10.0e-15)],
+    "targets":   [Share("cross_pair",   -4.5e-15,  -4.5e-15),
+                  Share("cap_bank",     80.65e-15, 60.83e-15),
+                  Share("varactor",     3.12e-15,  5.84e-15),
+                  Share("tail_mirror",  0.0,       0.0),
+                  Share("tank wiring",  6.0e-15,   6.0e-15)],
+}
+
+
+# ----------------------------------------------------------------------
+# Table
+# ----------------------------------------------------------------------
+
+def table(names=None, cases=CASES):
+    """Lines of the band and centring tables for the named cases."""
+    names = list(cases) if names is None else names
+    predictions = {name: predict(SCHEMATIC_TOP, SCHEMATIC_BOTTOM, cases[name]) for name in names}
+
+    lines = [f"{'case':<10}{'top GHz':>8}{'bottom GHz':>12}{'c_top fF':>10}{'c_bottom fF':>13}"
+             f"{'ratio':>7}"]
+    for name, found in predictions.items():
+        lines.append(f"{name:<10}{found.f_top / 1e9:8.3f}{found.f_bottom / 1e9:12.3f}"
+                     f"{found.c_top * 1e15:10.2f}{found.c_bottom * 1e15:13.2f}"
+                     f"{available_ratio(found):7.3f}")
+
+    lines += ["", f"{'case':<10}{'ends':<12}{'needed':>6}{'top margin fF':>15}"
+                  f"{'bottom margin fF':>18}{'trim fF':>9}  centred"]
+    for name, found in predictions.items():
+        for ends in (PREDICTION_ENDS, EXTRACTED_ENDS):
+            plan = centring(found, ends)
+            lines.append(f"{name:<10}{ends.name:<12}{needed_ratio(ends):6.3f}"
+                         f"{plan.top_margin * 1e15:+15.2f}{plan.bottom_margin * 1e15:+18.2f}"
+                         f"{plan.trim * 1e15:+9.2f}  {'yes' if plan.centred else 'no'}")
+    return lines
+
+
+# ----------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python3 -m chrtile.sizing.budget",
+                                     description="Predicted band, margins and centring trim per node.")
+    parser.add_argument("cases", nargs="*", metavar="case",
+                        help=f"one of {', '.join(CASES)} (default: all)")
+    args = parser.parse_args(argv)
+
+    unknown = [name for name in args.cases if name not in CASES]
+    if unknown:
+        parser.error(f"no case {', '.join(unknown)}")
+    print("\n".join(table(args.cases or None)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
