@@ -91,7 +91,7 @@ The unit is signed off as the cell cap_bank_unit of signoff/vco_core.toml, with 
      - 34.54
      - 43.15
 
-At typical the Cp of node SP is 41.2 fF, of which 29.1 fF is the switch and resistor themselves, 4.0 fF is wiring to AC ground (2.2 fF to VSS, 1.0 fF to the gate, 0.6 fF to NB) and 4.05 fF is wiring to SN, counted twice. 1 + C / Cp with the drawn MIM's 15.65 fF and the 0.40 fF that the stub and spine add in parallel gives 1.389, against 1.365 from the bench, which also carries 0.67 fF from OUTP to VSS.
+At typical the Cp of node SP is 41.0 fF, of which 28.9 fF is the switch and resistor themselves, 4.0 fF is wiring to AC ground (2.2 fF to VSS, 1.0 fF to the gate, 0.6 fF to NB) and 4.05 fF is wiring to SN, counted twice. SN has 3.6 fF to AC ground, because the G and NB lines of the stand-alone cell run on its left side. 1 + C / Cp with the drawn MIM's 15.65 fF gives 1.382 for SP and 1.386 for SN, against 1.365 from the bench, which also carries 0.67 fF from each tank node to VSS (`make unit-split`, typical). tests/test_bank_unit_bench.py holds the same comparison on the schematic within 5 %, where a Cp counted at half or swapped on and off states fall outside it.
 
 Three slice drawings were measured on the extracted unit with a 36.4 um switch, as listed in the table below. The kept drawing is the third, resized to 44.8 um so that the bank holds bank_q with margin at the slow corner.
 
@@ -259,4 +259,4 @@ The inner Metal1 stripes are closest to their limit. The finger count is odd and
 7  Open items
 --------------
 
-The unit ratio of 1.365 lies below 1.48, under which the specification's bands_low and bands_high cannot both be met at typical (chrtile architecture, Section 2.3). The ratio is set by the switch's own capacitance, 29.1 of the 41.2 fF of Cp at typical, and by the width that bank_q needs once the via stacks and TopVia2 add about 3.6 Ohm to the switch's 14 Ohm at the slow corner. The record of the attempts is DR-16 in the design review table, and the band rows stay on the pending list.
+The unit ratio of 1.365 lies below 1.48, under which the specification's bands_low and bands_high cannot both be met at typical (chrtile architecture, Section 2.3). The ratio is set by the switch's own capacitance, 28.9 of the 41.0 fF of Cp at typical, and by the width that bank_q needs once the via stacks and TopVia2 add about 3.6 Ohm to the switch's 14 Ohm at the slow corner. The record of the attempts is DR-16 in the design review table, and the band rows stay on the pending list.

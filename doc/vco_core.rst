@@ -55,7 +55,7 @@ The device sizes are given in the table below. They are read from the schematics
    * - cross_pair
      - two sg13_lv_nmos, 15 um in 8 fingers, L = 0.13 um, and a dummy of 7.5 um
    * - cap_bank
-     - 2.90 um cap_cmim units, 31.6 um unit switches, bits of 1, 2, 4 and 8 units a side (doc/cap_bank.rst)
+     - 1, 2, 4 and 8 differential unit cells for bits 0 to 3, each two 2.40 um by 4.20 um cap_cmim and a 44.8 um switch (doc/cap_bank.rst)
    * - varactor
      - one sg13_lv_nmos a node, W = 2.6 um in 2 fingers, L = 0.5 um, gate on the node, source and drain on VTUNE, bulk on VSS
    * - tail_mirror
@@ -166,7 +166,7 @@ benches/startup.sp holds VTUNE at 0 V, where the varactor's loss is largest, run
 5.2  Band table
 ===============
 
-The band table at typical is given below. It was made by `signoff sim signoff/vco_core.toml bands --schematic --samples 0`, which runs the three corners.
+The band table at typical is given below. It was made by `signoff sim signoff/vco_core.toml bands --schematic --samples 0` with the unit-cell bank of step 5, which runs the three corners.
 
 .. list-table::
    :header-rows: 1
@@ -177,90 +177,90 @@ The band table at typical is given below. It was made by `signoff sim signoff/vc
      - Amplitude (mV)
      - Power (mW)
    * - 0
-     - 38.131
-     - 39.174
-     - 1114
-     - 1.59
+     - 34.986
+     - 35.839
+     - 850
+     - 1.61
    * - 1
-     - 37.590
-     - 38.592
-     - 1076
-     - 1.59
+     - 34.484
+     - 35.308
+     - 829
+     - 1.61
    * - 2
-     - 37.006
-     - 37.967
-     - 1035
+     - 34.002
+     - 34.798
+     - 807
      - 1.60
    * - 3
-     - 36.395
-     - 37.330
-     - 1143
-     - 1.95
+     - 33.488
+     - 34.244
+     - 940
+     - 1.97
    * - 4
-     - 35.803
-     - 36.696
-     - 1104
-     - 1.95
+     - 33.051
+     - 33.780
+     - 923
+     - 1.97
    * - 5
-     - 35.347
-     - 36.209
-     - 1076
-     - 1.95
+     - 32.628
+     - 33.333
+     - 908
+     - 1.96
    * - 6
-     - 34.855
-     - 35.684
-     - 1044
-     - 1.95
+     - 32.221
+     - 32.902
+     - 893
+     - 1.96
    * - 7
-     - 34.329
-     - 35.139
-     - 1181
-     - 2.43
+     - 31.767
+     - 32.422
+     - 1047
+     - 2.44
    * - 8
-     - 33.776
-     - 34.549
-     - 1145
-     - 2.43
+     - 31.396
+     - 32.027
+     - 1035
+     - 2.44
    * - 9
-     - 33.390
-     - 34.138
-     - 1123
-     - 2.43
+     - 31.034
+     - 31.645
+     - 1024
+     - 2.44
    * - 10
-     - 32.972
-     - 33.695
-     - 1099
-     - 2.43
+     - 30.684
+     - 31.275
+     - 1013
+     - 2.44
    * - 11
-     - 32.555
-     - 33.259
-     - 1185
+     - 30.306
+     - 30.879
+     - 1110
      - 2.79
    * - 12
-     - 32.124
-     - 32.802
-     - 1158
+     - 29.981
+     - 30.536
+     - 1100
      - 2.79
    * - 13
-     - 31.789
-     - 32.448
-     - 1141
+     - 29.665
+     - 30.203
+     - 1091
      - 2.79
    * - 14
-     - 31.426
-     - 32.065
-     - 1120
+     - 29.359
+     - 29.881
+     - 1083
      - 2.79
    * - 15
-     - 31.112
-     - 31.733
-     - 1104
+     - 29.062
+     - 29.569
+     - 1075
      - 2.79
 
 5.3  Figures at three corners
 =============================
 
-The figures of the bands and startup benches are given in the table below, from the same command and from `signoff sim signoff/vco_core.toml startup --schematic --samples 0`. They belong to the schematic, which carries none of the layout's capacitance, so the band lies 2.5 to 6 GHz above the coverage rows. Section 6 predicts the band after layout.
+The figures of the bands and startup benches are given in the table below, from the same command and from `signoff sim signoff/vco_core.toml startup --schematic --samples 0`. They belong to the schematic, which carries none of the layout's capacitance, so the band lies above the coverage rows. Section 6 predicts the band after layout. The mismatch figures of 30 samples were not run again with the unit-cell bank here, and sign-off runs them in CI.
 
 .. list-table::
    :header-rows: 1
@@ -272,51 +272,51 @@ The figures of the bands and startup benches are given in the table below, from 
      - fast
    * - f_low_ghz
      - at most 28.46
-     - 31.112
-     - 30.180
-     - 32.105
+     - 29.062
+     - 28.128
+     - 30.067
    * - f_high_ghz
      - at least 33.62
-     - 39.174
-     - 38.623
-     - 39.762
+     - 35.839
+     - 35.186
+     - 36.543
    * - least_step_mhz
      - at least 10
-     - 314.5
-     - 331.8
-     - 295.2
+     - 297.1
+     - 311.0
+     - 280.8
    * - least_overlap_mhz
      - at least 10
-     - 219.7
-     - 91.0
-     - 372.6
+     - 195.2
+     - 115.8
+     - 300.6
    * - greatest_overlap_ratio
      - at most 3
-     - 0.947
-     - 0.617
-     - 1.406
+     - 0.691
+     - 0.411
+     - 1.086
    * - max_power_mw
      - at most 10.92
-     - 2.789
-     - 2.798
-     - 2.782
+     - 2.794
+     - 2.803
+     - 2.785
    * - max_device_v
      - at most 1.6
-     - 1.459
-     - 1.463
-     - 1.448
+     - 1.416
+     - 1.422
+     - 1.405
    * - band0_amp_mv
      - at least 200
-     - 1045
-     - 1095
-     - 989
+     - 793.8
+     - 806.6
+     - 771.5
    * - band15_amp_mv
      - at least 200
-     - 1066
-     - 1042
-     - 1062
+     - 1039.2
+     - 1007.9
+     - 1041.6
 
-max_device_v is set at every corner by the drain and gate of the bank's bit-2 switch (xdut.x2.xs2) at code 11, where that bit is off. An off branch holds its nodes at 1.2 V through its bias resistors, the tank swing reaches them through the unit capacitors, and the gate sits at 0 V. The pair's own drain-gate voltage is the differential amplitude, at most 1.19 V with this table. In a trial run with both legs on at every code (2.2 mA), the pair's drain and gate reached 1.587 V at code 0 at the slow corner, which is why codes 0 to 6 run at 1.2 and 1.5 mA.
+max_device_v is set at every corner by the gate and source of a bit-2 unit switch (xdut.x2.xu2.xs) at code 11, where that bit is off. An off unit holds its nodes at 1.2 V through its bias resistors, the tank swing reaches them through the unit capacitors, and the gate sits at 0 V. In a trial run of step 3 with both legs on at every code (2.2 mA), the pair's drain and gate reached 1.587 V at code 0 at the slow corner, which is why codes 0 to 6 run at 1.2 and 1.5 mA.
 
 5.4  Second method and time step
 ================================
@@ -329,7 +329,7 @@ The same test runs the transient at a step of 0.2 ps. It gives 31.133 GHz, so th
 6  Capacitance budget from extracted shares
 ----------------------------------------
 
-The budget of chrtile architecture, Section 2.4, adds to the schematic-level band ends the shares that layout adds to them. chrtile.sizing.budget turns a frequency into capacitance per node on half of 198 pH and back, and `python3 -m chrtile.sizing.budget` prints every case below. The top of the band is code 0 at VTUNE = 1.2 V (39.174 GHz, 166.73 fF per node at schematic level) and the bottom is code 15 at VTUNE = 0 V (31.112 GHz, 264.33 fF). Both come from the step 3 schematic, which holds the lane bank's schematic (108.96 fF per node at code 0 and 195.86 fF at code 15), the pair, the varactor, the mirror and the inductor's 9.17 fF of shunt capacitance. The shares per node at typical are given in the table below.
+The budget of chrtile architecture, Section 2.4, adds to the schematic-level band ends the shares that layout adds to them. chrtile.sizing.budget turns a frequency into capacitance per node on half of 198 pH and back, and `python3 -m chrtile.sizing.budget` prints every case below. The top of the band is code 0 at VTUNE = 1.2 V (35.839 GHz, 199.2 fF per node at schematic level) and the bottom is code 15 at VTUNE = 0 V (29.062 GHz, 302.9 fF), from the band table of Section 5.2. Both already hold the schematics of the pair, the unit-cell bank, the varactor and the mirror, and the inductor's 9.17 fF of shunt capacitance. The shares per node at typical are given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -343,9 +343,9 @@ The budget of chrtile architecture, Section 2.4, adds to the schematic-level ban
      - 17.2
      - extracted 63.7 fF against 46.5 fF on the schematic, pair_op bench (doc/cross_pair.rst)
    * - cap_bank
-     - 80.65
-     - 60.83
-     - the extracted unit-cell bank, bank bench at typical, 189.61 fF at code 0 and 256.69 fF at code 15 (doc/cap_bank.rst), against the lane bank's schematic
+     - 46.75
+     - 22.29
+     - bank bench at typical, extracted against schematic: 189.61 against 142.86 fF at code 0, and 256.69 against 234.39 fF at code 15 (doc/cap_bank.rst)
    * - varactor
      - 1.55
      - 0.89
@@ -359,11 +359,11 @@ The budget of chrtile architecture, Section 2.4, adds to the schematic-level ban
      - 10.0
      - allowance
 
-With these shares the band after layout is predicted at 26.91 to 30.44 GHz at typical, a capacitance ratio of 1.279 between 353.25 fF at the bottom and 276.13 fF at the top. The design ends of a prediction from cell shares (28.2 to 33.9 GHz) need 1.445, and those of the extracted core (28.37 to 33.72 GHz) need 1.413. The top misses the 33.9 GHz end by 53.49 fF per node and the bottom lies 31.51 fF past the 28.2 GHz end. The lane bank of step 2 gave 28.01 to 31.70 GHz and a ratio of 1.281, so the unit-cell bank is larger but switches no better.
+With these shares the band after layout is predicted at 26.91 to 30.52 GHz at typical, a capacitance ratio of 1.286 between 353.32 fF at the bottom and 274.71 fF at the top. The design ends of a prediction from cell shares (28.2 to 33.9 GHz) need 1.445, and those of the extracted core (28.37 to 33.72 GHz) need 1.413. The top misses the 33.9 GHz end by 52.07 fF per node and the bottom lies 31.58 fF past the 28.2 GHz end. The same prediction made from the step 3 ends, with the unit-cell bank's extraction set against the lane bank's schematic, gives 276.13 and 353.25 fF, within 1.4 fF of it. The lane bank of step 2 gave 28.01 to 31.70 GHz and a ratio of 1.281, so the unit-cell bank is larger but switches no better.
 
-With the pair and varactor targets of the architecture (42 fF per node for the pair, 7 and 21.5 fF for the varactor) and 6 fF of tank wiring, the prediction becomes 27.74 to 31.86 GHz, a ratio of 1.319. The top then misses 33.9 GHz by 29.36 fF and the bottom lies 10.76 fF past 28.2 GHz.
+With the pair and varactor targets of the architecture (42 fF per node for the pair, 7 and 21.5 fF for the varactor) and 6 fF of tank wiring, the prediction becomes 27.74 to 31.95 GHz, a ratio of 1.327. The top then misses 33.9 GHz by 27.94 fF and the bottom lies 10.83 fF past 28.2 GHz.
 
-A trim added equally to both ends moves both capacitances and keeps their difference, so the band can be centred only where the difference between the ends reaches that of the design ends (99.1 fF per node for 28.2 to 33.9 GHz, 92.9 fF for 28.37 to 33.72 GHz). The present shares give 77.1 fF and the targets 80.5 fF. A change of the unit MIM scales the bank's off and on capacitance together, and the ratio of the whole tank can then never exceed the bank's own c_ratio of 1.354, which lies below both 1.445 and 1.413. The unit ratio of 1.365 lies below the threshold of 1.48 in chrtile architecture, Section 2.3, under which bands_low and bands_high cannot both be met at typical. No unit MIM size and no trim centres the band, so the unit MIM stays at 15.65 fF, near the 15.8 fF of the plan. tests/test_budget.py::test_predicted_band_keeps_both_design_ends stays a listed miss with these figures.
+A trim added equally to both ends moves both capacitances and keeps their difference, so the band can be centred only where the difference between the ends reaches that of the design ends (99.1 fF per node for 28.2 to 33.9 GHz, 92.9 fF for 28.37 to 33.72 GHz). The present shares give 78.6 fF and the targets 82.0 fF. A change of the unit MIM scales the bank's off and on capacitance together, and the ratio of the whole tank can then never exceed the bank's own c_ratio of 1.354, which lies below both 1.445 and 1.413. The unit ratio of 1.365 lies below the threshold of 1.48 in chrtile architecture, Section 2.3, under which bands_low and bands_high cannot both be met at typical. No unit MIM size and no trim centres the band, so the unit MIM stays at 15.65 fF, near the 15.8 fF of the plan. tests/test_budget.py::test_predicted_band_keeps_both_design_ends stays a listed miss with these figures.
 
 --------------------
 7  Open items

@@ -9,6 +9,7 @@ from pathlib import Path
 
 import pytest
 
+from chrtile.sizing import budget
 from chrtile.sizing.budget import (BOTTOM, CASES, EXTRACTED_ENDS, PREDICTION_ENDS, TOP, BudgetError,
                                    Ends, Share, available_ratio, centring, needed_ratio,
                                    node_capacitance, predict, resonance)
@@ -191,19 +192,19 @@ def test_prediction_of_step_4():
 
 
 def test_prediction_of_step_5():
-    found = predict(SCHEMATIC_TOP, SCHEMATIC_BOTTOM, CASES["present"])
-    assert found.f_top == pytest.approx(30.440e9, rel=1e-4)
-    assert found.f_bottom == pytest.approx(26.913e9, rel=1e-4)
-    assert found.c_bottom / found.c_top == pytest.approx(1.279, abs=0.001)
-    assert found.top_margin == pytest.approx(-53.49e-15, abs=0.01e-15)
-    assert found.bottom_margin == pytest.approx(31.51e-15, abs=0.01e-15)
+    found = predict(budget.SCHEMATIC_TOP, budget.SCHEMATIC_BOTTOM, CASES["present"])
+    assert found.f_top == pytest.approx(30.519e9, rel=1e-4)
+    assert found.f_bottom == pytest.approx(26.910e9, rel=1e-4)
+    assert found.c_bottom / found.c_top == pytest.approx(1.286, abs=0.001)
+    assert found.top_margin == pytest.approx(-52.07e-15, abs=0.01e-15)
+    assert found.bottom_margin == pytest.approx(31.58e-15, abs=0.01e-15)
 
 
 @pytest.mark.xfail(strict=True, reason="miss: the extracted unit-cell bank switches 1.354 times its off "
-                   "capacitance (unit ratio 1.365), so the present shares give a ratio of 1.279 and the "
-                   "targets 1.319, against 1.445 for the design ends (doc/vco_core.rst, Section 6)")
+                   "capacitance (unit ratio 1.365), so the present shares give a ratio of 1.286 and the "
+                   "targets 1.327, against 1.445 for the design ends (doc/vco_core.rst, Section 6)")
 def test_predicted_band_keeps_both_design_ends():
-    found = predict(SCHEMATIC_TOP, SCHEMATIC_BOTTOM, CASES["present"])
+    found = predict(budget.SCHEMATIC_TOP, budget.SCHEMATIC_BOTTOM, CASES["present"])
     assert found.top_margin >= 0 and found.bottom_margin >= 0
 
 
@@ -221,7 +222,7 @@ def test_command_prints_both_cases():
     assert done.returncode == 0, done.stderr
     lines = done.stdout.splitlines()
     for name in ("present", "targets"):
-        found = predict(SCHEMATIC_TOP, SCHEMATIC_BOTTOM, CASES[name])
+        found = predict(budget.SCHEMATIC_TOP, budget.SCHEMATIC_BOTTOM, CASES[name])
         rows = [line.split() for line in lines if line.startswith(name + " ")]
         assert len(rows) == 3
         assert rows[0][1:3] == [f"{found.f_top / 1e9:.3f}", f"{found.f_bottom / 1e9:.3f}"]
