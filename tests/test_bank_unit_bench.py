@@ -175,3 +175,50 @@ def test_bad_log_fails(case, message):
     assert code != 0
     assert message in err
     assert not figures(out)
+
+
+# ----------------------------------------------------------------------
+# Hand ratio from a Cp split with wiring
+# ----------------------------------------------------------------------
+
+# Wiring of the size the extracted unit holds (doc/cap_bank.rst, Section 2), added to
+# the schematic so that every part of the split is known exactly.
+WIRING = {"ab": 4e-15, "vss": 4e-15, "tank": 0.67e-15}
+SPLIT_TOLERANCE = 0.02
+
+
+def wired_cell():
+    lines = without_end(SCHEMATIC.read_text().splitlines()).splitlines()
+    end = next(index for index, line in enumerate(lines) if line.lower().startswith(".ends"))
+    added = [f"cab SP SN {WIRING['ab']}", f"cpv SP VSS {WIRING['vss']}", f"cnv SN VSS {WIRING['vss']}",
+             f"cpt OUTP VSS {WIRING['tank']}", f"cnt OUTN VSS {WIRING['tank']}"]
+    return "\n".join(lines[:end] + added + lines[end:])
+
+
+def hand_ratio(c_mim, c_device, ab_count=2):
+    """On over off per-node capacitance from the split; the tank-node wiring sits in both states."""
+    cp = c_device + WIRING["vss"] + ab_count * WIRING["ab"]
+    off = c_mim * cp / (c_mim + cp)
+    return (c_mim + WIRING["tank"]) / (off + WIRING["tank"])
+
+
+@pytest.fixture(scope="module")
+def wired(tmp_path_factory, typical):
+    c_mim, c_device, _ = typical
+    code, log = run_deck(tmp_path_factory.mktemp("wired"), wired_cell(), BENCH)
+    assert code == 0, log.read_text()
+    return c_mim, c_device, log
+
+
+def test_split_ratio_matches_bench(wired):
+    c_mim, c_device, log = wired
+    assert error(hand_ratio(c_mim, c_device), post_figures(log)["unit_ratio"]) < SPLIT_TOLERANCE
+
+
+def test_split_counted_wrong_misses(wired):
+    c_mim, c_device, log = wired
+    bench = post_figures(log)["unit_ratio"]
+    assert error(hand_ratio(c_mim, c_device, ab_count=1), bench) > SPLIT_TOLERANCE
+    rows = read_log(log)
+    swapped = unit_figures({"on": rows["off"], "off": rows["on"]})["unit_ratio"]
+    assert error(hand_ratio(c_mim, c_device), swapped) > SPLIT_TOLERANCE
