@@ -336,12 +336,13 @@ def test_devices_read_from_the_netlist():
 
 
 def test_core_of_the_real_schematics():
-    cells = "\n".join((ROOT / "schematics" / f"{name}.spice").read_text()
-                      for name in ("cross_pair", "cap_bank", "varactor", "tail_mirror", "vco_core"))
+    names = ("cross_pair", "cap_bank_unit", "cap_bank", "varactor", "tail_mirror", "vco_core")
+    cells = "\n".join((ROOT / "schematics" / f"{name}.spice").read_text() for name in names)
     deck = (ROOT / "benches" / "bands.sp").read_text()
     found = {path: nets for path, _, nets in post.devices(cells, deck)}
     assert found["xdut.x1.xm1"] == ["outp", "outn", "0", "0"]
-    assert found["xdut.x2.xs3"] == ["xdut.x2.sp3", "b3", "xdut.x2.sn3", "0"]
+    assert found["xdut.x2.xu3.xs"] == ["xdut.x2.xu3.sp", "b3", "xdut.x2.xu3.sn", "0"]
+    assert found["xdut.x2.xu3.xrn"] == ["xdut.x2.xu3.sn", "xdut.x2.nb3", "0"]
     assert found["xdut.x4.xm1"] == ["ct", "xdut.x4.g1", "vdd", "vdd"]
 
 

@@ -11,7 +11,7 @@ from chrtile.benches.bands import MIN_CYCLES, SETTLE, frequency
 from chrtile.spice import models, simulate
 
 ROOT      = Path(__file__).resolve().parents[1]
-CELLS     = ("cross_pair", "cap_bank", "varactor", "tail_mirror", "vco_core")
+CELLS     = ("cross_pair", "cap_bank_unit", "cap_bank", "varactor", "tail_mirror", "vco_core")
 LIBRARIES = [("cornerMOSlv.lib", "mos_tt"), ("cornerCAP.lib", "cap_typ"), ("cornerRES.lib", "res_typ")]
 CODE      = 15
 VTUNE     = 0.0

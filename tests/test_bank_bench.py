@@ -35,7 +35,8 @@ def without_end(lines):
 
 
 def bank_cell():
-    return without_end(CELL.read_text().splitlines())
+    unit = ROOT / "schematics" / "cap_bank_unit.spice"
+    return without_end(CELL.read_text().splitlines() + unit.read_text().splitlines())
 
 
 def run_deck(folder, cell, bench=BENCH):
@@ -182,7 +183,7 @@ def test_broken_schematic_fails(tmp_path, cell, message):
     if cell == "missing":
         text = ""
     elif cell == "garbled":
-        text = text.replace("XS3  SP3 B3 SN3 VSS", "XS3  SP3 B3")
+        text = text.replace("XS  SP G SN VSS", "XS  SP G")
         assert text != bank_cell()
     elif cell == "truncated":
         text = "\n".join(text.splitlines()[:20])

@@ -8,16 +8,17 @@ import re
 import klayout.db as kdb
 import pytest
 from spicelib import SpiceEditor
-from test_bank_bench import CELL, bank_cell, post_figures, run_deck
+from test_bank_bench import CELL, post_figures, run_deck, without_end
 
 from chrtile.benches.bank import read_log
 from chrtile.cells import cap_bank
 from chrtile.draw.mim import cmim_capacitance
 from chrtile.kits import get_kit
-from chrtile.netlist import SchematicError, read_subcircuit
+from chrtile.netlist import SCHEMATICS, SchematicError, read_subcircuit
 from chrtile.sizing.bank import (SizingError, q_branch, switch_ron, unit_capacitance, unit_size,
                                  unit_switch)
 
+UNIT      = SCHEMATICS / "cap_bank_unit.spice"
 FREQUENCY = 30e9
 TOLERANCE = 0.15
 
@@ -26,24 +27,40 @@ def error(value, reference):
     return abs(value / reference - 1)
 
 
-def drawn_unit_capacitance(corner="typical"):
-    """Unit capacitance from the MIM box of the drawn bit-0 unit of cap_bank."""
+def bank_and_unit():
+    """The bank subcircuit and the unit it instantiates, for the bench."""
+    return "\n".join(without_end(path.read_text().splitlines()) for path in (CELL, UNIT))
+
+
+def drawn_unit_capacitances(corner="typical"):
+    """Capacitance of the OUTP-side and the OUTN-side MIM of the drawn bit-0 unit of cap_bank."""
     layout, _, _ = cap_bank.build()
-    unit = layout.cell(cap_bank.GROUPS["p"]["bit0"])
-    box = kdb.Region(unit.begin_shapes_rec(layout.layer(*get_kit("sg13g2").layer("MIM")))).bbox()
-    return cmim_capacitance(box.width() * layout.dbu, box.height() * layout.dbu, corner)
+    unit = layout.cell(cap_bank.GROUPS["bit0"])
+    mim = kdb.Region(unit.begin_shapes_rec(layout.layer(*get_kit("sg13g2").layer("MIM")))).merged()
+    boxes = sorted((polygon.bbox() for polygon in mim.each()), key=lambda box: box.left)
+    assert len(boxes) == 2, boxes
+    return [cmim_capacitance(box.width() * layout.dbu, box.height() * layout.dbu, corner) for box in boxes]
+
+
+def _unit_copy(tmp_path, pattern, replacement):
+    text = UNIT.read_text()
+    edited = re.sub(pattern, replacement, text, flags=re.MULTILINE)
+    assert edited != text
+    path = tmp_path / "cap_bank_unit.spice"
+    path.write_text(edited)
+    return path
 
 
 @pytest.fixture(scope="module")
 def typical(tmp_path_factory):
     ron = switch_ron("typical", folder=tmp_path_factory.mktemp("ron"))
-    code, log = run_deck(tmp_path_factory.mktemp("bank"), bank_cell())
+    code, log = run_deck(tmp_path_factory.mktemp("bank"), bank_and_unit())
     assert code == 0, log.read_text()
-    return ron, drawn_unit_capacitance(), post_figures(log)["q_code_15"], read_log(log)[15]
+    return ron, drawn_unit_capacitances()[0], post_figures(log)["q_code_15"], read_log(log)[15]
 
 
 def test_drawn_unit_matches_the_schematic():
-    assert drawn_unit_capacitance() == pytest.approx(unit_capacitance("typical"), rel=1e-9)
+    assert drawn_unit_capacitances() == pytest.approx([unit_capacitance("typical")] * 2, rel=1e-9)
 
 
 # ----------------------------------------------------------------------
@@ -76,21 +93,25 @@ def test_ron_matches_bank_resistance(typical):
     assert error(ron * 2 / 15, row.re_z) > TOLERANCE
 
 
-def test_bits_scale_from_unit():
-    # Every bit has the Q of bit 0 only when its switch and units scale together.
-    _, devices = read_subcircuit("cap_bank")
-    switch = unit_switch()
+def test_bits_are_equal_units():
+    # Every bit has the Q of one unit only when it is 2^b equal units on its own gate,
+    # and the unit's series capacitance is half its MIM only when both MIMs are equal.
     circuit = SpiceEditor(str(CELL)).get_subcircuit_named("cap_bank")
-    unit = circuit.get_component_parameters("XCP0")
-    for bit in range(4):
-        device = devices[f"XS{bit}"]
-        assert device.width == pytest.approx(2 ** bit * switch.width)
-        assert device.fingers == 2 ** bit * switch.fingers
-        assert device.length == switch.length
-        for side in ("XCP", "XCN"):
-            units = circuit.get_component_parameters(f"{side}{bit}")
-            assert int(units["m"]) == 2 ** bit
-            assert (str(units["w"]), str(units["l"])) == (str(unit["w"]), str(unit["l"]))
+    units = {f"B{bit}": 0 for bit in range(4)}
+    for name in circuit.get_components():
+        parameters = circuit.get_component_parameters(name)
+        if str(parameters.get("Value")) != "cap_bank_unit":
+            continue
+        assert set(parameters) <= {"Value", "m"}, name
+        outp, outn, gate, bias, ground = circuit.get_component_nodes(name)
+        assert (outp, outn, bias, ground) == ("OUTP", "OUTN", f"N{gate}", "VSS"), name
+        units[gate] += int(parameters.get("m", 1))
+    assert units == {f"B{bit}": 2 ** bit for bit in range(4)}
+
+    _, devices = read_subcircuit("cap_bank_unit")
+    first, second = devices["XCP"], devices["XCN"]
+    assert (first.width, first.length, first.multiplier) == (second.width, second.length, second.multiplier)
+    assert unit_size() == (first.width, first.length)
 
 
 # ----------------------------------------------------------------------
@@ -98,8 +119,9 @@ def test_bits_scale_from_unit():
 # ----------------------------------------------------------------------
 
 def test_q_branch_value():
+    # a 13.7 ohm unit switch in series with half of a 15.64 fF unit MIM
     assert q_branch(1 / (2 * math.pi), 1.0, 1.0) == pytest.approx(1.0)
-    assert q_branch(30e9, 20.0, 6.5e-15) == pytest.approx(40.81, rel=1e-3)
+    assert q_branch(30e9, 13.7, 7.82e-15) == pytest.approx(49.52, rel=1e-3)
 
 
 @pytest.mark.parametrize("arguments", [
@@ -122,17 +144,26 @@ def test_unknown_corner_refused(tmp_path):
 
 def test_missing_schematic_refused(tmp_path):
     with pytest.raises(SchematicError, match="no schematic"):
-        switch_ron("typical", path=tmp_path / "cap_bank.spice", folder=tmp_path)
+        switch_ron("typical", path=tmp_path / "cap_bank_unit.spice", folder=tmp_path)
     with pytest.raises(SchematicError, match="no schematic"):
-        unit_capacitance("typical", path=tmp_path / "cap_bank.spice")
+        unit_capacitance("typical", path=tmp_path / "cap_bank_unit.spice")
 
 
 def test_garbled_schematic_refused(tmp_path):
-    garbled = tmp_path / "cap_bank.spice"
-    text = re.sub(r"^(XS0 .*?)w=\S+", r"\g<1>w=wide", CELL.read_text(), flags=re.MULTILINE)
-    garbled.write_text(re.sub(r"^(XCP0 .*?)w=\S+", r"\g<1>w=wide", text, flags=re.MULTILINE))
+    garbled = _unit_copy(tmp_path, r"^((?:XS|XCP) .*?)w=\S+", r"\g<1>w=wide")
     assert garbled.read_text().count("w=wide") == 2
     with pytest.raises(SchematicError, match="no readable size"):
         unit_switch(garbled)
     with pytest.raises(SchematicError, match="no readable size"):
         unit_size(garbled)
+
+
+@pytest.mark.parametrize("pattern, replacement, read, message", [
+    (r"^XS .*\n", "", unit_switch, "cap_bank_unit has no switch XS"),
+    (r"^(XS .*)m=1$", r"\g<1>m=2", unit_switch, "XS is sg13_lv_nmos m=2, not one sg13_lv_nmos"),
+    (r"^(XS .*)sg13_lv_nmos", r"\g<1>sg13_lv_pmos", unit_switch, "XS is sg13_lv_pmos m=1"),
+    (r"^(XCP .*)m=1$", r"\g<1>m=2", unit_size, "XCP is not one cap_cmim"),
+])
+def test_unit_off_the_sizing_is_refused(tmp_path, pattern, replacement, read, message):
+    with pytest.raises(SchematicError, match=message):
+        read(_unit_copy(tmp_path, pattern, replacement))

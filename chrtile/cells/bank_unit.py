@@ -218,7 +218,7 @@ def _draw_half(canvas: Canvas, sizes: UnitSizes) -> UnitGeometry:
     # The OUTN-side NB head lands beside this gate contact, and both take a Metal2 riser.
     tail = resistor.second
     riser = s(2 * kit.rule("Mn.a") + kit.rule("Mn.b"))
-    if abs((tail[0] + tail[2]) / 2 + pad_x) < riser:
+    if round(abs((tail[0] + tail[2]) / 2 + pad_x), 6) < riser:
         raise DrawError(f"{CELL}: a bias resistor of {sizes.resistor_length:g} um puts its NB head "
                         f"within {riser:g} um of the gate contact")
     return UnitGeometry(width=s(2 * (EDGE - plate[0])), height=s(plate[3] - plate[1]), mim_x=mim_x,

@@ -14,9 +14,9 @@ from chrtile.draw.mim import cmim_capacitance
 from chrtile.netlist import SCHEMATICS, SchematicError, _micron, read_subcircuit
 from chrtile.spice import models, run_ngspice
 
-CELL   = "cap_bank"
-SWITCH = "XS0"
-UNIT   = "XCP0"
+CELL   = "cap_bank_unit"
+SWITCH = "XS"
+UNIT   = "XCP"
 
 GATE_V  = 1.2
 SWEEP_V = 10e-3
@@ -53,7 +53,7 @@ def q_branch(frequency: float, ron: float, c_series: float) -> float:
 # ----------------------------------------------------------------------
 
 def unit_switch(path=None):
-    """Bit 0's switch of cap_bank as a chrtile.netlist.Device, sizes in um."""
+    """The switch of one bank unit as a chrtile.netlist.Device, sizes in um."""
     _, devices = read_subcircuit(CELL, path)
     if SWITCH not in devices:
         raise SchematicError(f"{CELL} has no switch {SWITCH}")
@@ -65,7 +65,7 @@ def unit_switch(path=None):
 
 
 def unit_size(path=None) -> tuple[float, float]:
-    """Width and length (um) of bit 0's cap_cmim unit."""
+    """Width and length (um) of the OUTP-side cap_cmim of one bank unit."""
     path = Path(path) if path else SCHEMATICS / f"{CELL}.spice"
     if not path.is_file():
         raise SchematicError(f"no schematic {path}")
@@ -84,7 +84,7 @@ def unit_size(path=None) -> tuple[float, float]:
 
 
 def unit_capacitance(corner: str = "typical", path=None) -> float:
-    """Model capacitance (F) of one cap_cmim unit of the bank."""
+    """Model capacitance (F) of one cap_cmim of a bank unit."""
     width, length = unit_size(path)
     return cmim_capacitance(width, length, corner)
 
@@ -101,7 +101,7 @@ def _run_ngspice(folder: Path, deck: str) -> str:
 
 
 def switch_ron(corner: str = "typical", path=None, folder=None) -> float:
-    """On-resistance (ohm) of bit 0's switch at Vgs = 1.2 V and Vds = 0, from a DC sweep."""
+    """On-resistance (ohm) of a unit's switch at Vgs = 1.2 V and Vds = 0, from a DC sweep."""
     if corner not in MOS_CORNERS:
         raise SizingError(f"no corner named {corner!r}; corners: {', '.join(MOS_CORNERS)}")
     switch = unit_switch(path)
