@@ -93,37 +93,37 @@ The unit is signed off as the cell cap_bank_unit of signoff/vco_core.toml, with 
 
 At typical the Cp of node SP is 41.0 fF, of which 28.9 fF is the switch and resistor themselves, 4.0 fF is wiring to AC ground (2.2 fF to VSS, 1.0 fF to the gate, 0.6 fF to NB) and 4.05 fF is wiring to SN, counted twice. SN has 3.6 fF to AC ground, because the G and NB lines of the stand-alone cell run on its left side. 1 + C / Cp with the drawn MIM's 15.65 fF gives 1.382 for SP and 1.386 for SN, against 1.365 from the bench, which also carries 0.67 fF from each tank node to VSS (`make unit-split`, typical). tests/test_bank_unit_bench.py holds the same comparison on the schematic within 5 %, where a Cp counted at half or swapped on and off states fall outside it.
 
-Three slice drawings were measured on the extracted unit with a 36.4 um switch, as listed in the table below. The kept drawing is the third, resized to 44.8 um so that the bank holds bank_q with margin at the slow corner.
+Three slice drawings were measured on the extracted unit with a 36.4 um switch, as listed in the table below. The kept drawing is the third, resized to 44.8 um so that the bank holds bank_q with margin at the slow corner. The ratio and Q come from the unit bench at typical, slow and fast, and the Cp split of node SP (device, wiring to AC ground and wiring to SN, in fF) from chrtile.benches.cp_split at typical. The split of the first drawing was summed by hand from its extracted netlist, before the split script existed.
 
 .. list-table::
    :header-rows: 1
 
    * - Drawing
-     - Unit ratio, typical
-     - Q on, typical / slow / fast
-     - SP to SN (fF)
+     - Unit ratio
+     - Q on
+     - Cp split
    * - 3.2 um square MIM, one TopVia2, two via columns, stripes 0.35 um apart
-     - 1.453
+     - 1.453 / 1.493 / 1.413
      - 27.2 / 24.1 / 30.2
-     - 4.04
+     - 22.4, 2.7, 4.04
    * - 2.4 um by 4.2 um MIM, two TopVia2, four via columns, stripes 0.35 um apart
-     - 1.433
+     - 1.433 / 1.470 / 1.394
      - 32.8 / 29.0 / 36.4
-     - 4.12
+     - 22.2, 4.0, 4.12
    * - the same with stripes 0.45 um apart
-     - 1.435
+     - 1.435 / 1.471 / 1.398
      - 32.8 / 29.0 / 36.4
-     - 3.40
+     - 23.6, 3.9, 3.40
    * - the same at 40.6 um
-     - 1.398
+     - 1.398 / 1.431 / 1.363
      - 36.0 / 31.9 / 39.9
-     - 3.71
+     - 26.2, 3.9, 3.71
    * - the same at 44.8 um (kept)
-     - 1.365
+     - 1.365 / 1.396 / 1.334
      - 39.0 / 34.5 / 43.1
-     - 4.05
+     - 28.9, 4.0, 4.05
 
-The first drawing lost 8 Ohm to its one TopVia2 (1.1 Ohm each side) and its via stacks (about 2.3 Ohm each side at 9 Ohm a cut), so its Q was far below the bank_q row. The wider stripe space cut the SP to SN coupling by 0.7 fF but added almost as much junction capacitance, so it gained only 0.002 in ratio.
+The first drawing lost 8 Ohm to its one TopVia2 (1.1 Ohm each side) and its via stacks (about 2.3 Ohm each side at 9 Ohm a cut), so its Q was far below the bank_q row. The wider stripe space cut the SP to SN coupling by 0.72 fF, or 1.44 fF of Cp counted twice, but added 1.32 fF of junction capacitance, so it gained only 0.002 in ratio.
 
 -------------
 3  Floor plan
