@@ -142,3 +142,34 @@ The extraction of cap_bank found the case in Table 3. Its figures come from `sig
      - high
      - None in this step, because every change found so far trades the 1.7 % margin of bank_q at the slow corner. The budget must be rebuilt before the core is laid out. The candidates are shorter lanes with the switches nearer their units, fewer metals on the lanes, and more space between the switch stripes.
      - Open. Step 3 rebuilt the budget from extracted shares (doc/vco_core.rst, Section 6). The predicted band after layout is 28.00 to 31.74 GHz at typical, with a capacitance ratio of 1.284 against the 1.445 that the design ends need. The extracted bank switches 1.37 times its off capacitance, against 1.80 on the schematic, and it must reach about 1.64 (at most 135.8 fF off and at least 223.2 fF on per node). Even with no fixed capacitance, 1.37 and a varactor of two steps give only 1.41, so no trim and no inductance recovers the ratio. Fifteen layout variants of the bank, tried on a scratch copy and not kept, reached at most 1.434, and 1.417 while bank_q still held at the slow corner, and the extracted netlist with every wiring capacitance deleted stops at 1.659. The bank's schematic must change (doc/vco_core.rst, Section 6), which moves the frequency plan. Attempt 1 is that lane bank with its fifteen variants (best 1.417 with bank_q met). Attempt 2 (step 5) rebuilt the bank from differential unit cells with no lanes, each signed off on its own as cap_bank_unit (doc/cap_bank.rst, Section 2). Three slice drawings were extracted with a 36.4 um switch. A 3.2 um MIM with one TopVia2 gave a unit ratio of 1.453 but Q of 24.1 at the slow corner, because the TopVia2 and the via stacks added about 8 Ohm. A 2.4 um by 4.2 um MIM with two TopVia2 and four columns of cuts on each spine gave 1.433 with Q of 29.0 at slow, and moving the contacts 0.05 um further from the gate cut the SP to SN coupling from 4.12 to 3.40 fF but gave only 1.435. The last drawing holds bank_q with 4.4 % of margin at the slow corner at a switch of 44.8 um, where the unit ratio is 1.365 at typical (`signoff sim signoff/vco_core.toml bank_unit --samples 0`). Of its Cp of 41.0 fF, 28.9 fF is the switch and resistor, 4.0 fF is wiring to AC ground and 4.05 fF is wiring to SN, counted twice. The bank of these cells gives 189.61 fF off and 256.69 fF at code 15 per node at typical (c_ratio 1.354), with bank_q of 35.24, 31.32 and 39.02 at typical, slow and fast. The ratio lies below 1.48, so bands_low and bands_high cannot both be met at typical, and no unit MIM size or trim changes that. The slice's coupling is no longer the limit. The switch's own capacitance is, with the width that bank_q needs once the TopVia2 and via stacks add about 3.6 Ohm to the switch's 14 Ohm at slow. Attempt 3 is the rebalance of the pair and varactor (step 6). Held by vco_core:spec:bands_high and the band rows.
+
+-------------------------------------------
+5  Cases from the review of the rebuilt bank
+-------------------------------------------
+
+The plan of the unit-cell bank was reviewed against the specification and the project as built, and the review's findings DR-17 to DR-19 are listed in Design review of the chrtile plan, Section 5. Table 4 gives the state of each in the project. The figures of DR-17 come from `signoff sim signoff/vco_core.toml bank_unit --samples 0` and `make unit-split` at typical.
+
+.. list-table:: Table 4. Cases from the review of the rebuilt bank
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Planned handling
+     - State
+   * - DR-17
+     - A unit cell that keeps the first slice's SP to SN coupling of 4.8 fF a unit reaches a unit ratio of at most 1.44, under the 1.48 that both coverage rows need with a 42 fF pair.
+     - high
+     - The slice is drawn for about 1 fF of SP to SN coupling a unit, the unit is extracted on its own with its Cp split, and the budget is rebuilt from it.
+     - Open. The kept slice has contact-wide Metal1 stripes 0.45 um apart, and its coupling is 3.40 fF a unit at 36.4 um (4.05 fF at 44.8 um), not 1 fF, because the facing length is the whole switch width and a wider space adds as much junction capacitance as it saves. The unit ratio is 1.365 at typical, set by the switch's own 28.9 fF of the 41.0 fF of Cp. The cell, its bench and the Cp split run in CI (signoff/vco_core.toml, cell cap_bank_unit and bench bank_unit, and `make unit-split`). The record is DR-16, attempt 2.
+   * - DR-18
+     - CI was planned against the wrong time limit, and an extracted transient costs far more than a schematic one.
+     - high
+     - A budget of 96 CPU minutes, the bands transient timed with "rc" and "c" parasitics in the assembly step, and the levers named in order.
+     - Open, with the benchmark of one extracted transient (unbuilt:vco_core:bench/timing). The unit-cell bank put 15 unit cells in the core's schematic, which made one schematic bands run of 16 transients take 3.1 CPU minutes against about 1.3 before. The bank schematic therefore holds one cap_bank_unit instance a bit with m set to its unit count, which netgen matches to the drawn units and which gives the same band table to every printed digit in 1.7 CPU minutes a run.
+   * - DR-19
+     - The narrow_pair fault crashes in its build, because the generator refuses unequal pair devices.
+     - medium
+     - The patch changes the pair's generator in the copy, with the schematic unchanged.
+     - Not built yet (unbuilt:vco_core:fault/narrow_pair).
