@@ -34,6 +34,7 @@ pair-op: layout
 unit-split: layout
 	signoff extract signoff/vco_core.toml cap_bank_unit
 	@for corner in typical slow fast; do \
+	    echo "cp split of cap_bank_unit at $$corner"; \
 	    $(PYTHON) -m chrtile.benches.cp_split build/extracted/cap_bank_unit.spice --corner $$corner || exit 1; \
 	done
 

@@ -21,7 +21,7 @@ The device sizes are given in the table below.
    * - Part
      - Size
    * - unit capacitor
-     - cap_cmim, 2.40 um by 4.20 um, 15.65 fF at typical
+     - cap_cmim, 2.25 um by 4.50 um, 15.73 fF at typical (17.25 fF slow, 14.21 fF fast)
    * - unit switch
      - sg13_lv_nmos, 44.8 um in 7 fingers of 6.4 um, L = 0.13 um
    * - bias resistor
@@ -75,25 +75,29 @@ The unit is signed off as the cell cap_bank_unit of signoff/vco_core.toml, with 
      - slow
      - fast
    * - per-node C, switch on (fF)
-     - 16.73
-     - 18.23
-     - 15.23
+     - 16.91
+     - 18.41
+     - 15.39
    * - per-node C, switch off (fF)
-     - 12.26
-     - 13.07
-     - 11.42
+     - 12.38
+     - 13.19
+     - 11.54
    * - unit ratio
-     - 1.365
+     - 1.366
      - 1.396
      - 1.334
    * - Q at 30 GHz, switch on
-     - 38.98
-     - 34.54
-     - 43.15
+     - 38.78
+     - 34.37
+     - 42.92
+   * - Cp of SP: device, wiring to AC ground, wiring to SN (fF)
+     - 28.90, 4.11, 4.05
+     - 29.46, 4.11, 4.05
+     - 28.35, 4.11, 4.05
 
-At typical the Cp of node SP is 41.0 fF, of which 28.9 fF is the switch and resistor themselves, 4.0 fF is wiring to AC ground (2.2 fF to VSS, 1.0 fF to the gate, 0.6 fF to NB) and 4.05 fF is wiring to SN, counted twice. SN has 3.6 fF to AC ground, because the G and NB lines of the stand-alone cell run on its left side. 1 + C / Cp with the drawn MIM's 15.65 fF gives 1.382 for SP and 1.386 for SN, against 1.365 from the bench, which also carries 0.67 fF from each tank node to VSS (`make unit-split`, typical). tests/test_bank_unit_bench.py holds the same comparison on the schematic within 5 %, where a Cp counted at half or swapped on and off states fall outside it.
+At typical the Cp of node SP is 41.1 fF, of which 28.9 fF is the switch and resistor themselves, 4.1 fF is wiring to AC ground (2.3 fF to VSS, 1.0 fF to the gate, 0.6 fF to NB) and 4.05 fF is wiring to SN, counted twice. SN has 3.7 fF to AC ground, because the NB lines of the stand-alone cell run on its left side. 1 + C / Cp with the drawn MIM's 15.73 fF gives 1.383 for SP and 1.387 for SN, against 1.366 from the bench, which also carries 0.44 fF of stub and spine beside each MIM and 0.71 fF from each tank node to VSS (`make unit-split`). tests/test_bank_unit_bench.py holds the split to the bench within 2 % on the schematic with known wiring added, where the SP to SN wiring counted once, or the on and off states swapped, falls outside it.
 
-Three slice drawings were measured on the extracted unit with a 36.4 um switch, as listed in the table below. The kept drawing is the third, resized to 44.8 um so that the bank holds bank_q with margin at the slow corner. The ratio and Q come from the unit bench at typical, slow and fast, and the Cp split of node SP (device, wiring to AC ground and wiring to SN, in fF) from chrtile.benches.cp_split at typical. The split of the first drawing was summed by hand from its extracted netlist, before the split script existed.
+Three slice drawings were measured on the extracted unit with a 36.4 um switch, as listed in the table below. The kept drawing is the third, resized to 44.8 um so that the bank holds bank_q with margin at the slow corner. Its last form has a MIM of 2.25 um by 4.50 um, whose top plate encloses both TopVia2 by 0.5 um (TV2.c), and 0.21 um of Metal2 between the gate pad and the spine (M2.b). The 2.4 um by 4.2 um MIM of the rows above it left 0.46 um, which the flat run of the kit's deck under sign-off reported and the hierarchical run made while drawing did not. The ratio and Q come from the unit bench at typical, slow and fast, and the Cp split of node SP (device, wiring to AC ground and wiring to SN, in fF) from chrtile.benches.cp_split at typical. The split of the first drawing was summed by hand from its extracted netlist, before the split script existed.
 
 .. list-table::
    :header-rows: 1
@@ -118,10 +122,14 @@ Three slice drawings were measured on the extracted unit with a 36.4 um switch, 
      - 1.398 / 1.431 / 1.363
      - 36.0 / 31.9 / 39.9
      - 26.2, 3.9, 3.71
-   * - the same at 44.8 um (kept)
+   * - the same at 44.8 um
      - 1.365 / 1.396 / 1.334
      - 39.0 / 34.5 / 43.1
      - 28.9, 4.0, 4.05
+   * - the same with a 2.25 um by 4.50 um MIM and 0.21 um from gate pad to spine (kept)
+     - 1.366 / 1.396 / 1.334
+     - 38.8 / 34.4 / 42.9
+     - 28.9, 4.1, 4.05
 
 The first drawing lost 8 Ohm to its one TopVia2 (1.1 Ohm each side) and its via stacks (about 2.3 Ohm each side at 9 Ohm a cut), so its Q was far below the bank_q row. The wider stripe space cut the SP to SN coupling by 0.72 fF, or 1.44 fF of Cp counted twice, but added 1.32 fF of junction capacitance, so it gained only 0.002 in ratio.
 
@@ -129,7 +137,7 @@ The first drawing lost 8 Ohm to its one TopVia2 (1.1 Ohm each side) and its via 
 3  Floor plan
 -------------
 
-The unit cells sit in a 3 by 5 grid at a pitch of 18.17 um across and 8.8 um along the columns, inside a ring of dummy cells. The bits take the slots given below, with the LSB in the centre slot and the other 14 slots in seven point-symmetric pairs. The middle column is mirrored about its own axis, so that the OUTN-side MIMs of the first two columns face each other, and so do the OUTP-side MIMs of the last two. The array is then point-symmetric with OUTP and OUTN exchanged.
+The unit cells sit in a 3 by 5 grid at a pitch of 17.93 um across and 9.5 um along the columns, inside a ring of dummy cells. The bits take the slots given below, with the LSB in the centre slot and the other 14 slots in seven point-symmetric pairs. The middle column is mirrored about its own axis, so that the OUTN-side MIMs of the first two columns face each other, and so do the OUTP-side MIMs of the last two. The array is then point-symmetric with OUTP and OUTN exchanged.
 
 .. list-table::
    :header-rows: 1
@@ -159,7 +167,7 @@ The unit cells sit in a 3 by 5 grid at a pitch of 18.17 um across and 8.8 um alo
      - 2
      - 3
 
-A 3.4 um band lies between each pair of rows. It holds the bias resistors of the two rows, a ptap strip along its middle, four NB lines on Metal3 and four bit lines on Metal4. Each unit reaches its bit line from the gate contact above its switch, and its NB line from each resistor, on Metal2 risers. The lines join eight Metal5 risers in the left dummy column, which run down to the four bit inverters under the array, and the bit risers go on to the ports B0 to B3. The OUTP-side stubs of each column form a TopMetal2 bus up to the OUTP bar over the top dummy row, and the OUTN-side stubs form a bus down to the OUTN bar over the bottom dummy row. Neighbouring buses of one net are merged, because the buses and bars carry the current of every unit and with the 40.6 um switch a first drawing with the bars beyond the ring and the bias block gave bank_q of 28.3 at the slow corner, against 29.2 with the bars over the dummy rows.
+A 3.8 um band lies between each pair of rows. It holds the bias resistors of the two rows, a ptap strip along its middle, four NB lines on Metal3 and four bit lines on Metal4. Each unit reaches its bit line from the gate contact above its switch, and its NB line from each resistor, on Metal2 risers. The lines join eight Metal5 risers in the left dummy column, which run down to the four bit inverters under the array, and the bit risers go on to the ports B0 to B3. The OUTP-side stubs of each column form a TopMetal2 bus up to the OUTP bar over the top dummy row, and the OUTN-side stubs form a bus down to the OUTN bar over the bottom dummy row. Neighbouring buses of one net are merged, because the buses and bars carry the current of every unit and with the 40.6 um switch a first drawing with the bars beyond the ring and the bias block gave bank_q of 28.3 at the slow corner, against 29.2 with the bars over the dummy rows.
 
 ---------
 4  Checks
@@ -197,33 +205,33 @@ The bench benches/bank.sp holds OUTP and OUTN at 0.7 V, drives them differential
      - slow
      - fast
    * - q_bankcap, extracted (worst code)
-     - 35.24 (15)
-     - 31.32 (15)
-     - 39.02 (15)
+     - 34.92 (15)
+     - 31.04 (15)
+     - 38.65 (15)
    * - c_off_ff, extracted
-     - 189.61
-     - 201.78
-     - 177.00
+     - 191.85
+     - 204.03
+     - 179.21
    * - code 15 per node, extracted (fF)
-     - 256.69
-     - 279.18
-     - 234.12
+     - 259.76
+     - 282.35
+     - 237.10
    * - c_ratio, extracted
      - 1.354
      - 1.384
      - 1.323
    * - c_off_ff and c_ratio, schematic
-     - 142.86, 1.641
-     - 151.77, 1.693
-     - 133.51, 1.586
+     - 143.30, 1.644
+     - 152.22, 1.697
+     - 133.94, 1.589
 
-bank_q holds at every corner, with 4.4 % of margin at the slow corner. At typical the extracted steps from one code to the next lie between 4.41 and 4.57 fF, and bits 0 to 3 add 4.57, 9.02, 18.10 and 36.09 fF. OUTP and OUTN differ by at most 0.021 fF in any code. The step 2 bank gave 168.08 fF off, 229.58 fF at code 15 (a ratio of 1.37), steps from 3.22 to 5.40 fF and 5.28 fF between OUTP and OUTN, with bank_q of 30.51 at the slow corner.
+bank_q holds at every corner, with 3.5 % of margin at the slow corner. At typical the extracted steps from one code to the next lie between 4.46 and 4.63 fF, and bits 0 to 3 add 4.63, 9.12, 18.34 and 36.55 fF. OUTP and OUTN differ by at most 0.020 fF in any code. The step 2 bank gave 168.08 fF off, 229.58 fF at code 15 (a ratio of 1.37), steps from 3.22 to 5.40 fF and 5.28 fF between OUTP and OUTN, with bank_q of 30.51 at the slow corner.
 
 --------------------
 6  Current density
 --------------------
 
-At code 15 the tank carries about 1.04 V of differential peak amplitude at about 31 GHz (start-up bench on the schematic). One unit then carries 1.12 mA rms, with its two MIMs of 15.65 fF in series across the tank. The SG13G2 Process Specification, Section 2.15 (Maximum Current Densities), gives limits for 11 years at 105 C and does not say whether they are DC or rms, so the rms current is held against them as DC limits. The table below gives each conductor of one unit against its limit.
+At code 15 the tank carries about 1.04 V of differential peak amplitude at about 31 GHz (start-up bench on the schematic). One unit then carries 1.13 mA rms, with its two MIMs of 15.73 fF in series across the tank. The SG13G2 Process Specification, Section 2.15 (Maximum Current Densities), gives limits for 11 years at 105 C and does not say whether they are DC or rms, so the rms current is held against them as DC limits. The table below gives each conductor of one unit against its limit.
 
 .. list-table::
    :header-rows: 1
@@ -259,4 +267,4 @@ The inner Metal1 stripes are closest to their limit. The finger count is odd and
 7  Open items
 --------------
 
-The unit ratio of 1.365 lies below 1.48, under which the specification's bands_low and bands_high cannot both be met at typical (chrtile architecture, Section 2.3). The ratio is set by the switch's own capacitance, 28.9 of the 41.0 fF of Cp at typical, and by the width that bank_q needs once the via stacks and TopVia2 add about 3.6 Ohm to the switch's 14 Ohm at the slow corner. The record of the attempts is DR-16 in the design review table, and the band rows stay on the pending list.
+The unit ratio of 1.366 lies below 1.48, under which the specification's bands_low and bands_high cannot both be met at typical (chrtile architecture, Section 2.3). The ratio is set by the switch's own capacitance, 28.9 of the 41.1 fF of Cp at typical, and by the width that bank_q needs once the via stacks and TopVia2 add about 3.6 Ohm to the switch's 14 Ohm at the slow corner. The record of the attempts is DR-16 in the design review table, and the band rows stay on the pending list.

@@ -89,7 +89,7 @@ The findings, their fixes and the test or run that holds each fix are given in T
      - In a schematic-level transient, code 15 read 81 MHz low at a 1 ps step, 19 MHz low at 0.5 ps and 2 MHz low at 0.2 ps. A coarse step would eat the coverage margin.
      - medium
      - The transient step is at most 0.5 ps. The error nearly cancels in the step and overlap figures, and it is stated in the datasheet.
-     - benches/bands.sp runs at a step of at most 0.5 ps (step 3). At schematic level, code 15 at VTUNE = 0 V reads 31.112 GHz at 0.5 ps and 31.133 GHz at 0.2 ps, 21 MHz low (`python3 -m pytest -s tests/test_bands_second_method.py`). The same comparison on the extracted core is not made yet (core step).
+     - benches/bands.sp runs at a step of at most 0.5 ps (step 3). At schematic level with the unit-cell bank, code 15 at VTUNE = 0 V reads 29.005 GHz at 0.5 ps and 29.022 GHz at 0.2 ps, 17 MHz low (`python3 -m pytest -s tests/test_bands_second_method.py`). The same comparison on the extracted core is not made yet (core step).
 
 -----------------------------
 3  Cases from a second review
@@ -141,7 +141,7 @@ The extraction of cap_bank found the case in Table 3. Its figures come from `sig
      - The extracted bank holds 168.1 fF per node with every bit off, against 108 fF in the budget, and switches 61.5 fF against 87.5 fF. With the other shares of the budget (varactor 6 fF, extracted pair 63.7 fF, mirror 10 fF, inductor 10 fF, wiring 20 fF) the top of the band holds 277.8 fF per node, which puts the highest frequency near 30.4 GHz, below the specification's bands_high limit of 33.62 GHz. The excess lies in the SP to SN coupling of the switch stripes (4.8 fF a unit, counted twice), in the lanes from the grids to the switches (about 4.4 fF a unit to VSS) and in 16.9 fF from each tank node to VSS.
      - high
      - None in this step, because every change found so far trades the 1.7 % margin of bank_q at the slow corner. The budget must be rebuilt before the core is laid out. The candidates are shorter lanes with the switches nearer their units, fewer metals on the lanes, and more space between the switch stripes.
-     - Open. Step 3 rebuilt the budget from extracted shares (doc/vco_core.rst, Section 6). The predicted band after layout is 28.00 to 31.74 GHz at typical, with a capacitance ratio of 1.284 against the 1.445 that the design ends need. The extracted bank switches 1.37 times its off capacitance, against 1.80 on the schematic, and it must reach about 1.64 (at most 135.8 fF off and at least 223.2 fF on per node). Even with no fixed capacitance, 1.37 and a varactor of two steps give only 1.41, so no trim and no inductance recovers the ratio. Fifteen layout variants of the bank, tried on a scratch copy and not kept, reached at most 1.434, and 1.417 while bank_q still held at the slow corner, and the extracted netlist with every wiring capacitance deleted stops at 1.659. The bank's schematic must change (doc/vco_core.rst, Section 6), which moves the frequency plan. Attempt 1 is that lane bank with its fifteen variants (best 1.417 with bank_q met). Attempt 2 (step 5) rebuilt the bank from differential unit cells with no lanes, each signed off on its own as cap_bank_unit (doc/cap_bank.rst, Section 2). Three slice drawings were extracted with a 36.4 um switch. A 3.2 um MIM with one TopVia2 gave a unit ratio of 1.453 but Q of 24.1 at the slow corner, because the TopVia2 and the via stacks added about 8 Ohm. A 2.4 um by 4.2 um MIM with two TopVia2 and four columns of cuts on each spine gave 1.433 with Q of 29.0 at slow, and moving the contacts 0.05 um further from the gate cut the SP to SN coupling from 4.12 to 3.40 fF but gave only 1.435. The last drawing holds bank_q with 4.4 % of margin at the slow corner at a switch of 44.8 um, where the unit ratio is 1.365 at typical (`signoff sim signoff/vco_core.toml bank_unit --samples 0`). Of its Cp of 41.0 fF, 28.9 fF is the switch and resistor, 4.0 fF is wiring to AC ground and 4.05 fF is wiring to SN, counted twice. The bank of these cells gives 189.61 fF off and 256.69 fF at code 15 per node at typical (c_ratio 1.354), with bank_q of 35.24, 31.32 and 39.02 at typical, slow and fast. The ratio lies below 1.48, so bands_low and bands_high cannot both be met at typical, and no unit MIM size or trim changes that. The slice's coupling is no longer the limit. The switch's own capacitance is, with the width that bank_q needs once the TopVia2 and via stacks add about 3.6 Ohm to the switch's 14 Ohm at slow. Attempt 3 is the rebalance of the pair and varactor (step 6). Held by vco_core:spec:bands_high and the band rows.
+     - Open. Step 3 rebuilt the budget from extracted shares (doc/vco_core.rst, Section 6). The predicted band after layout is 28.00 to 31.74 GHz at typical, with a capacitance ratio of 1.284 against the 1.445 that the design ends need. The extracted bank switches 1.37 times its off capacitance, against 1.80 on the schematic, and it must reach about 1.64 (at most 135.8 fF off and at least 223.2 fF on per node). Even with no fixed capacitance, 1.37 and a varactor of two steps give only 1.41, so no trim and no inductance recovers the ratio. Fifteen layout variants of the bank, tried on a scratch copy and not kept, reached at most 1.434, and 1.417 while bank_q still held at the slow corner, and the extracted netlist with every wiring capacitance deleted stops at 1.659. The bank's schematic must change (doc/vco_core.rst, Section 6), which moves the frequency plan. Attempt 1 is that lane bank with its fifteen variants (best 1.417 with bank_q met). Attempt 2 (step 5) rebuilt the bank from differential unit cells with no lanes, each signed off on its own as cap_bank_unit (doc/cap_bank.rst, Section 2). Three slice drawings were extracted with a 36.4 um switch. A 3.2 um MIM with one TopVia2 gave a unit ratio of 1.453 but Q of 24.1 at the slow corner, because the TopVia2 and the via stacks added about 8 Ohm. A 2.4 um by 4.2 um MIM with two TopVia2 and four columns of cuts on each spine gave 1.433 with Q of 29.0 at slow, and moving the contacts 0.05 um further from the gate cut the SP to SN coupling from 4.12 to 3.40 fF but gave only 1.435. The last drawing holds bank_q with 3.5 % of margin at the slow corner at a switch of 44.8 um, where the unit ratio is 1.366 at typical (`signoff sim signoff/vco_core.toml bank_unit --samples 0`). Of its Cp of 41.1 fF, 28.9 fF is the switch and resistor, 4.1 fF is wiring to AC ground and 4.05 fF is wiring to SN, counted twice. The bank of these cells gives 191.85 fF off and 259.76 fF at code 15 per node at typical (c_ratio 1.354), with bank_q of 34.92, 31.04 and 38.65 at typical, slow and fast. The ratio lies below 1.48, so bands_low and bands_high cannot both be met at typical, and no unit MIM size or trim changes that. The slice's coupling is no longer the limit. The switch's own capacitance is, with the width that bank_q needs once the TopVia2 and via stacks add about 3.6 Ohm to the switch's 14 Ohm at slow. Attempt 3 is the rebalance of the pair and varactor (step 6). Held by vco_core:spec:bands_high and the band rows.
 
 -------------------------------------------
 5  Cases from the review of the rebuilt bank
@@ -162,7 +162,7 @@ The plan of the unit-cell bank was reviewed against the specification and the pr
      - A unit cell that keeps the first slice's SP to SN coupling of 4.8 fF a unit reaches a unit ratio of at most 1.44, under the 1.48 that both coverage rows need with a 42 fF pair.
      - high
      - The slice is drawn for about 1 fF of SP to SN coupling a unit, the unit is extracted on its own with its Cp split, and the budget is rebuilt from it.
-     - Open. The kept slice has contact-wide Metal1 stripes 0.45 um apart, and its coupling is 3.40 fF a unit at 36.4 um (4.05 fF at 44.8 um), not 1 fF, because the facing length is the whole switch width and a wider space adds as much junction capacitance as it saves. The unit ratio is 1.365 at typical, set by the switch's own 28.9 fF of the 41.0 fF of Cp. The cell, its bench and the Cp split run in CI (signoff/vco_core.toml, cell cap_bank_unit and bench bank_unit, and `make unit-split`). The record is DR-16, attempt 2.
+     - Open. The kept slice has contact-wide Metal1 stripes 0.45 um apart, and its coupling is 3.40 fF a unit at 36.4 um (4.05 fF at 44.8 um), not 1 fF, because the facing length is the whole switch width and a wider space adds as much junction capacitance as it saves. The unit ratio is 1.366 at typical, set by the switch's own 28.9 fF of the 41.1 fF of Cp. The cell, its bench and the Cp split run in CI (signoff/vco_core.toml, cell cap_bank_unit and bench bank_unit, and `make unit-split`). The record is DR-16, attempt 2.
    * - DR-18
      - CI was planned against the wrong time limit, and an extracted transient costs far more than a schematic one.
      - high

@@ -55,7 +55,7 @@ The device sizes are given in the table below. They are read from the schematics
    * - cross_pair
      - two sg13_lv_nmos, 15 um in 8 fingers, L = 0.13 um, and a dummy of 7.5 um
    * - cap_bank
-     - 1, 2, 4 and 8 differential unit cells for bits 0 to 3, each two 2.40 um by 4.20 um cap_cmim and a 44.8 um switch (doc/cap_bank.rst)
+     - 1, 2, 4 and 8 differential unit cells for bits 0 to 3, each two 2.25 um by 4.50 um cap_cmim and a 44.8 um switch (doc/cap_bank.rst)
    * - varactor
      - one sg13_lv_nmos a node, W = 2.6 um in 2 fingers, L = 0.5 um, gate on the node, source and drain on VTUNE, bulk on VSS
    * - tail_mirror
@@ -177,84 +177,84 @@ The band table at typical is given below. It was made by `signoff sim signoff/vc
      - Amplitude (mV)
      - Power (mW)
    * - 0
-     - 34.986
-     - 35.839
-     - 850
+     - 34.949
+     - 35.800
+     - 848
      - 1.61
    * - 1
-     - 34.484
-     - 35.308
-     - 829
-     - 1.61
+     - 34.444
+     - 35.266
+     - 827
+     - 1.60
    * - 2
-     - 34.002
-     - 34.798
-     - 807
+     - 33.960
+     - 34.754
+     - 805
      - 1.60
    * - 3
-     - 33.488
-     - 34.244
-     - 940
+     - 33.445
+     - 34.199
+     - 938
      - 1.97
    * - 4
-     - 33.051
-     - 33.780
-     - 923
+     - 33.005
+     - 33.732
+     - 921
      - 1.97
    * - 5
-     - 32.628
-     - 33.333
-     - 908
+     - 32.581
+     - 33.283
+     - 904
      - 1.96
    * - 6
-     - 32.221
-     - 32.902
-     - 893
+     - 32.173
+     - 32.852
+     - 890
      - 1.96
    * - 7
-     - 31.767
-     - 32.422
-     - 1047
+     - 31.718
+     - 32.370
+     - 1044
      - 2.44
    * - 8
-     - 31.396
-     - 32.027
-     - 1035
+     - 31.345
+     - 31.974
+     - 1032
      - 2.44
    * - 9
-     - 31.034
-     - 31.645
-     - 1024
+     - 30.982
+     - 31.590
+     - 1021
      - 2.44
    * - 10
-     - 30.684
-     - 31.275
-     - 1013
+     - 30.631
+     - 31.220
+     - 1010
      - 2.44
    * - 11
-     - 30.306
-     - 30.879
-     - 1110
+     - 30.252
+     - 30.823
+     - 1107
      - 2.79
    * - 12
-     - 29.981
-     - 30.536
-     - 1100
+     - 29.926
+     - 30.479
+     - 1097
      - 2.79
    * - 13
-     - 29.665
-     - 30.203
-     - 1091
+     - 29.610
+     - 30.145
+     - 1088
      - 2.79
    * - 14
-     - 29.359
-     - 29.881
-     - 1083
+     - 29.303
+     - 29.823
+     - 1080
      - 2.79
    * - 15
-     - 29.062
-     - 29.569
-     - 1075
+     - 29.005
+     - 29.510
+     - 1072
      - 2.79
 
 5.3  Figures at three corners
@@ -272,34 +272,34 @@ The figures of the bands and startup benches are given in the table below, from 
      - fast
    * - f_low_ghz
      - at most 28.46
-     - 29.062
-     - 28.128
-     - 30.067
+     - 29.005
+     - 28.072
+     - 30.009
    * - f_high_ghz
      - at least 33.62
-     - 35.839
-     - 35.186
-     - 36.543
+     - 35.800
+     - 35.148
+     - 36.502
    * - least_step_mhz
      - at least 10
-     - 297.1
-     - 311.0
-     - 280.8
+     - 297.8
+     - 311.7
+     - 281.6
    * - least_overlap_mhz
      - at least 10
-     - 195.2
-     - 115.8
-     - 300.6
+     - 191.9
+     - 113.1
+     - 296.7
    * - greatest_overlap_ratio
      - at most 3
-     - 0.691
-     - 0.411
-     - 1.086
+     - 0.678
+     - 0.401
+     - 1.070
    * - max_power_mw
      - at most 10.92
      - 2.794
      - 2.803
-     - 2.785
+     - 2.786
    * - max_device_v
      - at most 1.6
      - 1.416
@@ -307,29 +307,29 @@ The figures of the bands and startup benches are given in the table below, from 
      - 1.405
    * - band0_amp_mv
      - at least 200
-     - 793.8
-     - 806.6
-     - 771.5
+     - 791.8
+     - 804.1
+     - 769.7
    * - band15_amp_mv
      - at least 200
-     - 1039.2
-     - 1007.9
-     - 1041.6
+     - 1036.3
+     - 1004.2
+     - 1039.1
 
-max_device_v is set at every corner by the gate and source of a bit-2 unit switch (xdut.x2.xu2.xs) at code 11, where that bit is off. An off unit holds its nodes at 1.2 V through its bias resistors, the tank swing reaches them through the unit capacitors, and the gate sits at 0 V. In a trial run of step 3 with both legs on at every code (2.2 mA), the pair's drain and gate reached 1.587 V at code 0 at the slow corner, which is why codes 0 to 6 run at 1.2 and 1.5 mA.
+max_device_v is set at every corner by the drain and gate of a bit-2 unit switch (xdut.x2.xu2.xs) at code 11, where that bit is off. An off unit holds its nodes at 1.2 V through its bias resistors, the tank swing reaches them through the unit capacitors, and the gate sits at 0 V. In a trial run of step 3 with both legs on at every code (2.2 mA), the pair's drain and gate reached 1.587 V at code 0 at the slow corner, which is why codes 0 to 6 run at 1.2 and 1.5 mA.
 
 5.4  Second method and time step
 ================================
 
-The frequency was compared once with the resonance of the tank's .ac impedance. `python3 -m pytest -s tests/test_bands_second_method.py` runs code 15 at VTUNE = 0 V at typical. The transient, read by the post script's own crossing function, gives 31.112 GHz over 25 cycles, and the zero of the reactance of OUTP - OUTN, taken at the operating point with the pair's negative conductance in place, lies at 30.929 GHz. They agree within 0.59 % against a tolerance of 1 %. One counted edge too many would move the transient figure by 4 %, and a factor of 2 by 100 %.
+The frequency was compared once with the resonance of the tank's .ac impedance. `python3 -m pytest -s tests/test_bands_second_method.py` runs code 15 at VTUNE = 0 V at typical. The transient, read by the post script's own crossing function, gives 29.005 GHz over 24 cycles, and the zero of the reactance of OUTP - OUTN, taken at the operating point with the pair's negative conductance in place, lies at 28.854 GHz. They agree within 0.53 % against a tolerance of 1 %. One counted edge too many would move the transient figure by 4 %, and a factor of 2 by 100 %.
 
-The same test runs the transient at a step of 0.2 ps. It gives 31.133 GHz, so the bench's 0.5 ps step reads code 15 low by 21 MHz (0.07 %), against 19 MHz in design review finding DR-12.
+The same test runs the transient at a step of 0.2 ps. It gives 29.022 GHz, so the bench's 0.5 ps step reads code 15 low by 17 MHz (0.06 %), against 19 MHz in design review finding DR-12.
 
 ----------------------------------------
 6  Capacitance budget from extracted shares
 ----------------------------------------
 
-The budget of chrtile architecture, Section 2.4, adds to the schematic-level band ends the shares that layout adds to them. chrtile.sizing.budget turns a frequency into capacitance per node on half of 198 pH and back, and `python3 -m chrtile.sizing.budget` prints every case below. The top of the band is code 0 at VTUNE = 1.2 V (35.839 GHz, 199.2 fF per node at schematic level) and the bottom is code 15 at VTUNE = 0 V (29.062 GHz, 302.9 fF), from the band table of Section 5.2. Both already hold the schematics of the pair, the unit-cell bank, the varactor and the mirror, and the inductor's 9.17 fF of shunt capacitance. The shares per node at typical are given in the table below.
+The budget of chrtile architecture, Section 2.4, adds to the schematic-level band ends the shares that layout adds to them. chrtile.sizing.budget turns a frequency into capacitance per node on half of 198 pH and back, and `python3 -m chrtile.sizing.budget` prints every case below. The top of the band is code 0 at VTUNE = 1.2 V (35.800 GHz, 199.7 fF per node at schematic level) and the bottom is code 15 at VTUNE = 0 V (29.005 GHz, 304.1 fF), from the band table of Section 5.2. Both already hold the schematics of the pair, the unit-cell bank, the varactor and the mirror, and the inductor's 9.17 fF of shunt capacitance. The shares per node at typical are given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -343,9 +343,9 @@ The budget of chrtile architecture, Section 2.4, adds to the schematic-level ban
      - 17.2
      - extracted 63.7 fF against 46.5 fF on the schematic, pair_op bench (doc/cross_pair.rst)
    * - cap_bank
-     - 46.75
-     - 22.29
-     - bank bench at typical, extracted against schematic: 189.61 against 142.86 fF at code 0, and 256.69 against 234.39 fF at code 15 (doc/cap_bank.rst)
+     - 48.54
+     - 24.18
+     - bank bench at typical, extracted against schematic: 191.85 against 143.30 fF at code 0, and 259.76 against 235.58 fF at code 15 (doc/cap_bank.rst)
    * - varactor
      - 1.55
      - 0.89
@@ -359,11 +359,11 @@ The budget of chrtile architecture, Section 2.4, adds to the schematic-level ban
      - 10.0
      - allowance
 
-With these shares the band after layout is predicted at 26.91 to 30.52 GHz at typical, a capacitance ratio of 1.286 between 353.32 fF at the bottom and 274.71 fF at the top. The design ends of a prediction from cell shares (28.2 to 33.9 GHz) need 1.445, and those of the extracted core (28.37 to 33.72 GHz) need 1.413. The top misses the 33.9 GHz end by 52.07 fF per node and the bottom lies 31.58 fF past the 28.2 GHz end. The same prediction made from the step 3 ends, with the unit-cell bank's extraction set against the lane bank's schematic, gives 276.13 and 353.25 fF, within 1.4 fF of it. The lane bank of step 2 gave 28.01 to 31.70 GHz and a ratio of 1.281, so the unit-cell bank is larger but switches no better.
+With these shares the band after layout is predicted at 26.79 to 30.40 GHz at typical, a capacitance ratio of 1.287 between 356.39 fF at the bottom and 276.94 fF at the top. The design ends of a prediction from cell shares (28.2 to 33.9 GHz) need 1.445, and those of the extracted core (28.37 to 33.72 GHz) need 1.413. The top misses the 33.9 GHz end by 54.30 fF per node and the bottom lies 34.65 fF past the 28.2 GHz end. The lane bank of step 2 gave 28.01 to 31.70 GHz and a ratio of 1.281, so the unit-cell bank is larger but switches no better.
 
-With the pair and varactor targets of the architecture (42 fF per node for the pair, 7 and 21.5 fF for the varactor) and 6 fF of tank wiring, the prediction becomes 27.74 to 31.95 GHz, a ratio of 1.327. The top then misses 33.9 GHz by 27.94 fF and the bottom lies 10.83 fF past 28.2 GHz.
+With the pair and varactor targets of the architecture (42 fF per node for the pair, 7 and 21.5 fF for the varactor) and 6 fF of tank wiring, the prediction becomes 27.61 to 31.81 GHz, a ratio of 1.328. The top then misses 33.9 GHz by 30.16 fF and the bottom lies 13.90 fF past 28.2 GHz.
 
-A trim added equally to both ends moves both capacitances and keeps their difference, so the band can be centred only where the difference between the ends reaches that of the design ends (99.1 fF per node for 28.2 to 33.9 GHz, 92.9 fF for 28.37 to 33.72 GHz). The present shares give 78.6 fF and the targets 82.0 fF. A change of the unit MIM scales the bank's off and on capacitance together, and the ratio of the whole tank can then never exceed the bank's own c_ratio of 1.354, which lies below both 1.445 and 1.413. The unit ratio of 1.365 lies below the threshold of 1.48 in chrtile architecture, Section 2.3, under which bands_low and bands_high cannot both be met at typical. No unit MIM size and no trim centres the band, so the unit MIM stays at 15.65 fF, near the 15.8 fF of the plan. tests/test_budget.py::test_predicted_band_keeps_both_design_ends stays a listed miss with these figures.
+A trim added equally to both ends moves both capacitances and keeps their difference, so the band can be centred only where the difference between the ends reaches that of the design ends (99.1 fF per node for 28.2 to 33.9 GHz, 92.9 fF for 28.37 to 33.72 GHz). The present shares give 79.5 fF and the targets 82.8 fF. A change of the unit MIM scales the bank's off and on capacitance together, and the ratio of the whole tank can then never exceed the bank's own c_ratio of 1.354, which lies below both 1.445 and 1.413. The unit ratio of 1.366 lies below the threshold of 1.48 in chrtile architecture, Section 2.3, under which bands_low and bands_high cannot both be met at typical. No unit MIM size and no trim centres the band, so the unit MIM stays at 15.73 fF, near the 15.8 fF of the plan. tests/test_budget.py::test_predicted_band_keeps_both_design_ends stays a listed miss with these figures.
 
 --------------------
 7  Open items

@@ -131,7 +131,9 @@ def test_drawn_devices_follow_the_schematic():
     gate = (layers["Activ"] & layers["GatPoly"]).area() * layout.dbu ** 2
     assert gate == pytest.approx(44.8 * 0.13, rel=1e-6)
     mims = sorted((polygon.bbox() for polygon in layers["MIM"].merged().each()), key=lambda box: box.left)
-    assert [(box.width(), box.height()) for box in mims] == [(KIT.dbu_of(2.4), KIT.dbu_of(4.2))] * 2
+    sizes = bank_unit.read_sizes(KIT)
+    assert [(box.width(), box.height()) for box in mims] == \
+        [(KIT.dbu_of(sizes.cap_width), KIT.dbu_of(sizes.cap_length))] * 2
     bodies = [polygon.bbox() for polygon in layers["PolyRes"].merged().each()]
     assert [(box.width(), box.height()) for box in bodies] == [(KIT.dbu_of(6.4), KIT.dbu_of(0.5))] * 2
 
@@ -145,9 +147,9 @@ def test_drawn_devices_follow_the_schematic():
     ([(SWITCH, SWITCH.replace("w=44.8u", "w=38.4u").replace("ng=7", "ng=6"))], "XS has 6 fingers; an odd count"),
     ([(SWITCH, SWITCH.replace("w=44.8u", "w=51.2u").replace("ng=7", "ng=8"))], "XS has 8 fingers; an odd count"),
     # unequal MIMs, either one changed
-    ([("XCP OUTP SP cap_cmim w=2.4u", "XCP OUTP SP cap_cmim w=2.5u")], "XCP and XCN differ"),
-    ([("XCN OUTN SN cap_cmim w=2.4u", "XCN OUTN SN cap_cmim w=2.5u")], "XCP and XCN differ"),
-    ([("XCN OUTN SN cap_cmim w=2.4u l=4.2u m=1", "XCN OUTN SN cap_cmim w=2.4u l=4.2u m=2")], "XCP and XCN differ"),
+    ([("XCP OUTP SP cap_cmim w=2.25u", "XCP OUTP SP cap_cmim w=2.5u")], "XCP and XCN differ"),
+    ([("XCN OUTN SN cap_cmim w=2.25u", "XCN OUTN SN cap_cmim w=2.5u")], "XCP and XCN differ"),
+    ([("XCN OUTN SN cap_cmim w=2.25u l=4.5u m=1", "XCN OUTN SN cap_cmim w=2.25u l=4.5u m=2")], "XCP and XCN differ"),
     # unequal resistors, either one changed
     ([_resistors("6.6")[0]], "XRP and XRN differ"),
     ([_resistors("6.6")[1]], "XRP and XRN differ"),
@@ -203,8 +205,8 @@ def test_missing_schematic_fails(tmp_path):
 # ----------------------------------------------------------------------
 
 # The OUTN-side NB head lies one riser pitch, 2 x 0.2 + 0.21 um, from the gate contact
-# with resistors of 7.08 um and 8.30 um, and closer between them.
-@pytest.mark.parametrize("length", ["6.4", "7.07", "7.08", "8.3", "8.31"])
+# with resistors of 7.11 um and 8.33 um, and closer between them.
+@pytest.mark.parametrize("length", ["6.4", "7.1", "7.11", "8.33", "8.34"])
 def test_resistor_clear_of_the_gate_contact_is_drawn(tmp_path, length):
     layout, top, _ = bank_unit.build(schematic=_schematic(tmp_path, *_resistors(length)))
     bodies = kdb.Region(top.begin_shapes_rec(layout.layer(*KIT.layer("PolyRes")))).merged()
@@ -212,7 +214,7 @@ def test_resistor_clear_of_the_gate_contact_is_drawn(tmp_path, length):
         pytest.approx([float(length)] * 2)
 
 
-@pytest.mark.parametrize("length", ["7.09", "7.6", "8.29"])
+@pytest.mark.parametrize("length", ["7.12", "7.7", "8.32"])
 def test_resistor_head_at_the_gate_contact_is_refused(tmp_path, length):
     with pytest.raises(DrawError, match=f"a bias resistor of {length} um puts its NB head within 0.61 um"):
         bank_unit.build(schematic=_schematic(tmp_path, *_resistors(length)))

@@ -193,16 +193,16 @@ def test_prediction_of_step_4():
 
 def test_prediction_of_step_5():
     found = predict(budget.SCHEMATIC_TOP, budget.SCHEMATIC_BOTTOM, CASES["present"])
-    assert found.f_top == pytest.approx(30.519e9, rel=1e-4)
-    assert found.f_bottom == pytest.approx(26.910e9, rel=1e-4)
-    assert found.c_bottom / found.c_top == pytest.approx(1.286, abs=0.001)
-    assert found.top_margin == pytest.approx(-52.07e-15, abs=0.01e-15)
-    assert found.bottom_margin == pytest.approx(31.58e-15, abs=0.01e-15)
+    assert found.f_top == pytest.approx(30.396e9, rel=1e-4)
+    assert found.f_bottom == pytest.approx(26.794e9, rel=1e-4)
+    assert found.c_bottom / found.c_top == pytest.approx(1.287, abs=0.001)
+    assert found.top_margin == pytest.approx(-54.30e-15, abs=0.01e-15)
+    assert found.bottom_margin == pytest.approx(34.65e-15, abs=0.01e-15)
 
 
 @pytest.mark.xfail(strict=True, reason="miss: the extracted unit-cell bank switches 1.354 times its off "
-                   "capacitance (unit ratio 1.365), so the present shares give a ratio of 1.286 and the "
-                   "targets 1.327, against 1.445 for the design ends (doc/vco_core.rst, Section 6)")
+                   "capacitance (unit ratio 1.366), so the present shares give a ratio of 1.287 and the "
+                   "targets 1.328, against 1.445 for the design ends (doc/vco_core.rst, Section 6)")
 def test_predicted_band_keeps_both_design_ends():
     found = predict(budget.SCHEMATIC_TOP, budget.SCHEMATIC_BOTTOM, CASES["present"])
     assert found.top_margin >= 0 and found.bottom_margin >= 0

@@ -30,13 +30,13 @@ DUMMY_CELL = f"{CELL}_dummy"
 # Floor plan (um)
 # ----------------------------------------------------------------------
 
-BAND = 3.4                  # bias band between unit rows
-NB_TRACKS = (0.3, 0.71, 1.12, 1.53)          # NB lines on Metal3, band bottom up
-GATE_TRACKS = (1.985, 2.395, 2.805, 3.215)   # bit lines on Metal4
+BAND = 3.8                  # bias band between unit rows
+NB_TRACKS = (0.3, 0.76, 1.22, 1.68)          # NB lines on Metal3, band bottom up
+GATE_TRACKS = (2.245, 2.705, 3.165, 3.625)   # bit lines on Metal4
 STRIP = 0.3                 # ptap strip along the middle of every band
-OVERLAP = 0.2               # strip ends inside the ring's Activ
+STRIP_INSET = 0.2           # strip contacts stop short of the ring's
 LINE = 0.2                  # Metal2 riser and Metal3 to Metal5 line width
-RISER_PITCH = 0.41          # bit and NB risers in the left dummy column
+RISER_PITCH = 0.55          # bit and NB risers in the left dummy column
 TIE_CUT = 0.8               # dummy MIM edge to its TopVia1 tie
 
 # bias block under the array
@@ -222,6 +222,22 @@ def _riser(canvas: Canvas, x: float, y1: float, y2: float) -> None:
     canvas.box("Metal2", s(x - half), s(low - half - cap), s(x + half), s(high + half + cap))
 
 
+def _riser_tap(canvas: Canvas, x: float, y: float) -> None:
+    """NB line on Metal3 up to its Metal5 riser, through a Metal4 pad drawn along the riser.
+
+    The pad is kept narrow across the risers, because via_stack would widen it there to
+    meet Mn.d and close the space to the next riser.
+    """
+    kit = canvas.kit
+    s = kit.snap
+    via = kit.rule("Vn.a")
+    half_x = s(via / 2 + kit.rule("Vn.c1"))
+    half_y = s(kit.rule("Mn.d") / (4 * half_x) + kit.grid)
+    canvas.box("Metal4", s(x - half_x), s(y - half_y), s(x + half_x), s(y + half_y))
+    for cut in ("Via3", "Via4"):
+        canvas.centred(cut, x, y, via, via)
+
+
 def build(kit: Kit = None, schematic: Path = None) -> tuple[kdb.Layout, kdb.Cell, list[Ring]]:
     kit = kit or get_kit("sg13g2")
     s = kit.snap
@@ -251,8 +267,13 @@ def build(kit: Kit = None, schematic: Path = None) -> tuple[kdb.Layout, kdb.Cell
     strips = [s(grid.band(row) + grid.half_band) for row in range(-1, ROWS)]
     bottom_strip = s(grid.y(-1) - grid.pitch_y / 2)
     for index, y in enumerate([bottom_strip] + strips):
-        ptap_strip(canvas, f"{CELL}_strip{index}", "VSS", s(left - OVERLAP), s(y - STRIP / 2), s(right + OVERLAP),
-                   s(y + STRIP / 2))
+        ptap_strip(canvas, f"{CELL}_strip{index}", "VSS", s(left + STRIP_INSET), s(y - STRIP / 2),
+                   s(right - STRIP_INSET), s(y + STRIP / 2))
+        implant = kit.rule("pSD.c1")
+        for x1, x2 in ((s(left - STRIP_INSET), s(left + STRIP_INSET)), (s(right - STRIP_INSET), s(right + STRIP_INSET))):
+            for layer in ("Activ", "Metal1"):
+                canvas.box(layer, x1, s(y - STRIP / 2), x2, s(y + STRIP / 2))
+            canvas.box("pSD", x1, s(y - STRIP / 2 - implant), x2, s(y + STRIP / 2 + implant))
 
     # taps of every unit onto the lines of its band
     gate_x, gate_y = geometry.gate_pad
@@ -292,7 +313,7 @@ def build(kit: Kit = None, schematic: Path = None) -> tuple[kdb.Layout, kdb.Cell
             canvas.centred("Via4", bit_riser[bit], y, kit.rule("Vn.a"), kit.rule("Vn.a"))
             y = s(band_bottom + NB_TRACKS[bit])
             canvas.box("Metal3", line_start, s(y - half), line_end, s(y + half))
-            via_stack(canvas, nb_riser[bit], y, "Metal3", "Metal5")
+            _riser_tap(canvas, nb_riser[bit], y)
 
     # bias block under the array: jogs, inverters and ports
     top_line = s(grid.band(ROWS - 1) + GATE_TRACKS[-1])

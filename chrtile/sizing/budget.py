@@ -146,22 +146,22 @@ def centring(prediction, ends=PREDICTION_ENDS):
 
 # Schematic-level band ends at typical, with the unit-cell bank, from `signoff sim
 # signoff/vco_core.toml bands --schematic --samples 0`
-SCHEMATIC_TOP    = 35.8387108742e9
-SCHEMATIC_BOTTOM = 29.0617344454e9
+SCHEMATIC_TOP    = 35.7996079755e9
+SCHEMATIC_BOTTOM = 29.0050317106e9
 
 # Shares per node against those ends. The bank's share is its extraction against its
-# schematic (bank bench, typical: 189.61 against 142.86 fF at code 0, and 256.69 against
-# 234.39 fF at code 15). The targets (chrtile architecture, Section 2.4) enter less what
+# schematic (bank bench, typical: 191.85 against 143.30 fF at code 0, and 259.76 against
+# 235.58 fF at code 15). The targets (chrtile architecture, Section 2.4) enter less what
 # the schematic already holds: a pair of 46.5 fF and a varactor of 3.88 fF at the top
 # and 15.66 fF at the bottom.
 CASES = {
     "present": [Share("cross_pair",   17.2e-15,   17.2e-15),
-                Share("cap_bank",     46.752e-15, 22.292e-15),
+                Share("cap_bank",     48.544e-15, 24.175e-15),
                 Share("varactor",     1.553e-15,  0.885e-15),
                 Share("tail_mirror",  0.0,        0.0),
                 Share("tank wiring",  10.0e-15,   10.0e-15)],
     "targets": [Share("cross_pair",   -4.5e-15,   -4.5e-15),
-                Share("cap_bank",     46.752e-15, 22.292e-15),
+                Share("cap_bank",     48.544e-15, 24.175e-15),
                 Share("varactor",     3.12e-15,   5.84e-15),
                 Share("tail_mirror",  0.0,        0.0),
                 Share("tank wiring",  6.0e-15,    6.0e-15)],

@@ -7,7 +7,7 @@ The cells signed off so far are listed below.
 | Cell | Kit | Contents |
 |---|---|---|
 | cross_pair | SG13G2 | two sg13_lv_nmos of 15 um (8 fingers of 1.875 um, L = 0.13 um) cross-coupled in a cross-quad, end dummies, closed ptap guard ring (doc/cross_pair.rst) |
-| cap_bank_unit | SG13G2 | differential unit cell of the bank: two 2.4 by 4.2 um cap_cmim, a point-symmetric sg13_lv_nmos switch slice of 44.8 um (7 fingers) between them with via spines to the plates, two rppd bias resistors, TopVia2 stubs (doc/cap_bank.rst) |
+| cap_bank_unit | SG13G2 | differential unit cell of the bank: two 2.25 by 4.5 um cap_cmim, a point-symmetric sg13_lv_nmos switch slice of 44.8 um (7 fingers) between them with via spines to the plates, two rppd bias resistors, TopVia2 stubs (doc/cap_bank.rst) |
 | cap_bank | SG13G2 | four-bit switched bank of 15 cap_bank_unit cells in a 3 by 5 common-centroid grid with a ring of dummy cells, bias lines in the bands between rows, bit inverters, TopMetal2 buses, in a ptap guard ring (doc/cap_bank.rst) |
 | varactor | SG13G2 | two inversion-mode sg13_lv_nmos varactors of 2.6 um at L = 0.5 um, mirrored about the cell's axis in a ptap guard ring, routed by the router (doc/varactor.rst) |
 | tail_mirror | SG13G2 | PMOS mirror of 1 + 12 + 3 + 7 units of 16 um at L = 1 um in a 3 by 9 common-centroid grid with dummies, switched legs, ntap ring, CT bus, routed by the router (doc/tail_mirror.rst) |
