@@ -5,6 +5,7 @@
 import math
 import os
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 
@@ -59,3 +60,33 @@ def tagged_rows(path, tag, parse, key, name, error: type) -> dict:
             raise error(f"line {number}: {name(found)} appears twice (first on line {first[found]})")
         rows[found], first[found] = row, number
     return rows
+
+
+# ----------------------------------------------------------------------
+# Differential impedance rows of the bank benches
+# ----------------------------------------------------------------------
+
+@dataclass
+class ImpedanceRow:
+    key:       object
+    re_z:      float
+    im_z:      float
+    c_outp_ff: float
+    c_outn_ff: float
+
+    @property
+    def q(self) -> float:
+        return -self.im_z / self.re_z
+
+    @property
+    def c_node_ff(self) -> float:
+        return (self.c_outp_ff + self.c_outn_ff) / 2
+
+
+def impedance_row(key, texts, number: int, error: type, where: str) -> ImpedanceRow:
+    """Row of Re(Z), Im(Z) and the two node capacitances read from line `number`; Re(Z) must be positive."""
+    names = ("re_z", "im_z", "c_outp_ff", "c_outn_ff")
+    row = ImpedanceRow(key, *(finite(text, name, number, error) for text, name in zip(texts, names)))
+    if not row.re_z > 0:
+        raise error(f"line {number}: Re(Z) {where} is {row.re_z} ohm, not positive")
+    return row

@@ -5,9 +5,8 @@
 import argparse
 import re
 import sys
-from dataclasses import dataclass
 
-from chrtile.benches import bench_log, finite, report, tagged_rows
+from chrtile.benches import ImpedanceRow, bench_log, impedance_row, report, tagged_rows
 
 CODES = range(16)
 BITS  = range(4)
@@ -22,28 +21,11 @@ class BankLogError(ValueError):
     pass
 
 
-@dataclass
-class Row:
-    code:      int
-    re_z:      float
-    im_z:      float
-    c_outp_ff: float
-    c_outn_ff: float
-
-    @property
-    def q(self) -> float:
-        return -self.im_z / self.re_z
-
-    @property
-    def c_node_ff(self) -> float:
-        return (self.c_outp_ff + self.c_outn_ff) / 2
-
-
 # ----------------------------------------------------------------------
 # Log reading
 # ----------------------------------------------------------------------
 
-def _row(line: str, number: int) -> Row:
+def _row(line: str, number: int) -> ImpedanceRow:
     match = LINE.match(line)
     if not match:
         raise BankLogError(f"line {number} cannot be read: {line.strip()!r}")
@@ -51,19 +33,13 @@ def _row(line: str, number: int) -> Row:
     if not code_text.isdigit() or int(code_text) not in CODES:
         raise BankLogError(f"line {number}: code {code_text!r} is not one of 0 to 15")
 
-    row = Row(int(code_text),
-              finite(re_text, "re_z", number, BankLogError),
-              finite(im_text, "im_z", number, BankLogError),
-              finite(outp_text, "c_outp_ff", number, BankLogError),
-              finite(outn_text, "c_outn_ff", number, BankLogError))
-    if not row.re_z > 0:
-        raise BankLogError(f"line {number}: Re(Z) of code {row.code} is {row.re_z} ohm, not positive")
-    return row
+    code = int(code_text)
+    return impedance_row(code, (re_text, im_text, outp_text, outn_text), number, BankLogError, f"of code {code}")
 
 
-def read_log(path) -> dict[int, Row]:
+def read_log(path) -> dict[int, ImpedanceRow]:
     """Rows of the sixteen codes in a bank.sp log, by code."""
-    rows = tagged_rows(path, TAG, _row, lambda row: row.code, lambda code: f"code {code}", BankLogError)
+    rows = tagged_rows(path, TAG, _row, lambda row: row.key, lambda code: f"code {code}", BankLogError)
     missing = [code for code in CODES if code not in rows]
     if missing:
         raise BankLogError(f"{path} has no line for code {', '.join(map(str, missing))}")
@@ -74,7 +50,7 @@ def read_log(path) -> dict[int, Row]:
 # Figures
 # ----------------------------------------------------------------------
 
-def figures(rows: dict[int, Row]) -> dict[str, float]:
+def figures(rows: dict[int, ImpedanceRow]) -> dict[str, float]:
     """Figures of the bench by name, in print order."""
     # Code 0 is left out of the least Q, because no switch conducts there.
     worst = min((code for code in CODES if code > 0), key=lambda code: rows[code].q)

@@ -5,9 +5,7 @@
 import argparse
 import re
 import sys
-from dataclasses import dataclass
-
-from chrtile.benches import bench_log, finite, report, tagged_rows
+from chrtile.benches import ImpedanceRow, bench_log, impedance_row, report, tagged_rows
 
 STATES = ("on", "off")
 
@@ -21,28 +19,11 @@ class UnitLogError(ValueError):
     pass
 
 
-@dataclass
-class Row:
-    state:     str
-    re_z:      float
-    im_z:      float
-    c_outp_ff: float
-    c_outn_ff: float
-
-    @property
-    def q(self) -> float:
-        return -self.im_z / self.re_z
-
-    @property
-    def c_node_ff(self) -> float:
-        return (self.c_outp_ff + self.c_outn_ff) / 2
-
-
 # ----------------------------------------------------------------------
 # Log reading
 # ----------------------------------------------------------------------
 
-def _row(line: str, number: int) -> Row:
+def _row(line: str, number: int) -> ImpedanceRow:
     match = LINE.match(line)
     if not match:
         raise UnitLogError(f"line {number} cannot be read: {line.strip()!r}")
@@ -50,22 +31,17 @@ def _row(line: str, number: int) -> Row:
     if state not in STATES:
         raise UnitLogError(f"line {number}: state {state!r} is neither on nor off")
 
-    row = Row(state,
-              finite(re_text, "re_z", number, UnitLogError),
-              finite(im_text, "im_z", number, UnitLogError),
-              finite(outp_text, "c_outp_ff", number, UnitLogError),
-              finite(outn_text, "c_outn_ff", number, UnitLogError))
-    if not row.re_z > 0:
-        raise UnitLogError(f"line {number}: Re(Z) with the switch {state} is {row.re_z} ohm, not positive")
+    row = impedance_row(state, (re_text, im_text, outp_text, outn_text), number, UnitLogError,
+                        f"with the switch {state}")
     if not row.c_node_ff > 0:
         raise UnitLogError(f"line {number}: node capacitance with the switch {state} is "
                            f"{row.c_node_ff} fF, not positive")
     return row
 
 
-def read_log(path) -> dict[str, Row]:
+def read_log(path) -> dict[str, ImpedanceRow]:
     """Rows of the two switch states in a bank_unit.sp log, by state."""
-    rows = tagged_rows(path, TAG, _row, lambda row: row.state, lambda state: f"state {state}", UnitLogError)
+    rows = tagged_rows(path, TAG, _row, lambda row: row.key, lambda state: f"state {state}", UnitLogError)
     missing = [state for state in STATES if state not in rows]
     if missing:
         raise UnitLogError(f"{path} has no line for state {', '.join(missing)}")
@@ -76,7 +52,7 @@ def read_log(path) -> dict[str, Row]:
 # Figures
 # ----------------------------------------------------------------------
 
-def figures(rows: dict[str, Row]) -> dict[str, float]:
+def figures(rows: dict[str, ImpedanceRow]) -> dict[str, float]:
     """Figures of the bench by name, in print order."""
     on, off = rows["on"], rows["off"]
     return {
