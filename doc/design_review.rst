@@ -147,7 +147,7 @@ The extraction of cap_bank found the case in Table 3. Its figures come from `sig
 5  Cases from the review of the rebuilt bank
 -------------------------------------------
 
-The plan of the unit-cell bank was reviewed against the specification and the project as built, and the review's findings DR-17 to DR-19 are listed in Design review of the chrtile plan, Section 5. Table 4 gives the state of each in the project. The figures of DR-17 come from `signoff sim signoff/vco_core.toml bank_unit --samples 0` and `make unit-split` at typical.
+Design review of the chrtile plan, Section 5, lists three findings on the plan of the unit-cell bank, DR-17 to DR-19. Table 4 gives the state of each in the project. The figures of DR-17 come from `signoff sim signoff/vco_core.toml bank_unit --samples 0` and `make unit-split` at typical.
 
 .. list-table:: Table 4. Cases from the review of the rebuilt bank
    :header-rows: 1
