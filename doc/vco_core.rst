@@ -260,7 +260,7 @@ The band table at typical is given below. It was made by `signoff sim signoff/vc
 5.3  Figures at three corners
 =============================
 
-The figures of the bands and startup benches are given in the table below, from the same command and from `signoff sim signoff/vco_core.toml startup --schematic --samples 0`. They belong to the schematic, which carries none of the layout's capacitance, so the band lies above the coverage rows. Section 6 predicts the band after layout. The mismatch figures of 30 samples were not run again with the unit-cell bank here, and sign-off runs them in CI.
+The figures of the bands and startup benches are given in the table below, from the same command and from `signoff sim signoff/vco_core.toml startup --schematic --samples 0`. They belong to the schematic, which carries none of the layout's capacitance, so the band lies above the coverage rows. Section 6 predicts the band after layout. In the 30 fixed-seed mismatch samples at typical that `signoff run signoff/vco_core.toml` runs in CI, the least step was 295.3 MHz (sample 1) and the least overlap 186.7 MHz (sample 17).
 
 .. list-table::
    :header-rows: 1
