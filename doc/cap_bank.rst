@@ -173,7 +173,7 @@ A 3.8 um band lies between each pair of rows. It holds the bias resistors of the
 4  Checks
 ---------
 
-The figures below come from `make layout` followed by `signoff run signoff/vco_core.toml` and from `make centroid`. The DRC and LVS results of both cells were also seen with the kit's run_drc.py and `signoff extract` while the cells were drawn.
+The figures below come from `make layout` followed by `signoff run signoff/vco_core.toml` and from `make centroid`, in CI on a clean clone. Sign-off runs the kit's deck flat. A first form of both cells was clean in the hierarchical mode of the kit's run_drc.py and failed TV2.c and the Metal2 to Metal5 space rules in the flat run, which the final cells pass.
 
 .. list-table::
    :header-rows: 1
