@@ -146,7 +146,7 @@ The extracted tail_mirror cell delivers 0.4 to 0.7 % more than the schematic in 
 
 The varactor was sized for a small-signal range of about two bank steps. `python3 -m pytest -s tests/test_varactor_range.py` gives 15.66 fF per node at VTUNE = 0 V and 3.88 fF at 1.2 V, with the tank nodes at 0.65 V, a range of 11.78 fF, or 2.02 steps of 5.83 fF. Q at 30 GHz is 33.8 at VTUNE = 0 V and 136.5 at 1.2 V. The same test compares the largest value with the oxide capacitance of the gate area (15.4 fF/um2 from the model's 2.24 nm oxide), which it must match within 35 %.
 
-The large-signal range is smaller. From the band table at typical (Section 5), VTUNE moves the node capacitance by 9.24 fF at code 0 and 10.24 fF at code 15, or 1.6 and 1.8 steps.
+The large-signal range is smaller. From the band table at typical (Section 5), VTUNE moves the node capacitance by 9.84 fF at code 0 and 10.32 fF at code 15, or 1.6 and 1.7 steps of the unit-cell bank's schematic (6.15 fF, from 143.30 fF at code 0 to 235.58 fF at code 15).
 
 The extracted varactor cell gives 16.54 and 5.43 fF per node at typical, a range of 11.11 fF, and Q of 20.3 at VTUNE = 0 V (doc/varactor.rst). Its contacts, vias and wiring add about 6 Ohm in series at the largest capacitance, which lowers Q from 33.8 on the schematic to 20.3.
 
