@@ -178,11 +178,8 @@ def _drive(extraction: Extraction, node: str) -> str:
     # Drive the piece that holds the node's MIM plate, where the tank current enters.
     # Another piece can sit behind a long wire of the rc network (Magic gave one of
     # 285 Ohm down to a bias resistor head), which shifts the phase of the reading.
-    pieces = extraction.nets[node]
-    plates = [net for first, second, _ in extraction.mims for net in (first, second) if base(net) == node]
-    if plates:
-        return plates[0]
-    return next((net for net in pieces if net.lower() == node), pieces[0])
+    # figures() has already refused a node without a MIM.
+    return next(net for first, second, _ in extraction.mims for net in (first, second) if base(net) == node)
 
 
 def device_deck(extraction: Extraction, corner: str) -> str:

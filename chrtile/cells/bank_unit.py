@@ -143,6 +143,18 @@ def _spine_box(kit: Kit, gate_pad_x: float):
     return kit.snap(right - width), right
 
 
+def draw_spine(canvas: Canvas, spine: tuple[float, float], plate, metal1_low: float) -> None:
+    """Metal1 to Metal4 bars and Via1 to Via4 arrays under a plate, Metal1 reaching down to metal1_low."""
+    s = canvas.kit.snap
+    left, right = spine
+    low, high = s(plate[1] + SPINE_INSET), s(plate[3] - SPINE_INSET)
+    canvas.box("Metal1", left, metal1_low, right, high)
+    for metal in ("Metal2", "Metal3", "Metal4"):
+        canvas.box(metal, left, low, right, high)
+    for cut in ("Via1", "Via2", "Via3", "Via4"):
+        cut_array(canvas, cut, left, low, right, high)
+
+
 def _draw_half(canvas: Canvas, sizes: UnitSizes) -> UnitGeometry:
     """The OUTP side: MIM, plate, spine, A stripes, left strap, gate contact and resistor.
 
@@ -197,12 +209,7 @@ def _draw_half(canvas: Canvas, sizes: UnitSizes) -> UnitGeometry:
                          sizes.resistor_length, vertical=False)
 
     # spine cuts up to the plate
-    low, high = s(plate[1] + SPINE_INSET), s(plate[3] - SPINE_INSET)
-    canvas.box("Metal1", spine_left, resistor.first[1], spine_right, high)
-    for metal in ("Metal2", "Metal3", "Metal4"):
-        canvas.box(metal, spine_left, low, spine_right, high)
-    for cut in ("Via1", "Via2", "Via3", "Via4"):
-        cut_array(canvas, cut, spine_left, low, spine_right, high)
+    draw_spine(canvas, (spine_left, spine_right), plate, resistor.first[1])
 
     # two TopVia2 and a TopMetal2 stub on the top plate
     size, space = kit.rule("TV2.a"), kit.rule("TV2.b")

@@ -12,7 +12,7 @@ from chrtile.cells.inverter import draw_inverter
 from chrtile.draw.canvas import Canvas, DrawError, new_layout
 from chrtile.draw.mim import draw_cmim
 from chrtile.draw.ring import Ring, ptap_ring, ptap_strip
-from chrtile.draw.via import cut_array, via_stack
+from chrtile.draw.via import via_stack
 from chrtile.kits import Kit, get_kit
 from chrtile.netlist import SCHEMATICS, SchematicError, logical_lines, read_subcircuit
 from chrtile.place.patterns import binary_grid
@@ -196,13 +196,7 @@ def _dummy_cell(layout, kit: Kit, plan_: BankPlan, geometry: bank_unit.UnitGeome
                s(cut_y + cut / 2 + kit.rule("TV1.d")))
 
     # plate down to Metal1 at the spine, and on to the strip below
-    spine = geometry.spine
-    low, high = s(plate[1] + bank_unit.SPINE_INSET), s(plate[3] - bank_unit.SPINE_INSET)
-    for metal in ("Metal2", "Metal3", "Metal4"):
-        canvas.box(metal, spine[0], low, spine[1], high)
-    for level in ("Via1", "Via2", "Via3", "Via4"):
-        cut_array(canvas, level, spine[0], low, spine[1], high)
-    canvas.box("Metal1", spine[0], s(-reach), spine[1], high)
+    bank_unit.draw_spine(canvas, geometry.spine, plate, s(-reach))
 
     cell = layout.create_cell(DUMMY_CELL)
     cell.insert(kdb.CellInstArray(half.cell_index(), kdb.Trans()))
