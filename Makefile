@@ -5,7 +5,7 @@
 PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup layout signoff centroid pair-op cell-benches unit-split test clean
+.PHONY: setup layout signoff centroid pair-op startup-ratio cell-benches unit-split test clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -e .
@@ -30,6 +30,10 @@ centroid: layout
 
 pair-op: layout
 	signoff sim signoff/vco_core.toml pair_op
+
+startup-ratio: layout
+	signoff sim signoff/vco_core.toml startup_ratio
+	$(PYTHON) -m chrtile.benches.startup_ratio --judge build/signoff/vco_core.sim.startup_ratio/spec/startup_ratio
 
 unit-split: layout
 	signoff extract signoff/vco_core.toml cap_bank_unit

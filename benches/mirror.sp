@@ -1,4 +1,4 @@
-mirror  tail_mirror output current by code at three CT levels
+mirror  tail_mirror output current by code at five CT levels
 * ----------------------------------------------------------------------
 * mirror.sp   tail_mirror output current and reference by code
 * ----------------------------------------------------------------------
@@ -33,9 +33,9 @@ repeat 16
   * A failed dc leaves the const plot current, where the count reads 0.
   setplot const
   let points = 0
-  dc vct 0.6 0.8 0.1
+  dc vct 0.5 0.9 0.1
   let points = length(v(ct))
-  if points <> 3
+  if points <> 5
     echo "Error: no dc sweep of tail_mirror over CT at code $&index"
     quit 1
   end
@@ -45,14 +45,16 @@ repeat 16
   * What the supply gives beyond the output is the reference leg.
   let out_ua  = 1e6 * i(vct)
   let ref_ua  = -1e6 * i(vdd) - out_ua
-  let vdd_v   = v(vdd)[1]
-  let i1_v    = v(i1)[1]
-  let i2_v    = v(i2)[1]
-  let ref7_ua = ref_ua[1]
-  let ct6_ua  = out_ua[0]
-  let ct7_ua  = out_ua[1]
-  let ct8_ua  = out_ua[2]
-  echo "mirror code $&index vdd_v $&vdd_v i1_v $&i1_v i2_v $&i2_v ref_ua $&ref7_ua ct0v6_ua $&ct6_ua ct0v7_ua $&ct7_ua ct0v8_ua $&ct8_ua"
+  let vdd_v   = v(vdd)[2]
+  let i1_v    = v(i1)[2]
+  let i2_v    = v(i2)[2]
+  let ref7_ua = ref_ua[2]
+  let ct5_ua  = out_ua[0]
+  let ct6_ua  = out_ua[1]
+  let ct7_ua  = out_ua[2]
+  let ct8_ua  = out_ua[3]
+  let ct9_ua  = out_ua[4]
+  echo "mirror code $&index vdd_v $&vdd_v i1_v $&i1_v i2_v $&i2_v ref_ua $&ref7_ua ct0v5_ua $&ct5_ua ct0v6_ua $&ct6_ua ct0v7_ua $&ct7_ua ct0v8_ua $&ct8_ua ct0v9_ua $&ct9_ua"
 
   setplot const
   let index = index + 1

@@ -107,38 +107,38 @@ The router's cost on the cell, from `python3 -m chrtile.build tail_mirror`, is g
 3  Output current
 ---------------------
 
-benches/mirror.sp draws 100 uA out of IBIAS, holds CT at 0.6, 0.7 and 0.8 V and steps through the sixteen codes with I1 and I2 from the table. The post script reads each state at the first code that sets it (0, 3, 7 and 11). The currents into CT of the extracted cell, from `signoff sim signoff/vco_core.toml mirror --samples 0`, are given below in uA.
+benches/mirror.sp draws 100 uA out of IBIAS, holds CT at 0.5, 0.6, 0.7, 0.8 and 0.9 V and steps through the sixteen codes with I1 and I2 from the table. The post script reads each state at the first code that sets it (0, 3, 7 and 11). The currents into CT of the extracted cell, from `signoff sim signoff/vco_core.toml mirror`, are given below in uA.
 
 .. list-table::
    :header-rows: 1
 
    * - I1, I2
      - Codes
-     - Typical, CT 0.6 / 0.7 / 0.8 V
+     - Typical, CT 0.5 / 0.6 / 0.7 / 0.8 / 0.9 V
      - Slow
      - Fast
    * - 0, 0
      - 0 to 2
-     - 1194.8 / 1183.9 / 1164.7
-     - 1192.1 / 1181.2 / 1161.9
-     - 1198.1 / 1187.3 / 1168.4
+     - 1202.4 / 1195.8 / 1183.9 / 1164.7 / 1113.6
+     - 1199.7 / 1193.0 / 1181.2 / 1161.9 / 1110.2
+     - 1205.7 / 1199.1 / 1187.3 / 1168.4 / 1118.8
    * - 1, 0
      - 3 to 6
-     - 1495.6 / 1482.0 / 1457.7
-     - 1492.2 / 1478.6 / 1454.1
-     - 1499.8 / 1486.2 / 1462.4
+     - 1505.2 / 1496.9 / 1482.0 / 1457.7 / 1392.9
+     - 1501.8 / 1493.5 / 1478.6 / 1454.1 / 1388.7
+     - 1509.4 / 1501.0 / 1486.2 / 1462.4 / 1399.5
    * - 0, 1
      - 7 to 10
-     - 1896.3 / 1878.9 / 1847.8
-     - 1892.0 / 1874.6 / 1843.3
-     - 1901.6 / 1884.3 / 1853.8
+     - 1908.5 / 1897.9 / 1878.9 / 1847.8 / 1764.4
+     - 1904.2 / 1893.6 / 1874.6 / 1843.3 / 1759.1
+     - 1913.8 / 1903.2 / 1884.3 / 1853.8 / 1772.8
    * - 1, 1
      - 11 to 15
-     - 2197.5 / 2177.2 / 2140.8
-     - 2192.5 / 2172.2 / 2135.7
-     - 2203.6 / 2183.5 / 2147.8
+     - 2211.7 / 2199.4 / 2177.2 / 2140.8 / 2043.1
+     - 2206.6 / 2194.4 / 2172.2 / 2135.7 / 2036.9
+     - 2217.8 / 2205.5 / 2183.5 / 2147.8 / 2052.8
 
-Every code gives the current of its state within 0.1 %, which the post script requires. From 0.6 to 0.8 V the current falls by at most 2.59 % (slow), and at 0.7 V no state lies more than 1.57 % from its width ratio times the measured reference (slow). The schematic gives 1179.1, 1473.9, 1866.9 and 2161.7 uA at 0.7 V and typical, so the extracted cell delivers 0.4 to 0.7 % more.
+Every code gives the current of its state within 0.1 %, which the post script requires. From 0.6 to 0.8 V the current falls by at most 2.68 % (slow), and at 0.7 V no state lies more than 1.57 % from its width ratio times the measured reference (slow). Over the three corners the worst state's error from that ratio is at most 0.81 % at 0.5 V, 0.58 % at 0.6 V, 3.18 % at 0.8 V and 7.48 % at 0.9 V, where the legs leave saturation; the running core's CT stays between 0.51 and 0.69 V (doc/vco_core.rst, Section 5.6). The schematic gives 1179.1, 1473.9, 1866.9 and 2161.7 uA at 0.7 V and typical, so the extracted cell delivers 0.4 to 0.7 % more.
 
 The state currents were compared with the width ratio times the reference, (12 + 3 I1 + 7 I2) x 100 uA, on the schematic at typical (`python3 -m pytest tests/test_mirror_bench.py`). The largest error is 1.74 % against a tolerance of 5 %, and a leg of half or double its width misses by at least 5.4 %.
 

@@ -27,14 +27,15 @@ def limit(row, bound):
     return next(spec for spec in specification["spec"] if spec["name"] == row)[bound]
 
 
-def band_map(low=None, high=None, power=2e-3, volts=1.3):
+def band_map(low=None, high=None, power=2e-3, volts=1.3, ct=None):
     """Sixteen bands, 38 GHz falling 450 MHz a code, 900 MHz of tuning."""
     low = low or [38e9 - code * 450e6 for code in CODES]
     high = high or [f + 900e6 for f in low]
     powers = power if isinstance(power, list) else [power] * 16
     stress = volts if isinstance(volts, list) else [volts] * 16
+    levels = ct or [(0.7, 0.7)] * 16
     return {code: Band(code, low[code], high[code], (25, 25), powers[code], 1.2,
-                       Stress(stress[code], f"xdut.x{code}", "gate-bulk", code)) for code in CODES}
+                       Stress(stress[code], f"xdut.x{code}", "gate-bulk", code), levels[code]) for code in CODES}
 
 
 # ----------------------------------------------------------------------
@@ -113,6 +114,46 @@ def test_greatest_power_and_stress_in_both_orders(code):
     found = figures(band_map(power=power, volts=volts))
     assert found["max_power_mw"] == pytest.approx(3)
     assert found["max_device_v"] == pytest.approx(1.45)
+
+
+@pytest.mark.parametrize("code", [0, 15])
+def test_ct_levels_in_both_orders(code):
+    ct = [(0.75, 0.76)] * 16
+    ct[code] = (0.88, 0.62)
+    found = figures(band_map(ct=ct))
+    assert found["ct_high_v"] == pytest.approx(0.88)
+    assert found["ct_low_v"] == pytest.approx(0.62)
+
+
+def test_ct_level_that_is_missing_or_not_finite():
+    ct = [(0.75, 0.76)] * 16
+    ct[4] = ()
+    with pytest.raises(BandsError, match="code 4 has no CT level"):
+        figures(band_map(ct=ct))
+    ct[4] = (0.75, math.nan)
+    with pytest.raises(BandsError, match="code 4"):
+        figures(band_map(ct=ct))
+
+
+def node_ff(f):
+    # by hand: C = 1 / (w^2 L / 2) with L = 198 pH
+    return 1e15 / ((2 * math.pi * f) ** 2 * 99e-12)
+
+
+def test_range_in_steps_against_hand():
+    # node capacitance 200 fF + 6 fF a code at VTUNE 1.2 V, 13.8 fF more at 0 V: 2.3 steps
+    high = [1 / (2 * math.pi * math.sqrt(99e-12 * (200 + 6 * k) * 1e-15)) for k in CODES]
+    low = [1 / (2 * math.pi * math.sqrt(99e-12 * (213.8 + 6 * k) * 1e-15)) for k in CODES]
+    assert node_ff(high[3]) == pytest.approx(218)
+    found = figures(band_map(low=low, high=high))
+    assert found["vtune_range_steps"] == pytest.approx(2.3, rel=1e-9)
+    # swapped VTUNE ends give a negative range, not the same figure
+    assert post.range_in_steps(high, low) == pytest.approx(-2.3, rel=1e-9)
+
+
+def test_range_in_steps_of_a_map_with_no_fall():
+    low = [38e9] * 16
+    assert math.isinf(post.range_in_steps(low, [f + 900e6 for f in low]))
 
 
 # ----------------------------------------------------------------------
@@ -244,6 +285,9 @@ def test_fake_run_against_hand_figures(run_folder):
     # OUTP peaks at 0.7 + 0.5 V over VSS, across pin1 and pin3 of XD1
     assert found["max_device_v"] == pytest.approx(1.2, abs=2e-3)
     assert "pin1-pin3 of xdut.xd1" in out
+    # CT at 0.7 V + 10 mV a code, held by a source
+    assert found["ct_low_v"] == pytest.approx(0.7, abs=1e-9)
+    assert found["ct_high_v"] == pytest.approx(0.85, abs=1e-9)
 
 
 def broken_copy(run_folder, tmp_path):

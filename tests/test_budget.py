@@ -191,8 +191,16 @@ def test_prediction_of_step_4():
     assert found.bottom_margin == pytest.approx(4.41e-15, abs=0.01e-15)
 
 
+# Step 5: the unit-cell bank with the 15 um pair and the 2.6 um varactor
+STEP_5_TOP    = 35.7996079755e9
+STEP_5_BOTTOM = 29.0050317106e9
+STEP_5 = [Share("cross_pair", 17.2e-15, 17.2e-15), Share("cap_bank", 48.544e-15, 24.175e-15),
+          Share("varactor", 1.553e-15, 0.885e-15), Share("tail_mirror", 0.0, 0.0),
+          Share("tank wiring", 10.0e-15, 10.0e-15)]
+
+
 def test_prediction_of_step_5():
-    found = predict(budget.SCHEMATIC_TOP, budget.SCHEMATIC_BOTTOM, CASES["present"])
+    found = predict(STEP_5_TOP, STEP_5_BOTTOM, STEP_5)
     assert found.f_top == pytest.approx(30.396e9, rel=1e-4)
     assert found.f_bottom == pytest.approx(26.794e9, rel=1e-4)
     assert found.c_bottom / found.c_top == pytest.approx(1.287, abs=0.001)
@@ -200,9 +208,26 @@ def test_prediction_of_step_5():
     assert found.bottom_margin == pytest.approx(34.65e-15, abs=0.01e-15)
 
 
+def test_prediction_of_step_6_against_hand_sums():
+    # By hand, per node: the schematic's top of 35.608 GHz is 1 / ((2 pi 35.608 GHz)^2 99 pH)
+    # = 201.794 fF, plus 15.799 + 48.544 + 1.347 + 10 = 75.690 fF of shares, 277.484 fF;
+    # 33.9 GHz holds 222.641 fF, so the top misses by 54.843 fF. The bottom of 28.699 GHz is
+    # 310.650 fF, plus 15.799 + 24.175 + 0.382 + 10 = 50.356 fF, 361.006 fF, which lies
+    # 39.265 fF past the 321.741 fF of 28.2 GHz.
+    found = predict(budget.SCHEMATIC_TOP, budget.SCHEMATIC_BOTTOM, CASES["present"])
+    assert found.c_top == pytest.approx(277.484e-15, abs=0.002e-15)
+    assert found.c_bottom == pytest.approx(361.006e-15, abs=0.002e-15)
+    assert found.top_margin == pytest.approx(-54.843e-15, abs=0.002e-15)
+    assert found.bottom_margin == pytest.approx(39.265e-15, abs=0.002e-15)
+    assert found.f_top == pytest.approx(30.366e9, rel=1e-4)
+    assert found.f_bottom == pytest.approx(26.622e9, rel=1e-4)
+    assert available_ratio(found) == pytest.approx(1.301, abs=0.001)
+
+
 @pytest.mark.xfail(strict=True, reason="miss: the extracted unit-cell bank switches 1.354 times its off "
-                   "capacitance (unit ratio 1.366), so the present shares give a ratio of 1.287 and the "
-                   "targets 1.328, against 1.445 for the design ends (doc/vco_core.rst, Section 6)")
+                   "capacitance (unit ratio 1.366), so the present shares of step 6 give a ratio of 1.301 "
+                   "and a pair of 42 fF would give 1.331, against 1.445 for the design ends; bank and "
+                   "varactor alone with no fixed capacitance reach 1.421 (doc/vco_core.rst, Section 6)")
 def test_predicted_band_keeps_both_design_ends():
     found = predict(budget.SCHEMATIC_TOP, budget.SCHEMATIC_BOTTOM, CASES["present"])
     assert found.top_margin >= 0 and found.bottom_margin >= 0

@@ -2,6 +2,7 @@
 # test_cross_pair.py   cross_pair layout from its schematic
 # ----------------------------------------------------------------------
 
+import re
 from pathlib import Path
 
 import klayout.db as kdb
@@ -17,10 +18,12 @@ from chrtile.place.patterns import PatternError
 
 def _schematic(tmp_path: Path, width: str, fingers: int, second_width: str = None) -> Path:
     text = (SCHEMATICS / "cross_pair.spice").read_text()
-    text = text.replace("XM1 OUTP OUTN VSS VSS sg13_lv_nmos w=15u l=0.13u ng=8",
-                        f"XM1 OUTP OUTN VSS VSS sg13_lv_nmos w={width} l=0.13u ng={fingers}")
-    text = text.replace("XM2 OUTN OUTP VSS VSS sg13_lv_nmos w=15u l=0.13u ng=8",
-                        f"XM2 OUTN OUTP VSS VSS sg13_lv_nmos w={second_width or width} l=0.13u ng={fingers}")
+    text, count = re.subn(r"XM1 OUTP OUTN VSS VSS sg13_lv_nmos w=\S+ l=0.13u ng=8",
+                          f"XM1 OUTP OUTN VSS VSS sg13_lv_nmos w={width} l=0.13u ng={fingers}", text)
+    assert count == 1
+    text, count = re.subn(r"XM2 OUTN OUTP VSS VSS sg13_lv_nmos w=\S+ l=0.13u ng=8",
+                          f"XM2 OUTN OUTP VSS VSS sg13_lv_nmos w={second_width or width} l=0.13u ng={fingers}", text)
+    assert count == 1
     path = tmp_path / "cross_pair.spice"
     path.write_text(text)
     return path

@@ -106,6 +106,20 @@ def test_figures_against_second_simulation(typical, tmp_path):
     assert 0 < typical["ratio_error_pct"] < 5
 
 
+def test_ratio_error_at_the_outer_levels_against_second_simulation(typical, tmp_path):
+    # the bench's figure at CT 0.5 and 0.9 V against a separate sweep of the schematic
+    errors = {"0v5": [], "0v9": []}
+    for i1, i2 in STATES:
+        second = currents(tmp_path, "typical", i1, i2, levels=(0.5, 0.9))
+        for level, value in zip(errors, second):
+            assert typical[f"i_s{i1}{i2}_ct{level}_ua"] == pytest.approx(value * 1e6, rel=1e-4)
+            errors[level].append(abs(value / hand_current(i1, i2) - 1))
+    for level, found in errors.items():
+        assert typical[f"ratio_error_ct{level}_pct"] == pytest.approx(100 * max(found), rel=1e-3)
+    # the legs leave saturation as CT rises, so the error grows from 0.5 V to 0.9 V
+    assert typical["ratio_error_ct0v9_pct"] > typical["ratio_error_ct0v5_pct"]
+
+
 def test_missing_cell_fails(tmp_path):
     code, log = run_deck(tmp_path, "")
     assert code != 0
@@ -132,7 +146,7 @@ def test_worst_state_both_orders(case, worst, compliance, ratio_error):
     # states are taken from codes 3 and 7, the first that the table gives them
     i1, i2 = worst
     assert found[f"i_s{i1}{i2}_ct0v7_ua"] == found[f"i_code{3 if worst == (1, 0) else 7}_ua"]
-    assert len([name for name in found if name.startswith("i_s")]) == 12
+    assert len([name for name in found if name.startswith("i_s")]) == 20
     assert len([name for name in found if name.startswith("i_code")]) == 16
 
 

@@ -32,9 +32,16 @@ def units():
     return share["XM0"], share["XM1"], share["XM2"]
 
 
-def currents(folder, corner, i1, i2):
+SWEEP     = (0.5, 0.6, 0.7, 0.8, 0.9)     # the CT points of benches/mirror.sp
+
+
+def currents(folder, corner, i1, i2, levels=LEVELS):
+    """Output currents (A) at the CT levels, from one dc sweep over the bench's points."""
     mos, res, cap = CORNERS[corner]
     m = models()
+    picks = "\n".join(f"let i_{volts:.1f}_ua = out_ua[{SWEEP.index(volts)}]".replace(".", "v", 1)
+                      for volts in levels)
+    names = [f"i_{volts:.1f}".replace(".", "v") + "_ua" for volts in levels]
     deck = f"""* tail mirror
 .lib {m / 'cornerMOSlv.lib'} {mos}
 .lib {m / 'cornerRES.lib'} {res}
@@ -48,16 +55,13 @@ vi1   i1 0 dc {1.2 * i1}
 vi2   i2 0 dc {1.2 * i2}
 vct   ct 0 dc 0.7
 .control
-dc vct 0.6 0.8 0.1
+dc vct {SWEEP[0]} {SWEEP[-1]} 0.1
 let out_ua = 1e6 * i(vct)
-let i_0v6_ua = out_ua[0]
-let i_0v7_ua = out_ua[1]
-let i_0v8_ua = out_ua[2]
-print i_0v6_ua i_0v7_ua i_0v8_ua
+{picks}
+print {" ".join(names)}
 .endc
 .end
 """
-    names = [f"i_{level:.1f}".replace(".", "v") + "_ua" for level in LEVELS]
     found = simulate(folder, deck, *names)
     return [found[name] * 1e-6 for name in names]
 

@@ -11,7 +11,7 @@ from chrtile.cells import varactor
 from chrtile.checks.gds import labels
 from chrtile.draw.canvas import DrawError
 from chrtile.kits import get_kit
-from chrtile.netlist import SchematicError
+from chrtile.netlist import SchematicError, read_subcircuit
 
 KIT   = get_kit("sg13g2")
 CASES = Path(__file__).resolve().parent / "cases"
@@ -58,7 +58,10 @@ def test_devices_are_mirror_images(placed):
 
 
 def test_gate_area_follows_the_schematic(placed):
-    assert _gate_area(placed) == pytest.approx(2 * 2.6 * 0.5, rel=1e-6)
+    _, devices = read_subcircuit("varactor")
+    area = sum(devices[name].width * devices[name].length for name in ("XVP", "XVN"))
+    assert area == pytest.approx(2 * 3.7 * 0.5, rel=1e-6)
+    assert _gate_area(placed) == pytest.approx(area, rel=1e-6)
 
 
 def test_four_fingers_are_drawn():

@@ -23,6 +23,7 @@ INSTANCE   = "xdut"
 CELL       = "vco_core"
 SETTLE     = 0.75e-9
 MIN_CYCLES = 20
+INDUCTANCE = 198e-12    # tank inductance between OUTP and OUTN, models/tank_inductor.spice
 SAME_DRAW  = 1e-4       # V, IBIAS spread over the codes of one run; ngspice gives 5 uV
 
 # Lines that start with the tag must match LINE in full.
@@ -64,6 +65,7 @@ class Band:
     power_w:      float
     amplitude_v:  float
     stress:       Stress
+    ct_v:         tuple    # mean CT level in each window, V
 
 
 # ----------------------------------------------------------------------
@@ -214,7 +216,7 @@ def read_code(path, code, half, device_list):
 
     differential = wave("outp") - wave("outn")
     windows = ((SETTLE, half), (half + SETTLE, time[-1]))
-    frequencies, cycles, power, amplitude, spans = [], [], [], 0.0, []
+    frequencies, cycles, power, amplitude, spans, levels = [], [], [], 0.0, [], []
     for start, stop in windows:
         found, count, crossings = frequency(time, differential, start, stop)
         if count < MIN_CYCLES:
@@ -224,6 +226,7 @@ def read_code(path, code, half, device_list):
         cycles.append(count)
         spans.append((crossings[0], crossings[-1]))
         power.append(-mean_over(time, wave("vdd") * supply, crossings[0], crossings[-1]))
+        levels.append(mean_over(time, wave("ct"), crossings[0], crossings[-1]))
         inside = (time >= crossings[0]) & (time <= crossings[-1])
         amplitude = max(amplitude, float(np.max(np.abs(differential[inside]))))
 
@@ -240,7 +243,8 @@ def read_code(path, code, half, device_list):
             if worst is None or volts > worst.volts:
                 worst = Stress(volts, name, f"{label_a}-{label_b}", code)
 
-    return Band(code, frequencies[0], frequencies[1], tuple(cycles), max(power), amplitude, worst)
+    return Band(code, frequencies[0], frequencies[1], tuple(cycles), max(power), amplitude, worst,
+                tuple(levels))
 
 
 # ----------------------------------------------------------------------
@@ -311,7 +315,9 @@ def figures(bands):
         raise BandsError(f"no band for code {', '.join(map(str, missing))}")
     for code in CODES:
         band = bands[code]
-        for value in (band.f_low_hz, band.f_high_hz, band.power_w, band.stress.volts):
+        if not band.ct_v:
+            raise BandsError(f"code {code} has no CT level")
+        for value in (band.f_low_hz, band.f_high_hz, band.power_w, band.stress.volts, *band.ct_v):
             if not math.isfinite(value):
                 raise BandsError(f"code {code} has a figure that is not finite")
         if not band.f_low_hz > 0 or not band.f_high_hz > 0:
@@ -335,6 +341,9 @@ def figures(bands):
         "greatest_overlap_ratio": max(ratios),
         "max_power_mw":           max(bands[code].power_w for code in CODES) * 1e3,
         "max_device_v":           max(bands[code].stress.volts for code in CODES),
+        "ct_low_v":               min(min(bands[code].ct_v) for code in CODES),
+        "ct_high_v":              max(max(bands[code].ct_v) for code in CODES),
+        "vtune_range_steps":      range_in_steps(low, high),
     }
     for code in CODES:
         found[f"f_code_{code}_vtune_0_ghz"]   = low[code] / 1e9
@@ -342,6 +351,21 @@ def figures(bands):
     for code in CODES:
         found[f"amp_code_{code}_mv"] = bands[code].amplitude_v * 1e3
     return found
+
+
+def range_in_steps(low, high, inductance=INDUCTANCE):
+    """VTUNE's mean range of node capacitance over the codes, in mean bank steps.
+
+    Each frequency is turned into the node capacitance that resonates half the
+    inductance; a step is the change from code 0 to code 15 at either VTUNE end,
+    over 15. A map with no fall from code 0 to code 15 gives infinity."""
+    def node(f):
+        return 2 / ((2 * math.pi * f) ** 2 * inductance)
+    step = (node(low[-1]) - node(low[0]) + node(high[-1]) - node(high[0])) / (2 * (len(low) - 1))
+    spans = [node(f_low) - node(f_high) for f_low, f_high in zip(low, high)]
+    if not step > 0:
+        return math.inf
+    return sum(spans) / len(spans) / step
 
 
 def worst_stress(bands):
@@ -381,11 +405,13 @@ def main(argv=None):
         print(f"bands: {error}", file=sys.stderr)
         return 1
 
-    print("bands table: code, f at VTUNE 0 V and 1.2 V (GHz), cycles, power (mW), amplitude (mV)")
+    print("bands table: code, f at VTUNE 0 V and 1.2 V (GHz), cycles, power (mW), amplitude (mV), "
+          "CT level at VTUNE 0 V and 1.2 V (V)")
     for code in range(16):
         band = bands[code]
         print(f"bands row {code:2d}  {band.f_low_hz / 1e9:9.4f}  {band.f_high_hz / 1e9:9.4f}  "
-              f"{band.cycles[0]:3d} {band.cycles[1]:3d}  {band.power_w * 1e3:7.3f}  {band.amplitude_v * 1e3:7.1f}")
+              f"{band.cycles[0]:3d} {band.cycles[1]:3d}  {band.power_w * 1e3:7.3f}  {band.amplitude_v * 1e3:7.1f}  "
+              f"{band.ct_v[0]:6.4f} {band.ct_v[-1]:6.4f}")
     print(f"bands stress: {worst_stress(bands)}")
     for name, value in found.items():
         print(f"{name} = {_number(value)}")

@@ -14,8 +14,9 @@ from chrtile.netlist import SCHEMATICS, SchematicError, read_subcircuit
 
 CODES     = range(16)
 STATES    = ((0, 0), (1, 0), (0, 1), (1, 1))
-LEVELS    = {"0v6": 0.6, "0v7": 0.7, "0v8": 0.8}   # CT in V
-NOMINAL   = 1            # CT at 0.7 V
+LEVELS    = {"0v5": 0.5, "0v6": 0.6, "0v7": 0.7, "0v8": 0.8, "0v9": 0.9}   # CT in V
+NOMINAL   = 2            # CT at 0.7 V
+SPAN      = (1, 3)       # compliance from CT at 0.6 V to 0.8 V
 SAME      = 1e-3         # largest relative step of a code's current from its state's
 SCHEMATIC = SCHEMATICS / "tail_mirror.spice"
 
@@ -25,7 +26,8 @@ DIODE, FIXED, LEG1, LEG2 = "XMD", "XM0", "XM1", "XM2"
 # Lines that start with the tag must match LINE in full.
 TAG  = re.compile(r"^\s*mirror\s+code\b")
 LINE = re.compile(r"^\s*mirror\s+code\s+(\S+)\s+vdd_v\s+(\S+)\s+i1_v\s+(\S+)\s+i2_v\s+(\S+)"
-                  r"\s+ref_ua\s+(\S+)\s+ct0v6_ua\s+(\S+)\s+ct0v7_ua\s+(\S+)\s+ct0v8_ua\s+(\S+)\s*$")
+                  r"\s+ref_ua\s+(\S+)\s+ct0v5_ua\s+(\S+)\s+ct0v6_ua\s+(\S+)\s+ct0v7_ua\s+(\S+)"
+                  r"\s+ct0v8_ua\s+(\S+)\s+ct0v9_ua\s+(\S+)\s*$")
 
 
 class MirrorLogError(ValueError):
@@ -39,7 +41,7 @@ class Row:
     i1_v:   float
     i2_v:   float
     ref_ua: float
-    out_ua: tuple     # into CT at 0.6, 0.7 and 0.8 V
+    out_ua: tuple     # into CT at 0.5, 0.6, 0.7, 0.8 and 0.9 V
 
 
 # ----------------------------------------------------------------------
@@ -133,14 +135,18 @@ def figures(rows: dict[int, Row], table: dict[int, tuple[int, int]],
         found[f"i_code{code}_ua"] = rows[code].out_ua[NOMINAL]
 
     fixed, leg1, leg2 = legs
-    compliance, ratio_error = [], []
+    compliance, ratio_error = [], {level: [] for level in LEVELS}
     for i1, i2 in STATES:
         row = rows[codes[i1, i2]]
-        compliance.append(abs(row.out_ua[-1] / row.out_ua[0] - 1))
+        compliance.append(abs(row.out_ua[SPAN[1]] / row.out_ua[SPAN[0]] - 1))
         ratio = fixed + i1 * leg1 + i2 * leg2
-        ratio_error.append(abs(row.out_ua[NOMINAL] / (ratio * row.ref_ua) - 1))
+        for index, level in enumerate(LEVELS):
+            ratio_error[level].append(abs(row.out_ua[index] / (ratio * row.ref_ua) - 1))
     found["compliance_pct"]  = 100 * max(compliance)
-    found["ratio_error_pct"] = 100 * max(ratio_error)
+    found["ratio_error_pct"] = 100 * max(ratio_error[list(LEVELS)[NOMINAL]])
+    # the worst state at each CT level, for the levels that the core reaches
+    for level in LEVELS:
+        found[f"ratio_error_ct{level}_pct"] = 100 * max(ratio_error[level])
     return found
 
 

@@ -28,11 +28,12 @@ DUMMY_CELL = f"{CELL}_dummy"
 # ----------------------------------------------------------------------
 
 TRACK_WIDTH = 0.62               # Metal2 tracks, two Via1 rows high
+TRACK_GAP = 0.80                  # OUTP track to OUTN track in one channel, for their coupling
 VIA_ROWS = 2                      # cuts on every tank connection, to halve their resistance
-GATE_TRACKS = (0.855, 1.775)      # middle channel, measured from the lower row
-GATE_CHANNEL = 2.63               # Activ to Activ between the two rows
-DRAIN_TRACKS = (0.86, 1.78)       # outer channels, measured away from the row
-SOURCE_REACH = 2.50               # outer Activ edge to the guard ring's inner edge
+GATE_TRACKS = (0.855, 0.855 + TRACK_WIDTH + TRACK_GAP)   # middle channel, from the lower row
+GATE_CHANNEL = GATE_TRACKS[1] + 0.855                    # Activ to Activ between the two rows
+DRAIN_TRACKS = (0.86, 0.86 + TRACK_WIDTH + TRACK_GAP)    # outer channels, away from the row
+SOURCE_REACH = DRAIN_TRACKS[1] + 0.72                    # outer Activ edge to the ring's inner edge
 STRAP_WIDTH = 0.80                # Metal3 straps that join the tank nets
 STRAP_GAP = 1.20                  # row end to strap centre
 RING_GAP = 0.80                   # strap edge to the ring's inner box

@@ -144,25 +144,29 @@ def centring(prediction, ends=PREDICTION_ENDS):
 # Cases
 # ----------------------------------------------------------------------
 
-# Schematic-level band ends at typical, with the unit-cell bank, from `signoff sim
-# signoff/vco_core.toml bands --schematic --samples 0`
-SCHEMATIC_TOP    = 35.7996079755e9
-SCHEMATIC_BOTTOM = 29.0050317106e9
+# Schematic-level band ends at typical with the pair of 15.2 um and the varactor of 3.7 um,
+# code 0 at VTUNE 1.2 V and code 15 at VTUNE 0 V, from `signoff run signoff/vco_core.toml`
+# (bands at typical, schematic)
+SCHEMATIC_TOP    = 35.6080664193e9
+SCHEMATIC_BOTTOM = 28.699009087e9
 
-# Shares per node against those ends. The bank's share is its extraction against its
-# schematic (bank bench, typical: 191.85 against 143.30 fF at code 0, and 259.76 against
-# 235.58 fF at code 15). The targets (chrtile architecture, Section 2.4) enter less what
-# the schematic already holds: a pair of 46.5 fF and a varactor of 3.88 fF at the top
-# and 15.66 fF at the bottom.
+# Shares per node against those ends, each a cell's extraction against its schematic at
+# typical: the pair's pair_op bench (62.898 against 47.099 fF), the bank's bank bench
+# (191.85 against 143.30 fF at code 0, 259.76 against 235.58 fF at code 15) and the
+# varactor's bench (6.837 against 5.491 fF at VTUNE 1.2 V, 22.615 against 22.233 fF at
+# 0 V). The mirror sits on CT, which the differential mode does not see, and the tank
+# wiring between the cells is an allowance until the core is laid out. "targets" puts the
+# pair at the 42 fF of chrtile architecture, Section 2.4, which the start-up rule does not
+# allow, and the tank wiring at 6 fF.
 CASES = {
-    "present": [Share("cross_pair",   17.2e-15,   17.2e-15),
+    "present": [Share("cross_pair",   15.799e-15, 15.799e-15),
                 Share("cap_bank",     48.544e-15, 24.175e-15),
-                Share("varactor",     1.553e-15,  0.885e-15),
+                Share("varactor",     1.3466e-15, 0.382e-15),
                 Share("tail_mirror",  0.0,        0.0),
                 Share("tank wiring",  10.0e-15,   10.0e-15)],
-    "targets": [Share("cross_pair",   -4.5e-15,   -4.5e-15),
+    "targets": [Share("cross_pair",   -5.099e-15, -5.099e-15),
                 Share("cap_bank",     48.544e-15, 24.175e-15),
-                Share("varactor",     3.12e-15,   5.84e-15),
+                Share("varactor",     1.3466e-15, 0.382e-15),
                 Share("tail_mirror",  0.0,        0.0),
                 Share("tank wiring",  6.0e-15,    6.0e-15)],
 }

@@ -6,7 +6,7 @@ bands_fake  sine tank nodes in place of vco_core, one waveform file a code
 * Code k runs at 38 GHz - k 0.45 GHz with VTUNE at 0 V and 0.9 GHz more at
 * 1.2 V, so every step and every overlap is 450 MHz. The supply feeds
 * 600 ohm, 2.4 mW. OUTP peaks 1.2 V above VSS and OUTN 1.1 V, so the worst
-* pair of XD1 is its pin1 and pin3.
+* pair of XD1 is its pin1 and pin3. CT sits at 0.7 V + 10 mV a code.
 
 .include cells.spice
 .include legs.spice
@@ -27,7 +27,7 @@ r a b 1meg
 xdut  outp outn ct vtune b0 b1 b2 b3 i1 i2 ibias vdd 0 vco_core
 bp    outp 0  v = 0.7 + 0.5 * sin(2 * pi * (flow * min(time, thalf) + fhigh * max(time - thalf, 0)))
 bn    outn 0  v = 0.6 - 0.5 * sin(2 * pi * (flow * min(time, thalf) + fhigh * max(time - thalf, 0)))
-vct   ct   0  dc 0.7
+vct   ct   0  dc {0.7 + 0.01 * code}
 vtune vtune 0 dc 0
 vdd   vdd  0  dc {vdd}
 rload vdd  0  600

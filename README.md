@@ -6,10 +6,10 @@ The cells signed off so far are listed below.
 
 | Cell | Kit | Contents |
 |---|---|---|
-| cross_pair | SG13G2 | two sg13_lv_nmos of 15 um (8 fingers of 1.875 um, L = 0.13 um) cross-coupled in a cross-quad, end dummies, closed ptap guard ring (doc/cross_pair.rst) |
+| cross_pair | SG13G2 | two sg13_lv_nmos of 15.2 um (8 fingers of 1.9 um, L = 0.13 um) cross-coupled in a cross-quad, end dummies, closed ptap guard ring; the least width that meets the start-up rule (doc/cross_pair.rst) |
 | cap_bank_unit | SG13G2 | differential unit cell of the bank: two 2.25 by 4.5 um cap_cmim, a point-symmetric sg13_lv_nmos switch slice of 44.8 um (7 fingers) between them with via spines to the plates, two rppd bias resistors, TopVia2 stubs (doc/cap_bank.rst) |
 | cap_bank | SG13G2 | four-bit switched bank of 15 cap_bank_unit cells in a 3 by 5 common-centroid grid with a ring of dummy cells, bias lines in the bands between rows, bit inverters, TopMetal2 buses, in a ptap guard ring (doc/cap_bank.rst) |
-| varactor | SG13G2 | two inversion-mode sg13_lv_nmos varactors of 2.6 um at L = 0.5 um, mirrored about the cell's axis in a ptap guard ring, routed by the router (doc/varactor.rst) |
+| varactor | SG13G2 | two inversion-mode sg13_lv_nmos varactors of 3.7 um at L = 0.5 um, mirrored about the cell's axis in a ptap guard ring, routed by the router (doc/varactor.rst) |
 | tail_mirror | SG13G2 | PMOS mirror of 1 + 12 + 3 + 7 units of 16 um at L = 1 um in a 3 by 9 common-centroid grid with dummies, switched legs, ntap ring, CT bus, routed by the router (doc/tail_mirror.rst) |
 
 The varactor and the tail mirror are wired by chrtile's own grid router (chrtile/route, doc/router.rst). The core itself has a schematic but no layout yet. schematics/vco_core.spice joins cross_pair, cap_bank, the MOS varactor (schematics/varactor.spice) and the PMOS tail mirror with two switched legs (schematics/tail_mirror.spice), and its benches run at schematic level with the lumped tank inductor of models/tank_inductor.spice (doc/vco_core.rst).
@@ -25,7 +25,7 @@ The machine needs the IHP SG13G2 kit under $PDK_ROOT, KLayout, Magic, Netgen, ng
 
 `make signoff` writes build/gds/CELL.gds for every cell and runs `signoff run` on every configuration in signoff/. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-`make layout` alone writes the layouts, and `python3 -m chrtile.build cross_pair` writes one cell. For a routed cell it also prints each net's wire length and via count and the router's pass count. `make pair-op` prints the operating point of the extracted pair at the three corners, `make cell-benches` prints the mirror currents and the varactor's capacitance and Q of the extracted cells, and `make centroid` runs the centroid check on every matched array. `make unit-split` prints the Cp split of the extracted bank unit at the three corners, and `signoff sim signoff/vco_core.toml bank_unit` prints its on and off capacitance, unit ratio and Q. `signoff sim signoff/vco_core.toml bands --schematic --samples 0` prints the band table of the core's schematic at the three corners, and the same with startup prints its start-up amplitudes.
+`make layout` alone writes the layouts, and `python3 -m chrtile.build cross_pair` writes one cell. For a routed cell it also prints each net's wire length and via count and the router's pass count. `make pair-op` prints the operating point of the extracted pair at the three corners, `make startup-ratio` prints the pair's negative conductance against the band 15 tank loss of the extracted cells at the three corners and fails if the least startup_ratio is under 1.5, `make cell-benches` prints the mirror currents and the varactor's capacitance and Q of the extracted cells, and `make centroid` runs the centroid check on every matched array. `make unit-split` prints the Cp split of the extracted bank unit at the three corners, and `signoff sim signoff/vco_core.toml bank_unit` prints its on and off capacitance, unit ratio and Q. `signoff sim signoff/vco_core.toml bands --schematic --samples 0` prints the band table of the core's schematic at the three corners, and the same with startup prints its start-up amplitudes.
 
 The state of the mirror's switched legs I1 and I2 for each bank code is set in benches/legs.spice, which sign-off adds to every bench. It is the only permitted setting.
 
@@ -42,6 +42,7 @@ The project's own checks read the drawn GDS. They are listed below.
 | common centroid, every group within 5 nm of the array centre | `python3 -m chrtile.checks.centroid GDS --top CELL --group NAME=UNITCELL ...` (`make centroid` for cross_pair, tail_mirror and cap_bank, the last on MIM) |
 | drawn sg13_lv_nmos against the kit's SG13_dev PCell | `python3 -m chrtile.checks.peer` |
 | every declared guard ring closed on Activ and Metal1 | `python3 -m pytest tests/test_rings.py` |
+| start-up rule of the pair, startup_ratio at least 1.5 at every corner | `python3 -m chrtile.benches.startup_ratio --judge FOLDER` after `signoff sim signoff/vco_core.toml startup_ratio` (`make startup-ratio`) |
 | spacing of every route to every other net, by the kit's space and wide-line rules | inside the router, on every routed cell |
 
 ## 4. Layout of the repository
