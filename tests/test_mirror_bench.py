@@ -142,6 +142,8 @@ def test_worst_state_both_orders(case, worst, compliance, ratio_error):
     found = post_figures(CASES / f"mirror_{case}.log")
     assert found["compliance_pct"] == pytest.approx(compliance, rel=1e-9)
     assert found["ratio_error_pct"] == pytest.approx(ratio_error, rel=1e-9)
+    # the nominal figure is the worst state's at CT 0.7 V
+    assert found["ratio_error_ct0v7_pct"] == found["ratio_error_pct"]
 
     # states are taken from codes 3 and 7, the first that the table gives them
     i1, i2 = worst
