@@ -141,7 +141,7 @@ The extraction of cap_bank found the case in Table 3. Its figures come from `sig
      - The extracted bank holds 168.1 fF per node with every bit off, against 108 fF in the budget, and switches 61.5 fF against 87.5 fF. With the other shares of the budget (varactor 6 fF, extracted pair 63.7 fF, mirror 10 fF, inductor 10 fF, wiring 20 fF) the top of the band holds 277.8 fF per node, which puts the highest frequency near 30.4 GHz, below the specification's bands_high limit of 33.62 GHz. The excess lies in the SP to SN coupling of the switch stripes (4.8 fF a unit, counted twice), in the lanes from the grids to the switches (about 4.4 fF a unit to VSS) and in 16.9 fF from each tank node to VSS.
      - high
      - None in this step, because every change found so far trades the 1.7 % margin of bank_q at the slow corner. The budget must be rebuilt before the core is laid out. The candidates are shorter lanes with the switches nearer their units, fewer metals on the lanes, and more space between the switch stripes.
-     - Open. Step 3 rebuilt the budget from extracted shares (doc/vco_core.rst, Section 6). The predicted band after layout is 28.00 to 31.74 GHz at typical, with a capacitance ratio of 1.284 against the 1.445 that the design ends need. The extracted bank switches 1.37 times its off capacitance, against 1.80 on the schematic, and it must reach about 1.64 (at most 135.8 fF off and at least 223.2 fF on per node). Even with no fixed capacitance, 1.37 and a varactor of two steps give only 1.41, so no trim and no inductance recovers the ratio. Fifteen layout variants of the bank, tried on a scratch copy and not kept, reached at most 1.434, and 1.417 while bank_q still held at the slow corner, and the extracted netlist with every wiring capacitance deleted stops at 1.659. The bank's schematic must change (doc/vco_core.rst, Section 6), which moves the frequency plan. Attempt 1 is that lane bank with its fifteen variants (best 1.417 with bank_q met). Attempt 2 (step 5) rebuilt the bank from differential unit cells with no lanes, each signed off on its own as cap_bank_unit (doc/cap_bank.rst, Section 2). Three slice drawings were extracted with a 36.4 um switch. A 3.2 um MIM with one TopVia2 gave a unit ratio of 1.453 but Q of 24.1 at the slow corner, because the TopVia2 and the via stacks added about 8 Ohm. A 2.4 um by 4.2 um MIM with two TopVia2 and four columns of cuts on each spine gave 1.433 with Q of 29.0 at slow, and moving the contacts 0.05 um further from the gate cut the SP to SN coupling from 4.12 to 3.40 fF but gave only 1.435. The last drawing holds bank_q with 3.5 % of margin at the slow corner at a switch of 44.8 um, where the unit ratio is 1.366 at typical (`signoff sim signoff/vco_core.toml bank_unit --samples 0`). Of its Cp of 41.1 fF, 28.9 fF is the switch and resistor, 4.1 fF is wiring to AC ground and 4.05 fF is wiring to SN, counted twice. The bank of these cells gives 191.85 fF off and 259.76 fF at code 15 per node at typical (c_ratio 1.354), with bank_q of 34.92, 31.04 and 38.65 at typical, slow and fast. The ratio lies below 1.48, so bands_low and bands_high cannot both be met at typical, and no unit MIM size or trim changes that. The slice's coupling is no longer the limit. The switch's own capacitance is, with the width that bank_q needs once the TopVia2 and via stacks add about 3.6 Ohm to the switch's 14 Ohm at slow. Attempt 3 (step 6) rebalanced the pair and the varactor. The start-up rule of chrtile architecture, Section 2.4, was written as a bench (benches/startup_ratio.sp): the extracted pair's negative conductance per node at 30 GHz at the code 15 current against the band 15 tank loss of the lumped inductor, the extracted bank and the extracted varactor. Schematic first it would allow 13 um, but the extracted pair at slow needed 14.4 um with the 2.6 um varactor and 15.2 um once the varactor was resized to 3.7 um for 2.3 steps of large-signal range (startup_ratio 1.509 at slow; 1.4999 at 15.0 um), because the extracted bank puts band 15 near 26 GHz, where the tank loses 3.84 mS per node at slow against the plan's 3.4 mS. Wider space between the pair's OUTP and OUTN tracks cut its wiring per node from 15.15 to 13.72 fF, and the pair holds 62.90 fF per node after extraction at typical, against the 42 fF target. The best prediction is 26.62 to 30.37 GHz, a ratio of 1.301 (`python3 -m chrtile.sizing.budget`, case present), with the top 54.84 fF per node short of 33.9 GHz; a pair of 42 fF would give 1.331, and the bank and varactor alone with no fixed capacitance 1.421. What limits it is the bank's switched ratio (c_ratio 1.354, unit ratio 1.366), which the pair and varactor cannot make up. After three attempts the band cannot be centred, so bands_low and bands_high stay pending with their best figures (doc/vco_core.rst, Section 6). Held by vco_core:spec:bands_high and the band rows.
+     - Open. Step 3 rebuilt the budget from extracted shares (doc/vco_core.rst, Section 6). The predicted band after layout is 28.00 to 31.74 GHz at typical, with a capacitance ratio of 1.284 against the 1.445 that the design ends need. The extracted bank switches 1.37 times its off capacitance, against 1.80 on the schematic, and it must reach about 1.64 (at most 135.8 fF off and at least 223.2 fF on per node). Even with no fixed capacitance, 1.37 and a varactor of two steps give only 1.41, so no trim and no inductance recovers the ratio. Fifteen layout variants of the bank, tried on a scratch copy and not kept, reached at most 1.434, and 1.417 while bank_q still held at the slow corner, and the extracted netlist with every wiring capacitance deleted stops at 1.659. The bank's schematic must change (doc/vco_core.rst, Section 6), which moves the frequency plan. Attempt 1 is that lane bank with its fifteen variants (best 1.417 with bank_q met). Attempt 2 (step 5) rebuilt the bank from differential unit cells with no lanes, each signed off on its own as cap_bank_unit (doc/cap_bank.rst, Section 2). Three slice drawings were extracted with a 36.4 um switch. A 3.2 um MIM with one TopVia2 gave a unit ratio of 1.453 but Q of 24.1 at the slow corner, because the TopVia2 and the via stacks added about 8 Ohm. A 2.4 um by 4.2 um MIM with two TopVia2 and four columns of cuts on each spine gave 1.433 with Q of 29.0 at slow, and moving the contacts 0.05 um further from the gate cut the SP to SN coupling from 4.12 to 3.40 fF but gave only 1.435. The last drawing holds bank_q with 3.5 % of margin at the slow corner at a switch of 44.8 um, where the unit ratio is 1.366 at typical (`signoff sim signoff/vco_core.toml bank_unit --samples 0`). Of its Cp of 41.1 fF, 28.9 fF is the switch and resistor, 4.1 fF is wiring to AC ground and 4.05 fF is wiring to SN, counted twice. The bank of these cells gives 191.85 fF off and 259.76 fF at code 15 per node at typical (c_ratio 1.354), with bank_q of 34.92, 31.04 and 38.65 at typical, slow and fast. The ratio lies below 1.48, so bands_low and bands_high cannot both be met at typical, and no unit MIM size or trim changes that. The slice's coupling is no longer the limit. The switch's own capacitance is, with the width that bank_q needs once the TopVia2 and via stacks add about 3.6 Ohm to the switch's 14 Ohm at slow. Attempt 3 (step 6) rebalanced the pair and the varactor. The start-up rule of chrtile architecture, Section 2.4, was written as a bench (benches/startup_ratio.sp): the extracted pair's negative conductance per node at 30 GHz at the code 15 current against the band 15 tank loss of the lumped inductor, the extracted bank and the extracted varactor. Schematic first it would allow 13 um, but the extracted pair at slow needed 14.4 um with the 2.6 um varactor and 15.2 um once the varactor was resized to 3.7 um for 2.3 steps of large-signal range (startup_ratio 1.509 at slow; 1.4999 at 15.0 um), because the extracted cells put band 15 near 26 GHz, where the tank loses 3.84 mS per node at slow against the plan's 3.4 mS. Wider space between the pair's OUTP and OUTN tracks cut its wiring per node from 15.15 to 13.72 fF, and the pair holds 62.90 fF per node after extraction at typical, against the 42 fF target. The best prediction is 26.62 to 30.37 GHz, a ratio of 1.301 (`python3 -m chrtile.sizing.budget`, case present), with the top 54.84 fF per node short of 33.9 GHz; a pair of 42 fF would give 1.331, and the bank and varactor alone with no fixed capacitance 1.421. What limits it is the bank's switched ratio (c_ratio 1.354, unit ratio 1.366), which the pair and varactor cannot make up. After three attempts the band cannot be centred, so bands_low and bands_high stay pending with their best figures (doc/vco_core.rst, Section 6). Held by vco_core:spec:bands_high and the band rows.
 
 -------------------------------------------
 5  Cases from the review of the rebuilt bank

@@ -395,7 +395,7 @@ The table below was made by `make startup-ratio` on the extracted cells.
 
 The plan expected about 10 um. The width was searched schematic first, with the schematic pair swapped into the extracted run at slow: 10, 12, 13, 14 and 15 um in 8 fingers gave 1.30, 1.45, 1.52, 1.58 and 1.64 with the 2.6 um varactor, so the schematic alone would allow 13 um. The extracted pair gives about 6 % less, because its wiring resistance and capacitance lower its conductance at 30 GHz and its 15.8 fF move band 15 down, where the inductor's Q is lower: at 14.0, 14.2, 14.4 and 15.0 um it gave 1.486, 1.495, 1.505 and 1.533 with the 2.6 um varactor. The 3.7 um varactor of Section 4 adds about 0.08 mS of loss at slow (Q of 18.1 at 21.7 fF), and then 14.4, 14.8, 15.0 and 15.2 um gave 1.472, 1.491, 1.4999 and 1.509. The pair is therefore 15.2 um, 0.2 um wider than before. These trials were made on scratch builds with `signoff sim signoff/vco_core.toml startup_ratio --corner slow` and are not kept. With four or two fingers the schematic pair gives about 0.03 and 0.05 more at 13 um, but the cross-quad of two-finger units needs a multiple of eight fingers.
 
-The tank loses more than the 3.4 mS per node of chrtile architecture, Section 2.5, because the extracted bank holds about 60 fF more than its schematic, so band 15 lies near 26 GHz, where the lumped inductor's Q is 26 (its resistance is constant), and the bank's Q falls to 31 at slow.
+The tank loses more than the 3.4 mS per node of chrtile architecture, Section 2.5, because the extracted cells hold about 40 fF per node more than their schematics in band 15 (bank 24.2, pair 15.8 and varactor 0.4 fF at typical), so band 15 lies near 26 to 27 GHz instead of the schematic's 28.7 GHz. There the lumped inductor's Q is about 26 (its resistance is constant), and the bank's Q falls to 31 at slow.
 
 A second simulation checks the bench's conductance: tests/test_startup_ratio.py runs the deck on the schematic at typical and the pair alone at the bench's centre tap level, and requires the bench's negative conductance per node within 15 % of the device's gm from its operating point, and below it. The schematic at typical gives 6.32 mS per node against gm of 6.85 mS (gds is 0.34 mS); a differential figure would be half of it, and a doubled one twice.
 
