@@ -8,11 +8,12 @@ from pathlib import Path
 
 import postrun
 import pytest
+from test_pair_op import run_probes
 
 from chrtile.benches.startup_ratio import (COLUMNS, RULE, StartupError, figures, judge, least, read_bias,
-                                           read_ratio, read_sweep, resonance)
+                                           read_ratio, read_sweep)
 from chrtile.legs import read_table
-from chrtile.spice import models, run_ngspice, simulate
+from chrtile.spice import models, run_ngspice
 
 ROOT      = Path(__file__).resolve().parents[1]
 CASES     = ROOT / "tests" / "cases"
@@ -250,26 +251,10 @@ def schematic_run(tmp_path_factory):
 def test_schematic_gm_against_bench_conductance(schematic_run, tmp_path):
     _, bench = schematic_run
     cell = without_end((ROOT / "schematics" / "cross_pair.spice").read_text())
-    probe = "@n.xdut.xm1.nsg13_lv_nmos[{}]"
-    libraries = "\n".join(f".lib {models() / name} {section}" for name, section in LIBRARIES[:1])
-    deck = f"""* pair gm at the bench's centre tap
-{libraries}
-.temp 27
-{cell}
-xdut outp outn 0 cross_pair
-vp outp 0 dc {bench['ct_v']}
-vn outn 0 dc {bench['ct_v']}
-.control
-op
-let id_ma = 1e3 * {probe.format('ids')}
-let gm_ms = 1e3 * {probe.format('gm')}
-print id_ma gm_ms
-.endc
-.end
-"""
-    found = simulate(tmp_path, deck, "id_ma", "gm_ms")
-    assert found["id_ma"] == pytest.approx(bench["id_ma"], rel=1e-3)
-    # per node the pair gives gm less its drain and gate losses; a differential
-    # figure (gm / 2) or a doubled one falls far outside
-    assert bench["gneg_ms"] == pytest.approx(found["gm_ms"], rel=0.15)
-    assert bench["gneg_ms"] < found["gm_ms"]
+    first, second = run_probes(tmp_path, cell, bench["ct_v"])
+    for device in (first, second):
+        assert 1e3 * device["ids"] == pytest.approx(bench["id_ma"], rel=1e-3)
+        # per node the pair gives gm less its drain and gate losses; a differential
+        # figure (gm / 2) or a doubled one falls far outside
+        assert bench["gneg_ms"] == pytest.approx(1e3 * device["gm"], rel=0.15)
+        assert bench["gneg_ms"] < 1e3 * device["gm"]
