@@ -5,7 +5,7 @@
 PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup layout signoff centroid pair-op startup-ratio cell-benches unit-split test clean
+.PHONY: setup layout merged signoff centroid pair-op startup-ratio cell-benches unit-split timing test clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -e .
@@ -13,7 +13,13 @@ setup:
 layout:
 	$(PYTHON) -m chrtile.build
 
-signoff: layout
+# Magic's "c" extraction of vco_core_c with identical devices merged by m, which
+# signoff/vco_core.toml names as the cell's own netlist
+merged: layout
+	signoff extract signoff/vco_core.toml vco_core_c -D core_c_netlist=
+	$(PYTHON) -m chrtile.merge build/extracted/vco_core_c.spice --cell vco_core_c -o build/merged/vco_core_c.spice
+
+signoff: layout merged
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "open items (signoff/pending):"; grep -v '^#' signoff/pending | grep -v '^ *$$' || true; \
 	exit $$status
@@ -45,6 +51,11 @@ unit-split: layout
 cell-benches: layout
 	signoff sim signoff/vco_core.toml mirror
 	signoff sim signoff/vco_core.toml varactor
+
+# one bands transient of code 15 in each extraction mode and form, with its CPU time
+timing: merged
+	signoff extract signoff/vco_core.toml vco_core
+	signoff sim signoff/vco_core.toml timing --corner typical --samples 0
 
 test:
 	$(PYTHON) -m pytest -q -rx

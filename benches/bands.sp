@@ -6,13 +6,15 @@ bands  oscillation frequency, power and device voltage of vco_core by code
 * ----------------------------------------------------------------------
 * Core with the lumped tank inductor
 * ----------------------------------------------------------------------
-xdut   outp  outn  ct  vtune  b0  b1  b2  b3  i1  i2  ibias  vdd  0  vco_core
+xdut   outp  outn  ct  vtune  b0  b1  b2  b3  i1  i2  ibias  vdd  0  vco_core_c
 xind   outp  outn  ct  0      tank_inductor
 vdd    vdd   0     dc {vdd}
 ibias  ibias 0     dc 100u
 
-* VTUNE steps from 0 V to 1.2 V halfway through each run
-.param thalf = 1.6n
+* VTUNE steps from 0 V to 1.2 V halfway through each run. The post script
+* counts cycles from tsettle after the start of each half.
+.param thalf   = 0.8n
+.param tsettle = 0.33n
 vtune  vtune 0     pwl(0 0 {thalf} 0 {thalf + 20p} 1.2)
 
 * Start near steady state from the operating point: 16 mA for 8 ps puts
@@ -46,7 +48,7 @@ repeat 16
   reset
   setplot const
   let points = 0
-  tran 0.5p 3.2n 0 0.5p
+  tran 0.5p 1.6n 0 0.5p
   let points = length(time)
   if points < 2
     echo "Error: no transient of vco_core at code $&index"

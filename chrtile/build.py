@@ -6,6 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
+from chrtile.blocks import vco_core, vco_core_c
 from chrtile.cells import bank_unit, cap_bank, cross_pair, tail_mirror, varactor
 from chrtile.netlist import ROOT
 
@@ -15,6 +16,8 @@ CELLS = {
     "cap_bank":      cap_bank,
     "varactor":      varactor,
     "tail_mirror":   tail_mirror,
+    "vco_core":      vco_core,
+    "vco_core_c":    vco_core_c,
 }
 
 

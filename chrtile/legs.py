@@ -14,7 +14,7 @@ SCHEMATICS = ROOT / "schematics"
 
 CODES     = range(16)
 LEGS      = ("i1", "i2")
-CELLS     = ("vco_core", "tail_mirror")
+CELLS     = ("vco_core", "vco_core_c", "tail_mirror")
 TOLERANCE = 1e-3   # V, applied leg voltage against vdd * state
 GROUND    = ("0", "gnd")
 
@@ -176,7 +176,7 @@ def _instance(words: list[str]) -> tuple[list[str], str]:
 
 
 def instances(text: str) -> list[tuple[int, str, str]]:
-    """(line number, line, cell) of every vco_core or tail_mirror instance of a deck."""
+    """(line number, line, cell) of every vco_core, vco_core_c or tail_mirror instance of a deck."""
     found, control = [], False
     for number, line in logical_lines(text, title=True):
         words = _words(line)
@@ -196,7 +196,7 @@ def _value(words: list[str]) -> str:
 
 
 def check_deck(text: str, schematics=SCHEMATICS) -> None:
-    """Refuses a deck whose I1 or I2 of vco_core or tail_mirror is not set by the leg table.
+    """Refuses a deck whose I1 or I2 of vco_core, vco_core_c or tail_mirror is not set by the leg table.
 
     The first line of text is the deck's title, as ngspice reads it.
     """
@@ -303,7 +303,7 @@ def _is_instance(words: list[str]) -> bool:
 
 
 def _ports_on(cell: str, nodes: list[str], node: str, ports: dict) -> set[str]:
-    """Ports of a vco_core or tail_mirror instance that sit on node."""
+    """Ports of a vco_core, vco_core_c or tail_mirror instance that sit on node."""
     return {port for port, name in zip(ports[cell], nodes) if name == node}
 
 

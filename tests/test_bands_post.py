@@ -368,7 +368,7 @@ def test_too_few_cycles_fail(run_folder, tmp_path):
     deck = folder / "run.sp"
     deck.write_text(deck.read_text().replace(".param thalf = 1.6n", ".param thalf = 0.8n"))
     code, out, err = run_post(folder)
-    assert code != 0 and "fewer than 20" in err and " = " not in out
+    assert code != 0 and "fewer than 11" in err and " = " not in out
 
 
 def test_devices_read_from_the_netlist():
@@ -380,14 +380,71 @@ def test_devices_read_from_the_netlist():
 
 
 def test_core_of_the_real_schematics():
-    names = ("cross_pair", "cap_bank_unit", "cap_bank", "varactor", "tail_mirror", "vco_core")
+    names = ("cross_pair", "cap_bank_unit", "cap_bank", "varactor", "tail_mirror", "vco_core", "vco_core_c")
     cells = "\n".join((ROOT / "schematics" / f"{name}.spice").read_text() for name in names)
     deck = (ROOT / "benches" / "bands.sp").read_text()
     found = {path: nets for path, _, nets in post.devices(cells, deck)}
-    assert found["xdut.x1.xm1"] == ["outp", "outn", "0", "0"]
-    assert found["xdut.x2.xu3.xs"] == ["xdut.x2.xu3.sp", "b3", "xdut.x2.xu3.sn", "0"]
-    assert found["xdut.x2.xu3.xrn"] == ["xdut.x2.xu3.sn", "xdut.x2.nb3", "0"]
-    assert found["xdut.x4.xm1"] == ["ct", "xdut.x4.g1", "vdd", "vdd"]
+    assert found["xdut.x1.x1.xm1"] == ["outp", "outn", "0", "0"]
+    assert found["xdut.x1.x2.xu3.xs"] == ["xdut.x1.x2.xu3.sp", "b3", "xdut.x1.x2.xu3.sn", "0"]
+    assert found["xdut.x1.x2.xu3.xrn"] == ["xdut.x1.x2.xu3.sn", "xdut.x1.x2.nb3", "0"]
+    assert found["xdut.x1.x4.xm1"] == ["ct", "xdut.x1.x4.g1", "vdd", "vdd"]
+
+
+def test_instance_of_another_cell_fails():
+    deck = (CASES / "bands_fake_run.sp").read_text().replace(" 0 vco_core\n", " 0 nokit_core\n")
+    with pytest.raises(post.BandsError, match="nokit_core"):
+        post.devices((CASES / "bands_fake_cells.spice").read_text(), deck)
+
+
+def settled_window(tmp_path, run_folder, settle):
+    """A copy of the fake run whose deck skips settle seconds of each half."""
+    folder = broken_copy(run_folder, tmp_path)
+    deck = folder / "run.sp"
+    deck.write_text(deck.read_text().replace(".param tsettle = 0.75n", f".param tsettle = {settle * 1e12:.6g}p"))
+    return folder
+
+
+def fake_cycles(settle, half=1.6e-9, stop=3.2e-9):
+    """Fewest whole cycles of the fake run's OUTP - OUTN in a settled half, over every code.
+
+    OUTP - OUTN is 0.1 V plus a 1 V sine of phase flow min(t, thalf) + fhigh max(t - thalf, 0)
+    cycles, so it rises through zero where that phase plus asin(0.1) / 2 pi is whole."""
+    shift = np.arcsin(0.1) / (2 * np.pi)
+    fewest = None
+    for code in range(16):
+        low = 38e9 - code * 0.45e9
+        high = low + 0.9e9
+
+        def phase(t):
+            return low * min(t, half) + high * max(t - half, 0)
+
+        for start, end in ((settle, half), (half + settle, stop)):
+            count = int(np.floor(phase(end) + shift) - np.ceil(phase(start) + shift))
+            fewest = count if fewest is None else min(fewest, count)
+    return fewest
+
+
+@pytest.mark.parametrize("cycles, passes", [(11, True), (10, False)])
+def test_least_cycles_at_the_limit(run_folder, tmp_path, cycles, passes):
+    settle = next(1.6e-9 - step * 1e-12 for step in range(300, 1000) if fake_cycles(1.6e-9 - step * 1e-12) == cycles)
+    code, out, err = run_post(settled_window(tmp_path, run_folder, settle))
+    assert (code == 0) == passes, err
+    if not passes:
+        assert ": 10 cycles between" in err
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (".param tsettle = 0.75n", "", "tsettle 0 times"),
+    (".param tsettle = 0.75n", ".param tsettle = 0.75n\n.param tsettle = 0.5n", "tsettle 2 times"),
+    (".param tsettle = 0.75n", ".param tsettle = 1.6n", "leaves nothing"),
+    (".param tsettle = 0.75n", ".param tsettle = 0n", "not a positive time"),
+])
+def test_settling_that_is_missing_or_garbled_fails(run_folder, tmp_path, old, new, message):
+    folder = broken_copy(run_folder, tmp_path)
+    deck = folder / "run.sp"
+    deck.write_text(deck.read_text().replace(old, new))
+    code, out, err = run_post(folder)
+    assert code != 0 and message in err and " = " not in out
 
 
 def test_mismatch_drawn_again_fails(run_folder, tmp_path):

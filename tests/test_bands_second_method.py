@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 from spicelib import RawRead
 
-from chrtile.benches.bands import MIN_CYCLES, SETTLE, frequency
+from chrtile.benches.bands import MIN_CYCLES, frequency
 from chrtile.spice import models, simulate
 
 ROOT      = Path(__file__).resolve().parents[1]
@@ -16,6 +16,7 @@ LIBRARIES = [("cornerMOSlv.lib", "mos_tt"), ("cornerCAP.lib", "cap_typ"), ("corn
 CODE      = 15
 VTUNE     = 0.0
 TOLERANCE = 0.01
+SETTLE    = 0.75e-9     # s, the full form's settling in the first half of 1.6 ns
 
 
 def without_end(text):

@@ -259,3 +259,37 @@ def test_command_refuses_an_unknown_case():
     done = run_budget("present", "guessed")
     assert done.returncode == 2
     assert "no case guessed" in done.stderr
+
+
+# ----------------------------------------------------------------------
+# Tank wiring measured on the extracted core
+# ----------------------------------------------------------------------
+
+def test_core_wiring_against_hand():
+    # 26.41613 GHz on 99 pH: 1 / ((2 pi 26.41613e9)^2 99e-12) = 366.66 fF per node; the
+    # present case without its 10 fF allowance predicts 361.01 - 10 = 351.01 fF.
+    # 30.04103 GHz: 283.51 fF against 277.48 - 10 = 267.48 fF.
+    top, bottom = budget.core_wiring()
+    assert bottom * 1e15 == pytest.approx(366.66 - 351.01, abs=0.02)
+    assert top * 1e15 == pytest.approx(283.51 - 267.48, abs=0.02)
+
+
+def test_core_case_predicts_the_measured_band():
+    found = predict(budget.SCHEMATIC_TOP, budget.SCHEMATIC_BOTTOM, CASES["core"])
+    assert found.f_top == pytest.approx(budget.CORE_TOP, rel=1e-9)
+    assert found.f_bottom == pytest.approx(budget.CORE_BOTTOM, rel=1e-9)
+
+
+def test_unexplained_sign_follows_the_measurement():
+    shares = [Share("nothing", 0.0, 0.0)]
+    top, bottom = budget.unexplained(29e9, 27e9, 29e9, 27e9, shares)
+    assert top == pytest.approx(0, abs=1e-21) and bottom == pytest.approx(0, abs=1e-21)
+    # a lower measured frequency means more capacitance than predicted, at that end only
+    top, bottom = budget.unexplained(29e9, 26.9e9, 29e9, 27e9, shares)
+    assert top == pytest.approx(0, abs=1e-21) and bottom > 0
+
+
+@pytest.mark.parametrize("top, bottom", [(26e9, 27e9), (27e9, 27e9), (0.0, 27e9), (29e9, math.nan)])
+def test_unexplained_refuses_garbled_ends(top, bottom):
+    with pytest.raises(BudgetError):
+        budget.unexplained(top, bottom, 29e9, 27e9, [Share("nothing", 0.0, 0.0)])

@@ -98,7 +98,7 @@ def test_leg_nodes_found_from_port_order():
 
 def test_port_order_read_from_schematic(tmp_path):
     # with I1 and I2 exchanged in the .subckt line, bands.sp drives them wrongly
-    for cell in ("vco_core", "tail_mirror"):
+    for cell in ("vco_core", "vco_core_c", "tail_mirror"):
         text = (ROOT / "schematics" / f"{cell}.spice").read_text()
         (tmp_path / f"{cell}.spice").write_text(text.replace(" I1 I2 ", " I2 I1 ", 1))
     bands = (ROOT / "benches" / "bands.sp").read_text()
@@ -110,14 +110,14 @@ def test_port_order_read_from_schematic(tmp_path):
 
 def test_wrong_node_count_refused():
     bands = (ROOT / "benches" / "bands.sp").read_text()
-    with pytest.raises(LegTableError, match="12 nodes for the 13 ports of vco_core"):
-        check_deck(bands.replace("ibias  vdd  0  vco_core", "ibias  vdd  vco_core"))
+    with pytest.raises(LegTableError, match="12 nodes for the 13 ports of vco_core_c"):
+        check_deck(bands.replace("ibias  vdd  0  vco_core_c", "ibias  vdd  vco_core_c"))
 
 
 def inline_bands():
-    """bands.sp with vco_core and tail_mirror written into the deck, as a test harness may."""
+    """bands.sp with vco_core_c, vco_core and tail_mirror written into the deck, as a test harness may."""
     cells = "".join((ROOT / "schematics" / f"{cell}.spice").read_text().replace(".end\n", "")
-                    for cell in ("vco_core", "tail_mirror"))
+                    for cell in ("vco_core_c", "vco_core", "tail_mirror"))
     title, body = (ROOT / "benches" / "bands.sp").read_text().split("\n", 1)
     return f"{title}\n{cells}{body}"
 

@@ -5,6 +5,7 @@
 import klayout.db as kdb
 import pytest
 
+from chrtile.blocks import vco_core
 from chrtile.cells import cap_bank, cross_pair, tail_mirror, varactor
 from chrtile.kits import get_kit
 
@@ -16,9 +17,13 @@ DECLARED = {
     "cap_bank":    {"cap_bank_ring": "VSS"},
     "varactor":    {"varactor_ring": "VSS"},
     "tail_mirror": {"tail_mirror_ring": "VDD", "tail_mirror_switch_ring": "VSS"},
+    # pair, bank, varactor, bank and varactor, mirror and switches, outer
+    "vco_core":    {"vco_core_pair_ring": "VSS", "cap_bank_ring": "VSS", "varactor_ring": "VSS",
+                    "vco_core_bank_varactor_ring": "VSS", "tail_mirror_ring": "VDD",
+                    "tail_mirror_switch_ring": "VSS", "vco_core_outer_ring": "VSS"},
 }
 BUILDS = {"cross_pair": cross_pair.build, "cap_bank": cap_bank.build,
-          "varactor": varactor.build, "tail_mirror": tail_mirror.build}
+          "varactor": varactor.build, "tail_mirror": tail_mirror.build, "vco_core": vco_core.build}
 
 
 def box(values):

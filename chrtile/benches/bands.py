@@ -20,9 +20,8 @@ from chrtile.netlist import logical_lines
 
 CODES      = range(16)
 INSTANCE   = "xdut"
-CELL       = "vco_core"
-SETTLE     = 0.75e-9
-MIN_CYCLES = 20
+CELLS      = ("vco_core_c", "vco_core")
+MIN_CYCLES = 11         # settled cycles a half, at least
 INDUCTANCE = 198e-12    # tank inductance between OUTP and OUTN, models/tank_inductor.spice
 SAME_DRAW  = 1e-4       # V, IBIAS spread over the codes of one run; ngspice gives 5 uV
 
@@ -31,6 +30,7 @@ TAG  = re.compile(r"^\s*bands\s+code\b")
 LINE = re.compile(r"^\s*bands\s+code\s+(\S+)\s+i1_v\s+(\S+)\s+i2_v\s+(\S+)\s+ibias_v\s+(\S+)"
                   r"\s+points\s+(\S+)\s*$")
 HALF = re.compile(r"^\s*\.param\s+thalf\s*=\s*([0-9.eE+-]+)(n|p)?\s*$", re.IGNORECASE | re.MULTILINE)
+SETTLE = re.compile(r"^\s*\.param\s+tsettle\s*=\s*([0-9.eE+-]+)(n|p)?\s*$", re.IGNORECASE | re.MULTILINE)
 
 # terminal names by model, in netlist order
 TERMINALS = {
@@ -120,20 +120,21 @@ def subcircuits(text):
     return found
 
 
-def instance_nets(deck_text, instance=INSTANCE, cell=CELL):
-    """Nets on which the deck's instance of the core sits, in port order."""
+def instance_nets(deck_text, instance=INSTANCE, cells=CELLS):
+    """Cell of the deck's instance of the core, and the nets it sits on in port order."""
     for _, card in logical_lines(deck_text, title=True):
         words = [w.lower() for w in card.split() if "=" not in w]
         if words[0] == instance:
-            if words[-1] != cell:
-                raise BandsError(f"{instance} is an instance of {words[-1]}, not {cell}")
-            return words[1:-1]
-    raise BandsError(f"the deck has no instance {instance} of {cell}")
+            if words[-1] not in cells:
+                raise BandsError(f"{instance} is an instance of {words[-1]}, not of {' or '.join(cells)}")
+            return words[-1], words[1:-1]
+    raise BandsError(f"the deck has no instance {instance} of {' or '.join(cells)}")
 
 
-def devices(cells_text, deck_text, instance=INSTANCE, cell=CELL):
+def devices(cells_text, deck_text, instance=INSTANCE, cells=CELLS):
     """Every leaf device under the core's instance, as (path, model, top-level nets)."""
     library = subcircuits(cells_text)
+    cell, top = instance_nets(deck_text, instance, cells)
     if cell not in library:
         raise BandsError(f"the simulated netlist holds no subcircuit {cell}")
 
@@ -157,7 +158,6 @@ def devices(cells_text, deck_text, instance=INSTANCE, cell=CELL):
             else:
                 found.append((child, model, [net(pin) for pin in pins]))
 
-    top = instance_nets(deck_text, instance, cell)
     walk(cell, instance, top)
     if not found:
         raise BandsError(f"no device found under {instance}")
@@ -182,7 +182,7 @@ def _trace(raw, name, path):
         raise BandsError(f"{path} has no trace {name}") from None
 
 
-def read_code(path, code, half, device_list):
+def read_code(path, code, half, settle, device_list):
     path = Path(path)
     if not path.is_file():
         raise BandsError(f"no waveform file {path}")
@@ -215,7 +215,7 @@ def read_code(path, code, half, device_list):
         raise BandsError(f"{path} ends at {time[-1]:.4g} s, before {2 * half:.4g} s")
 
     differential = wave("outp") - wave("outn")
-    windows = ((SETTLE, half), (half + SETTLE, time[-1]))
+    windows = ((settle, half), (half + settle, time[-1]))
     frequencies, cycles, power, amplitude, spans, levels = [], [], [], 0.0, [], []
     for start, stop in windows:
         found, count, crossings = frequency(time, differential, start, stop)
@@ -279,12 +279,31 @@ def read_log(path):
     return applied
 
 
+def _seconds(pattern, name, deck_text):
+    found = pattern.findall(deck_text)
+    if len(found) != 1:
+        raise BandsError(f"the deck sets .param {name} {len(found)} times, not once")
+    number, unit = found[0]
+    scale = {"n": 1e-9, "p": 1e-12, "": 1.0}[unit.lower()]
+    try:
+        value = float(number) * scale
+    except ValueError:
+        raise BandsError(f".param {name} = {number}{unit} is not a time") from None
+    if not math.isfinite(value) or not value > 0:
+        raise BandsError(f".param {name} = {number}{unit} is not a positive time")
+    return value
+
+
 def half_period(deck_text):
-    match = HALF.search(deck_text)
-    if not match:
-        raise BandsError("the deck sets no .param thalf")
-    scale = {"n": 1e-9, "p": 1e-12, None: 1.0}[match[2] and match[2].lower()]
-    return float(match[1]) * scale
+    return _seconds(HALF, "thalf", deck_text)
+
+
+def settle_time(deck_text):
+    """Settling skipped at the start of each half, which must leave some of the half."""
+    settle, half = _seconds(SETTLE, "tsettle", deck_text), half_period(deck_text)
+    if not settle < half:
+        raise BandsError(f"tsettle {settle:.4g} s leaves nothing of the half period {half:.4g} s")
+    return settle
 
 
 def read_run(folder, vdd):
@@ -300,8 +319,8 @@ def read_run(folder, vdd):
         raise BandsError(f"I1 and I2 differ from the table: {error}") from None
 
     device_list = devices((folder / "cells.spice").read_text(), deck)
-    half = half_period(deck)
-    return {code: read_code(folder / f"bands_code{code}", code, half, device_list) for code in CODES}
+    half, settle = half_period(deck), settle_time(deck)
+    return {code: read_code(folder / f"bands_code{code}", code, half, settle, device_list) for code in CODES}
 
 
 # ----------------------------------------------------------------------

@@ -91,6 +91,19 @@ def available_ratio(prediction):
     return prediction.c_bottom / prediction.c_top
 
 
+def unexplained(f_top, f_bottom, base_top, base_bottom, shares):
+    """Capacitance per node (F) at the top and bottom that a measured band holds beyond a prediction.
+
+    The prediction is made from the base ends and the shares; a positive figure means that
+    the measured band holds more capacitance than predicted there."""
+    _positive("measured top", f_top)
+    _positive("measured bottom", f_bottom)
+    if not f_top > f_bottom:
+        raise BudgetError(f"the measured top {f_top!r} Hz must lie above the bottom {f_bottom!r} Hz")
+    found = predict(base_top, base_bottom, shares)
+    return node_capacitance(f_top) - found.c_top, node_capacitance(f_bottom) - found.c_bottom
+
+
 # ----------------------------------------------------------------------
 # Design ends and centring
 # ----------------------------------------------------------------------
@@ -172,6 +185,30 @@ CASES = {
 }
 
 
+# Band ends of the extracted core at typical, code 0 at VTUNE 1.2 V and code 15 at VTUNE
+# 0 V, from the bands bench on vco_core_c ("c" extraction, merged by m, 1.6 ns form) in
+# `signoff run signoff/vco_core.toml` at step 7
+CORE_TOP    = 30.04103e9
+CORE_BOTTOM = 26.41613e9
+
+
+def core_wiring():
+    """Tank wiring per node (F) at the top and bottom that the extracted core shows.
+
+    It is what the core holds beyond the schematic ends and the cells' own shares, that is
+    the "present" case less its wiring allowance."""
+    cells = [share for share in CASES["present"] if share.name != "tank wiring"]
+    return unexplained(CORE_TOP, CORE_BOTTOM, SCHEMATIC_TOP, SCHEMATIC_BOTTOM, cells)
+
+
+def _core_case():
+    top, bottom = core_wiring()
+    return [share for share in CASES["present"] if share.name != "tank wiring"] + [Share("tank wiring", top, bottom)]
+
+
+CASES["core"] = _core_case()
+
+
 # ----------------------------------------------------------------------
 # Table
 # ----------------------------------------------------------------------
@@ -214,6 +251,9 @@ def main(argv=None) -> int:
     if unknown:
         parser.error(f"no case {', '.join(unknown)}")
     print("\n".join(table(args.cases or None)))
+    top, bottom = core_wiring()
+    print(f"\ncore: tank wiring measured on the extracted core {top * 1e15:.2f} fF at the top and "
+          f"{bottom * 1e15:.2f} fF at the bottom, against the allowance of 10 fF")
     return 0
 
 

@@ -20,6 +20,7 @@ r a b 1meg
 
 .param vdd = 1.2
 .param thalf = 1.6n
+.param tsettle = 0.75n
 .param code = 0
 .param flow = {38g - code * 0.45g}
 .param fhigh = {flow + 0.9g}

@@ -1,0 +1,162 @@
+# ----------------------------------------------------------------------
+# timing.py   CPU time of one bands transient in each form
+# ----------------------------------------------------------------------
+
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from spicelib import RawRead
+
+from chrtile.benches.bands import MIN_CYCLES, frequency
+from chrtile.netlist import ROOT
+
+CODE  = 15
+FULL_CYCLES = 20        # settled cycles a half of the full form, at least
+STEP  = 0.5e-12
+BANDS = ROOT / "benches" / "bands.sp"
+
+
+class TimingError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Form:
+    name:   str
+    cell:   str        # vco_core ("rc") or vco_core_c ("c")
+    half:   float      # s, VTUNE steps from 0 V to 1.2 V here
+    settle: float      # s, skipped at the start of each half
+    klu:    bool
+    magic:  bool       # vco_core_c as Magic extracted it, not the merged netlist
+    cycles: int = FULL_CYCLES
+
+
+# The first five are the full bands transient of 3.2 ns; "ci" is the form that the
+# bands bench runs in sign-off.
+FORMS = (
+    Form("rc",       "vco_core",   1.6e-9, 0.75e-9, False, False),
+    Form("rc_klu",   "vco_core",   1.6e-9, 0.75e-9, True,  False),
+    Form("c",        "vco_core_c", 1.6e-9, 0.75e-9, False, True),
+    Form("c_klu",    "vco_core_c", 1.6e-9, 0.75e-9, True,  True),
+    Form("c_merged", "vco_core_c", 1.6e-9, 0.75e-9, True,  False),
+)
+MAGIC = ROOT / "build" / "extracted" / "vco_core_c.spice"
+
+
+def ci_form(deck_text: str) -> Form:
+    """The bands bench's own half period and settling, on vco_core_c with KLU."""
+    half = re.search(r"(?im)^\s*\.param\s+thalf\s*=\s*([0-9.]+)n\s*$", deck_text)
+    settle = re.search(r"(?im)^\s*\.param\s+tsettle\s*=\s*([0-9.]+)n\s*$", deck_text)
+    if not half or not settle:
+        raise TimingError(f"{BANDS} sets no .param thalf or tsettle in ns")
+    return Form("ci", "vco_core_c", float(half[1]) * 1e-9, float(settle[1]) * 1e-9, True, False, MIN_CYCLES)
+
+
+def circuit(deck_text: str, form: Form, code: int = CODE) -> str:
+    """The bands deck's circuit for one code, less its title and control block."""
+    body = deck_text.split("\n", 1)[1]
+    body = re.split(r"(?im)^\s*\.control\b", body)[0]
+    instance = re.compile(r"(?im)^(xdut\s.*\s)(vco_core_c|vco_core)\s*$")
+    if not instance.search(body):
+        raise TimingError(f"{BANDS} has no xdut instance of vco_core or vco_core_c")
+    body = instance.sub(lambda match: match[1] + form.cell, body)
+    body = re.sub(r"(?im)^\s*\.param\s+thalf\s*=.*$", f".param thalf = {form.half * 1e9:g}n", body)
+    body = re.sub(r"(?im)^\s*\.param\s+code\s*=.*$", f".param code = {code}", body)
+    return body
+
+
+def header(text: str, klu: bool) -> str:
+    """The sign-off header with KLU set or taken out."""
+    lines = []
+    for line in text.splitlines():
+        if re.match(r"(?i)^\s*\.options?\b", line):
+            line = re.sub(r"(?i)\s+klu\b", "", line)
+        lines.append(line)
+    if klu:
+        lines.append(".option klu")
+    return "\n".join(lines) + "\n"
+
+
+def run(folder: Path, form: Form, header_text: str, netlist: Path, deck_text: str, code: int = CODE):
+    """Runs one form; returns (CPU seconds, wall seconds, f at VTUNE 0 V, f at 1.2 V)."""
+    folder.mkdir(parents=True, exist_ok=True)
+    if form.magic:
+        if not MAGIC.is_file() or not MAGIC.read_text(errors="replace").startswith("* vco_core_c, extracted by Magic"):
+            raise TimingError(f"{MAGIC} is not Magic's extraction of vco_core_c; run make merged")
+        netlist = MAGIC
+    stop = 2 * form.half
+    deck = folder / "timing.sp"
+    deck.write_text(f"timing {form.name}  one bands transient of code {code}\n"
+                    f"{header(header_text, form.klu)}"
+                    f'.include "{netlist}"\n'
+                    f"{circuit(deck_text, form, code)}\n"
+                    ".control\n"
+                    f"tran {STEP:g} {stop:g} 0 {STEP:g}\n"
+                    "write wave.raw v(outp) v(outn)\n"
+                    ".endc\n.end\n")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    started = time.monotonic()
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    wall = time.monotonic() - started
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    (folder / "timing.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or not (folder / "wave.raw").is_file():
+        raise TimingError(f"ngspice failed on form {form.name}; see {folder / 'timing.log'}")
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+    raw = RawRead(str(folder / "wave.raw"), verbose=False)
+    seconds = abs(raw.get_trace("time").get_wave())
+    differential = raw.get_trace("v(outp)").get_wave() - raw.get_trace("v(outn)").get_wave()
+    found = []
+    for start, end in ((form.settle, form.half), (form.half + form.settle, stop)):
+        value, cycles, _ = frequency(seconds, differential, start, end)
+        if cycles < form.cycles:
+            raise TimingError(f"form {form.name}, code {code}: {cycles} cycles between {start:.3g} and {end:.3g} s, "
+                              f"fewer than {form.cycles}")
+        found.append(value)
+    return cpu, wall, found[0], found[1]
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python3 -m chrtile.benches.timing")
+    parser.add_argument("--forms", default="rc,rc_klu,c,c_klu,c_merged,ci", help="forms to time, by name")
+    args = parser.parse_args(argv)
+    needed = ("SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_HEADER")
+    missing = [name for name in needed if not os.environ.get(name)]
+    if missing:
+        print(f"timing: {', '.join(missing)} not set; run it through signoff sim", file=sys.stderr)
+        return 2
+
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    header_text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    deck_text = BANDS.read_text()
+    try:
+        forms = {form.name: form for form in (*FORMS, ci_form(deck_text))}
+        chosen = args.forms.split(",")
+        unknown = [name for name in chosen if name not in forms]
+        if unknown:
+            raise TimingError(f"no form {', '.join(unknown)}; forms: {', '.join(forms)}")
+        for name in chosen:
+            form = forms[name]
+            cpu, wall, low, high = run(folder / name, form, header_text, netlist, deck_text)
+            print(f"timing {name}: {form.cell}, {2 * form.half * 1e9:.2f} ns, klu {'on' if form.klu else 'off'}")
+            print(f"timing_{name}_cpu_s = {cpu:.2f}")
+            print(f"timing_{name}_wall_s = {wall:.2f}")
+            print(f"timing_{name}_f_vtune_0_ghz = {low / 1e9:.6f}")
+            print(f"timing_{name}_f_vtune_1v2_ghz = {high / 1e9:.6f}")
+    except TimingError as error:
+        print(f"timing: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
