@@ -108,3 +108,12 @@ def test_extra_instance_refused(tmp_path):
     path.write_text(text)
     with pytest.raises(DrawError, match="X5"):
         vco_core.assemble(KIT, path)
+
+
+def test_no_two_ports_share_a_place(routed):
+    core, _ = routed
+    boxes = sorted(core.pins.items())
+    for index, (net, (_, a)) in enumerate(boxes):
+        for other, (_, b) in boxes[index + 1:]:
+            apart = a[2] <= b[0] or b[2] <= a[0] or a[3] <= b[1] or b[3] <= a[1]
+            assert apart, (net, other)

@@ -444,14 +444,17 @@ def assemble(kit: Kit = None, schematic: Path = None) -> tuple[Core, Placement]:
 
     vdd_bank = pin("cap_bank", "VDD")
     terminals["VDD"] += [vdd_bank, pin("tail_mirror", "VDD")]
-    port("VDD", "Metal2", s(bank[1] + 6.0), side=SUPPLY_PORT)
+    # VDD below the bit ports, so that no two ports share a place in plan
+    port("VDD", "Metal2", s(bits_y - 3 * PORT_PITCH - SUPPLY_PORT / 2), side=SUPPLY_PORT)
     for name in ("cross_pair", "varactor", "cap_bank", "tail_mirror"):
         terminals["VSS"].append(pin(name, "VSS"))
     terminals["VSS"].append(("Metal1", (shared.metal[0], shared.metal[1], shared.metal[2], s(shared.metal[1] + shared.metal_width))))
     band = (outer.metal[0], outer.metal[1], outer.metal[2], s(outer.metal[1] + outer.metal_width))
     terminals["VSS"].append(("Metal1", band))
-    canvas.pin("Metal1", "VSS", *band)
-    pins["VSS"] = ("Metal1", band)
+    # VSS is pinned on the bottom band left of the CT stub, which crosses the band
+    vss_pin = (band[0], band[1], s(stub[0] - kit.rule("TM2.b")), band[3])
+    canvas.pin("Metal1", "VSS", *vss_pin)
+    pins["VSS"] = ("Metal1", vss_pin)
 
     area = (s(outer.outer[0]), s(outer.outer[1]), s(port_x + 2 * PORT_SIDE), s(outer.outer[3]))
     core = Core(layout, top, rings, pins, tank, paths, (outer.outer[0], outer.outer[1], area[2], outer.outer[3]))
