@@ -5,7 +5,7 @@
 PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup layout merged signoff centroid pair-op startup-ratio cell-benches unit-split timing test clean
+.PHONY: setup layout merged signoff centroid pair-op startup-ratio cell-benches unit-split timing forms modes currents test clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -e .
@@ -56,6 +56,20 @@ cell-benches: layout
 timing: merged
 	signoff extract signoff/vco_core.toml vco_core
 	signoff sim signoff/vco_core.toml timing --corner typical --samples 0
+
+# the sign-off form of the bands bench against the full form, codes 0, 7, 8 and 15 at
+# three corners; fails beyond 0.05 %
+forms: merged
+	signoff sim signoff/vco_core.toml forms --samples 0
+
+# "rc" against "c" at codes 0, 7, 8 and 15, typical and slow
+modes: merged
+	signoff sim signoff/vco_core.toml modes --corner typical --samples 0
+	signoff sim signoff/vco_core.toml modes --corner slow --samples 0
+
+# rms currents of the tank branches at code 15
+currents: layout
+	signoff sim signoff/vco_core.toml currents --samples 0
 
 test:
 	$(PYTHON) -m pytest -q -rx

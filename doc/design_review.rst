@@ -49,7 +49,7 @@ The findings, their fixes and the test or run that holds each fix are given in T
      - Removing one MSB unit shrinks the step from code 7 to code 8 to about 0.2 step. That widens the overlap and leaves the least overlap unchanged, and monotonic (about 70 MHz) and bands_low also pass, so the fault is never caught.
      - high
      - A new binding row, overlap_ratio, bounds the greatest ratio of overlap to step at 3 (nominal 1), and the fault names spec:overlap_ratio.
-     - The figure greatest_overlap_ratio is printed by chrtile.benches.bands from benches/bands.sp (step 3), with the step taken as the mean fall at the two VTUNE ends. tests/test_bands_post.py picks the greatest ratio in both input orders, and cases just under and over 3. At schematic level it is 0.947, 0.617 and 1.406 at typical, slow and fast. The msb_unit_removed fault is not built yet (core step).
+     - The figure greatest_overlap_ratio is printed by chrtile.benches.bands from benches/bands.sp (step 3), with the step taken as the mean fall at the two VTUNE ends. tests/test_bands_post.py picks the greatest ratio in both input orders, and cases just under and over 3. At schematic level it is 0.947, 0.617 and 1.406 at typical, slow and fast. The msb_unit_removed fault is not built yet (step 9). On the extracted core at step 7 the figure is 2.8999 at fast.
    * - DR-5
      - With the centre tap on VDD the tank nodes sit at 1.2 V and peak at 1.69 V in band 15 and 1.87 V in band 0. The varactor oxide and the drain-to-bulk junctions see more than the 1.6 V that the kit's thin-oxide models allow, and sign-off did not judge device voltages.
      - high
@@ -59,12 +59,12 @@ The findings, their fixes and the test or run that holds each fix are given in T
      - With the inductor inside vco_core, sign-off simulates the project's own extraction, which must match the schematic. Under msb_switch_open it cannot, so spec:monotonic errors instead of failing, and an error is no catch.
      - high
      - vco_core holds no inductor and is extracted by Magic. The benches attach the lumped inductor model, and the whole layout with the inductor is the separate cell vco with its own extraction.
-     - vco_core without an inductor, extracted by Magic, and the faults msb_switch_open_bands and msb_unit_removed. Not built yet (core step).
+     - vco_core without an inductor, extracted by Magic, laid out in step 7 (vco_core datasheet, Section 7). The faults msb_switch_open_bands and msb_unit_removed are not built yet (step 9).
    * - DR-7
      - A bare patch leaves the copy's GDS and netlists as they were built before the patch, so none of the layout faults changes what sign-off reads.
      - high
      - Every fault entry has a build step that reruns the generator.
-     - Every fault entry, each with its build step. Not built yet (core step).
+     - Every fault entry, each with its build step. Not built yet (step 9).
    * - DR-8
      - 33 runs of 16 transients at the stated 8 s cap take 70 core minutes for bands alone and about 112 in all, or 56 minutes on 2 cores with perfect packing.
      - high
@@ -74,12 +74,12 @@ The findings, their fixes and the test or run that holds each fix are given in T
      - The check required a ring around each transistor group. Deleting only the outer ring leaves the inner rings in place, so guard_ring_deleted passes.
      - medium
      - A block declares every ring it plans, and the check requires each of them, the outer ring included.
-     - The geometric check, which requires every declared guard ring, and the fault guard_ring_deleted. Not built yet (core step). Each cell returns the rings it draws, and tests/test_rings.py requires each declared ring closed on Activ and Metal1 around its inner box, and sees a ring with one side cut as open. Step 4 adds the rings of two cells: varactor, one ptap ring on VSS around both varactors, and tail_mirror, an ntap ring on VDD around the PMOS array and a ptap ring on VSS around the two NMOS gate switches. The outer ring of the core is declared with the core.
+     - The geometric check, which requires every declared guard ring, and the fault guard_ring_deleted. Not built yet (step 9). Each cell returns the rings it draws, and tests/test_rings.py requires each declared ring closed on Activ and Metal1 around its inner box, and sees a ring with one side cut as open. Step 4 adds the rings of two cells: varactor, one ptap ring on VSS around both varactors, and tail_mirror, an ntap ring on VDD around the PMOS array and a ptap ring on VSS around the two NMOS gate switches. Step 7 declares the core's seven rings, its outer ring among them (vco_core datasheet, Section 7.1), and tests/test_rings.py requires each closed. The geometric check of the GDS and the fault guard_ring_deleted are not built yet (step 9).
    * - DR-10
      - msb_switch_open must fail both LVS and the monotonic row, but one fault entry names one check.
      - low
      - Two entries carry the same patch, msb_switch_open_lvs and msb_switch_open_bands.
-     - The two fault entries msb_switch_open_lvs and msb_switch_open_bands. Not built yet (core step).
+     - The two fault entries msb_switch_open_lvs and msb_switch_open_bands. Not built yet (step 9).
    * - DR-11
      - With the centre tap on the 1.8 V supply, the nfet_01v8 drains sit at their 1.8 V rating at rest, before any swing.
      - medium
@@ -89,7 +89,7 @@ The findings, their fixes and the test or run that holds each fix are given in T
      - In a schematic-level transient, code 15 read 81 MHz low at a 1 ps step, 19 MHz low at 0.5 ps and 2 MHz low at 0.2 ps. A coarse step would eat the coverage margin.
      - medium
      - The transient step is at most 0.5 ps. The error nearly cancels in the step and overlap figures, and it is stated in the datasheet.
-     - benches/bands.sp runs at a step of at most 0.5 ps (step 3). At schematic level with the unit-cell bank, code 15 at VTUNE = 0 V reads 29.005 GHz at 0.5 ps and 29.022 GHz at 0.2 ps, 17 MHz low (`python3 -m pytest -s tests/test_bands_second_method.py`). The same comparison on the extracted core is not made yet (core step).
+     - benches/bands.sp runs at a step of at most 0.5 ps (step 3). At schematic level with the unit-cell bank, code 15 at VTUNE = 0 V reads 29.005 GHz at 0.5 ps and 29.022 GHz at 0.2 ps, 17 MHz low (`python3 -m pytest -s tests/test_bands_second_method.py`). The same comparison on the extracted core is not made yet.
 
 -----------------------------
 3  Cases from a second review
@@ -110,7 +110,7 @@ A second reading of the plan found the three cases in Table 2. The frequencies o
      - Tank feed wiring inductance. The 198 pH model is attached at the OUTP and OUTN ports, but the tank current runs on through the vco_core wiring to the bank, varactor and pair, and Magic extracts no inductance. About 5 pH per side moves the 33.9 GHz design point to about 33.07 GHz, below the specification's bands_high limit of 33.62 GHz.
      - high
      - The 198 pH is defined as the whole loop up to the bank and pair. The feed inductance is estimated from the layout and the CPW arms are shortened by that amount, and both are stated in the datasheet.
-     - Not built yet. Held by unbuilt:vco_core:cell/cpw_inductor, unbuilt:vco_core:cell/vco and vco_core:spec:bands_high.
+     - Step 7 estimates the feed inductance of the laid-out core from its drawn tank routes, 40.4 pH per side with the bank's current at the middle of its bars (vco_core datasheet, Section 10, and A-1 in Table 6). The arms are not drawn yet. Held by unbuilt:vco_core:cell/cpw_inductor and unbuilt:vco_core:cell/vco.
    * - 2
      - Monte Carlo reset. In the bands bench, a reset that re-evaluates the random functions would give each code its own mismatch draw, so a sample would not be one chip.
      - medium
@@ -143,9 +143,9 @@ The extraction of cap_bank found the case in Table 3. Its figures come from `sig
      - None in this step, because every change found so far trades the 1.7 % margin of bank_q at the slow corner. The budget must be rebuilt before the core is laid out. The candidates are shorter lanes with the switches nearer their units, fewer metals on the lanes, and more space between the switch stripes.
      - Open. Step 3 rebuilt the budget from extracted shares (doc/vco_core.rst, Section 6). The predicted band after layout is 28.00 to 31.74 GHz at typical, with a capacitance ratio of 1.284 against the 1.445 that the design ends need. The extracted bank switches 1.37 times its off capacitance, against 1.80 on the schematic, and it must reach about 1.64 (at most 135.8 fF off and at least 223.2 fF on per node). Even with no fixed capacitance, 1.37 and a varactor of two steps give only 1.41, so no trim and no inductance recovers the ratio. Fifteen layout variants of the bank, tried on a scratch copy and not kept, reached at most 1.434, and 1.417 while bank_q still held at the slow corner, and the extracted netlist with every wiring capacitance deleted stops at 1.659. The bank's schematic must change (doc/vco_core.rst, Section 6), which moves the frequency plan. Attempt 1 is that lane bank with its fifteen variants (best 1.417 with bank_q met). Attempt 2 (step 5) rebuilt the bank from differential unit cells with no lanes, each signed off on its own as cap_bank_unit (doc/cap_bank.rst, Section 2). Three slice drawings were extracted with a 36.4 um switch. A 3.2 um MIM with one TopVia2 gave a unit ratio of 1.453 but Q of 24.1 at the slow corner, because the TopVia2 and the via stacks added about 8 Ohm. A 2.4 um by 4.2 um MIM with two TopVia2 and four columns of cuts on each spine gave 1.433 with Q of 29.0 at slow, and moving the contacts 0.05 um further from the gate cut the SP to SN coupling from 4.12 to 3.40 fF but gave only 1.435. The last drawing holds bank_q with 3.5 % of margin at the slow corner at a switch of 44.8 um, where the unit ratio is 1.366 at typical (`signoff sim signoff/vco_core.toml bank_unit --samples 0`). Of its Cp of 41.1 fF, 28.9 fF is the switch and resistor, 4.1 fF is wiring to AC ground and 4.05 fF is wiring to SN, counted twice. The bank of these cells gives 191.85 fF off and 259.76 fF at code 15 per node at typical (c_ratio 1.354), with bank_q of 34.92, 31.04 and 38.65 at typical, slow and fast. The ratio lies below 1.48, so bands_low and bands_high cannot both be met at typical, and no unit MIM size or trim changes that. The slice's coupling is no longer the limit. The switch's own capacitance is, with the width that bank_q needs once the TopVia2 and via stacks add about 3.6 Ohm to the switch's 14 Ohm at slow. Attempt 3 (step 6) rebalanced the pair and the varactor. The start-up rule of chrtile architecture, Section 2.4, was written as a bench (benches/startup_ratio.sp): the extracted pair's negative conductance per node at 30 GHz at the code 15 current against the band 15 tank loss of the lumped inductor, the extracted bank and the extracted varactor. Schematic first it would allow 13 um, but the extracted pair at slow needed 14.4 um with the 2.6 um varactor and 15.2 um once the varactor was resized to 3.7 um for 2.3 steps of large-signal range (startup_ratio 1.509 at slow; 1.4999 at 15.0 um), because the extracted cells put band 15 near 26 GHz, where the tank loses 3.84 mS per node at slow against the plan's 3.4 mS. Wider space between the pair's OUTP and OUTN tracks cut its wiring per node from 15.15 to 13.72 fF, and the pair holds 62.90 fF per node after extraction at typical, against the 42 fF target. The best prediction is 26.62 to 30.37 GHz, a ratio of 1.301 (`python3 -m chrtile.sizing.budget`, case present), with the top 54.84 fF per node short of 33.9 GHz; a pair of 42 fF would give 1.331, and the bank and varactor alone with no fixed capacitance 1.421. What limits it is the bank's switched ratio (c_ratio 1.354, unit ratio 1.366), which the pair and varactor cannot make up. After three attempts the band cannot be centred, so bands_low and bands_high stay pending with their best figures (doc/vco_core.rst, Section 6). Held by vco_core:spec:bands_high and the band rows.
 
--------------------------------------------
+--------------------------------------------
 5  Cases from the review of the rebuilt bank
--------------------------------------------
+--------------------------------------------
 
 Design review of the chrtile plan, Section 5, lists three findings on the plan of the unit-cell bank, DR-17 to DR-19. Table 4 gives the state of each in the project. The figures of DR-17 come from `signoff sim signoff/vco_core.toml bank_unit --samples 0` and `make unit-split` at typical.
 
@@ -173,3 +173,61 @@ Design review of the chrtile plan, Section 5, lists three findings on the plan o
      - medium
      - The patch changes the pair's generator in the copy, with the schematic unchanged.
      - Not built yet (unbuilt:vco_core:fault/narrow_pair).
+
+--------------------------------------------------------
+6  Cases from the review of the band placement and CI
+--------------------------------------------------------
+
+Design review of the chrtile plan, Section 6, lists four findings on the band placement, the assembly and the CI budget, DR-20 to DR-23. Table 5 gives the state of each in the project after step 7, which laid the core out. Its figures come from the runs named in the vco_core datasheet, Sections 8 and 9.
+
+.. list-table:: Table 5. Cases from the review of the band placement and CI
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Planned handling
+     - State
+   * - DR-20
+     - With the extracted core, CI would take about three hours on 2 cores and could not land.
+     - high
+     - The costs are measured, the levers taken in order, and the 2-core time measured under `taskset -c 0,1` before a CI form is chosen.
+     - Step 7. `make timing` times one bands transient of code 15 of the laid-out core on one thread: 428.9 s with "rc", 81.0 s with "rc" and KLU, 29.3 s with "c", 25.2 s with "c" and KLU. KLU changed no printed digit, so it is set for every bench. The bands bench runs 1.6 ns a code on the merged "c" netlist of vco_core_c (about 7 s a code), and a whole `signoff run signoff/vco_core.toml` took 71 CPU minutes. The 2-core time of CI is held by ci:time:two_cores.
+   * - DR-21
+     - A code-stepped bands transient does not settle in envelope time constants.
+     - high
+     - Every code runs as its own transient from its operating point.
+     - Step 7. benches/bands.sp keeps one transient a code, from its operating point.
+   * - DR-22
+     - The greatest overlap ratio is already close to 3 at fast on the extracted cells.
+     - medium
+     - The varactor is sized on the extracted step, at about 0.92 of the MIM's factor, and held at 2.7 or less at every corner.
+     - Open for step 8. The extracted core gives 2.8999 at fast (`signoff run signoff/vco_core.toml`), met with 3 % to spare.
+   * - DR-23
+     - "c" extraction flatters the loss rows.
+     - medium
+     - Loss and amplitude rows on "rc", frequency rows on "c" with the gap recorded.
+     - Step 7. startup_band0 and startup_band15 run on vco_core ("rc"), the band rows on vco_core_c ("c"). The gap, measured by `signoff sim signoff/vco_core.toml modes` at typical and slow at codes 0, 7, 8 and 15, is 0.19 to 0.49 % at typical and 0.27 to 0.56 % at slow, with "c" higher everywhere; each frequency row's margin exceeds it (vco_core datasheet, Section 8.3).
+
+Two cases were found while the core was laid out. They are given in Table 6.
+
+.. list-table:: Table 6. Cases from the assembly of the core
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Planned handling
+     - State
+   * - A-1
+     - The tank wiring of the laid-out core adds about 40 pH per side to the 99 pH of each arm (`python3 -m chrtile.sizing.feed`), because the middles of the bank's TopMetal2 bars lie 42 to 56 um below the feed edge. A CPW of the full 198 pH would put the bottom of the band near 23.9 GHz.
+     - high
+     - The CPW arms of the vco cell are shortened by the estimated feed inductance (DR-13), and the estimate is compared with the vco cell's own band once it exists.
+     - Open. Held by unbuilt:vco_core:cell/cpw_inductor and unbuilt:vco_core:cell/vco.
+   * - A-2
+     - Each 0.21 um Metal1 drain stripe of a pair device carries 0.49 mA rms at code 15 (fast, `signoff sim signoff/vco_core.toml currents`), over the 0.36 mA of the SG13G2 Process Specification, Section 2.15, for a line of 0.16 to 0.36 um. Its DC part, 0.28 mA, is within it.
+     - medium
+     - Wider drain stripes, or a Metal2 strap along each stripe, with the start-up rule measured again for the added capacitance.
+     - Open. A listed miss, tests/test_current.py::test_pair_drain_stripes_within_their_limit.

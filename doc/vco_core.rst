@@ -1,6 +1,6 @@
 ..
    ----------------------------------------------------------------------
-   vco_core.rst   datasheet of the SG13G2 VCO core, schematic level
+   vco_core.rst   datasheet of the SG13G2 VCO core
    ----------------------------------------------------------------------
 
 ====================
@@ -13,7 +13,7 @@ vco_core datasheet
 
 vco_core is the active part of the 30 GHz switched-capacitor LC VCO on SG13G2 at 1.2 V. The cross-coupled sg13_lv_nmos pair (cross_pair) has its sources on VSS and drives the tank nodes OUTP and OUTN. A PMOS mirror (tail_mirror) feeds the centre tap CT from VDD, so the core is top-biased and the tank settles at the pair's gate-source voltage. The tank holds the four-bit switched MIM bank (cap_bank) for coarse tuning and two inversion-mode sg13_lv_nmos varactors (varactor) for fine tuning. CT is decoupled to VSS by a MIM capacitor. The inductor is not part of the cell. Every bench attaches the lumped model models/tank_inductor.spice between OUTP, OUTN and CT.
 
-The four cells of the core are laid out and pass DRC, LVS and extraction as cells of signoff/vco_core.toml (doc/cross_pair.rst, doc/cap_bank.rst, doc/varactor.rst and doc/tail_mirror.rst). The core itself has no layout yet, so every figure below is at schematic level unless it is marked as extracted, and every specification row of the core stays on the pending list.
+The four cells of the core are laid out and pass DRC, LVS and extraction as cells of signoff/vco_core.toml (doc/cross_pair.rst, doc/cap_bank.rst, doc/varactor.rst and doc/tail_mirror.rst). The core is assembled from them as one layout (Section 7), which passes DRC, LVS and extraction, and every specification row is judged on its extraction (Sections 8 and 9). Sections 3 to 5 hold the schematic-level design figures from which the sizes were set, and each figure there is marked as schematic or extracted.
 
 The ports are listed in the table below.
 
@@ -150,9 +150,9 @@ The small-signal range is larger. `python3 -m pytest -s tests/test_varactor_rang
 
 The extracted varactor cell gives 22.62 and 6.85 fF per node at typical, a range of 15.78 fF, and Q of 17.3 at VTUNE = 0 V (doc/varactor.rst). Its contacts, vias and wiring lower Q from 33.9 on the schematic to 17.3.
 
---------------------------
+---------------------------
 5  Bands at schematic level
---------------------------
+---------------------------
 
 5.1  Benches
 ============
@@ -400,7 +400,7 @@ The tank loses more than the 3.4 mS per node of chrtile architecture, Section 2.
 A second simulation checks the bench's conductance: tests/test_startup_ratio.py runs the deck on the schematic at typical and the pair alone at the bench's centre tap level, and requires the bench's negative conductance per node within 15 % of the device's gm from its operating point, and below it. The schematic at typical gives 6.32 mS per node against gm of 6.85 mS (gds is 0.34 mS); a differential figure would be half of it, and a doubled one twice.
 
 5.6  The I1 and I2 table at three corners
-========================================
+=========================================
 
 A resized pair, varactor or bank reopens the table of Section 3 (chrtile architecture, Section 2.5). Step 6 checked it again with the pair of 15.2 um and the varactor of 3.7 um, and left benches/legs.spice unchanged. The device voltage and start-up figures come from the `signoff run signoff/vco_core.toml` of Sections 5.2 and 5.3, and the mirror's from `signoff sim signoff/vco_core.toml mirror` on the extracted tail_mirror, which CI runs.
 
@@ -440,9 +440,9 @@ A resized pair, varactor or bank reopens the table of Section 3 (chrtile archite
 
 The mirror bench now steps CT from 0.5 to 0.9 V, and its post script prints the error of the worst leg state from the unit ratio times the reference at each level (ratio_error_ct0v5_pct to ratio_error_ct0v9_pct). Over 0.5 to 0.7 V, which brackets every mean level of the running core, the error is at most 1.57 % (slow), and 3.18 % at the 0.8 V that CT holds at slow before the core starts. The legs leave saturation above about 0.8 V: at 0.9 V the error is 7.5 % at slow. The review's 0.88 V at slow was for a pair of 10 um, which needs a larger gate-source voltage for the same current; at 15.2 um CT sits at 0.80 V at DC.
 
-----------------------------------------
+-------------------------------------------
 6  Capacitance budget from extracted shares
-----------------------------------------
+-------------------------------------------
 
 The budget of chrtile architecture, Section 2.4, adds to the schematic-level band ends the shares that layout adds to them. chrtile.sizing.budget turns a frequency into capacitance per node on half of 198 pH and back, and `python3 -m chrtile.sizing.budget` prints every case below. The top of the band is code 0 at VTUNE = 1.2 V (35.608 GHz, 201.79 fF per node at schematic level) and the bottom is code 15 at VTUNE = 0 V (28.699 GHz, 310.65 fF), from the band table of Section 5.2. Both already hold the schematics of the pair of 15.2 um, the unit-cell bank, the varactor of 3.7 um and the mirror, and the inductor's 9.17 fF of shunt capacitance. Every share is now a cell's extraction against its own schematic at typical, except the tank wiring between the cells, which stays an allowance until the core is laid out. The shares per node are given in the table below.
 
@@ -480,8 +480,583 @@ With the pair at the architecture's 42 fF per node, which the start-up rule does
 
 A trim added equally to both ends moves both capacitances and keeps their difference, so the band can be centred only where the difference between the ends reaches that of the design ends (99.1 fF per node for 28.2 to 33.9 GHz, 92.9 fF for 28.37 to 33.72 GHz). The present shares give 83.5 fF, and a pair of 42 fF would give the same. A change of the unit MIM scales the bank's off and on capacitance together. The bank and the varactor alone, with no fixed capacitance at all, would give (259.76 + 22.62) / (191.85 + 6.84) = 1.421 at typical, under 1.445, so no pair width, trim or unit MIM centres the band on the prediction ends; the unit ratio of 1.366 lies below the 1.48 of chrtile architecture, Section 2.3. No trim is set and the unit MIM stays at 15.73 fF. This step is attempt 3 under DR-16 (doc/design_review.rst, Table 3), and tests/test_budget.py::test_predicted_band_keeps_both_design_ends stays a listed miss with these figures.
 
+6.1  The first extraction of the core
+=====================================
+
+The band of the extracted core at typical (Section 9) runs from 26.416 to 30.041 GHz, against the prediction of 26.62 to 30.37 GHz above. The bottom lies 206 MHz (0.77 %) and the top 325 MHz (1.07 %) lower, because the core holds 366.66 fF per node at the bottom and 283.51 fF at the top, 5.65 and 6.03 fF more than predicted. The 10 fF allowance for the tank wiring is replaced by what the core holds beyond the schematic ends and the cells' own shares, 15.66 fF per node at the bottom and 16.03 fF at the top. `python3 -m chrtile.sizing.budget` prints it as the case "core", which reproduces the measured ends (a ratio of 1.293). The cells' shares were taken from their "rc" extractions and the core's band from its "c" extraction, which reads code 15 0.45 % higher at typical (Section 8.3), so in "rc" terms the wiring is about 19 fF per node. Most of it is the TopMetal2 tank routes and their via stacks (Section 7.2) and the coupling of the cells to each other, which no cell's own extraction holds.
+
 --------------------
-7  Open items
+7  Layout
 --------------------
 
-The specification rows of vco_core stay on the pending list until the core is laid out and extracted, and each reason gives the schematic-level figure. The bank's ratio (Section 6) holds bands_high and the rows that follow it, and bands_low already fails on the schematic at typical (28.70 GHz against at most 28.46 GHz).
+7.1  Floor plan
+===============
+
+chrtile.blocks.vco_core places the four signed-off cells as instances, reads the core's schematic for their connections and for the size and count of the centre-tap MIMs, and draws the tank routes, the centre tap, the block's rings and its ports. The router of chrtile.route joins the control nets and the supplies. `python3 -m chrtile.build vco_core` writes build/gds/vco_core.gds. The core is symmetric about a vertical axis at x = 0, and the inductor feed points lie at its top edge. The placement is given in the table below, from the top edge down.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Orientation
+     - Place
+   * - cap_bank
+     - turned a quarter (R90)
+     - under the feed points, its OUTP bar left and its OUTN bar right of the axis, each under its own feed point; the bias block and bit inputs face the right edge
+   * - varactor
+     - as drawn
+     - on the axis below the bank, inside the bank's ring
+   * - cross_pair
+     - as drawn
+     - on the axis below the varactor
+   * - tail_mirror
+     - mirrored (M90)
+     - on the axis at the bottom, its enables facing the right edge
+   * - XCT, two cap_cmim of 20 by 20 um
+     - 
+     - either side of the mirror, top plates on CT
+
+The bank is turned because its TopMetal2 bars lie over its top and bottom dummy rows (doc/cap_bank.rst). Turned, they lie at x = -30 to -27 um and 27 to 30 um, mirror images about the axis, so that each tank route runs straight onto its bar. The bank is point-symmetric, so its OUTP bar spans a lower range of y than its OUTN bar (86.62 to 124.48 um against 100.50 to 138.36 um). The core measures 98.1 um by 162.0 um (15893 um2 with its ports).
+
+The block declares seven guard rings, which tests/test_rings.py requires closed on Activ and Metal1 around their inner boxes. They are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ring
+     - Net
+     - Encloses
+   * - vco_core_pair_ring (cross_pair's own)
+     - VSS
+     - the pair
+   * - cap_bank_ring (cap_bank's own)
+     - VSS
+     - the bank's units, switches and bias block
+   * - varactor_ring (varactor's own)
+     - VSS
+     - both varactors
+   * - vco_core_bank_varactor_ring
+     - VSS
+     - the bank and the varactor together
+   * - tail_mirror_ring (tail_mirror's own)
+     - VDD
+     - the PMOS array, an ntap ring
+   * - tail_mirror_switch_ring (tail_mirror's own)
+     - VSS
+     - the two NMOS leg switches
+   * - vco_core_outer_ring
+     - VSS
+     - the whole core
+
+The ports are labelled on metal in the top cell, as listed in the table below. The control ports lie 1.5 um outside the outer ring on the right edge, and no two ports share a place in plan.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place
+   * - OUTP, OUTN
+     - TopMetal2, 3 um wide
+     - top edge at x = -28.5 and 28.5 um, the feed points
+   * - CT
+     - TopMetal2, 4 um wide
+     - bottom edge on the axis
+   * - B0 to B3, IBIAS, I1, I2, VTUNE
+     - Metal3
+     - right edge
+   * - VDD
+     - Metal2
+     - right edge, below B3
+   * - VSS
+     - Metal1
+     - the outer ring's bottom band, left of the CT stub
+
+7.2  Tank routes and centre tap
+===============================
+
+Each tank net runs as one TopMetal2 line, 3 um wide as the bank's bars, from its feed point straight down over its bar. Below the bank's lowest OUTP strip each line turns towards the axis and continues as a close pair, the two lines 6 um apart, down over the varactor and the pair. There a via stack of 2.2 um rises from the cell's Metal3 terminal to TopMetal2 on each side: at the pair it spans the height that the two Metal3 tracks share, with 40 Via3, 80 Via4, 18 TopVia1 and 4 TopVia2, and at the varactor it holds 4 Via3, 20 Via4, 4 TopVia1 and one TopVia2. The OUTN routes are the mirror images of the OUTP routes, which tests/test_vco_core_layout.py checks box by box. The close pair keeps the loop of the varactor and the pair from spanning the 57 um between the bars (Section 10). The lines are drawn on TopMetal2 alone, with TopMetal1 only in the via stacks, because the plates of the bank's dummy MIMs hold TopMetal1 under the bars.
+
+The mirror's CT bus is lifted to TopMetal2 by a via stack along its length. A TopMetal2 bar joins it to both MIM top plates, each reached through an array of TopVia2, and a strip of 4 um runs from the bar down to the bottom edge as the CT port. Each MIM's bottom plate is on VSS through a Metal5 tab and a via stack down to Metal2, where the router takes it.
+
+7.3  Routing and checks
+=======================
+
+The router joins ten nets in two passes. The table below gives what `python3 -m chrtile.build vco_core` prints. B0 to B3 leave the bank as Metal5 stubs on a 0.55 um pitch, closer than a signal track, so each stub is drawn on by a staggered length and dropped to Metal3, where the router takes it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Class
+     - Length (um)
+     - Vias
+   * - B0, B1, B2, B3
+     - signal
+     - 9.02, 5.74, 4.92, 6.56
+     - 2, 2, 2, 0
+   * - I1, I2, IBIAS
+     - signal
+     - 31.57 each
+     - 2 each
+   * - VTUNE
+     - wide
+     - 50.96
+     - 1
+   * - VDD
+     - supply, 1 um
+     - 125.24
+     - 4
+   * - VSS
+     - supply, 1 um
+     - 194.68
+     - 10
+
+`signoff run signoff/vco_core.toml` gives no violation in the kit's KLayout DRC deck for vco_core and vco_core_c, 100 devices and 13 ports matched in LVS for each, and 1243.4 fF of wiring capacitance. The "rc" extraction of vco_core holds 2350 wiring resistors.
+
+--------------------------------------------
+8  Extraction modes and the sign-off form
+--------------------------------------------
+
+vco_core is extracted with "rc" and carries the rows that read a loss or an amplitude against a limit (startup_band0 and startup_band15, and later tank_q_agreement and phase_noise). vco_core_c is a wrapper cell, one instance of vco_core with the same ports, its own schematic (schematics/vco_core_c.spice) and its own GDS top, extracted with "c", and the locked limits name it for every row read from the bands bench (chrtile architecture, Section 5.2). Its netlist is the project's own: `make merged` takes Magic's "c" extraction from `signoff extract signoff/vco_core.toml vco_core_c -D core_c_netlist=` and chrtile.merge merges devices of the same model, nets and geometry by m, in either orientation of drain and source, and drops devices whose every terminal sits on one net. It keeps every capacitor and resistor. Of 303 devices, 58 are dropped (dummy transistors and dummy MIMs) and 128 instances remain. Sign-off holds the merged netlist to the schematic and to Magic's capacitance.
+
+8.1  Cost of one transient
+==========================
+
+`make timing` runs one bands transient of code 15 at typical on one thread in each form and prints its CPU time and frequencies. The table below gives its figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Form
+     - Netlist
+     - Transient
+     - CPU time (s)
+     - f at VTUNE 0 / 1.2 V (GHz)
+   * - rc
+     - vco_core, Magic's "rc"
+     - 3.2 ns
+     - 382.5
+     - 26.286 / 26.874
+   * - rc_klu
+     - the same, with KLU
+     - 3.2 ns
+     - 75.8
+     - 26.286 / 26.874
+   * - c
+     - vco_core_c, Magic's "c"
+     - 3.2 ns
+     - 36.6
+     - 26.418 / 26.941
+   * - c_klu
+     - the same, with KLU
+     - 3.2 ns
+     - 28.7
+     - 26.418 / 26.941
+   * - c_merged
+     - vco_core_c merged by m, with KLU
+     - 3.2 ns
+     - 9.5
+     - 26.418 / 26.941
+   * - ci
+     - the same, the sign-off form
+     - 1.6 ns
+     - 6.9
+     - 26.416 / 26.939
+
+The run was made while other simulations held the machine's other cores, so the times may lie some percent above those of an idle machine. A first run on an earlier drawing of the tank routes, with fewer other simulations on the machine, gave 428.9, 81.0, 29.3 and 25.2 s for the first four forms.
+
+KLU gives the same frequencies to every printed digit and cuts the "rc" transient by a factor of 5, so signoff/vco_core.toml sets it for every bench. The merge gives the same frequencies to every printed digit and cuts the "c" transient by a factor of 3, because the devices, not the wiring capacitors, set the cost. With the shortened transient, a run of the bands bench over 16 codes costs about 114 CPU seconds a corner or sample.
+
+8.2  Shortened and merged form against the full form
+=====================================================
+
+The bands bench runs each code for 1.6 ns with VTUNE stepped at 0.8 ns, skips 0.33 ns of each half and needs at least 11 whole cycles in the rest; the post script reads thalf and tsettle from the deck and refuses a deck without them. The full form runs 3.2 ns, skips 0.75 ns and needs 20 cycles. Codes are never stepped inside one transient (DR-21). `make forms` (`signoff sim signoff/vco_core.toml forms --samples 0`) runs codes 0, 7, 8 and 15 at each corner in the full form, on Magic's "c" netlist without KLU, and in the sign-off form, on the merged netlist with KLU, and fails when any frequency differs by more than 0.05 %. The table below gives the worst difference of each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst difference
+     - Where
+   * - typical
+     - 0.0144 %
+     - code 0, VTUNE 1.2 V (30.045 against 30.041 GHz)
+   * - slow
+     - 0.0429 %
+     - code 0, VTUNE 0 V (28.844 against 28.857 GHz)
+   * - fast
+     - 0.0167 %
+     - code 0, VTUNE 0 V (29.909 against 29.904 GHz)
+
+At the lowest band of the slow corner (25.69 GHz), 0.47 ns of settled half holds 12 periods, so the form keeps at least 11 cycles there. A band more than about 4 % lower would fall under 11 cycles, and the post script then fails the run.
+
+8.3  Gap between the modes
+==========================
+
+`make modes` (`signoff sim signoff/vco_core.toml modes` at typical and slow) runs codes 0, 7, 8 and 15 in the sign-off form on vco_core ("rc") and vco_core_c ("c"). "c" reads every frequency higher, as the table below shows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code, VTUNE
+     - typical "rc" / "c" (GHz)
+     - gap
+     - slow "rc" / "c" (GHz)
+     - gap
+   * - 0, 0 V
+     - 29.219 / 29.363
+     - 0.49 %
+     - 28.696 / 28.857
+     - 0.56 %
+   * - 0, 1.2 V
+     - 29.958 / 30.041
+     - 0.28 %
+     - 29.363 / 29.462
+     - 0.34 %
+   * - 7, 0 V
+     - 27.715 / 27.832
+     - 0.42 %
+     - 27.065 / 27.205
+     - 0.52 %
+   * - 7, 1.2 V
+     - 28.375 / 28.430
+     - 0.19 %
+     - 27.662 / 27.737
+     - 0.27 %
+   * - 8, 0 V
+     - 27.527 / 27.647
+     - 0.44 %
+     - 26.862 / 27.004
+     - 0.53 %
+   * - 8, 1.2 V
+     - 28.176 / 28.234
+     - 0.21 %
+     - 27.447 / 27.527
+     - 0.29 %
+   * - 15, 0 V
+     - 26.298 / 26.416
+     - 0.45 %
+     - 25.548 / 25.687
+     - 0.55 %
+   * - 15, 1.2 V
+     - 26.874 / 26.939
+     - 0.24 %
+     - 26.064 / 26.151
+     - 0.34 %
+
+The gap is larger than the 0.23 % of the cells' trial under the schematic top (DR-23), because the core's own wiring adds resistance in series with the tank. Each frequency row's margin exceeds it, as follows.
+
+* bands_low: "c" reads the bottom 0.45 % (typical) high, so "rc" lies further under the row's 28.46 GHz. The margin is 7.2 % today, and the band is to be placed 0.3 % under the row (step 8), in the same safe direction.
+* monotonic and monotonic_mc: the fall from code 7 to code 8 differs by 2.9 and 3.4 MHz between the modes at typical and by 1.2 and 4.3 MHz at slow, against 141 MHz of margin at fast (least step 151.3 MHz).
+* overlap and overlap_mc: the gap is larger at VTUNE = 0 V than at 1.2 V, so "c" reads the overlap of codes 7 and 8 smaller than "rc" (402 against 461 MHz at typical, 322 against 382 MHz at slow), which is the safe direction, and the least overlap keeps 279 MHz of margin.
+* overlap_ratio: for the same reason "c" reads each ratio higher than "rc"; its 2.90 at fast is the conservative figure.
+* core_power and device_voltage: "c" swings larger (DR-23), which reads the device voltage high.
+
+--------------------------------------------
+9  Extracted core at three corners
+--------------------------------------------
+
+The band table at typical is given below. It was made by `signoff run signoff/vco_core.toml` at step 7, whose bands bench ran the sign-off form of Section 8 on vco_core_c. The first extracted band, `signoff sim signoff/vco_core.toml bands --corner typical --samples 0`, gave the same figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - f at VTUNE 0 V (GHz)
+     - f at VTUNE 1.2 V (GHz)
+     - Amplitude (mV)
+     - Power (mW)
+     - Mean CT at VTUNE 0 / 1.2 V (V)
+   * - 0
+     - 29.3630
+     - 30.0410
+     - 934.1
+     - 1.632
+     - 0.561 / 0.551
+   * - 1
+     - 29.1356
+     - 29.8009
+     - 917.7
+     - 1.627
+     - 0.561 / 0.553
+   * - 2
+     - 28.9195
+     - 29.5726
+     - 902.1
+     - 1.623
+     - 0.561 / 0.554
+   * - 3
+     - 28.6743
+     - 29.3161
+     - 981.8
+     - 1.982
+     - 0.590 / 0.582
+   * - 4
+     - 28.4657
+     - 29.0957
+     - 967.6
+     - 1.982
+     - 0.590 / 0.582
+   * - 5
+     - 28.2586
+     - 28.8770
+     - 953.5
+     - 1.977
+     - 0.589 / 0.582
+   * - 6
+     - 28.0617
+     - 28.6693
+     - 940.0
+     - 1.975
+     - 0.589 / 0.582
+   * - 7
+     - 27.8322
+     - 28.4299
+     - 1041.1
+     - 2.450
+     - 0.626 / 0.621
+   * - 8
+     - 27.6471
+     - 28.2344
+     - 1029.7
+     - 2.459
+     - 0.625 / 0.620
+   * - 9
+     - 27.4634
+     - 28.0405
+     - 1018.2
+     - 2.455
+     - 0.625 / 0.620
+   * - 10
+     - 27.2839
+     - 27.8516
+     - 1006.5
+     - 2.453
+     - 0.625 / 0.619
+   * - 11
+     - 27.0868
+     - 27.6456
+     - 1073.3
+     - 2.805
+     - 0.651 / 0.648
+   * - 12
+     - 26.9149
+     - 27.4645
+     - 1065.8
+     - 2.807
+     - 0.651 / 0.647
+   * - 13
+     - 26.7453
+     - 27.2857
+     - 1055.5
+     - 2.803
+     - 0.650 / 0.646
+   * - 14
+     - 26.5797
+     - 27.1114
+     - 1045.3
+     - 2.802
+     - 0.650 / 0.645
+   * - 15
+     - 26.4161
+     - 26.9391
+     - 1035.0
+     - 2.798
+     - 0.649 / 0.645
+
+The figures of the same run are given in the table below, with the corner or sample that sets each. Every binding row holds on the extracted core except bands_high, which stays printed under its out-of-reach record (Section 12), and phase_noise and tank_q_agreement, whose benches are not written yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Range over the corners or samples
+   * - bands_low
+     - at most 28.46 GHz
+     - 26.416 GHz
+     - typical
+     -
+   * - bands_high (out of reach)
+     - at least 33.62 GHz
+     - 30.041 GHz
+     - typical
+     -
+   * - monotonic
+     - at least 10 MHz
+     - 151.3 MHz
+     - fast
+     - 151.3 to 175.27
+   * - overlap
+     - at least 10 MHz
+     - 288.93 MHz
+     - slow
+     - 288.93 to 449.43
+   * - overlap_ratio
+     - at most 3
+     - 2.8999
+     - fast
+     - 1.6182 to 2.8999
+   * - monotonic_mc
+     - at least 10 MHz
+     - 162.26 MHz
+     - sample 7
+     - 162.26 to 164.23
+   * - overlap_mc
+     - at least 10 MHz
+     - 355.08 MHz
+     - sample 5
+     - 355.08 to 362.46
+   * - startup_band0
+     - at least 200 mV
+     - 341.62 mV
+     - slow
+     - 341.62 to 404.56
+   * - startup_band15
+     - at least 200 mV
+     - 564.41 mV
+     - slow
+     - 564.41 to 674.65
+   * - bank_q
+     - at least 30
+     - 31.037
+     - slow
+     - 31.037 to 38.651
+   * - core_power
+     - at most 10.92 mW
+     - 2.807 mW
+     - typical
+     -
+   * - core_power_stretch (every corner)
+     - at most 10.92 mW
+     - 2.817 mW
+     - slow
+     - 2.797 to 2.817
+   * - device_voltage
+     - at most 1.6 V
+     - 1.349 V
+     - slow
+     - 1.338 to 1.349
+
+The greatest overlap ratio, 2.90 at fast, lies close to the row's 3, as DR-22 foresaw, because the varactor was sized on the schematic's bank step and the extracted step is smaller. The device voltage is set at every corner by the gate and source of a bit-0 unit switch at code 12, where that bit is off, as on the schematic. The start-up amplitudes are lower than on the schematic (781.2 and 991.5 mV at slow), because the "rc" extraction adds the loss of every via and strap to the tank.
+
+--------------------------------------------
+10  Feed inductance of the tank wiring
+--------------------------------------------
+
+Magic extracts no inductance, so the tank wiring of the core is in no netlist, while the 198 pH of the lumped model stands for the whole loop up to the bank and the pair (DR-13). chrtile.sizing.feed estimates the series inductance per side from the drawn centre lines of the tank routes, which the generator records and tests/test_vco_core_layout.py holds inside the drawn TopMetal2. Each straight piece gets the partial self-inductance of a rectangular bar of TopMetal2 3.0 um thick (SG13G2 Process Specification, Section 2.16), and every pair of parallel pieces its mutual partial inductance as filaments, signed by the directions of their currents. OUTN carries the opposite current, so half the loop is counted for each side. The path to each capacitor is weighted by its share of the node capacitance at code 15 (bank 259.76 fF, pair 62.90 fF, varactor 22.62 fF), which to first order gives the series inductance that moves the resonance. The via stacks and the cells' own wiring are not counted. `python3 -m chrtile.sizing.feed` prints the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path from the feed point
+     - Length OUTP / OUTN (um)
+     - Per side (pH)
+   * - bank bar, near end
+     - 37.09 / 23.21
+     - 15.90
+   * - bank bar, middle
+     - 56.02 / 42.14
+     - 28.81
+   * - bank bar, far end
+     - 74.95 / 61.07
+     - 42.30
+   * - varactor
+     - 121.87 / 121.87
+     - 71.14
+   * - pair
+     - 136.74 / 136.74
+     - 76.99
+
+With the bank's current taken at the middle of its bar, the tank wiring adds 40.4 pH per side, and 30.6 to 50.5 pH with the near or the far end of the bar. The bank sets most of it, because the middles of its bars lie 42 to 56 um below the top edge, and both feed points must sit on one edge for the U of the inductor. The CPW arms of the later vco cell must be shortened by this inductance, to about 59 pH each, so that the whole loop stays 198 pH. Without that, the bottom of the band would move from 28.37 to about 23.9 GHz. The estimate is first order: the varactor and the pair sit at the end of a line of about 70 pH, whose own resonance with their 86 fF lies near 65 GHz, well above the band.
+
+--------------------------------------------
+11  Current density
+--------------------------------------------
+
+`signoff sim signoff/vco_core.toml currents --samples 0` runs code 15 at VTUNE = 0 V with the extracted cells of the core on the lumped inductor, each tank branch fed through its own zero-volt source, and a second copy whose pair is two bare devices of the pair's size with a source in each drain. The rms currents over the settled 0.8 ns are given in the table below. The bank current agrees within 1.3 % with the hand figure of 2 pi f C V at the run's amplitude (tests/test_current.py).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch (one side)
+     - typical
+     - slow
+     - fast
+   * - inductor arm (mA rms)
+     - 16.93
+     - 16.22
+     - 16.82
+   * - bank (mA rms)
+     - 12.84
+     - 12.59
+     - 12.41
+   * - varactor (mA rms)
+     - 1.08
+     - 0.96
+     - 1.18
+   * - pair node (mA rms, of it DC)
+     - 3.36 (1.18)
+     - 3.05 (1.09)
+     - 3.54 (1.08)
+   * - drain of one pair device (mA rms, of it DC)
+     - 1.92 (1.12)
+     - 1.87 (1.13)
+     - 1.95 (1.12)
+   * - differential peak amplitude (mV)
+     - 853
+     - 808
+     - 862
+
+The SG13G2 Process Specification, Section 2.15 (Maximum Current Densities), gives limits for 11 years at 105 C and does not say whether they hold for DC or rms, so the rms current of each conductor is held against them, as for the bank (doc/cap_bank.rst, Section 6). The table below gives each conductor at the greatest current of the three corners. chrtile.sizing.current holds the limits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Conductor
+     - Current
+     - Limit
+     - Use
+   * - TopMetal2 tank line, 3 um, inductor arm current
+     - 5.64 mA/um
+     - 16 mA/um
+     - 35 %
+   * - TopMetal2 bank bar, 3 um (the bank's own)
+     - 4.28 mA/um
+     - 16 mA/um
+     - 27 %
+   * - TopMetal2 close pair, 3 um, pair and varactor
+     - 1.57 mA/um
+     - 16 mA/um
+     - 10 %
+   * - pair stack, 4 TopVia2, 18 TopVia1, 80 Via4, 40 Via3
+     - 0.88, 0.20, 0.044, 0.088 mA a cut
+     - 10, 1.4, 0.4, 0.4 mA
+     - 9, 14, 11, 22 %
+   * - varactor stack, 1 TopVia2, 4 TopVia1, 20 Via4, 4 Via3
+     - 1.18, 0.29, 0.059, 0.29 mA a cut
+     - 10, 1.4, 0.4, 0.4 mA
+     - 12, 21, 15, 74 %
+   * - pair drain stripe, Metal1 of 0.21 um, four a device
+     - 0.49 mA rms (0.28 mA DC)
+     - 0.36 mA a line
+     - 135 % (78 % for the DC part)
+   * - pair drain Via1, two a stripe
+     - 0.24 mA a cut
+     - 0.4 mA
+     - 61 %
+   * - pair Metal2 drain track, 0.62 um, two stripes
+     - 1.57 mA/um
+     - 2 mA/um
+     - 78 %
+
+The pair's drain stripes exceed the limit of a narrow Metal1 line when their rms current is held against it. The DC part alone is within it. This is held open in Section 12 and as a listed miss (tests/test_current.py::test_pair_drain_stripes_within_their_limit). The tank routes and the via stacks stay well inside the limits. The figures of the pair's drain assume that its four drain stripes share the device current evenly and that each Metal2 drain track collects two of them.
+
+--------------------
+12  Open items
+--------------------
+
+bands_high stays on the pending list, measured and printed: the extracted core reaches 30.04 GHz at typical, 3.58 GHz under the row, because the extracted bank switches 1.354 times its off capacitance against the 1.48 that both coverage rows need. Its three attempts are recorded in doc/attempts/ and named by the locked limits as out of reach. The band is to be placed on bands_low in step 8, with code 15 at VTUNE = 0 V at 28.37 GHz. phase_noise and tank_q_agreement have no bench yet. The pair's drain stripes carry more rms current than a narrow Metal1 line may (Section 11), which a wider stripe or a Metal2 strap along each stripe would mend at the cost of capacitance that the start-up rule must absorb. The feed inductance of Section 10 must be taken out of the CPW arms when the inductor is drawn. The time of CI on two cores is given in the closing report of step 7 and held by the pending row ci:time:two_cores until it is 60 minutes or less.
