@@ -94,3 +94,21 @@ def logical_lines(text: str, title: bool = False) -> list[tuple[int, str]]:
         else:
             lines.append((number, line))
     return lines
+
+
+def instance_words(path: Path, cell: str) -> dict[str, list[str]]:
+    """Words of every X instance line inside one subcircuit of a schematic, by instance name."""
+    path = Path(path)
+    if not path.is_file():
+        raise SchematicError(f"no schematic {path}")
+    found, inside = {}, False
+    for _, line in logical_lines(path.read_text(), title=True):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+        elif head == ".ends":
+            inside = False
+        elif inside and head.startswith("x"):
+            found[words[0]] = words[1:]
+    return found

@@ -5,11 +5,10 @@
 import argparse
 import dataclasses
 import math
-import os
 import sys
 from pathlib import Path
 
-from chrtile.benches.timing import BANDS, FORMS, TimingError, ci_form, run
+from chrtile.benches.timing import FORMS, TimingError, ci_form, command_inputs, run
 
 CODES     = (0, 7, 8, 15)
 TOLERANCE = 0.05            # %, a shortened or merged form against the full one
@@ -67,16 +66,10 @@ def main(argv=None) -> int:
                         help="forms: the sign-off form against the full form on Magic's netlist; "
                              "modes: vco_core (\"rc\") against vco_core_c (\"c\") in the sign-off form")
     args = parser.parse_args(argv)
-    needed = ("SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_HEADER")
-    missing = [name for name in needed if not os.environ.get(name)]
-    if missing:
-        print(f"forms: {', '.join(missing)} not set; run it through signoff sim", file=sys.stderr)
+    inputs = command_inputs("forms")
+    if inputs is None:
         return 2
-
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    header_text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    deck_text = BANDS.read_text()
+    folder, netlist, header_text, deck_text = inputs
     full = {form.name: form for form in FORMS}
     try:
         ci = ci_form(deck_text)

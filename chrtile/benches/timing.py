@@ -124,20 +124,25 @@ def run(folder: Path, form: Form, header_text: str, netlist: Path, deck_text: st
     return cpu, wall, found[0], found[1]
 
 
+def command_inputs(program: str):
+    """Run folder, netlist, header text and bands deck of a sign-off command, or None when unset."""
+    needed = ("SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_HEADER")
+    missing = [name for name in needed if not os.environ.get(name)]
+    if missing:
+        print(f"{program}: {', '.join(missing)} not set; run it through signoff sim", file=sys.stderr)
+        return None
+    return (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_NETLIST"]),
+            Path(os.environ["SIGNOFF_HEADER"]).read_text(), BANDS.read_text())
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m chrtile.benches.timing")
     parser.add_argument("--forms", default="rc,rc_klu,c,c_klu,c_merged,ci", help="forms to time, by name")
     args = parser.parse_args(argv)
-    needed = ("SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_HEADER")
-    missing = [name for name in needed if not os.environ.get(name)]
-    if missing:
-        print(f"timing: {', '.join(missing)} not set; run it through signoff sim", file=sys.stderr)
+    inputs = command_inputs("timing")
+    if inputs is None:
         return 2
-
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    header_text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    deck_text = BANDS.read_text()
+    folder, netlist, header_text, deck_text = inputs
     try:
         forms = {form.name: form for form in (*FORMS, ci_form(deck_text))}
         chosen = args.forms.split(",")

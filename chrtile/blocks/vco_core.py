@@ -13,7 +13,7 @@ from chrtile.draw.mim import draw_cmim
 from chrtile.draw.ring import Ring, ptap_ring
 from chrtile.draw.via import cut_array, via_stack
 from chrtile.kits import Kit, get_kit
-from chrtile.netlist import SCHEMATICS, logical_lines, read_subcircuit
+from chrtile.netlist import SCHEMATICS, instance_words, read_subcircuit
 from chrtile.place.placement import Placement
 from chrtile.route.place import CLASSES as CELL_CLASSES
 from chrtile.route.router import NetClass, Router
@@ -82,16 +82,8 @@ def read_plan(schematic: Path = None) -> tuple[float, float, int]:
     ports, devices = read_subcircuit(CELL, path)
     if ports != PORTS:
         raise DrawError(f"{CELL} schematic ports are {' '.join(ports)}, not {' '.join(PORTS)}")
-    found, inside = {}, False
-    for _, line in logical_lines(path.read_text(), title=True):
-        words = line.split()
-        head = words[0].lower()
-        if head == ".subckt":
-            inside = len(words) > 1 and words[1] == CELL
-        elif head == ".ends":
-            inside = False
-        elif inside and head.startswith("x") and words[0] != DECAP:
-            found[words[0]] = [word for word in words[1:] if "=" not in word]
+    found = {name: [word for word in words if "=" not in word]
+             for name, words in instance_words(path, CELL).items() if name != DECAP}
     for name, (cell, nets) in INSTANCES.items():
         words = found.pop(name, None)
         if words is None:
@@ -176,30 +168,6 @@ def _moved_ring(kit: Kit, ring: Ring, trans: kdb.Trans, name: str = None) -> Rin
 # Tank routes and via stacks
 # ----------------------------------------------------------------------
 
-def _top_cuts(canvas: Canvas, cut: str, box) -> int:
-    """TopVia1 or TopVia2 array in box, less the enclosure of both metals."""
-    kit = canvas.kit
-    if cut == "TopVia1":
-        size, space, enclosure = kit.rule("TV1.a"), kit.rule("TV1.b"), max(kit.rule("TV1.c"), kit.rule("TV1.d"))
-    else:
-        size, space, enclosure = kit.rule("TV2.a"), kit.rule("TV2.b"), max(kit.rule("TV2.c"), kit.rule("TV2.d"))
-    x1, y1, x2, y2 = box
-
-    def fit(extent):
-        return int((extent - 2 * enclosure + space) / (size + space) + 1e-9)
-
-    columns, rows = fit(x2 - x1), fit(y2 - y1)
-    if columns < 1 or rows < 1:
-        raise DrawError(f"no room for {cut} in {box}")
-    x0 = kit.snap((x1 + x2) / 2 - (columns * size + (columns - 1) * space) / 2)
-    y0 = kit.snap((y1 + y2) / 2 - (rows * size + (rows - 1) * space) / 2)
-    for i in range(columns):
-        for j in range(rows):
-            x, y = kit.snap(x0 + i * (size + space)), kit.snap(y0 + j * (size + space))
-            canvas.box(cut, x, y, kit.snap(x + size), kit.snap(y + size))
-    return columns * rows
-
-
 def tank_stack(canvas: Canvas, metal3, box) -> dict:
     """Via stack from a Metal3 terminal up to TopMetal2 over box; Via3 only where the terminal lies."""
     kit = canvas.kit
@@ -211,8 +179,8 @@ def tank_stack(canvas: Canvas, metal3, box) -> dict:
     for metal in ("Metal4", "Metal5", "TopMetal1", "TopMetal2"):
         canvas.box(metal, *box)
     counts["Via4"] = cut_array(canvas, "Via4", *box)
-    counts["TopVia1"] = _top_cuts(canvas, "TopVia1", box)
-    counts["TopVia2"] = _top_cuts(canvas, "TopVia2", box)
+    counts["TopVia1"] = cut_array(canvas, "TopVia1", *box)
+    counts["TopVia2"] = cut_array(canvas, "TopVia2", *box)
     return counts
 
 
@@ -394,7 +362,7 @@ def assemble(kit: Kit = None, schematic: Path = None) -> tuple[Core, Placement]:
     for mim in mims:
         plate_box = mim.top
         canvas.box("TopMetal2", plate_box[0], plate_box[1], plate_box[2], ct_high)
-        _top_cuts(canvas, "TopVia2", plate_box)
+        cut_array(canvas, "TopVia2", *plate_box)
     stub = (s(-CT_STUB / 2), outer.outer[1], s(CT_STUB / 2), ct_high)
     canvas.box("TopMetal2", *stub)
     ct_pin = (stub[0], outer.outer[1], stub[2], s(outer.outer[1] + CT_STUB))

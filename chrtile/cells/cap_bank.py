@@ -14,7 +14,7 @@ from chrtile.draw.mim import draw_cmim
 from chrtile.draw.ring import Ring, ptap_ring, ptap_strip
 from chrtile.draw.via import via_stack
 from chrtile.kits import Kit, get_kit
-from chrtile.netlist import SCHEMATICS, SchematicError, logical_lines, read_subcircuit
+from chrtile.netlist import SCHEMATICS, instance_words, read_subcircuit
 from chrtile.place.patterns import binary_grid
 
 CELL = "cap_bank"
@@ -68,30 +68,13 @@ class BankPlan:
 # Schematic
 # ----------------------------------------------------------------------
 
-def _instances(path: Path) -> dict[str, list[str]]:
-    """Words of every X instance line inside the cap_bank subcircuit, by name."""
-    if not path.is_file():
-        raise SchematicError(f"no schematic {path}")
-    found, inside = {}, False
-    for _, line in logical_lines(path.read_text(), title=True):
-        words = line.split()
-        head = words[0].lower()
-        if head == ".subckt":
-            inside = len(words) > 1 and words[1] == CELL
-        elif head == ".ends":
-            inside = False
-        elif inside and head.startswith("x"):
-            found[words[0]] = words[1:]
-    return found
-
-
 def plan(kit: Kit, schematic: Path = None, unit_schematic: Path = None) -> BankPlan:
     """Bank plan from its schematic: 2^b unit cells on bit b (m counts), one inverter a bit, and the dummies."""
     path = Path(schematic) if schematic else SCHEMATICS / f"{CELL}.spice"
     ports, devices = read_subcircuit(CELL, path)
     if ports != PORTS:
         raise DrawError(f"{CELL} schematic ports are {' '.join(ports)}, not {' '.join(PORTS)}")
-    instances = _instances(path)
+    instances = instance_words(path, CELL)
 
     units = {bit: 0 for bit in range(BITS)}
     for name, words in instances.items():

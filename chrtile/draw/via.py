@@ -53,14 +53,24 @@ def via_stack(canvas: Canvas, x: float, y: float, bottom: str, top: str,
     return extent
 
 
+# top via -> (rule family, enclosure by the metal below, by the metal above)
+TOP_VIAS = {"TopVia1": ("TV1", "TV1.c", "TV1.d"), "TopVia2": ("TV2", "TV2.c", "TV2.d")}
+
+
 def cut_array(canvas: Canvas, cut: str, x1: float, y1: float, x2: float, y2: float) -> int:
     """Cuts of one via layer filling the box less its end cap enclosure; returns the count.
 
-    Arrays over 3 by 3 cuts take the wider array space (Vn.b1) between columns.
+    Arrays of Via1 to Via4 over 3 by 3 cuts take the wider array space (Vn.b1) between
+    columns. A top via keeps the larger enclosure of its two metals on every side.
     """
     kit = canvas.kit
-    family = "V1" if cut == "Via1" else "Vn"
-    size, space, enclosure = kit.rule(f"{family}.a"), kit.rule(f"{family}.b"), kit.rule(f"{family}.c1")
+    if cut in TOP_VIAS:
+        family, lower, upper = TOP_VIAS[cut]
+        size, space = kit.rule(f"{family}.a"), kit.rule(f"{family}.b")
+        enclosure = max(kit.rule(lower), kit.rule(upper))
+    else:
+        family = "V1" if cut == "Via1" else "Vn"
+        size, space, enclosure = kit.rule(f"{family}.a"), kit.rule(f"{family}.b"), kit.rule(f"{family}.c1")
 
     def fit(extent, gap):
         return int((extent - 2 * enclosure + gap) / (size + gap) + 1e-9)
@@ -68,7 +78,7 @@ def cut_array(canvas: Canvas, cut: str, x1: float, y1: float, x2: float, y2: flo
     rows = fit(y2 - y1, space)
     columns = fit(x2 - x1, space)
     column_space = space
-    if rows > 3 and columns > 3:
+    if rows > 3 and columns > 3 and cut not in TOP_VIAS:
         column_space = kit.rule(f"{family}.b1")
         columns = fit(x2 - x1, column_space)
     if columns < 1 or rows < 1:

@@ -33,6 +33,11 @@ def _positive(name, value):
         raise CurrentError(f"{name} {value!r} must be positive and finite")
 
 
+def _count(name, value):
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise CurrentError(f"{value!r} {name} is not a whole count")
+
+
 @dataclass
 class Use:
     current_ma: float       # in each line or cut
@@ -44,8 +49,7 @@ def line_use(metal, width, current_ma, lines=1):
     """Share of the limit that current_ma (split over `lines` parallel lines of width um) takes."""
     _positive("width", width)
     _positive("current", current_ma)
-    if isinstance(lines, bool) or not isinstance(lines, int) or lines < 1:
-        raise CurrentError(f"{lines!r} lines is not a whole count")
+    _count("lines", lines)
     if metal not in DENSITY_LIMITS:
         raise CurrentError(f"no current limit for {metal!r}; metals: {', '.join(DENSITY_LIMITS)}")
     each = current_ma / lines
@@ -57,8 +61,7 @@ def line_use(metal, width, current_ma, lines=1):
 def cut_use(cut, count, current_ma):
     """Share of the limit a cut takes when count cuts share current_ma evenly."""
     _positive("current", current_ma)
-    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
-        raise CurrentError(f"{count!r} cuts is not a whole count")
+    _count("cuts", count)
     if cut not in CUT_LIMITS:
         raise CurrentError(f"no current limit for {cut!r}; cuts: {', '.join(CUT_LIMITS)}")
     each = current_ma / count
