@@ -618,7 +618,7 @@ The router joins ten nets in two passes. The table below gives what `python3 -m 
 8  Extraction modes and the sign-off form
 --------------------------------------------
 
-vco_core is extracted with "rc" and carries the rows that read a loss or an amplitude against a limit (startup_band0 and startup_band15, and later tank_q_agreement and phase_noise). vco_core_c is a wrapper cell, one instance of vco_core with the same ports, its own schematic (schematics/vco_core_c.spice) and its own GDS top, extracted with "c", and the locked limits name it for every row read from the bands bench (chrtile architecture, Section 5.2). Its netlist is the project's own: `make merged` takes Magic's "c" extraction from `signoff extract signoff/vco_core.toml vco_core_c -D core_c_netlist=` and chrtile.merge merges devices of the same model, nets and geometry by m, in either orientation of drain and source, and drops devices whose every terminal sits on one net. It keeps every capacitor and resistor. Of 303 devices, 58 are dropped (dummy transistors and dummy MIMs) and 128 instances remain. Sign-off holds the merged netlist to the schematic and to Magic's capacitance.
+vco_core is extracted with "rc" and carries the rows that read a loss or an amplitude against a limit (startup_band0 and startup_band15, and later tank_q_agreement and phase_noise). vco_core_c is a wrapper cell, one instance of vco_core with the same ports, its own schematic (schematics/vco_core_c.spice) and its own GDS top, extracted with "c", and the locked limits name it for every row read from the bands bench (chrtile architecture, Section 5.2). Its netlist is the project's own: `make merged` takes Magic's "c" extraction from `signoff extract signoff/vco_core.toml vco_core_c -D core_c_netlist=` and chrtile.merge merges devices of the same model, nets and geometry by m, in either orientation of drain and source, and drops devices whose every terminal sits on one net. It keeps every capacitor and resistor. Of 303 devices, 58 are dropped (dummy transistors and dummy MIMs) and 128 instances remain. Sign-off holds the merged netlist to the schematic and to Magic's capacitance. chrtile architecture, Section 5.3, holds that the kit scales mismatch by the device's area, so that merging by m keeps the statistics of the mismatch samples. That was not checked here on the merged netlist.
 
 8.1  Cost of one transient
 ==========================
