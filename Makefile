@@ -5,6 +5,9 @@
 PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# a bare make writes every layout, vco_core's among them
+.DEFAULT_GOAL := layout
+
 .PHONY: setup layout merged signoff centroid pair-op startup-ratio cell-benches unit-split timing forms modes currents test clean
 
 setup:
