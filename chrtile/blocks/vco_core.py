@@ -47,6 +47,7 @@ NET_CLASSES = {"B0": "signal", "B1": "signal", "B2": "signal", "B3": "signal",
 
 RING_GAP    = 1.50      # cell outline to an enclosing ring's inner box
 STACK_GAP   = 2.00      # between stacked cells
+PAIR_GAP    = 3.00      # mirror to pair, which the CT bar on TopMetal2 tops
 VTUNE_ROOM  = 2.50      # under the varactor, for the VTUNE route
 MIRROR_GAP  = 3.00      # mirror outline to a decoupling MIM's bottom plate
 TANK_WIDTH  = 3.00      # TopMetal2 tank routes, the width of the bank's bars
@@ -147,9 +148,6 @@ class Placed:
     def box(self, box: kdb.Box) -> kdb.Box:
         return self.trans * box
 
-    def outline(self) -> kdb.Box:
-        return self.trans * self.cell.bbox()
-
 
 def _um(kit: Kit, box: kdb.Box) -> tuple:
     return tuple(round(value * kit.dbu, 6) for value in (box.left, box.bottom, box.right, box.top))
@@ -221,7 +219,7 @@ def assemble(kit: Kit = None, schematic: Path = None) -> tuple[Core, Placement]:
     # pair above the mirror
     pair_ring = cells["cross_pair"][1][0]
     pair_axis = s((pair_ring.outer[0] + pair_ring.outer[2]) / 2)
-    pair_y = s(mirror[3] + STACK_GAP + 1.0 - cells["cross_pair"][0].bbox().bottom * kit.dbu)
+    pair_y = s(mirror[3] + PAIR_GAP - cells["cross_pair"][0].bbox().bottom * kit.dbu)
     pair_trans = kdb.Trans(kdb.Trans.R0, kdb.Vector(d(-pair_axis), d(pair_y)))
     pair = outline("cross_pair", pair_trans)
 
