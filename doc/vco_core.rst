@@ -666,7 +666,7 @@ vco_core is extracted with "rc" and carries the rows that read a loss or an ampl
 
 The run was made while other simulations held the machine's other cores, so the times may lie some percent above those of an idle machine. A first run on an earlier drawing of the tank routes, with fewer other simulations on the machine, gave 428.9, 81.0, 29.3 and 25.2 s for the first four forms.
 
-KLU gives the same frequencies to every printed digit and cuts the "rc" transient by a factor of 5, so signoff/vco_core.toml sets it for every bench. The merge gives the same frequencies to every printed digit and cuts the "c" transient by a factor of 3, because the devices, not the wiring capacitors, set the cost. With the shortened transient, a run of the bands bench over 16 codes costs about 114 CPU seconds a corner or sample.
+KLU gives the same frequencies to every printed digit and cuts the "rc" transient by a factor of 5, so signoff/vco_core.toml sets it for every bench. Of the other benches, only the start-up rule moved in its fourth digit with KLU (startup_ratio 1.5091 at slow in the CI run of step 7, against 1.5087 before), and bank_q kept every printed digit (31.037 at slow). The merge gives the same frequencies to every printed digit and cuts the "c" transient by a factor of 3, because the devices, not the wiring capacitors, set the cost. With the shortened transient, a run of the bands bench over 16 codes costs about 114 CPU seconds a corner or sample.
 
 8.2  Shortened and merged form against the full form
 =====================================================
