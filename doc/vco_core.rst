@@ -666,7 +666,7 @@ vco_core is extracted with "rc" and carries the rows that read a loss or an ampl
 
 The run was made while other simulations held the machine's other cores, so the times may lie some percent above those of an idle machine. A first run on an earlier drawing of the tank routes, with fewer other simulations on the machine, gave 428.9, 81.0, 29.3 and 25.2 s for the first four forms.
 
-KLU gives the same frequencies to every printed digit and cuts the "rc" transient by a factor of 5, so signoff/vco_core.toml sets it for every bench. Of the other benches, only the start-up rule moved in its fourth digit with KLU (startup_ratio 1.5091 at slow in the CI run of step 7, against 1.5087 before), and bank_q kept every printed digit (31.037 at slow). The merge gives the same frequencies to every printed digit and cuts the "c" transient by a factor of 3, because the devices, not the wiring capacitors, set the cost. With the shortened transient, a run of the bands bench over 16 codes costs about 114 CPU seconds a corner or sample.
+KLU gives the same frequencies to every printed digit and cuts the "rc" transient by a factor of 5, so signoff/vco_core.toml sets it for every bench. Of the other benches, only the start-up rule moved in its fourth digit with KLU (startup_ratio 1.5091 and 1.5096 at slow in the two CI runs of step 7, against 1.5087 before), and bank_q kept every printed digit (31.037 at slow). The merge gives the same frequencies to every printed digit and cuts the "c" transient by a factor of 3, because the devices, not the wiring capacitors, set the cost. With the shortened transient, a run of the bands bench over 16 codes costs about 114 CPU seconds a corner or sample.
 
 8.2  Shortened and merged form against the full form
 =====================================================
@@ -940,6 +940,8 @@ The figures of the same run are given in the table below, with the corner or sam
      - 1.349 V
      - slow
      - 1.338 to 1.349
+
+The clean-clone CI run on eight cores at the last layout change of step 7, after the VDD and VSS ports were moved, gave 341.74 and 564.52 mV for the two start-up rows at slow and every other figure of the table the same, since the "rc" extraction of vco_core changed with the VDD route.
 
 The greatest overlap ratio, 2.90 at fast, lies close to the row's 3, as DR-22 foresaw, because the varactor was sized on the schematic's bank step and the extracted step is smaller. The device voltage is set at every corner by the gate and source of a bit-0 unit switch at code 12, where that bit is off, as on the schematic. The start-up amplitudes are lower than on the schematic (781.2 and 991.5 mV at slow), because the "rc" extraction adds the loss of every via and strap to the tank.
 
