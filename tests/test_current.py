@@ -63,7 +63,7 @@ def test_tank_routes_and_stacks_within_their_limits():
 
 @pytest.mark.xfail(strict=True, reason="miss: each of the four 0.21 um Metal1 drain stripes of a pair device carries "
                                        "0.49 mA rms at code 15 (fast), over the 0.36 mA of a Metal1 line of 0.16 to "
-                                       "0.36 um; its DC part, 0.28 mA, is within (doc/vco_core.rst, Section 12)")
+                                       "0.36 um; its DC part, 0.28 mA, is within (doc/vco_core.rst, Section 11)")
 def test_pair_drain_stripes_within_their_limit():
     assert line_use("Metal1", 0.21, DRAIN, lines=4).fraction <= 1
 
