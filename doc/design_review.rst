@@ -193,7 +193,7 @@ Design review of the chrtile plan, Section 6, lists four findings on the band pl
      - With the extracted core, CI would take about three hours on 2 cores and could not land.
      - high
      - The costs are measured, the levers taken in order, and the 2-core time measured under `taskset -c 0,1` before a CI form is chosen.
-     - Step 7. `make timing` times one bands transient of code 15 of the laid-out core on one thread: 428.9 s with "rc", 81.0 s with "rc" and KLU, 29.3 s with "c", 25.2 s with "c" and KLU. KLU changed no printed digit, so it is set for every bench. The bands bench runs 1.6 ns a code on the merged "c" netlist of vco_core_c (about 7 s a code), and a whole `signoff run signoff/vco_core.toml` took 71 CPU minutes. CI on a clean clone took 40.0 minutes under `taskset -c 0,1` (73.2 CPU minutes).
+     - Step 7. `make timing` times one bands transient of code 15 of the laid-out core on one thread: 428.9 s with "rc", 81.0 s with "rc" and KLU, 29.3 s with "c", 25.2 s with "c" and KLU. KLU changed no printed digit, so it is set for every bench. The bands bench runs 1.6 ns a code on the merged "c" netlist of vco_core_c (about 7 s a code), and a whole `signoff run signoff/vco_core.toml` took 71 CPU minutes. CI on a clean clone took 38.8 minutes under `taskset -c 0,1` (71.5 CPU minutes).
    * - DR-21
      - A code-stepped bands transient does not settle in envelope time constants.
      - high

@@ -941,7 +941,7 @@ The figures of the same run are given in the table below, with the corner or sam
      - slow
      - 1.338 to 1.349
 
-The clean-clone CI run on eight cores at the last layout change of step 7, after the VDD and VSS ports were moved, gave 341.74 and 564.52 mV for the two start-up rows at slow and every other figure of the table the same, since the "rc" extraction of vco_core changed with the VDD route.
+The clean-clone CI runs of step 7 gave every figure of the table the same to every printed digit, except the two start-up rows at slow, which lay between 340.77 and 341.74 mV and between 564.33 and 564.52 mV. Two of those runs were made at the same commit and differ there, so the spread comes from the "rc" extraction, which differs slightly from run to run, and not from the layout.
 
 The greatest overlap ratio, 2.90 at fast, lies close to the row's 3, as DR-22 foresaw, because the varactor was sized on the schematic's bank step and the extracted step is smaller. The device voltage is set at every corner by the gate and source of a bit-0 unit switch at code 12, where that bit is off, as on the schematic. The start-up amplitudes are lower than on the schematic (781.2 and 991.5 mV at slow), because the "rc" extraction adds the loss of every via and strap to the tank.
 
@@ -1061,4 +1061,4 @@ The pair's drain stripes exceed the limit of a narrow Metal1 line when their rms
 12  Open items
 --------------------
 
-bands_high stays on the pending list, measured and printed: the extracted core reaches 30.04 GHz at typical, 3.58 GHz under the row, because the extracted bank switches 1.354 times its off capacitance against the 1.48 that both coverage rows need. Its three attempts are recorded in doc/attempts/ and named by the locked limits as out of reach. The band is to be placed on bands_low in step 8, with code 15 at VTUNE = 0 V at 28.37 GHz. phase_noise and tank_q_agreement have no bench yet. The pair's drain stripes carry more rms current than a narrow Metal1 line may (Section 11), which a wider stripe or a Metal2 strap along each stripe would mend at the cost of capacitance that the start-up rule must absorb. The feed inductance of Section 10 must be taken out of the CPW arms when the inductor is drawn. CI on a clean clone took 40.0 minutes on two cores (`taskset -c 0,1`, 73.2 CPU minutes) at step 7, within the 60 minutes of the plan, so the pending row ci:time:two_cores was removed.
+bands_high stays on the pending list, measured and printed: the extracted core reaches 30.04 GHz at typical, 3.58 GHz under the row, because the extracted bank switches 1.354 times its off capacitance against the 1.48 that both coverage rows need. Its three attempts are recorded in doc/attempts/ and named by the locked limits as out of reach. The band is to be placed on bands_low in step 8, with code 15 at VTUNE = 0 V at 28.37 GHz. phase_noise and tank_q_agreement have no bench yet. The pair's drain stripes carry more rms current than a narrow Metal1 line may (Section 11), which a wider stripe or a Metal2 strap along each stripe would mend at the cost of capacitance that the start-up rule must absorb. The feed inductance of Section 10 must be taken out of the CPW arms when the inductor is drawn. CI on a clean clone took 38.8 minutes on two cores (`taskset -c 0,1`, 71.5 CPU minutes) at the last commit of step 7, and 40.0 minutes at its first layout, within the 60 minutes of the plan, so the pending row ci:time:two_cores was removed.
