@@ -57,7 +57,6 @@ cell-benches: layout
 
 # one bands transient of code 15 in each extraction mode and form, with its CPU time
 timing: merged
-	signoff extract signoff/vco_core.toml vco_core
 	signoff sim signoff/vco_core.toml timing --corner typical --samples 0
 
 # the sign-off form of the bands bench against the full form, codes 0, 7, 8 and 15 at

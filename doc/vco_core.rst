@@ -582,7 +582,7 @@ The mirror's CT bus is lifted to TopMetal2 by a via stack along its length. A To
 7.3  Routing and checks
 =======================
 
-The router joins ten nets in two passes. The table below gives what `python3 -m chrtile.build vco_core` prints. B0 to B3 leave the bank as Metal5 stubs on a 0.55 um pitch, closer than a signal track, so each stub is drawn on by a staggered length and dropped to Metal3, where the router takes it.
+The router joins ten nets in one pass. The table below gives what `python3 -m chrtile.build vco_core` prints. B0 to B3 leave the bank as Metal5 stubs on a 0.55 um pitch, closer than a signal track, so each stub is drawn on by a staggered length and dropped to Metal3, where the router takes it.
 
 .. list-table::
    :header-rows: 1
@@ -594,7 +594,7 @@ The router joins ten nets in two passes. The table below gives what `python3 -m 
    * - B0, B1, B2, B3
      - signal
      - 9.02, 5.74, 4.92, 6.56
-     - 2, 2, 2, 0
+     - 2, 2, 2, 2
    * - I1, I2, IBIAS
      - signal
      - 31.57 each

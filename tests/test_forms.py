@@ -95,7 +95,7 @@ def test_ci_form_is_the_bands_deck():
 @pytest.mark.parametrize("old", [".param thalf   = 0.8n", ".param tsettle = 0.33n"])
 def test_ci_form_refuses_a_deck_without_its_times(old):
     assert old in BANDS
-    with pytest.raises(timing.TimingError, match="thalf or tsettle"):
+    with pytest.raises(timing.TimingError, match="0 times"):
         timing.ci_form(BANDS.replace(old, ""))
 
 

@@ -14,7 +14,7 @@ from pathlib import Path
 
 from spicelib import RawRead
 
-from chrtile.benches.bands import MIN_CYCLES, frequency
+from chrtile.benches.bands import MIN_CYCLES, BandsError, frequency, half_period, settle_time
 from chrtile.netlist import ROOT
 
 CODE  = 15
@@ -52,11 +52,11 @@ MAGIC = ROOT / "build" / "extracted" / "vco_core_c.spice"
 
 def ci_form(deck_text: str) -> Form:
     """The bands bench's own half period and settling, on vco_core_c with KLU."""
-    half = re.search(r"(?im)^\s*\.param\s+thalf\s*=\s*([0-9.]+)n\s*$", deck_text)
-    settle = re.search(r"(?im)^\s*\.param\s+tsettle\s*=\s*([0-9.]+)n\s*$", deck_text)
-    if not half or not settle:
-        raise TimingError(f"{BANDS} sets no .param thalf or tsettle in ns")
-    return Form("ci", "vco_core_c", float(half[1]) * 1e-9, float(settle[1]) * 1e-9, True, False, MIN_CYCLES)
+    try:
+        half, settle = half_period(deck_text), settle_time(deck_text)
+    except BandsError as error:
+        raise TimingError(f"{BANDS}: {error}") from None
+    return Form("ci", "vco_core_c", half, settle, True, False, MIN_CYCLES)
 
 
 def circuit(deck_text: str, form: Form, code: int = CODE) -> str:

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from chrtile.cells import cap_bank, cross_pair, tail_mirror, varactor
+from chrtile.cells import cap_bank, cross_pair, tail_mirror, varactor, write_gds
 from chrtile.draw.canvas import Canvas, DrawError, new_layout
 from chrtile.draw.mim import draw_cmim
 from chrtile.draw.ring import Ring, ptap_ring
@@ -15,8 +15,8 @@ from chrtile.draw.via import cut_array, via_stack
 from chrtile.kits import Kit, get_kit
 from chrtile.netlist import SCHEMATICS, instance_words, read_subcircuit
 from chrtile.place.placement import Placement
-from chrtile.route.place import CLASSES as CELL_CLASSES
-from chrtile.route.router import NetClass, Router
+from chrtile.route.place import CLASSES as CELL_CLASSES, route_placement
+from chrtile.route.router import NetClass
 
 CELL = "vco_core"
 WRAPPER = "vco_core_c"
@@ -166,20 +166,18 @@ def _moved_ring(kit: Kit, ring: Ring, trans: kdb.Trans, name: str = None) -> Rin
 # Tank routes and via stacks
 # ----------------------------------------------------------------------
 
-def tank_stack(canvas: Canvas, metal3, box) -> dict:
+def tank_stack(canvas: Canvas, metal3, box) -> None:
     """Via stack from a Metal3 terminal up to TopMetal2 over box; Via3 only where the terminal lies."""
     kit = canvas.kit
     x1, y1, x2, y2 = box
     landing = (max(x1, metal3[0]), max(y1, metal3[1]), min(x2, metal3[2]), min(y2, metal3[3]))
     if landing[2] <= landing[0] or landing[3] <= landing[1]:
         raise DrawError(f"tank stack {box} misses its Metal3 terminal {metal3}")
-    counts = {"Via3": cut_array(canvas, "Via3", *landing)}
+    cut_array(canvas, "Via3", *landing)
     for metal in ("Metal4", "Metal5", "TopMetal1", "TopMetal2"):
         canvas.box(metal, *box)
-    counts["Via4"] = cut_array(canvas, "Via4", *box)
-    counts["TopVia1"] = cut_array(canvas, "TopVia1", *box)
-    counts["TopVia2"] = cut_array(canvas, "TopVia2", *box)
-    return counts
+    for cut in ("Via4", "TopVia1", "TopVia2"):
+        cut_array(canvas, cut, *box)
 
 
 # ----------------------------------------------------------------------
@@ -429,15 +427,10 @@ def assemble(kit: Kit = None, schematic: Path = None) -> tuple[Core, Placement]:
 
 
 def route(kit: Kit = None, schematic: Path = None):
+    """The core with its routes drawn, and the routing."""
     kit = kit or get_kit("sg13g2")
     core, placement = assemble(kit, schematic)
-    router = Router(kit, placement.area, [CLASSES[name] for name in sorted(set(NET_CLASSES.values()))])
-    for net in sorted(placement.terminals):
-        router.net(net, placement.classes[net], placement.terminals[net])
-    router.read_layout(placement.layout, placement.top)
-    routing = router.route()
-    routing.draw(Canvas(placement.layout, placement.top, kit))
-    return core, routing
+    return core, route_placement(placement, kit, classes=CLASSES)
 
 
 def build(kit: Kit = None, schematic: Path = None):
@@ -446,8 +439,4 @@ def build(kit: Kit = None, schematic: Path = None):
 
 
 def write(path: Path, kit: Kit = None) -> Path:
-    layout, _, _ = build(kit)
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(path))
-    return path
+    return write_gds(build, path, kit)

@@ -7,6 +7,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from chrtile.blocks import vco_core
+from chrtile.cells import write_gds
 from chrtile.draw.canvas import Canvas
 from chrtile.kits import Kit, get_kit
 
@@ -29,8 +30,4 @@ def build(kit: Kit = None):
 
 
 def write(path: Path, kit: Kit = None) -> Path:
-    layout, top, _ = build(kit)
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(path), kdb.SaveLayoutOptions())
-    return path
+    return write_gds(build, path, kit)

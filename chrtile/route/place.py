@@ -17,16 +17,17 @@ CLASSES = {
 }
 
 
-def route_placement(placement: Placement, kit: Kit, passes: int = PASSES) -> Routing:
+def route_placement(placement: Placement, kit: Kit, passes: int = PASSES, classes: dict = None) -> Routing:
     """Routes every terminal of a placement and draws the routes into its top cell."""
+    classes = CLASSES if classes is None else classes
     missing = sorted(net for net in placement.terminals if net not in placement.classes)
     if missing:
         raise RouteError(f"no net class for {', '.join(missing)}")
-    unknown = sorted({name for name in placement.classes.values() if name not in CLASSES})
+    unknown = sorted({name for name in placement.classes.values() if name not in classes})
     if unknown:
-        raise RouteError(f"unknown net class {', '.join(unknown)}; classes: {', '.join(CLASSES)}")
+        raise RouteError(f"unknown net class {', '.join(unknown)}; classes: {', '.join(classes)}")
     used = sorted({placement.classes[net] for net in placement.terminals})
-    router = Router(kit, placement.area, [CLASSES[name] for name in used], axis=placement.axis, passes=passes)
+    router = Router(kit, placement.area, [classes[name] for name in used], axis=placement.axis, passes=passes)
     for net in sorted(placement.terminals):
         router.net(net, placement.classes[net], placement.terminals[net])
     for left, right in placement.pairs:
