@@ -7,13 +7,16 @@ import os
 import subprocess
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
 from chrtile.benches import forms, timing
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 BANDS = (ROOT / "benches" / "bands.sp").read_text()
+RC = next(form for form in timing.FORMS if form.name == "rc")
 
 
 def table(values):
@@ -126,3 +129,44 @@ def test_commands_refuse_to_run_outside_signoff():
         arguments = [sys.executable, "-m", module] + (["forms"] if module.endswith("forms") else [])
         done = subprocess.run(arguments, cwd=ROOT, capture_output=True, text=True, env=environment)
         assert done.returncode == 2 and "SIGNOFF_DIR" in done.stderr, module
+
+
+# ----------------------------------------------------------------------
+# Reading a timing run
+# ----------------------------------------------------------------------
+
+def ngspice(returncode=0, waveform=None):
+    """Stands in for the subprocess module of timing.run; its ngspice leaves waveform as wave.raw."""
+    def run(arguments, cwd, **options):
+        assert arguments[0] == "ngspice"
+        if waveform is not None:
+            (Path(cwd) / "wave.raw").write_text(waveform)
+        return subprocess.CompletedProcess(arguments, returncode, "ngspice printed this\n", "")
+    return SimpleNamespace(run=run)
+
+
+def run_rc(folder):
+    return timing.run(folder, RC, ".temp 27\n", folder.parent / "vco_core.spice", BANDS)
+
+
+@pytest.mark.parametrize("returncode", [0, 1])
+def test_run_without_a_waveform_fails(tmp_path, monkeypatch, returncode):
+    monkeypatch.setattr(timing, "subprocess", ngspice(returncode))
+    with pytest.raises(timing.TimingError, match="ngspice failed on form rc; see .*timing.log"):
+        run_rc(tmp_path / "rc")
+    assert "ngspice printed this" in (tmp_path / "rc" / "timing.log").read_text()
+
+
+def test_run_with_too_few_cycles_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(timing, "subprocess", ngspice(waveform=(CASES / "timing_wave_short.txt").read_text()))
+    with pytest.raises(timing.TimingError, match="form rc, code 15: 1 cycles .* fewer than 20"):
+        run_rc(tmp_path / "rc")
+
+
+@pytest.mark.parametrize("case", ["timing_wave_garbled.txt", "timing_wave_truncated.txt",
+                                  "timing_wave_no_outn.txt", pytest.param(None, id="empty")])
+def test_garbled_waveform_fails(tmp_path, monkeypatch, case):
+    waveform = (CASES / case).read_text() if case else ""
+    monkeypatch.setattr(timing, "subprocess", ngspice(waveform=waveform))
+    with pytest.raises(timing.TimingError, match="wave.raw"):
+        run_rc(tmp_path / "rc")

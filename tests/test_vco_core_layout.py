@@ -7,14 +7,19 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
+import chrtile.netlist as netlist
 from chrtile.blocks import vco_core, vco_core_c
+from chrtile.cells import cap_bank
 from chrtile.checks.gds import labels
-from chrtile.draw.canvas import DrawError
+from chrtile.draw.canvas import Canvas, DrawError
 from chrtile.kits import get_kit
+from chrtile.netlist import SchematicError
+from chrtile.route import RouteError
 
 KIT = get_kit("sg13g2")
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "schematics" / "vco_core.spice"
+TANK_METALS = ("TopMetal2", "TopMetal1")
 
 
 @pytest.fixture(scope="module")
@@ -22,9 +27,39 @@ def routed():
     return vco_core.route(KIT)
 
 
+@pytest.fixture(scope="module")
+def written(routed, tmp_path_factory):
+    core, _ = routed
+    path = tmp_path_factory.mktemp("vco_core") / "vco_core.gds"
+    core.layout.write(str(path))
+    return path
+
+
 def mirrored(box):
     x1, y1, x2, y2 = box
     return (round(-x2, 6), y1, round(-x1, 6), y2)
+
+
+def dbu_box(box):
+    return kdb.Box(*(KIT.dbu_of(value) for value in box))
+
+
+def read_top(path):
+    layout = kdb.Layout()
+    layout.read(str(path))
+    return layout, layout.cell(vco_core.CELL)
+
+
+def tank_asymmetry(layout, top, tank):
+    """Per tank metal, the top's own OUTP tank shapes mirrored about x = 0, XOR its OUTN tank shapes."""
+    found = {}
+    for metal in TANK_METALS:
+        drawn = kdb.Region(top.shapes(layout.layer(*KIT.layer(metal))))
+        left, right = (drawn.interacting(kdb.Region([dbu_box(box) for _, box in tank[net]]))
+                       for net in ("OUTP", "OUTN"))
+        assert not left.is_empty() and not right.is_empty(), metal
+        found[metal] = left.transformed(kdb.Trans(kdb.Trans.M90)) ^ right
+    return found
 
 
 def test_every_port_labelled_on_metal_in_the_top(routed):
@@ -44,6 +79,27 @@ def test_tank_routes_are_mirror_images(routed):
     outn = sorted(mirrored(box) for _, box in core.tank["OUTN"])
     assert outp and outp == outn
     assert all(box[2] <= 0 for box in outp)
+
+
+def test_tank_metals_in_the_gds_are_mirror_images(routed, written):
+    core, _ = routed
+    found = tank_asymmetry(*read_top(written), core.tank)
+    for metal, difference in found.items():
+        assert difference.is_empty(), (metal, [str(polygon) for polygon in difference.each()])
+
+
+@pytest.mark.parametrize("metal", TANK_METALS)
+def test_tank_shape_on_one_side_breaks_the_mirror(routed, written, metal):
+    core, _ = routed
+    layout, top = read_top(written)
+    _, line = core.tank["OUTP"][0]
+    middle = (line[1] + line[3]) / 2
+    bump = (line[2] - 1.0, middle - 1.0, line[2] + 1.0, middle + 1.0)
+    top.shapes(layout.layer(*KIT.layer(metal))).insert(dbu_box(bump))
+
+    found = tank_asymmetry(layout, top, core.tank)
+    assert not found[metal].is_empty()
+    assert all(difference.is_empty() for other, difference in found.items() if other != metal)
 
 
 def test_feed_ports_at_the_top_edge(routed):
@@ -117,3 +173,41 @@ def test_no_two_ports_share_a_place(routed):
         for other, (_, b) in boxes[index + 1:]:
             apart = a[2] <= b[0] or b[2] <= a[0] or a[3] <= b[1] or b[3] <= a[1]
             assert apart, (net, other)
+
+
+# ----------------------------------------------------------------------
+# Missing cells and unreachable ports
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("cell", ["cross_pair", "cap_bank", "varactor", "tail_mirror"])
+def test_cell_without_its_schematic_is_named(tmp_path, monkeypatch, cell):
+    for path in SCHEMATIC.parent.glob("*.spice"):
+        if path.stem != cell:
+            (tmp_path / path.name).write_text(path.read_text())
+    monkeypatch.setattr(netlist, "SCHEMATICS", tmp_path)
+    monkeypatch.setattr(cap_bank, "SCHEMATICS", tmp_path)
+    with pytest.raises(SchematicError, match=rf"no schematic .*/{cell}\.spice"):
+        vco_core.route(KIT, SCHEMATIC)
+
+
+@pytest.mark.parametrize("net", ["IBIAS", "VTUNE", "VDD"])
+def test_walled_port_names_its_net(monkeypatch, net):
+    assemble = vco_core.assemble
+
+    # foreign metal round the port on every routing metal, closer than any class space
+    def walled(kit=None, schematic=None):
+        core, placement = assemble(kit, schematic)
+        _, (x1, y1, x2, y2) = core.pins[net]
+        gap, width = 0.10, 0.20
+        low, high = round(x1 - gap - width, 3), round(x2 + gap + width, 3)
+        canvas = Canvas(core.layout, core.top, KIT)
+        for metal in ("Metal1", "Metal2", "Metal3", "Metal4"):
+            canvas.box(metal, low, round(y1 - gap - width, 3), high, round(y1 - gap, 3))
+            canvas.box(metal, low, round(y2 + gap, 3), high, round(y2 + gap + width, 3))
+            canvas.box(metal, low, round(y1 - gap, 3), round(x1 - gap, 3), round(y2 + gap, 3))
+            canvas.box(metal, round(x2 + gap, 3), round(y1 - gap, 3), high, round(y2 + gap, 3))
+        return core, placement
+
+    monkeypatch.setattr(vco_core, "assemble", walled)
+    with pytest.raises(RouteError, match=rf"net {net}\b"):
+        vco_core.route(KIT)

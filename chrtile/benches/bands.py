@@ -175,7 +175,7 @@ def terminal_names(model, count):
 # One code from its waveform file
 # ----------------------------------------------------------------------
 
-def _trace(raw, name, path):
+def trace(raw, name, path):
     try:
         return np.asarray(raw.get_trace(name).get_wave(), dtype=float)
     except Exception:
@@ -191,11 +191,11 @@ def read_code(path, code, half, settle, device_list):
     except Exception as error:
         raise BandsError(f"cannot read {path}: {error}") from None
 
-    time = np.abs(_trace(raw, "time", path))
+    time = np.abs(trace(raw, "time", path))
     waves = {}
 
     def checked(name):
-        values = _trace(raw, name, path)
+        values = trace(raw, name, path)
         if len(values) != len(time) or not np.all(np.isfinite(values)):
             raise BandsError(f"{path}: trace {name} is short or not finite")
         return values

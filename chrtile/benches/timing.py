@@ -14,7 +14,7 @@ from pathlib import Path
 
 from spicelib import RawRead
 
-from chrtile.benches.bands import MIN_CYCLES, BandsError, frequency, half_period, settle_time
+from chrtile.benches.bands import MIN_CYCLES, BandsError, frequency, half_period, settle_time, trace
 from chrtile.netlist import ROOT
 
 CODE  = 15
@@ -111,9 +111,18 @@ def run(folder: Path, form: Form, header_text: str, netlist: Path, deck_text: st
         raise TimingError(f"ngspice failed on form {form.name}; see {folder / 'timing.log'}")
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
-    raw = RawRead(str(folder / "wave.raw"), verbose=False)
-    seconds = abs(raw.get_trace("time").get_wave())
-    differential = raw.get_trace("v(outp)").get_wave() - raw.get_trace("v(outn)").get_wave()
+    wave = folder / "wave.raw"
+    try:
+        raw = RawRead(str(wave), verbose=False)
+        seconds = abs(trace(raw, "time", wave))
+        outp, outn = trace(raw, "v(outp)", wave), trace(raw, "v(outn)", wave)
+    except BandsError as error:
+        raise TimingError(f"form {form.name}: {error}") from None
+    except Exception as error:
+        raise TimingError(f"form {form.name}: cannot read {wave}: {error}") from None
+    if len(outp) != len(seconds) or len(outn) != len(seconds):
+        raise TimingError(f"form {form.name}: the traces of {wave} differ in length")
+    differential = outp - outn
     found = []
     for start, end in ((form.settle, form.half), (form.half + form.settle, stop)):
         value, cycles, _ = frequency(seconds, differential, start, end)
