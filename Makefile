@@ -8,7 +8,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # a bare make writes every layout, vco_core's among them
 .DEFAULT_GOAL := layout
 
-.PHONY: setup layout merged signoff centroid pair-op startup-ratio cell-benches unit-split timing forms modes currents test clean
+.PHONY: setup layout merged signoff centroid pair-op startup-ratio margin margin-codes startup-hot cell-benches unit-split timing forms modes currents test clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -e .
@@ -43,6 +43,24 @@ pair-op: layout
 startup-ratio: layout
 	signoff sim signoff/vco_core.toml startup_ratio
 	$(PYTHON) -m chrtile.benches.startup_ratio --judge build/signoff/vco_core.sim.startup_ratio/spec/startup_ratio
+
+# start-up margin of the assembled core on its "rc" extraction, three corners at 27 C and
+# slow at -40 and 125 C; fails under 1.5 at 27 C or 1.25 at slow and 125 C
+margin: layout
+	signoff sim signoff/vco_core.toml margin
+	rm -rf build/margin && mkdir -p build/margin
+	cp -r build/signoff/vco_core.sim.margin/spec/margin build/margin/nominal
+	signoff sim signoff/vco_core.toml margin --corner slow --at temp=-40,125
+	$(PYTHON) -m chrtile.benches.margin --judge build/margin/nominal build/signoff/vco_core.sim.margin/spec/margin
+
+# the same margin at every code, slow at 125 C, for the datasheet
+margin-codes: layout
+	signoff sim signoff/vco_core.toml margin_codes --corner slow --at temp=125
+
+# start-up transient of the extracted core at slow, -40 and 125 C; fails under 200 mV
+startup-hot: layout
+	signoff sim signoff/vco_core.toml startup --corner slow --at temp=-40,125
+	$(PYTHON) -m chrtile.benches.startup --judge build/signoff/vco_core.sim.startup/spec/startup
 
 unit-split: layout
 	signoff extract signoff/vco_core.toml cap_bank_unit

@@ -46,8 +46,8 @@ cct2   ct2   0      2.4p
 xind2  outp2 outn2  ct2 0   tank_inductor
 xbank2 outp2 outn2  vbit  vbit  vbit  vbit  vdd  0  cap_bank
 xvar2  outp2 outn2  vtune 0  varactor
-xm1    d1    outn2  0   0   sg13_lv_nmos w=15.2u l=0.13u ng=8
-xm2    d2    outp2  0   0   sg13_lv_nmos w=15.2u l=0.13u ng=8
+xm1    d1    outn2  0   0   sg13_lv_nmos w=19.2u l=0.13u ng=8
+xm2    d2    outp2  0   0   sg13_lv_nmos w=19.2u l=0.13u ng=8
 vd1    outp2 d1     dc 0
 vd2    outn2 d2     dc 0
 ikick2 outn2 outp2  pulse(0 16m 1p 1p 1p 8p 1)

@@ -5,9 +5,9 @@
 XMD IBIAS IBIAS VDD VDD sg13_lv_pmos w=16u l=1u ng=2 m=1
 
 * fixed leg and the legs enabled by I1 and I2
-XM0 CT IBIAS VDD VDD sg13_lv_pmos w=16u l=1u ng=2 m=12
-XM1 CT G1 VDD VDD sg13_lv_pmos w=16u l=1u ng=2 m=3
-XM2 CT G2 VDD VDD sg13_lv_pmos w=16u l=1u ng=2 m=7
+XM0 CT IBIAS VDD VDD sg13_lv_pmos w=16u l=1u ng=2 m=18
+XM1 CT G1 VDD VDD sg13_lv_pmos w=16u l=1u ng=2 m=6
+XM2 CT G2 VDD VDD sg13_lv_pmos w=16u l=1u ng=2 m=12
 
 * gate switches, pass to IBIAS when enabled, pulled to VDD when not
 XP1 IBIAS I1 G1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
@@ -17,6 +17,6 @@ XU2 G2 I2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 
 * dummies, every terminal on VDD: a finger at both ends of the three rows, and the spare units
 XDM VDD VDD VDD VDD sg13_lv_pmos w=8u l=1u ng=1 m=6
-XDS VDD VDD VDD VDD sg13_lv_pmos w=16u l=1u ng=2 m=4
+XDS VDD VDD VDD VDD sg13_lv_pmos w=16u l=1u ng=2 m=2
 .ends tail_mirror
 .end

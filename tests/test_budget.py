@@ -293,3 +293,14 @@ def test_unexplained_sign_follows_the_measurement():
 def test_unexplained_refuses_garbled_ends(top, bottom):
     with pytest.raises(BudgetError):
         budget.unexplained(top, bottom, 29e9, 27e9, [Share("nothing", 0.0, 0.0)])
+
+
+def test_wide_pair_case_adds_the_pair_difference_at_both_ends():
+    # 78.236 - 62.898 = 15.338 fF more at each end than the core case: 366.66 + 15.34 at the
+    # bottom and 283.51 + 15.34 at the top, by hand from the core case's table
+    wide = predict(budget.SCHEMATIC_TOP, budget.SCHEMATIC_BOTTOM, CASES["wide pair"])
+    core = predict(budget.SCHEMATIC_TOP, budget.SCHEMATIC_BOTTOM, CASES["core"])
+    assert wide.c_bottom - core.c_bottom == pytest.approx(15.338e-15, rel=1e-6)
+    assert wide.c_top - core.c_top == pytest.approx(15.338e-15, rel=1e-6)
+    assert wide.c_bottom * 1e15 == pytest.approx(366.66 + 15.338, abs=0.01)
+    assert wide.f_bottom < core.f_bottom and wide.f_top < core.f_top

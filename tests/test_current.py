@@ -75,3 +75,13 @@ def test_bank_current_against_hand():
     # differential amplitude on one node, would miss by 41 % or 100 %.
     hand = 2 * math.pi * 26.42e9 * 259.76e-15 * (0.85308 / 2) / math.sqrt(2) * 1e3
     assert 12.839 == pytest.approx(hand, rel=0.05)
+
+
+def test_bare_pair_of_the_currents_bench_is_the_schematic_pair():
+    from pathlib import Path
+    from chrtile.netlist import read_subcircuit
+    _, devices = read_subcircuit("cross_pair")
+    bench = (Path(__file__).resolve().parents[1] / "benches" / "currents.sp").read_text()
+    device = devices["XM1"]
+    size = f"sg13_lv_nmos w={device.width:g}u l={device.length:g}u ng={device.fingers}"
+    assert bench.count(size) == 2, size

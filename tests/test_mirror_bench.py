@@ -16,6 +16,8 @@ ROOT      = Path(__file__).resolve().parents[1]
 CASES     = ROOT / "tests" / "cases"
 BENCH     = ROOT / "benches" / "mirror.sp"
 CELL      = ROOT / "schematics" / "tail_mirror.spice"
+# the synthetic logs were written for the legs of 12, 3 and 7 units
+STEP6     = ROOT / "tests" / "cases" / "mirror_units_step6.spice"
 TABLE     = ROOT / "benches" / "legs.spice"
 LIBRARIES = [("cornerMOSlv.lib", "mos_tt"), ("cornerCAP.lib", "cap_typ"), ("cornerRES.lib", "res_typ")]
 REFERENCE = 100e-6
@@ -139,7 +141,7 @@ def test_missing_cell_fails(tmp_path):
     ("states_high", (0, 1), 100 * (1 - 1861.43 / 1919), 2.5),
 ])
 def test_worst_state_both_orders(case, worst, compliance, ratio_error):
-    found = post_figures(CASES / f"mirror_{case}.log")
+    found = post_figures(CASES / f"mirror_{case}.log", "--schematic", STEP6)
     assert found["compliance_pct"] == pytest.approx(compliance, rel=1e-9)
     assert found["ratio_error_pct"] == pytest.approx(ratio_error, rel=1e-9)
     # the nominal figure is the worst state's at CT 0.7 V
@@ -169,7 +171,7 @@ def test_code_just_past_refused(case, step):
 
 def test_log_from_signoff_dir(tmp_path):
     (tmp_path / "run.log").write_text((CASES / "mirror_states_low.log").read_text())
-    code, out, err = run_post(env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    code, out, err = run_post("--schematic", STEP6, env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
     assert code == 0, err
     assert figures(out)["ratio_error_pct"] == pytest.approx(2.0)
 

@@ -18,7 +18,7 @@ from chrtile.place.patterns import SPARE, PatternError, mirror_grid
 
 KIT = get_kit("sg13g2")
 CASES = Path(__file__).resolve().parent / "cases"
-COUNTS = {"XMD": 1, "XM0": 12, "XM1": 3, "XM2": 7}
+COUNTS = {"XMD": 1, "XM0": 18, "XM1": 6, "XM2": 12}
 
 
 def _doubled_sums(grid, group):
@@ -38,21 +38,21 @@ def _region(layout, cell, name):
 # ----------------------------------------------------------------------
 
 def test_grid_centres_every_group_exactly():
-    grid = mirror_grid(COUNTS, 3, 9)
+    grid = mirror_grid(COUNTS, 3, 13)
     for group, count in COUNTS.items():
         assert _doubled_sums(grid, group) == (count, 0, 0), group
-    assert grid[1][4] == "XMD"
-    assert _doubled_sums(grid, SPARE)[0] == 27 - 23
+    assert grid[1][6] == "XMD"
+    assert _doubled_sums(grid, SPARE)[0] == 39 - 37
 
 
 def test_grid_keeps_groups_apart_and_spares_at_row_ends():
-    grid = mirror_grid(COUNTS, 3, 9)
+    grid = mirror_grid(COUNTS, 3, 13)
     for r, line in enumerate(grid):
         for c, name in enumerate(line):
             if name == SPARE:
-                assert c in (0, 8)
+                assert c in (0, 12)
                 continue
-            if c + 1 < 9:
+            if c + 1 < 13:
                 assert line[c + 1] != name, (r, c)
             if r + 1 < 3:
                 assert grid[r + 1][c] != name, (r, c)
@@ -92,7 +92,7 @@ def test_grid_refuses(counts, rows, columns, message):
 
 def test_grid_search_stops_at_its_step_limit():
     with pytest.raises(PatternError, match="no centred assignment found in 5 search steps"):
-        mirror_grid(COUNTS, 3, 9, steps=5)
+        mirror_grid(COUNTS, 3, 13, steps=5)
 
 
 # ----------------------------------------------------------------------
@@ -167,7 +167,7 @@ def test_gate_area_matches_schematic_and_drawn_dummies(placed):
     drawn = sum(d.width * d.length * d.multiplier for n, d in devices.items()
                 if d.model == KIT.PMOS and not n.startswith("XD"))
     listed = sum(d.width * d.length * d.multiplier for n, d in devices.items() if n.startswith("XD"))
-    assert dummies == pytest.approx(3 * 2 * 8.0 + 4 * 16.0)
+    assert dummies == pytest.approx(3 * 2 * 8.0 + 2 * 16.0)
     assert pmos == pytest.approx(drawn + dummies)
     assert listed == pytest.approx(dummies)
 
@@ -176,7 +176,7 @@ def test_terminals_are_metal_inside_area(placed):
     placement, _ = placed
     layout, top = placement.layout, placement.top
     x1, y1, x2, y2 = placement.area
-    assert max(x2 - x1, y2 - y1) < 45.0
+    assert max(x2 - x1, y2 - y1) < 50.0
     assert set(placement.terminals) == {"CT", "IBIAS", "G1", "G2", "I1", "I2"}
     assert set(placement.classes) == set(placement.terminals)
     assert {net for net, name in placement.classes.items() if name == "wide"} == {"CT"}
@@ -189,7 +189,7 @@ def test_terminals_are_metal_inside_area(placed):
             assert (box - _region(layout, top, metal)).is_empty(), (net, metal, (a, b, c, d))
     bus = [box for metal, box in placement.terminals["CT"] if metal == "Metal3"]
     assert len(bus) == 1 and bus[0][3] - bus[0][1] >= 2.2
-    assert len(placement.terminals["CT"]) == 1 + 12 + 3 + 7
+    assert len(placement.terminals["CT"]) == 1 + 18 + 6 + 12
 
 
 def test_ports_are_labelled_on_metal(placed):
@@ -270,3 +270,16 @@ def test_routed_cell_is_still_centred(routed, tmp_path):
     path = tmp_path / "tail_mirror.gds"
     placement.layout.write(str(path))
     assert centroid.check(path, "tail_mirror", placement.groups, dummies=placement.dummies).ok
+
+
+@pytest.mark.parametrize("spares, fits", [(2, True), (3, False), (8, True)])
+def test_units_and_spares_fill_whole_rows(tmp_path, spares, fits):
+    text = (SCHEMATICS / "tail_mirror.spice").read_text()
+    path = tmp_path / "tail_mirror.spice"
+    path.write_text(text.replace("ng=2 m=2\n.ends", f"ng=2 m={spares}\n.ends"))
+    assert f"m={spares}\n.ends" in path.read_text()
+    if fits:
+        assert tail_mirror.place(KIT, path).area
+    else:
+        with pytest.raises(DrawError, match="37 units and 3 spares do not fill 3 rows"):
+            tail_mirror.place(KIT, path)

@@ -27,16 +27,24 @@ DUMMY_CELL = f"{CELL}_dummy"
 # Channel plan (um, from the Activ edge of a row)
 # ----------------------------------------------------------------------
 
-TRACK_WIDTH = 0.62               # Metal2 tracks, two Via1 rows high
-TRACK_GAP = 0.80                  # OUTP track to OUTN track in one channel, for their coupling
-VIA_ROWS = 2                      # cuts on every tank connection, to halve their resistance
-GATE_TRACKS = (0.855, 0.855 + TRACK_WIDTH + TRACK_GAP)   # middle channel, from the lower row
-GATE_CHANNEL = GATE_TRACKS[1] + 0.855                    # Activ to Activ between the two rows
-DRAIN_TRACKS = (0.86, 0.86 + TRACK_WIDTH + TRACK_GAP)    # outer channels, away from the row
-SOURCE_REACH = DRAIN_TRACKS[1] + 0.72                    # outer Activ edge to the ring's inner edge
-STRAP_WIDTH = 0.80                # Metal3 straps that join the tank nets
-STRAP_GAP = 1.20                  # row end to strap centre
-RING_GAP = 0.80                   # strap edge to the ring's inner box
+# The drain path carries 3.4 mA rms a device, 0.85 mA in each drain stripe and 1.7 mA in
+# each drain track. Its widths and cut counts hold every conductor to at most 95 % of its
+# limit in Section 2.15 of the process specification (chrtile.sizing.current).
+TRACK_WIDTH       = 0.62          # Metal2 gate tracks, two Via1 rows high
+DRAIN_TRACK_WIDTH = 0.90          # Metal2 drain tracks
+DRAIN_STRAP       = 0.45          # Metal2 over each drain stripe, joined to it by Via1 along its length
+JUMPER_WIDTH      = 0.45          # Metal3 from a far drain's strap over the near track
+TRACK_GAP         = 0.80          # OUTP track to OUTN track in one channel, for their coupling
+VIA_ROWS          = 2             # cuts on every tank connection, to halve their resistance
+LANDING_COLUMNS   = 2             # Via2 columns where a jumper lands on its far track
+STRAP_VIA_COLUMNS = 3             # Via2 columns from a drain track up to its strap
+GATE_TRACKS       = (0.855, 0.855 + TRACK_WIDTH + TRACK_GAP)           # middle channel, from the lower row
+GATE_CHANNEL      = GATE_TRACKS[1] + 0.855                            # Activ to Activ between the two rows
+DRAIN_TRACKS      = (1.00, 1.00 + DRAIN_TRACK_WIDTH + TRACK_GAP)       # outer channels, away from the row
+SOURCE_REACH      = DRAIN_TRACKS[1] + 0.72                            # outer Activ edge to the ring's inner edge
+STRAP_WIDTH       = 1.12          # Metal3 straps that join the tank nets, three Via2 columns wide
+STRAP_GAP         = 1.20          # row end to strap centre
+RING_GAP          = 0.80          # strap edge to the ring's inner box
 
 
 def _sizes(devices):
@@ -60,6 +68,24 @@ def _via_column(canvas: Canvas, x: float, y: float) -> float:
         canvas.box("Via1", kit.snap(x - size / 2), kit.snap(y - span / 2 + row * (size + space)),
                    kit.snap(x + size / 2), kit.snap(y - span / 2 + row * (size + space) + size))
     return kit.snap(span / 2 + kit.rule("V1.c1"))
+
+
+def _cut_line(canvas: Canvas, cut: str, x: float, low: float, high: float) -> int:
+    """As many cuts as fit in one column from low to high, end caps included; returns the count."""
+    kit = canvas.kit
+    family = "V1" if cut == "Via1" else "Vn"
+    size, space, cap = kit.rule(f"{family}.a"), kit.rule(f"{family}.b"), kit.rule(f"{family}.c1")
+    usable = high - low - 2 * cap
+    count = int((usable + space) / (size + space) + 1e-9)
+    if count < 1:
+        raise DrawError(f"{CELL}: no {cut} fits between {low} and {high} um")
+    step = kit.grid * int((usable - size) / max(count - 1, 1) / kit.grid + 1e-9)
+    span = (count - 1) * step + size
+    first = kit.snap((low + high - span) / 2)
+    for index in range(count):
+        canvas.box(cut, kit.snap(x - size / 2), kit.snap(first + index * step),
+                   kit.snap(x + size / 2), kit.snap(first + index * step + size))
+    return count
 
 
 def _unit_cell(layout, kit, name, geometry) -> kdb.Cell:
@@ -149,8 +175,9 @@ def build(kit: Kit = None, schematic: Path = None) -> tuple[kdb.Layout, kdb.Cell
     # drains and sources in the outer channels
     # The upper channel swaps the track order, so the cell maps onto itself with OUTP and
     # OUTN exchanged under a half turn and both nets see the same wiring.
-    drain_track_y = {}
+    drain_track_y, near_net = {}, {}
     for row, (near, far) in enumerate((("OUTP", "OUTN"), ("OUTN", "OUTP"))):
+        near_net[row] = near
         sign = -1 if row == 0 else 1
         edge = lower_y if row == 0 else upper_y
         drain_track_y[(near, row)] = kit.snap(edge + sign * DRAIN_TRACKS[0])
@@ -159,7 +186,14 @@ def build(kit: Kit = None, schematic: Path = None) -> tuple[kdb.Layout, kdb.Cell
     ring_inner_high = kit.snap(upper_y + SOURCE_REACH)
     ring_metal = band_width(kit)
 
+    # Each drain stripe hands its current to a Metal2 strap through Via1 along its length.
+    # A near drain's strap runs on into its track. A far drain's strap rises on Via2 to a
+    # Metal3 jumper, since Metal2 cannot cross the near track.
+    cont = kit.rule("Cnt.a")
+    stripe_low = kit.snap(geometry.contact_y[0] - cont / 2 - kit.rule("M1.c1"))
+    stripe_high = kit.snap(geometry.contact_y[-1] + cont / 2 + kit.rule("M1.c1"))
     for row, (cell, taps) in enumerate(row_cells):
+        row_canvas = Canvas(layout, cell, kit)
         ends = {}
         drain_of = {}
         for group, columns in taps["drains"].items():
@@ -167,20 +201,29 @@ def build(kit: Kit = None, schematic: Path = None) -> tuple[kdb.Layout, kdb.Cell
                 drain_of[column] = nets[group][0]
         for column in range(gates + 1):
             if column in drain_of:
-                ty = drain_track_y[(drain_of[column], row)]
+                net = drain_of[column]
+                ty = drain_track_y[(net, row)]
                 x = geometry.diffusion_x[column]
-                reach = _via_column(canvas, x, ty)
                 local = (lower_y - ty) if row == 0 else (ty - upper_y)
-                ends[column] = (kit.snap(-local - reach), 0.0)
-                track_span[drain_of[column]].append(x)
+                _cut_line(row_canvas, "Via1", x, stripe_low, stripe_high)
+                track_span[net].append(x)
+                if net == near_net[row]:
+                    row_canvas.box("Metal2", kit.snap(x - DRAIN_STRAP / 2), kit.snap(-local),
+                                   kit.snap(x + DRAIN_STRAP / 2), stripe_high)
+                else:
+                    row_canvas.box("Metal2", kit.snap(x - DRAIN_STRAP / 2), stripe_low,
+                                   kit.snap(x + DRAIN_STRAP / 2), stripe_high)
+                    _cut_line(row_canvas, "Via2", x, stripe_low, stripe_high)
+                    pad = via_stack(canvas, x, ty, "Metal2", "Metal3", columns=LANDING_COLUMNS, rows=VIA_ROWS)
+                    landing = kit.snap((pad[3] - pad[1]) / 2)
+                    row_canvas.box("Metal3", kit.snap(x - JUMPER_WIDTH / 2), kit.snap(-local - landing),
+                                   kit.snap(x + JUMPER_WIDTH / 2), stripe_high)
             else:
                 ends[column] = (kit.snap(-SOURCE_REACH - ring_metal / 2), 0.0)
-        draw_diffusion(Canvas(layout, cell, kit), geometry, ends)
+        draw_diffusion(row_canvas, geometry, ends)
 
         # dummies tied to the outer sources
-        row_canvas = Canvas(layout, cell, kit)
         y = dummy_contact[1]
-        cont = kit.rule("Cnt.a")
         for side, inner in ((0, 1), (gates, gates - 1)):
             left = min(geometry.diffusion_x[side], geometry.diffusion_x[inner]) - half
             right = max(geometry.diffusion_x[side], geometry.diffusion_x[inner]) + half
@@ -193,12 +236,15 @@ def build(kit: Kit = None, schematic: Path = None) -> tuple[kdb.Layout, kdb.Cell
     strap_x = {"OUTP": kit.snap(-STRAP_GAP), "OUTN": kit.snap(width + STRAP_GAP)}
     edge = kit.snap(kit.rule("V1.a") / 2 + kit.rule("Vn.c1"))
     for net in ("OUTP", "OUTN"):
-        ys = [gate_track_y[net], drain_track_y[(net, 0)], drain_track_y[(net, 1)]]
+        tracks = [(gate_track_y[net], TRACK_WIDTH, 2),
+                  (drain_track_y[(net, 0)], DRAIN_TRACK_WIDTH, STRAP_VIA_COLUMNS),
+                  (drain_track_y[(net, 1)], DRAIN_TRACK_WIDTH, STRAP_VIA_COLUMNS)]
+        ys = [ty for ty, _, _ in tracks]
         xs = track_span[net] + [strap_x[net]]
-        for ty in ys:
-            canvas.box("Metal2", kit.snap(min(xs) - edge), kit.snap(ty - TRACK_WIDTH / 2),
-                       kit.snap(max(xs) + edge), kit.snap(ty + TRACK_WIDTH / 2))
-            pad = via_stack(canvas, strap_x[net], ty, "Metal2", "Metal3", columns=2, rows=VIA_ROWS)
+        for ty, track_width, columns in tracks:
+            canvas.box("Metal2", kit.snap(min(xs) - edge), kit.snap(ty - track_width / 2),
+                       kit.snap(max(xs) + edge), kit.snap(ty + track_width / 2))
+            pad = via_stack(canvas, strap_x[net], ty, "Metal2", "Metal3", columns=columns, rows=VIA_ROWS)
         sx = strap_x[net]
         reach = kit.snap((pad[3] - pad[1]) / 2)
         low, high = kit.snap(min(ys) - reach), kit.snap(max(ys) + reach)

@@ -20,7 +20,7 @@ CELL = "tail_mirror"
 PORTS = ["CT", "IBIAS", "I1", "I2", "VDD", "VSS"]
 UNIT_FINGERS = 2
 ROWS = 3
-COLUMNS = 9
+SPARES = "XDS"            # spare units, which fill the grid to whole rows
 
 # centroid groups: group name -> unit cell name
 GROUPS = {"XMD": f"{CELL}_unit_md", "XM0": f"{CELL}_unit_m0",
@@ -238,9 +238,15 @@ def place(kit: Kit = None, schematic: Path = None) -> Placement:
     if not kit.on_grid(finger_width):
         raise DrawError(f"{CELL}: finger width {finger_width:.6g} um is off the {kit.grid} um grid")
     finger_width = kit.snap(finger_width)
-    gates = COLUMNS * UNIT_FINGERS + 2
+    counts = {name: devices[name].multiplier for name in GROUPS}
+    spares = devices[SPARES].multiplier if SPARES in devices else 0
+    slots = sum(counts.values()) + spares
+    if slots % ROWS:
+        raise DrawError(f"{CELL}: {sum(counts.values())} units and {spares} spares do not fill {ROWS} rows")
+    columns = slots // ROWS
+    gates = columns * UNIT_FINGERS + 2
     geometry = row_geometry(kit, finger_width, diode.length, gates)
-    pattern = mirror_grid({name: devices[name].multiplier for name in GROUPS}, ROWS, COLUMNS)
+    pattern = mirror_grid(counts, ROWS, columns)
     nets = {name: (devices[name].nets[0], devices[name].nets[1]) for name in GROUPS}
 
     layout = new_layout(kit)

@@ -208,6 +208,13 @@ def _core_case():
 
 CASES["core"] = _core_case()
 
+# The pair of 19.2 um with a Metal2 strap along each drain stripe holds 78.236 fF per node
+# at typical in its pair_op bench, 15.338 fF more than the 62.898 fF of the pair of 15.2 um
+# that the other cases hold. "wide pair" is the core case with that much more pair.
+WIDE_PAIR = 78.236e-15 - 62.898e-15
+CASES["wide pair"] = [Share(share.name, share.top + WIDE_PAIR, share.bottom + WIDE_PAIR)
+                      if share.name == "cross_pair" else share for share in CASES["core"]]
+
 
 # ----------------------------------------------------------------------
 # Table
