@@ -8,7 +8,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # a bare make writes every layout, vco_core's among them
 .DEFAULT_GOAL := layout
 
-.PHONY: setup layout merged signoff centroid pair-op startup-ratio margin margin-codes startup-hot cell-benches unit-split timing forms modes currents test clean
+.PHONY: setup layout merged signoff centroid pair-op startup-ratio margin margin-codes startup-hot cell-benches unit-split timing forms modes currents feed test clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -e .
@@ -90,6 +90,12 @@ modes: merged
 # rms currents of the tank branches at code 15
 currents: layout
 	signoff sim signoff/vco_core.toml currents --samples 0
+
+# the drawn tank routes as inductors on the core's schematic, the arms shortened by the
+# feed estimate, against the full 198 pH at the ports; codes 0 and 15 at typical, fails
+# beyond 0.5 %
+feed:
+	$(PYTHON) -m chrtile.benches.feed --folder build/feed
 
 test:
 	$(PYTHON) -m pytest -q -rx

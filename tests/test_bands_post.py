@@ -242,7 +242,8 @@ def test_frequency_that_is_not_finite():
 def test_frequency_of_a_sampled_sine():
     generator = np.random.default_rng(1219)
     time = np.sort(generator.uniform(0, 1e-9, 4000))
-    found, cycles, _ = post.frequency(time, np.sin(2 * np.pi * 31.234e9 * time + 0.3), 0, 1e-9)
+    wave = np.sin(2 * np.pi * 31.234e9 * time + 0.3)
+    found, cycles, _ = post.frequency(time, wave, 0, 1e-9, "code 0, VTUNE 0 V")
     assert cycles >= 20
     assert found == pytest.approx(31.234e9, rel=1e-5)
 

@@ -17,6 +17,7 @@ CODE      = 15
 VTUNE     = 0.0
 TOLERANCE = 0.01
 SETTLE    = 0.75e-9     # s, the full form's settling in the first half of 1.6 ns
+WHERE     = f"code {CODE}, VTUNE {VTUNE:g} V"
 
 
 def without_end(text):
@@ -76,7 +77,7 @@ def both(tmp_path_factory):
     raw = RawRead(str(folder / "tran.raw"), verbose=False)
     time = abs(raw.get_trace("time").get_wave())
     wave = raw.get_trace("v(outp)").get_wave() - raw.get_trace("v(outn)").get_wave()
-    f_tran, cycles, _ = frequency(time, wave, SETTLE, 1.6e-9)
+    f_tran, cycles, _ = frequency(time, wave, SETTLE, 1.6e-9, WHERE)
     return f_tran, cycles, found
 
 
@@ -103,6 +104,6 @@ def test_time_step_error(both, tmp_path):
     raw = RawRead(str(tmp_path / "tran.raw"), verbose=False)
     time = abs(raw.get_trace("time").get_wave())
     wave = raw.get_trace("v(outp)").get_wave() - raw.get_trace("v(outn)").get_wave()
-    f_fine, cycles, _ = frequency(time, wave, SETTLE, 1.6e-9)
+    f_fine, cycles, _ = frequency(time, wave, SETTLE, 1.6e-9, WHERE)
     print(f"code {CODE}, VTUNE {VTUNE} V: {f_tran / 1e9:.4f} GHz at 0.5 ps, {f_fine / 1e9:.4f} GHz at 0.2 ps")
     assert abs(f_tran / f_fine - 1) < 0.002

@@ -9,6 +9,7 @@ from pathlib import Path
 
 import pytest
 
+from chrtile.benches import feed as bench
 from chrtile.sizing import feed
 from chrtile.sizing.feed import (CAPACITANCES, FeedError, Segment, bar_inductance,
                                  effective_inductance, estimate, filament_mutual,
@@ -274,3 +275,316 @@ def test_command_refuses_a_capacitance(arguments):
     done = run_feed(*arguments)
     assert done.returncode == 2
     assert "capacitance" in done.stderr or "invalid float" in done.stderr
+
+
+# ----------------------------------------------------------------------
+# Energy of the tank current
+# ----------------------------------------------------------------------
+
+def hand_ladder():
+    # An arm of 80 pH feeds 300 fF through 20 pH and then 100 fF through 40 pH more.
+    # With L0 = 100 pH up to the first capacitor, the ladder resonates where
+    # w^4 L0 L2 C1 C2 - w^2 (L0 (C1 + C2) + L2 C2) + 1 = 0:
+    # a = 1.2e-46, b = 4.4e-23, w^2 = (b - sqrt(b^2 - 4a)) / 2a = 2.43435e22, 24.832 GHz,
+    # which 400 fF resonates on 102.70 pH, 22.70 pH over the arm.
+    return 80e-12, [20e-12, 40e-12], [300e-15, 100e-15], 24.832e9
+
+
+def on_arm(arm, feed_inductance, capacitance):
+    return 1 / (2 * math.pi * math.sqrt((arm + feed_inductance) * capacitance))
+
+
+def test_ladder_by_energy_keeps_the_hand_resonance():
+    # 20 x 1^2 + 40 x (100 / 400)^2 = 22.5 pH, 24.856 GHz on the arm
+    arm, inductances, capacitances, hand = hand_ladder()
+    found = feed.ladder_inductance(inductances, capacitances)
+    assert found == pytest.approx(22.5e-12, rel=1e-12)
+    assert on_arm(arm, found, sum(capacitances)) == pytest.approx(hand, rel=0.01)
+
+
+def test_capacitance_share_misses_the_hand_resonance():
+    # (300 x 20 + 100 x 60) / 400 = 30 pH, 23.994 GHz, 3.4 % under the ladder
+    arm, inductances, capacitances, hand = hand_ladder()
+    found = effective_inductance({"cap_bank": inductances[0], "varactor": inductances[0] + inductances[1]},
+                                 {"cap_bank": capacitances[0], "varactor": capacitances[1]})
+    assert found == pytest.approx(30e-12, rel=1e-12)
+    assert abs(on_arm(arm, found, sum(capacitances)) / hand - 1) > 0.03
+
+
+def test_capacitance_at_the_port_takes_its_share():
+    # 100 fF at the port: 20 x (400 / 500)^2 + 40 x (100 / 500)^2 = 12.8 + 1.6 pH
+    found = feed.ladder_inductance([20e-12, 40e-12], [300e-15, 100e-15], port=100e-15)
+    assert found == pytest.approx(14.4e-12, rel=1e-12)
+
+
+@pytest.mark.parametrize("inductances, capacitances", [([20e-12], [300e-15, 100e-15]), ([], []),
+                                                       ([20e-12, 40e-12], [300e-15, 0.0]),
+                                                       ([20e-12, math.nan], [300e-15, 100e-15])])
+def test_refused_ladders(inductances, capacitances):
+    with pytest.raises(FeedError):
+        feed.ladder_inductance(inductances, capacitances)
+
+
+def test_cut_bar_keeps_its_inductance():
+    whole = Segment("whole", (0, 100), (0, 0), 3)
+    parts = [Segment("upper", (0, 100), (0, 96), 3), Segment("lower", (0, 96), (0, 0), 3)]
+    cut = sum(feed.piece_mutual(a, b) for a in parts for b in parts)
+    assert cut == pytest.approx(feed.piece_mutual(whole, whole), rel=1e-12)
+    # the geometric mean distance gives the closed form of a long bar within 0.1 %
+    assert feed.piece_mutual(whole, whole) == pytest.approx(bar_inductance(100, 3, 3), rel=1e-3)
+
+
+def test_overlapping_pieces_are_refused():
+    with pytest.raises(FeedError, match="overlap"):
+        feed.piece_mutual(Segment("a", (0, 0), (0, 20), 3), Segment("b", (0, 10), (0, 30), 3))
+
+
+def bus_paths():
+    outp = outp_paths()
+    outp.update(cap_bank_bus0=[(-28.5, 160), (-28.5, 130)], cap_bank_bus1=[(-28.5, 160), (-28.5, 110)],
+                cap_bank_bus2=[(-28.5, 160), (-28.5, 90)])
+    return outp
+
+
+class FakeBusCore(FakeCore):
+    def __init__(self):
+        outp = bus_paths()
+        self.paths = {"OUTP": outp,
+                      "OUTN": {key: [(-x, y) for x, y in points] for key, points in outp.items()}}
+
+
+HAND_PARTS = {"cap_bank": 240e-15, "cross_pair": 60e-15, "varactor": 20e-15, "tank_inductor": 80e-15}
+
+
+def test_pieces_carry_the_shares_beyond_them():
+    # total 400 fF; the bank 80 fF at each bus, 0.2 of the arm's current
+    pieces, ends = feed.tank_pieces(FakeBusCore().paths, 3, HAND_PARTS)
+    outp = [piece for piece in pieces if piece.net == "OUTP"]
+    assert [piece.segment.length for piece in outp] == pytest.approx([30, 20, 20, 50, 24.5, 10, 10])
+    assert [piece.share for piece in outp] == pytest.approx([0.8, 0.6, 0.4, 0.2, 0.2, 0.2, 0.15])
+    assert ends["OUTN"]["cross_pair"] == "OUTN_7"
+    assert {piece.start for piece in pieces} >= {"OUTP", "OUTN"}
+
+
+def test_loads_at_the_end_give_the_side_inductance():
+    # every load at the end of one line: the whole arm current runs the whole line
+    line = [(-28.5, 160), (-28.5, 40)]
+    paths = {key: line for key in ("cap_bank_bus0", "varactor", "cross_pair")}
+    mirrored = {key: [(-x, y) for x, y in points] for key, points in paths.items()}
+    parts = dict(HAND_PARTS, tank_inductor=1e-30)
+    pieces, _ = feed.tank_pieces({"OUTP": paths, "OUTN": mirrored}, 3, parts)
+    side = side_inductance([Segment("p", *line, 3)], [Segment("n", *[(-x, y) for x, y in line], 3)])
+    assert feed.energy_inductance(pieces) == pytest.approx(side, rel=1e-3)
+
+
+def test_hand_energy_of_two_mirrored_pieces():
+    # OUTP and OUTN each 30 um to the bank and 90 um on to the rest, shares 1 and 0.2: the
+    # loop holds 2 (L30 + 0.04 L90 + 0.4 M30,90) - 2 (Mx30 + 0.04 Mx90 + 0.2 (Mx30,90 + Mx90,30))
+    paths = {"cap_bank_bus0": [(-28.5, 160), (-28.5, 130)], "varactor": [(-28.5, 160), (-28.5, 40)],
+             "cross_pair": [(-28.5, 160), (-28.5, 40)]}
+    mirrored = {key: [(-x, y) for x, y in points] for key, points in paths.items()}
+    parts = {"cap_bank": 320e-15, "cross_pair": 40e-15, "varactor": 40e-15, "tank_inductor": 1e-30}
+    pieces, _ = feed.tank_pieces({"OUTP": paths, "OUTN": mirrored}, 3, parts)
+
+    p30, p90 = Segment("p30", (-28.5, 160), (-28.5, 130), 3), Segment("p90", (-28.5, 130), (-28.5, 40), 3)
+    n30, n90 = Segment("n30", (28.5, 160), (28.5, 130), 3), Segment("n90", (28.5, 130), (28.5, 40), 3)
+    mutual = feed.piece_mutual
+    side = mutual(p30, p30) + 0.04 * mutual(p90, p90) + 0.4 * mutual(p30, p90)
+    across = mutual(p30, n30) + 0.04 * mutual(p90, n90) + 0.2 * (mutual(p30, n90) + mutual(p90, n30))
+    assert feed.energy_inductance(pieces) == pytest.approx(side - across, rel=1e-9)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda parts: parts.pop("tank_inductor"), "tank_inductor"),
+    (lambda parts: parts.update(varactor=0.0), "varactor capacitance"),
+    (lambda parts: parts.update(nokit=1e-15), "nokit"),
+])
+def test_refused_parts(change, message):
+    parts = dict(HAND_PARTS)
+    change(parts)
+    with pytest.raises(FeedError, match=message):
+        feed.tank_pieces(FakeBusCore().paths, 3, parts)
+
+
+def test_refused_buses():
+    core = FakeBusCore()
+    core.paths["OUTN"].pop("cap_bank_bus2")
+    with pytest.raises(FeedError, match="buses"):
+        feed.tank_pieces(core.paths, 3, HAND_PARTS)
+    with pytest.raises(FeedError, match="buses"):
+        feed.tank_pieces(FakeCore().paths, 3, HAND_PARTS)
+
+
+@pytest.mark.parametrize("code, vtune", [(7, 0.0), (15, 0.6)])
+def test_parts_known_at_the_ends_only(code, vtune):
+    with pytest.raises(FeedError):
+        feed.EXTRACTED.at(code, vtune)
+
+
+def test_parts_by_code():
+    # doc/cap_bank.rst, doc/varactor.rst and the module's code 15 figures
+    assert feed.EXTRACTED.at(0, 1.2)["cap_bank"] == pytest.approx(191.85e-15)
+    assert feed.EXTRACTED.at(0, 1.2)["varactor"] == pytest.approx(6.85e-15)
+    assert feed.EXTRACTED.at(15, 0.0) == pytest.approx(dict(CAPACITANCES, tank_inductor=9.17e-15))
+
+
+def test_energy_of_the_core_lies_under_the_capacitance_share(core):
+    built, _ = core
+    found = feed.figures(built, 3.0)
+    assert [(figure.code, figure.vtune) for figure in found] == [(0, 0.0), (0, 1.2), (15, 0.0), (15, 1.2)]
+    for figure in found:
+        assert 20e-12 < figure.energy < 40e-12
+        assert figure.energy < 0.8 * figure.share
+
+
+def test_bank_buses_lie_on_the_bar(core):
+    built, _ = core
+    for net in ("OUTP", "OUTN"):
+        buses = feed.bus_keys(built.paths)
+        assert len(buses) == 3
+        ys = [built.paths[net][key][-1][1] for key in buses]
+        assert ys == sorted(ys, reverse=True)
+        assert built.paths[net]["cap_bank_far"][-1][1] <= ys[-1] < ys[0] <= built.paths[net]["cap_bank_near"][-1][1]
+
+
+def test_command_prints_both_codes(core):
+    built, _ = core
+    done = run_feed()
+    assert done.returncode == 0, done.stderr
+    rows = [line.split() for line in done.stdout.splitlines() if line.split()[:1] in (["0"], ["15"])]
+    found = feed.figures(built, 3.0)
+    assert [(int(row[0]), float(row[1])) for row in rows] == [(f.code, f.vtune) for f in found]
+    for row, figure in zip(rows, found):
+        assert row[6] == f"{figure.energy * 1e12:.2f}"
+        assert row[7] == f"{figure.share * 1e12:.2f}"
+
+
+# ----------------------------------------------------------------------
+# Feed bench: netlist, log reader and judge
+# ----------------------------------------------------------------------
+
+GOOD_LOG = """Circuit: * written by chrtile.benches.feed, routes form; do not edit
+feed run code 0 vtune_v 0.0 i1_v 0 i2_v 0 points 4821
+feed run code 0 vtune_v 1.2 i1_v 0 i2_v 0 points 4820
+feed run code 15 vtune_v 0.0 i1_v 1.2 i2_v 1.2 points 4821
+feed run code 15 vtune_v 1.2 i1_v 1.2 i2_v 1.2 points 4819
+"""
+
+
+def write_log(folder, text):
+    path = Path(folder) / "routes.log"
+    path.write_text(text)
+    return path
+
+
+def test_reader_takes_a_whole_log(tmp_path):
+    found = bench.read_log(write_log(tmp_path, GOOD_LOG))
+    assert found == {(0, 0.0): 4821, (0, 1.2): 4820, (15, 0.0): 4821, (15, 1.2): 4819}
+
+
+def test_reader_refuses_a_missing_log(tmp_path):
+    with pytest.raises(bench.FeedBenchError, match="no bench log"):
+        bench.read_log(tmp_path / "routes.log")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("i2_v 1.2 points 4819", "i2_v 1.2 points"), "cannot be read"),
+    (lambda text: text.replace("i1_v 1.2 i2_v 1.2 points 4821", "i1_v 1.2 i2_v x points 4821"), "not a number"),
+    (lambda text: text.replace("i2_v 0 points 4820", "i2_v nan points 4820"), "I2 is nan"),
+    (lambda text: text.replace("code 0 vtune_v 1.2", "code 7 vtune_v 1.2"), "not 0 or 15"),
+    (lambda text: text.replace("code 0 vtune_v 1.2", "code 0 vtune_v 0.6"), "not 0 or 1.2"),
+    (lambda text: text.replace("points 4819", "points 1"), "no transient"),
+    (lambda text: text.replace("points 4819", "points 48.5"), "no transient"),
+    (lambda text: "\n".join(text.splitlines()[:-1]), "no line for code 15 at 1.2 V"),
+    (lambda text: text + "feed run code 15 vtune_v 1.2 i1_v 1.2 i2_v 1.2 points 4819\n", "appears twice"),
+    (lambda text: text.replace("code 15 vtune_v 0.0 i1_v 1.2", "code 15 vtune_v 0.0 i1_v 0"), "I1 at 0 V"),
+    (lambda text: text.split("\n", 1)[0] + "\n", "no line for code 0"),
+    (lambda text: "", "no line for code 0"),
+])
+def test_reader_refuses_a_garbled_log(tmp_path, change, message):
+    with pytest.raises(bench.FeedBenchError, match=message):
+        bench.read_log(write_log(tmp_path, change(GOOD_LOG)))
+
+
+def test_reader_refuses_a_missing_waveform(tmp_path):
+    with pytest.raises(bench.FeedBenchError, match="no waveform"):
+        bench.read_frequency(tmp_path / "routes_code15_vtune0")
+
+
+def synthetic(factor):
+    return {(15, 0.0): {"routes": 28.0e9, "lumped": 28.0e9},
+            (0, 1.2):  {"routes": 34.0e9 * factor, "lumped": 34.0e9}}
+
+
+@pytest.mark.parametrize("factor, held", [(1.00501, False), (1.00499, True), (0.99499, False), (0.99501, True)])
+def test_judge_at_the_limit(factor, held):
+    rows, found = bench.judge(synthetic(factor))
+    assert found is held
+    assert {row[0]: row[4] for row in rows} == {(15, 0.0): True, (0, 1.2): held}
+
+
+@pytest.mark.parametrize("value", [0.0, -28e9, math.nan, math.inf, None])
+def test_judge_refuses_a_frequency(value):
+    frequencies = synthetic(1.0)
+    frequencies[(15, 0.0)]["routes"] = value
+    with pytest.raises(bench.FeedBenchError):
+        bench.judge(frequencies)
+
+
+def test_judge_refuses_nothing_to_judge():
+    with pytest.raises(bench.FeedBenchError):
+        bench.judge({})
+
+
+def test_arms_shortened_by_the_estimate():
+    found = bench.arms({(15, 0.0): 29e-12}, 99e-12, 0.622)
+    assert found[(15, 0.0)] == pytest.approx((70e-12, 0.622 * 70 / 99))
+    with pytest.raises(bench.FeedBenchError, match="leaves no arm"):
+        bench.arms({(15, 0.0): 99e-12}, 99e-12, 0.622)
+
+
+def test_inductor_arm_read_from_the_model():
+    assert bench.read_arm() == pytest.approx((99e-12, 0.622, 9.17e-15))
+    text = bench.short_inductor()
+    assert text.splitlines()[0].split()[:2] == [".subckt", "tank_inductor_short"]
+    assert "LP P P1 {arm}" in text and "RN N1 CT {arm_r}" in text and "CP P VSS 9.17f" in text
+
+
+def test_bank_on_buses_keeps_every_unit():
+    text = bench.bank_on_buses()
+    units = {}
+    for line in text.splitlines():
+        words = line.split()
+        if "cap_bank_unit" in words:
+            bit = int(words[3][1:])
+            units[bit] = units.get(bit, 0) + int(words[-1].split("=")[1])
+            assert words[1] == f"OUTP{words[0][-1]}" and words[2] == f"OUTN{words[0][-1]}"
+    assert units == {0: 1, 1: 2, 2: 4, 3: 8}
+    with pytest.raises(bench.FeedBenchError, match="columns"):
+        bench.bank_on_buses(buses=2)
+
+
+def test_routes_deck_from_the_core(core):
+    built, _ = core
+    pieces, ends = feed.tank_pieces(built.paths, 3.0, feed.EXTRACTED.at(15, 0.0))
+    routed = bench.routed_core(pieces, ends)
+    runs = {(15, 0.0): (70e-12, 0.44)}
+    text = bench.deck("routes", runs, routed)
+    assert text.splitlines()[0].startswith("* written by chrtile.benches.feed")
+    lines = [line.split() for line in routed.splitlines()]
+    inductors = {words[0]: words for words in lines if words[0].startswith("L")}
+    resistors = [words for words in lines if words[0].startswith("R")]
+    assert len(inductors) == len(resistors) == len(pieces)
+    for words in lines:
+        if words[0].startswith("K"):
+            assert words[1] in inductors and words[2] in inductors and abs(float(words[3])) < 1
+    # TopMetal2 at 11 mohm/sq: the first OUTP piece of 38.09 um by 3 um
+    first = pieces[0].segment
+    assert float(resistors[0][3]) == pytest.approx(0.011 * first.length / 3)
+    pair = next(words for words in lines if words[0] == "X1")
+    assert pair[1:3] == [ends["OUTP"]["cross_pair"], ends["OUTN"]["cross_pair"]]
+    assert "alterparam arm = 7.000000e-11" in text and "xdut" in text
+    with pytest.raises(bench.FeedBenchError):
+        bench.deck("routes", runs)
+    with pytest.raises(bench.FeedBenchError):
+        bench.deck("routes", {(7, 0.0): (70e-12, 0.44)}, routed)

@@ -22,6 +22,8 @@ CODES      = range(16)
 INSTANCE   = "xdut"
 CELLS      = ("vco_core_c", "vco_core")
 MIN_CYCLES = 11         # settled cycles a half, at least
+ARM        = 0.5        # of the window's half swing; settled troughs reach 0.93 of it, a 15 % ring 0.15
+SPREAD     = 0.01       # (longest - shortest) / mean period of a window; settled runs show 0.07 % at most
 INDUCTANCE = 198e-12    # tank inductance between OUTP and OUTN, models/tank_inductor.spice
 SAME_DRAW  = 1e-4       # V, IBIAS spread over the codes of one run; ngspice gives 5 uV
 
@@ -72,21 +74,47 @@ class Band:
 # Frequency from interpolated zero crossings
 # ----------------------------------------------------------------------
 
-def rising_crossings(time, value):
-    """Times at which value rises through zero, linearly interpolated."""
+def rising_crossings(time, value, depth):
+    """Times at which value rises through zero, linearly interpolated.
+
+    A crossing counts only once value has gone below -depth since the last counted
+    one, so that a ring riding on the wave adds no crossing (DR-25)."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     index = np.nonzero((value[:-1] < 0) & (value[1:] >= 0))[0]
+    armed = np.maximum.accumulate(np.where(value < -depth, np.arange(len(value)), -1))
+
+    counted, last = [], -1
+    for candidate in index:
+        if armed[candidate] > last:
+            counted.append(candidate)
+            last = candidate
+    index = np.asarray(counted, dtype=int)
     return time[index] - value[index] * (time[index + 1] - time[index]) / (value[index + 1] - value[index])
 
 
-def frequency(time, value, start, stop):
-    """Frequency (Hz) and whole cycles between the first and last rising crossing in [start, stop]."""
-    crossings = rising_crossings(time, value)
+def frequency(time, value, start, stop, where):
+    """Frequency (Hz) between the first and last counted crossing in [start, stop], cycles and crossings.
+
+    A window whose periods spread by more than SPREAD is refused; where names it in
+    the error, such as "code 7, VTUNE 0 V"."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    inside = value[(time >= start) & (time <= stop)]
+    depth = ARM * (np.max(inside) - np.min(inside)) / 2 if len(inside) else 0.0
+
+    crossings = rising_crossings(time, value, depth)
     crossings = crossings[(crossings >= start) & (crossings <= stop)]
     cycles = len(crossings) - 1
     if cycles < 1:
         return math.nan, max(cycles, 0), crossings
+
+    periods = np.diff(crossings)
+    spread = (np.max(periods) - np.min(periods)) / np.mean(periods)
+    if not spread <= SPREAD:
+        raise BandsError(f"{where} window {start * 1e9:.4g} to {stop * 1e9:.4g} ns: periods spread "
+                         f"{spread * 100:.3g} % ({np.min(periods) * 1e12:.4g} to {np.max(periods) * 1e12:.4g} ps "
+                         f"over {cycles} cycles), more than {SPREAD * 100:g} %")
     return cycles / (crossings[-1] - crossings[0]), cycles, crossings
 
 
@@ -215,10 +243,10 @@ def read_code(path, code, half, settle, device_list):
         raise BandsError(f"{path} ends at {time[-1]:.4g} s, before {2 * half:.4g} s")
 
     differential = wave("outp") - wave("outn")
-    windows = ((settle, half), (half + settle, time[-1]))
+    windows = (("0 V", settle, half), ("1.2 V", half + settle, time[-1]))
     frequencies, cycles, power, amplitude, spans, levels = [], [], [], 0.0, [], []
-    for start, stop in windows:
-        found, count, crossings = frequency(time, differential, start, stop)
+    for vtune, start, stop in windows:
+        found, count, crossings = frequency(time, differential, start, stop, f"code {code}, VTUNE {vtune}")
         if count < MIN_CYCLES:
             raise BandsError(f"code {code}: {count} cycles between {start * 1e9:.3f} and "
                              f"{stop * 1e9:.3f} ns, fewer than {MIN_CYCLES}")

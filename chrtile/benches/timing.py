@@ -124,8 +124,11 @@ def run(folder: Path, form: Form, header_text: str, netlist: Path, deck_text: st
         raise TimingError(f"form {form.name}: the traces of {wave} differ in length")
     differential = outp - outn
     found = []
-    for start, end in ((form.settle, form.half), (form.half + form.settle, stop)):
-        value, cycles, _ = frequency(seconds, differential, start, end)
+    for vtune, start, end in (("0 V", form.settle, form.half), ("1.2 V", form.half + form.settle, stop)):
+        try:
+            value, cycles, _ = frequency(seconds, differential, start, end, f"code {code}, VTUNE {vtune}")
+        except BandsError as error:
+            raise TimingError(f"form {form.name}: {error}") from None
         if cycles < form.cycles:
             raise TimingError(f"form {form.name}, code {code}: {cycles} cycles between {start:.3g} and {end:.3g} s, "
                               f"fewer than {form.cycles}")

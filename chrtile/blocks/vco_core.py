@@ -166,6 +166,25 @@ def _moved_ring(kit: Kit, ring: Ring, trans: kdb.Trans, name: str = None) -> Rin
 # Tank routes and via stacks
 # ----------------------------------------------------------------------
 
+def bus_taps(kit: Kit, layout: kdb.Layout, placed: Placed, bar) -> list[float]:
+    """Heights at which the bank's TopMetal2 buses join its vertical bar, highest first.
+
+    Each bus carries the current of one column of unit cells into the bar, so these are
+    the points where the bank's current leaves the tank route.
+    """
+    taps = []
+    for shape in placed.cell.shapes(layout.layer(*kit.layer("TopMetal2"))).each():
+        box = _um(kit, placed.trans * shape.bbox())
+        if all(abs(edge - other) < 1e-6 for edge, other in zip(box, bar)):
+            continue
+        overlaps = box[0] < bar[2] and box[2] > bar[0] and box[1] < bar[3] and box[3] > bar[1]
+        if overlaps and box[1] >= bar[1] - 1e-6 and box[3] <= bar[3] + 1e-6:
+            taps.append(kit.snap((box[1] + box[3]) / 2))
+    if not taps:
+        raise DrawError(f"{CELL}: no TopMetal2 bus of the bank joins its bar {bar}")
+    return sorted(taps, reverse=True)
+
+
 def tank_stack(canvas: Canvas, metal3, box) -> None:
     """Via stack from a Metal3 terminal up to TopMetal2 over box; Via3 only where the terminal lies."""
     kit = canvas.kit
@@ -344,6 +363,8 @@ def assemble(kit: Kit = None, schematic: Path = None) -> tuple[Core, Placement]:
             "varactor":   down + [mirror_point(close_centre, tune_feed_y)],
             "cross_pair": down + [mirror_point(close_centre, pair_feed_y)],
         }
+        for index, tap in enumerate(bus_taps(kit, layout, placed["cap_bank"], bar)):
+            paths[net][f"cap_bank_bus{index}"] = [start, mirror_point(line_centre, tap)]
 
     # ------------------------------------------------------------------
     # CT: mirror bus up to TopMetal2, over both MIM plates, stub to the bottom edge

@@ -13,6 +13,8 @@ from chrtile.sizing.budget import EXTRACTED_BOTTOM, INDUCTANCE
 MU0                 = 4e-7 * math.pi      # H/m
 UM                  = 1e-6
 TOPMETAL2_THICKNESS = 3.0                 # um, TTM2, SG13G2 Process Specification, Section 2.16
+TOPMETAL2_SHEET     = 0.011               # ohm/sq, RPSQ of TopMetal2, libs.tech/parasitics/itf/sg13g2_typ.itf
+GMD                 = 0.2235              # geometric mean distance of a bar's section over w + t (Grover)
 ARM                 = INDUCTANCE / 2      # lumped inductor, each end to CT
 BOTTOM              = EXTRACTED_BOTTOM    # code 15 at VTUNE 0 V on the extracted core
 
@@ -27,6 +29,7 @@ CAPACITANCES = {
 JOINS        = ("cap_bank", "cross_pair", "varactor")
 BANK_ENTRIES = ("near", "middle", "far")
 NETS         = ("OUTP", "OUTN")
+SIGNS        = {"OUTP": 1, "OUTN": -1}
 
 
 class FeedError(ValueError):
@@ -114,21 +117,52 @@ class Segment:
         return bar_inductance(self.length, self.width, self.thickness)
 
 
+def _spans(first, second):
+    along = first.axis
+    return sorted((first.start[along], first.end[along])), sorted((second.start[along], second.end[along]))
+
+
+def _parallel_mutual(first, second, spacing):
+    (a1, a2), (b1, b2) = _spans(first, second)
+    total = (_primitive(b2 - a1, spacing) + _primitive(b1 - a2, spacing)
+             - _primitive(b2 - a2, spacing) - _primitive(b1 - a1, spacing))
+    return MU0 / (4 * math.pi) * UM * total * first.direction * second.direction
+
+
+def _spacing(first, second):
+    across = 1 - first.axis
+    spacing = abs(first.start[across] - second.start[across])
+    return 0.0 if spacing < 1e-9 else spacing
+
+
 def segment_mutual(first, second):
     """Mutual partial inductance (H) of two segments as filaments, signed by their directions."""
     if first.axis != second.axis:
         return 0.0
-    along, across = first.axis, 1 - first.axis
-    spacing = abs(first.start[across] - second.start[across])
-    a1, a2 = sorted((first.start[along], first.end[along]))
-    b1, b2 = sorted((second.start[along], second.end[along]))
-    if spacing < 1e-9:
-        spacing = 0.0
-        if a2 > b1 + 1e-9 and b2 > a1 + 1e-9:
-            raise FeedError(f"{first.name} and {second.name} overlap on one line")
-    total = (_primitive(b2 - a1, spacing) + _primitive(b1 - a2, spacing)
-             - _primitive(b2 - a2, spacing) - _primitive(b1 - a1, spacing))
-    return MU0 / (4 * math.pi) * UM * total * first.direction * second.direction
+    spacing = _spacing(first, second)
+    (a1, a2), (b1, b2) = _spans(first, second)
+    if spacing == 0.0 and a2 > b1 + 1e-9 and b2 > a1 + 1e-9:
+        raise FeedError(f"{first.name} and {second.name} overlap on one line")
+    return _parallel_mutual(first, second, spacing)
+
+
+def piece_mutual(first, second):
+    """Mutual partial inductance (H) of two pieces of route, and a piece's self-inductance.
+
+    Pieces cut from one straight bar lie on one line, where the filament form of a piece
+    with itself diverges. There the bar's geometric mean distance stands for the spacing,
+    for every pair on that line, so that cutting a bar into pieces keeps its inductance.
+    """
+    if first.axis != second.axis:
+        return 0.0
+    spacing = _spacing(first, second)
+    if spacing > 0.0:
+        return segment_mutual(first, second)
+    (a1, a2), (b1, b2) = _spans(first, second)
+    if first != second and a2 > b1 + 1e-9 and b2 > a1 + 1e-9:
+        raise FeedError(f"{first.name} and {second.name} overlap on one line")
+    section = (first.width + first.thickness + second.width + second.thickness) / 2
+    return _parallel_mutual(first, second, GMD * section)
 
 
 def _path_inductance(path):
@@ -261,6 +295,247 @@ def estimate(routes, capacitances=CAPACITANCES):
     return Estimate({name: routes[name] for name in PATHS}, per_side, weights, effective)
 
 
+# ----------------------------------------------------------------------
+# Energy of the tank current
+# ----------------------------------------------------------------------
+
+CODES     = (0, 15)
+VTUNES    = (0.0, 1.2)
+BAND_ENDS = {0: 1.2, 15: 0.0}      # VTUNE at the top and at the bottom of the band
+PORT      = "tank_inductor"
+
+
+@dataclass(frozen=True)
+class NodeCapacitances:
+    """Per-node capacitances (F) of the tank's parts at the ends of the code and of VTUNE."""
+    bank_off:      float     # code 0
+    bank_on:       float     # code 15
+    pair:          float
+    varactor_low:  float     # VTUNE 0 V
+    varactor_high: float     # VTUNE 1.2 V
+    port:          float     # the inductor's own, at the feed port
+
+    def __post_init__(self):
+        for name, value in vars(self).items():
+            _positive(f"{name} capacitance", value)
+
+    def at(self, code, vtune):
+        """Capacitance by part at code 0 or 15 and VTUNE 0 or 1.2 V."""
+        if code not in CODES:
+            raise FeedError(f"code {code!r}: the parts are known at codes 0 and 15 only")
+        if vtune not in VTUNES:
+            raise FeedError(f"VTUNE {vtune!r} V: the varactor is known at 0 and 1.2 V only")
+        return {"cap_bank":   self.bank_on if code == 15 else self.bank_off,
+                "cross_pair": self.pair,
+                "varactor":   self.varactor_low if vtune == 0.0 else self.varactor_high,
+                PORT:         self.port}
+
+
+# Extracted at typical; the code 15 figures are those of CAPACITANCES.
+#   bank_off       191.85 fF, doc/cap_bank.rst, Section 5 (c_off_ff)
+#   pair           the same at every code, doc/cross_pair.rst, Section 3, of the 15.2 um pair
+#   varactor_high  6.85 fF at VTUNE 1.2 V, doc/varactor.rst, Section 3
+#   port           9.17 fF, CP and CN of models/tank_inductor.spice
+EXTRACTED = NodeCapacitances(
+    bank_off      = 191.85e-15,
+    bank_on       = CAPACITANCES["cap_bank"],
+    pair          = CAPACITANCES["cross_pair"],
+    varactor_low  = CAPACITANCES["varactor"],
+    varactor_high = 6.85e-15,
+    port          = 9.17e-15,
+)
+
+
+@dataclass(frozen=True)
+class Piece:
+    """Piece of a tank route between two joins, with its share of the arm's current."""
+    segment: Segment
+    net:     str
+    share:   float
+    start:   str       # node names, the feed port is the net's own
+    end:     str
+
+
+def _point(point):
+    return tuple(round(value, 6) for value in point)
+
+
+def cut_tree(net, loads, width):
+    """Pieces of one side's routes and the node of each load.
+
+    loads maps a name to (centre line from the feed port, share of the arm's current).
+    Every line is cut wherever another load's line turns or ends on it, so each piece
+    carries the sum of the shares of the loads beyond it.
+    """
+    if not loads:
+        raise FeedError(f"{net}: no loads")
+    lines = {name: segments(net, name, points, width) for name, (points, _) in loads.items()}
+    roots = {_point(points[0]) for points, _ in loads.values()}
+    if len(roots) != 1:
+        raise FeedError(f"{net}: the loads' lines start at {len(roots)} points, not at one feed port")
+    joins = {point for found in lines.values() for segment in found for point in (segment.start, segment.end)}
+
+    shares, order = {}, []
+    for name, found in lines.items():
+        for segment in found:
+            along, across = segment.axis, 1 - segment.axis
+            low, high = sorted((segment.start[along], segment.end[along]))
+            marks = sorted({point[along] for point in joins
+                            if abs(point[across] - segment.start[across]) < 1e-9
+                            and low + 1e-9 < point[along] < high - 1e-9},
+                           reverse=segment.direction < 0)
+            marks = [segment.start[along]] + marks + [segment.end[along]]
+            for first, second in zip(marks, marks[1:]):
+                start, end = list(segment.start), list(segment.start)
+                start[along], end[along] = first, second
+                key = (_point(start), _point(end))
+                if key not in shares:
+                    shares[key] = 0.0
+                    order.append(key)
+                shares[key] += loads[name][1]
+
+    nodes = {roots.pop(): net}
+    pieces = []
+    for start, end in order:
+        for point in (start, end):
+            nodes.setdefault(point, f"{net}_{len(nodes)}")
+        segment = Segment(f"{net} {nodes[start]} {nodes[end]}", start, end, width)
+        pieces.append(Piece(segment, net, shares[(start, end)], nodes[start], nodes[end]))
+
+    # refuses pieces that overlap on one line
+    for index, first in enumerate(pieces):
+        for second in pieces[index + 1:]:
+            piece_mutual(first.segment, second.segment)
+
+    ends = {name: nodes[_point(found[-1].end)] for name, found in lines.items()}
+    return pieces, ends
+
+
+def stored_inductance(matrix, currents):
+    """Inductance (H) that stores, with unit current, the energy of currents in partial inductances."""
+    if len(matrix) != len(currents) or any(len(row) != len(currents) for row in matrix):
+        raise FeedError("the inductance matrix and the currents differ in size")
+    return sum(current * other * mutual
+               for current, row in zip(currents, matrix) for other, mutual in zip(currents, row))
+
+
+def ladder_inductance(inductances, capacitances, port=0.0):
+    """Series inductance (H) of a ladder: inductances[k] leads on to capacitances[k].
+
+    port is capacitance at the ladder's input, which takes current but none of the ladder's.
+    """
+    if len(inductances) != len(capacitances) or not capacitances:
+        raise FeedError("a ladder needs one inductance for each capacitance")
+    for index, (inductance, capacitance) in enumerate(zip(inductances, capacitances)):
+        _finite(f"inductance {index}", inductance)
+        _positive(f"capacitance {index}", capacitance)
+    if port:
+        _positive("port capacitance", port)
+    total = sum(capacitances) + port
+    currents = [sum(capacitances[index:]) / total for index in range(len(capacitances))]
+    matrix = [[inductance if row == column else 0.0 for column in range(len(inductances))]
+              for row, inductance in enumerate(inductances)]
+    return stored_inductance(matrix, currents)
+
+
+def bus_keys(paths):
+    """Path keys of the bank's buses, from the feed port down, the same on both sides."""
+    found = [sorted(key for key in paths.get(net, {}) if key.startswith("cap_bank_bus")) for net in NETS]
+    if not found[0] or found[0] != found[1]:
+        raise FeedError("the core records no bank buses, or not the same on both sides")
+    return found[0]
+
+
+def tank_pieces(paths, width, capacitances):
+    """Pieces of both sides with their shares, and the node of each load by net.
+
+    The bank's current enters its bar where the buses join it, a third at each: a bus
+    serves one column of five unit cells, and at codes 0 and 15 every unit is in one state.
+    """
+    parts = set(JOINS) | {PORT}
+    if set(capacitances) != parts:
+        odd = sorted(set(capacitances) ^ parts)
+        raise FeedError(f"capacitances differ from those of {', '.join(sorted(parts))} in {', '.join(odd)}")
+    for name in sorted(parts):
+        _positive(f"{name} capacitance", capacitances[name])
+    total = sum(capacitances.values())
+    buses = bus_keys(paths)
+
+    pieces, ends = [], {}
+    for net in NETS:
+        missing = [key for key in ("varactor", "cross_pair") if key not in paths[net]]
+        if missing:
+            raise FeedError(f"{net}: no path to {', '.join(missing)}")
+        loads = {key: (paths[net][key], capacitances["cap_bank"] / len(buses) / total) for key in buses}
+        loads.update({key: (paths[net][key], capacitances[key] / total) for key in ("varactor", "cross_pair")})
+        found, ends[net] = cut_tree(net, loads, width)
+        pieces += found
+    return pieces, ends
+
+
+def inductance_matrix(pieces):
+    return [[piece_mutual(first.segment, second.segment) for second in pieces] for first in pieces]
+
+
+def energy_inductance(pieces):
+    """Series inductance per side (H) that stores the energy of the pieces' currents.
+
+    OUTN carries the opposite current, and half the loop is counted for each side.
+    """
+    currents = [piece.share * SIGNS[piece.net] for piece in pieces]
+    return stored_inductance(inductance_matrix(pieces), currents) / 2
+
+
+@dataclass
+class Figure:
+    code:        int
+    vtune:       float
+    capacitance: dict    # part -> F
+    energy:      float   # H per side
+    share:       float   # H per side, capacitance share with the bank at the middle of its bar
+
+
+def figures(core, width, parts=EXTRACTED):
+    """Energy and capacitance-share figures at codes 0 and 15, each at both VTUNE ends."""
+    routes = read_paths(core, width)
+    found = []
+    for code in CODES:
+        for vtune in VTUNES:
+            capacitance = parts.at(code, vtune)
+            pieces, _ = tank_pieces(core.paths, width, capacitance)
+            share = estimate(routes, {name: capacitance[name] for name in JOINS}).effective["middle"]
+            found.append(Figure(code, vtune, capacitance, energy_inductance(pieces), share))
+    return found
+
+
+def figure_table(found):
+    """Lines of the energy figures by code and VTUNE, with the capacitance share beside them."""
+    lines = [f"{'code':>4}{'VTUNE V':>9}{'bank fF':>9}{'pair fF':>9}{'varactor fF':>13}{'port fF':>9}"
+             f"{'energy pH':>11}{'share pH':>10}{'arm pH':>8}"]
+    for figure in found:
+        femto = {name: value * 1e15 for name, value in figure.capacitance.items()}
+        end = "  band end" if BAND_ENDS[figure.code] == figure.vtune else ""
+        lines.append(f"{figure.code:4d}{figure.vtune:9.1f}{femto['cap_bank']:9.2f}{femto['cross_pair']:9.2f}"
+                     f"{femto['varactor']:13.2f}{femto[PORT]:9.2f}{figure.energy * 1e12:11.2f}"
+                     f"{figure.share * 1e12:10.2f}"
+                     f"{(ARM - figure.energy) * 1e12:8.2f}{end}")
+    lines += ["energy: each piece weighted by the square of its share of the arm's current, a third of the bank's "
+              "at each bus",
+              "share: the old weighting by C_i / C_total, the bank at the middle of its bar",
+              f"arm: what is left of {ARM * 1e12:.0f} pH"]
+    return lines
+
+
+def piece_table(pieces):
+    """Lines of the pieces of route with their shares of the arm's current."""
+    lines = [f"{'piece':<18}{'um':>8}{'self pH':>9}{'share':>8}"]
+    for piece in pieces:
+        lines.append(f"{piece.start + ' ' + piece.end:<18}{piece.segment.length:8.2f}"
+                     f"{piece_mutual(piece.segment, piece.segment) * 1e12:9.2f}{piece.share:8.4f}")
+    lines.append("pieces between joins at code 15, VTUNE 0 V, shares of the arm's current")
+    return lines
+
+
 def table(found, bottom=BOTTOM):
     """Lines of the path table and the feed inductance with its frequency shift."""
     lines = [f"{'path':<18}{'OUTP um':>9}{'OUTN um':>9}{'per side pH':>13}"]
@@ -269,7 +544,8 @@ def table(found, bottom=BOTTOM):
         lines.append(f"{name:<18}{lengths[0]:9.2f}{lengths[1]:9.2f}{found.per_side[name] * 1e12:13.2f}")
     lines.append("centre-line lengths from the feed port")
 
-    lines += ["", "weights C_i / C_total: " + ", ".join(f"{name} {found.weights[name]:.4f}" for name in JOINS),
+    lines += ["", "capacitance share at code 15, the weighting that DR-24 replaced",
+              "weights C_i / C_total: " + ", ".join(f"{name} {found.weights[name]:.4f}" for name in JOINS),
               "", f"{'bank entry':<12}{'feed pH':>9}{'bottom GHz':>12}{'shift %':>9}"]
     for entry in ("middle", "near", "far"):
         frequency = shifted(bottom, found.effective[entry])
@@ -306,9 +582,13 @@ def main(argv=None) -> int:
     from chrtile.blocks import vco_core
     from chrtile.kits import get_kit
 
+    parts = NodeCapacitances(EXTRACTED.bank_off, capacitances["cap_bank"], capacitances["cross_pair"],
+                             capacitances["varactor"], EXTRACTED.varactor_high, EXTRACTED.port)
     core, _ = vco_core.assemble(get_kit("sg13g2"))
     found = estimate(read_paths(core, vco_core.TANK_WIDTH), capacitances)
-    print("\n".join(table(found, args.bottom * 1e9)))
+    pieces, _ = tank_pieces(core.paths, vco_core.TANK_WIDTH, parts.at(15, BAND_ENDS[15]))
+    print("\n".join(table(found, args.bottom * 1e9) + [""] + piece_table(pieces) + [""]
+                    + figure_table(figures(core, vco_core.TANK_WIDTH, parts))))
     return 0
 
 
