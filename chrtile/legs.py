@@ -27,6 +27,16 @@ PARAM  = re.compile(r"leg_i\d+_code\d+")
 SOURCES = "vibefgh"
 
 
+# Bit and leg sources of the .param code, for the decks that chrtile writes itself
+CODE_SOURCES = """vb0    b0    0     dc {vdd * (code - 2 * floor(code / 2))}
+vb1    b1    0     dc {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+vb2    b2    0     dc {vdd * (floor(code / 4) - 2 * floor(code / 8))}
+vb3    b3    0     dc {vdd * floor(code / 8)}
+vi1    i1    0     dc {vdd * leg_i1(code)}
+vi2    i2    0     dc {vdd * leg_i2(code)}
+"""
+
+
 class LegTableError(ValueError):
     pass
 

@@ -110,7 +110,7 @@ A second reading of the plan found the three cases in Table 2. The frequencies o
      - Tank feed wiring inductance. The 198 pH model is attached at the OUTP and OUTN ports, but the tank current runs on through the vco_core wiring to the bank, varactor and pair, and Magic extracts no inductance. About 5 pH per side moves the 33.9 GHz design point to about 33.07 GHz, below the specification's bands_high limit of 33.62 GHz.
      - high
      - The 198 pH is defined as the whole loop up to the bank and pair. The feed inductance is estimated from the layout and the CPW arms are shortened by that amount, and both are stated in the datasheet.
-     - Step 7 estimates the feed inductance of the laid-out core from its drawn tank routes, 40.4 pH per side with the bank's current at the middle of its bars (vco_core datasheet, Section 10, and A-1 in Table 6). The arms are not drawn yet. Held by unbuilt:vco_core:cell/cpw_inductor and unbuilt:vco_core:cell/vco.
+     - The feed inductance of the laid-out core is estimated from its drawn tank routes by the resonance of the route network, 31.06 pH per side at the bottom of the band (code 15, VTUNE 0 V) and 31.87 pH at the top, checked within 0.5 % by `make feed` (vco_core datasheet, Section 10, A-1 in Table 6 and DR-24 in Table 7). Step 7's 40.4 pH weighted the paths by capacitance share. The arms are not drawn yet. Held by unbuilt:vco_core:cell/cpw_inductor and unbuilt:vco_core:cell/vco.
    * - 2
      - Monte Carlo reset. In the bands bench, a reset that re-evaluates the random functions would give each code its own mismatch draw, so a sample would not be one chip.
      - medium
@@ -210,7 +210,7 @@ Design review of the chrtile plan, Section 6, lists four findings on the band pl
      - Loss and amplitude rows on "rc", frequency rows on "c" with the gap recorded.
      - Step 7. startup_band0 and startup_band15 run on vco_core ("rc"), the band rows on vco_core_c ("c"). The gap, measured by `signoff sim signoff/vco_core.toml modes` at typical and slow at codes 0, 7, 8 and 15, is 0.19 to 0.49 % at typical and 0.27 to 0.56 % at slow, with "c" higher everywhere; each frequency row's margin exceeds it (vco_core datasheet, Section 8.3).
 
-Two cases were found while the core was laid out. They are given in Table 6.
+Four cases were found while the core was laid out and after it. They are given in Table 6.
 
 .. list-table:: Table 6. Cases from the assembly of the core
    :header-rows: 1
@@ -222,12 +222,48 @@ Two cases were found while the core was laid out. They are given in Table 6.
      - Planned handling
      - State
    * - A-1
-     - The tank wiring of the laid-out core adds about 40 pH per side to the 99 pH of each arm (`python3 -m chrtile.sizing.feed`), because the middles of the bank's TopMetal2 bars lie 42 to 56 um below the feed edge. A CPW of the full 198 pH would put the bottom of the band near 23.9 GHz.
+     - The tank wiring of the laid-out core adds to the 99 pH of each arm, because the bank's TopMetal2 bars lie 23 to 75 um below the feed edge and the varactor and pair about 120 to 140 um. Step 7 gave 40.4 pH per side by capacitance share. After DR-24 the resonance of the route network gives 31.06 pH per side at the bottom of the band (`python3 -m chrtile.sizing.feed`). A CPW of the full 198 pH would put the bottom of the band about 13 % low.
      - high
-     - The CPW arms of the vco cell are shortened by the estimated feed inductance (DR-13), and the estimate is compared with the vco cell's own band once it exists.
-     - Open. Held by unbuilt:vco_core:cell/cpw_inductor and unbuilt:vco_core:cell/vco.
+     - The CPW arms of the vco cell are shortened by the estimated feed inductance (DR-13), and the estimate is checked by a second simulation of the core's schematic with the routes as inductors (`make feed`, within 0.5 %).
+     - Open. The estimate and its bench stand (DR-24). Held by unbuilt:vco_core:cell/cpw_inductor and unbuilt:vco_core:cell/vco, whose arms are not drawn yet.
    * - A-2
      - Each 0.21 um Metal1 drain stripe of a pair device carries 0.49 mA rms at code 15 (fast, `signoff sim signoff/vco_core.toml currents`), over the 0.36 mA of the SG13G2 Process Specification, Section 2.15, for a line of 0.16 to 0.36 um. Its DC part, 0.28 mA, is within it.
      - medium
      - Wider drain stripes, or a Metal2 strap along each stripe, with the start-up rule measured again for the added capacitance.
-     - Open. A listed miss, tests/test_current.py::test_pair_drain_stripes_within_their_limit.
+     - Closed in the start-up repair. Each drain stripe has a Metal2 strap of 0.45 um joined by six Via1, far drains reach their track on a Metal3 jumper, and the drain tracks are 0.90 um. It adds 2.06 fF per node against 5.6 fF for Metal1 stripes of 0.90 um (pair_op bench). At 3.28 mA rms a device (fast, the same currents run) every conductor of the drain path is within its limit, the worst at 91 % (tests/test_current.py::test_pair_drain_path_within_its_limits).
+   * - A-3
+     - The step 7 core barely starts when hot. At slow and 125 C the 20 uA kick grew only to 2.29 mV in band 0 and 2.97 mV in band 15 in 6 ns (`signoff sim signoff/vco_core.toml startup --corner slow --at temp=125`), a margin near 1.05, while the start-up rule on the separate cells read 1.21, because the rule leaves out the core's own route and via loss.
+     - high
+     - A start-up margin measured on the core's own "rc" extraction and judged in CI, at least 1.5 at 27 C and 1.25 at slow and 125 C; the tail current raised within device_voltage, then the pair widened.
+     - Closed in the start-up repair. The legs are 18, 24, 30 and 36 units and the pair 19.2 um. `make margin` gives 1.601 and 1.765 (bands 0 and 15) at slow and 27 C and 1.378 and 1.432 at slow and 125 C, and CI runs its judge. The device voltage is 1.480 V at slow. `make startup-hot` gives 603.2 and 864.4 mV at slow and 125 C after 6 ns (vco_core datasheet, Section 12).
+   * - A-4
+     - The pair's source stripes are bare 0.21 um Metal1 to the ring. The stripe between two units of one device carries two of that device's fingers, about 0.82 mA rms at code 15 (fast), 2.3 times the limit of a narrow Metal1 line.
+     - medium
+     - A new drawing of the source path, since a Metal2 strap cannot pass the drain tracks and jumpers to reach the ring.
+     - Open. A listed miss, tests/test_current.py::test_pair_source_stripes_within_their_limit.
+
+--------------------------------------------------------
+7  Cases from the review after the assembly
+--------------------------------------------------------
+
+Design review of the chrtile plan, Section 7, lists two findings on the tank wiring and the band reader, DR-24 and DR-25. Table 7 gives the state of each.
+
+.. list-table:: Table 7. Cases from the review after the assembly of the core
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Planned handling
+     - State
+   * - DR-24
+     - chrtile.sizing.feed weighted each capacitor's path inductance by its share of the node capacitance and gave 40.4 pH per side, where the energy stored in the route segments gives about 30 pH. CPW arms shortened by 40.4 pH would put code 15 about 5.5 % high in the vco cell and fail bands_low.
+     - high
+     - The feed inductance stores the same energy as the drawn segments, each weighted by the square of its share of the tank current, and a bench runs the core's schematic with the segments as series inductors at codes 0 and 15 and checks it within 0.5 %.
+     - Closed in the repair after step 7. chrtile.sizing.feed prints the energy figure and the resonance of the route network, 29.85 and 31.06 pH per side at code 15 and VTUNE 0 V, against 41.99 pH by capacitance share on the same layout. `make feed` runs the core's schematic with the route pieces as inductors at codes 0 and 15 at both ends of VTUNE, with the arms shortened by the resonance figure, and gives +0.18 to +0.36 % against the lumped 198 pH at the ports, within 0.5 %. The energy figure alone gave -0.55 and -0.57 % at code 0, beyond it. tests/test_feed.py holds the two-capacitor ladder (energy within 0.1 %, capacitance share 3.4 % off) and a heavy far capacitor, where the resonance figure is exact and the energy figure 2.6 % off.
+   * - DR-25
+     - chrtile.benches.bands counted every rising zero crossing, so a ring near 334 GHz at 15 % of the swing read 40.1 GHz for a 34.6 GHz oscillation, and a run with four extra crossings a period passed with nonsense figures.
+     - medium
+     - A rising crossing counts only after the wave has been below a negative threshold set from the window's swing, and a window whose periods spread beyond a stated fraction is refused with the code and window named.
+     - Closed in the repair after step 7. The reader arms at half the window's half swing below zero and refuses a spread of periods over 1 % of their mean (tests/test_band_reader.py: the 15 % ring at 334 GHz, which the plain count reads as 40.12 GHz, is refused at every phase tried, the two-tone of 30 and 36 GHz is refused, and a spread of 0.999 and 1.001 times the limit passes and is refused). The same reader serves the timing and forms commands. On the waveforms of the sign-off runs at typical, slow, fast and sample 30 of the start-up repair the new reader printed every figure of the old one to the last digit; the other 29 samples were not compared, because their waveforms are deleted after each run.

@@ -53,13 +53,13 @@ The device sizes are given in the table below. They are read from the schematics
    * - Block
      - Devices
    * - cross_pair
-     - two sg13_lv_nmos, 15.2 um in 8 fingers, L = 0.13 um, and a dummy of 7.6 um, the least width that holds the start-up rule of Section 5.5
+     - two sg13_lv_nmos, 19.2 um in 8 fingers of 2.4 um, L = 0.13 um, and a dummy of 9.6 um, sized with the tail current for the start-up margin of the assembled core (Section 12)
    * - cap_bank
      - 1, 2, 4 and 8 differential unit cells for bits 0 to 3, each two 2.25 um by 4.50 um cap_cmim and a 44.8 um switch (doc/cap_bank.rst)
    * - varactor
      - one sg13_lv_nmos a node, W = 3.7 um in 2 fingers, L = 0.5 um, gate on the node, source and drain on VTUNE, bulk on VSS
    * - tail_mirror
-     - sg13_lv_pmos units of W = 16 um in 2 fingers, L = 1 um: one diode, a fixed leg of 12 units, a leg of 3 units enabled by I1 and a leg of 7 units enabled by I2, two end dummies
+     - sg13_lv_pmos units of W = 16 um in 2 fingers, L = 1 um: one diode, a fixed leg of 18 units, a leg of 6 units enabled by I1 and a leg of 12 units enabled by I2, two spare units and end dummies
    * - leg switches
      - for each switched leg, an sg13_lv_nmos of 1 um that passes IBIAS to the leg's gate when enabled and an sg13_lv_pmos of 1 um that pulls the gate to VDD when not
    * - CT decoupling
@@ -79,7 +79,7 @@ The model is 99 pH and 0.622 Ohm in each arm from an end to CT, so the whole loo
 3  Tail mirror and leg table
 -----------------------------
 
-The mirror copies the 100 uA reference into 12, 15, 19 or 22 units of current. Its units are long (L = 1 um) and wide, so that the output moves by 2.4 % as CT goes from 0.6 to 0.8 V. The mean of CT in the oscillating core lies between 0.51 and 0.69 V in the runs of Section 5, where the mirror has more headroom than at 0.8 V; Section 5.6 compares the extracted mirror with its ratio over those levels. The output currents by leg state are given in the table below. They were made by `python3 -m pytest -s tests/test_tail_mirror.py`, which requires each within 5 % of the unit ratio times 100 uA.
+The mirror copies the 100 uA reference into 18, 24, 30 or 36 units of current. Until the start-up repair it held 12, 15, 19 or 22 units, which left the assembled core without start-up margin at 125 C (Section 12). Its units are long (L = 1 um) and wide, so that the output moves by 2.5 % as CT goes from 0.6 to 0.8 V. The mean of CT in the oscillating extracted core lies between 0.55 and 0.76 V over the three corners (Section 9), where the mirror has more headroom than at 0.8 V. The output currents by leg state are given in the table below. They were made by `python3 -m pytest -s tests/test_tail_mirror.py` on the schematic, which requires each within 5 % of the unit ratio times 100 uA.
 
 .. list-table::
    :header-rows: 1
@@ -90,25 +90,25 @@ The mirror copies the 100 uA reference into 12, 15, 19 or 22 units of current. I
      - slow (mA)
      - fast (mA)
    * - 0, 0
-     - 12
-     - 1.190 / 1.179 / 1.161
-     - 1.187 / 1.176 / 1.158
-     - 1.193 / 1.182 / 1.164
+     - 18
+     - 1.786 / 1.769 / 1.741
+     - 1.782 / 1.765 / 1.737
+     - 1.791 / 1.774 / 1.747
    * - 1, 0
-     - 15
-     - 1.487 / 1.474 / 1.451
-     - 1.484 / 1.471 / 1.447
-     - 1.491 / 1.478 / 1.455
+     - 24
+     - 2.381 / 2.358 / 2.321
+     - 2.376 / 2.353 / 2.316
+     - 2.388 / 2.365 / 2.329
    * - 0, 1
-     - 19
-     - 1.884 / 1.867 / 1.838
-     - 1.879 / 1.863 / 1.833
-     - 1.889 / 1.872 / 1.844
+     - 30
+     - 2.977 / 2.948 / 2.902
+     - 2.970 / 2.941 / 2.895
+     - 2.984 / 2.956 / 2.911
    * - 1, 1
-     - 22
-     - 2.181 / 2.162 / 2.128
-     - 2.176 / 2.157 / 2.123
-     - 2.187 / 2.168 / 2.135
+     - 36
+     - 3.572 / 3.537 / 3.482
+     - 3.564 / 3.529 / 3.474
+     - 3.581 / 3.547 / 3.493
 
 The state of I1 and I2 for each code is set in one file, benches/legs.spice, which sign-off adds to every bench. It is the only permitted setting. Every bench sets I1 and I2 through leg_i1(code) and leg_i2(code), tests/test_legs.py refuses a bench that sets them in any other way, and the bands post script refuses a run whose applied I1 and I2 differ from the table. The table is given below.
 
@@ -122,23 +122,23 @@ The state of I1 and I2 for each code is set in one file, benches/legs.spice, whi
    * - 0 to 2
      - 0
      - 0
-     - 1.18 mA
+     - 1.77 mA
    * - 3 to 6
      - 1
      - 0
-     - 1.47 mA
+     - 2.36 mA
    * - 7 to 10
      - 0
      - 1
-     - 1.87 mA
+     - 2.95 mA
    * - 11 to 15
      - 1
      - 1
-     - 2.16 mA
+     - 3.54 mA
 
 The current rises with the code because the tank resistance falls as bank capacitors are switched in, and the amplitude at one current falls by about 3.7 % a code. The lowest codes, which have the highest tank resistance, run at the lowest current because of the device voltage limit (Section 5.3). A change of current shifts the frequency, by about 0.33 MHz per uA at code 0 in trial runs at the slow corner with one leg state at every code, because the amplitude moves the nonlinear capacitances. Each change therefore lies on a step in which only bit 0 turns on (codes 2 to 3, 6 to 7 and 10 to 11), where the overlap is largest. A first trial table, which changed the current at codes 4, 8 and 12, left 5 MHz of overlap between codes 7 and 8 at the slow corner. The trial tables were scratch copies and are not kept.
 
-The extracted tail_mirror cell delivers 0.4 to 0.7 % more than the schematic in every state, and each code gives the current of its state within 0.1 % (doc/tail_mirror.rst).
+The extracted tail_mirror cell (`signoff sim signoff/vco_core.toml mirror`, typical, CT = 0.7 V) delivers 0.5 to 1.1 % more than the schematic in every state, and each code gives the current of its state within 0.1 % (doc/tail_mirror.rst). The worst state's error from its ratio is at most 1.43 % over CT = 0.5 to 0.7 V at the three corners, which brackets every mean CT of the running core, 3.08 % at 0.8 V and 7.52 % at 0.9 V (slow). CT sits at 0.84 V at slow before the core starts in band 15, and the margin of Section 12 is measured with the mirror's own current at that level.
 
 --------------
 4  Varactor
@@ -157,7 +157,7 @@ The extracted varactor cell gives 22.62 and 6.85 fF per node at typical, a range
 5.1  Benches
 ============
 
-benches/bands.sp runs one transient of 3.2 ns for each of the 16 codes, with a time step of at most 0.5 ps. VTUNE is 0 V for the first 1.6 ns and 1.2 V after it. Each run starts from the operating point with a current kick of 16 mA for 8 ps, which puts the tank near its steady amplitude. An .ic on the tank nodes was tried first and was dropped, because the inductor then starts with the whole DC current of the forced difference and rings down for nanoseconds. The post script chrtile.benches.bands reads the waveform of each code and takes the frequency from interpolated rising zero crossings of OUTP - OUTN between 0.75 ns after the start of each half and its end, which holds 25 to 33 whole cycles and must hold at least 20. It fails a run without figures for a missing or garbled log or waveform, a code missing or repeated, fewer than 20 cycles, I1 and I2 other than the table, and an IBIAS that differs between codes by more than 100 uV, which would mean that a mismatch sample was drawn again between codes. Under sign-off the post script deletes the 16 waveform files of a run (about 140 MB) once it has printed every figure, and keeps them when it fails.
+This section describes the bench as step 5 ran it on the schematic. The present sign-off form and its crossing reader are given in Section 8.2. benches/bands.sp ran one transient of 3.2 ns for each of the 16 codes, with a time step of at most 0.5 ps. VTUNE is 0 V for the first 1.6 ns and 1.2 V after it. Each run starts from the operating point with a current kick of 16 mA for 8 ps, which puts the tank near its steady amplitude. An .ic on the tank nodes was tried first and was dropped, because the inductor then starts with the whole DC current of the forced difference and rings down for nanoseconds. The post script chrtile.benches.bands reads the waveform of each code and takes the frequency from interpolated rising zero crossings of OUTP - OUTN between 0.75 ns after the start of each half and its end, which holds 25 to 33 whole cycles and must hold at least 20. It fails a run without figures for a missing or garbled log or waveform, a code missing or repeated, fewer than 20 cycles, I1 and I2 other than the table, and an IBIAS that differs between codes by more than 100 uV, which would mean that a mismatch sample was drawn again between codes. Under sign-off the post script deletes the 16 waveform files of a run (about 140 MB) once it has printed every figure, and keeps them when it fails.
 
 The figures are defined as follows. The band of code k runs from f(k, 0 V) to f(k, 1.2 V). least_step_mhz is the least fall of frequency from code k to code k + 1 at either end of VTUNE. least_overlap_mhz is the least f(k + 1, 1.2 V) - f(k, 0 V). greatest_overlap_ratio is the greatest ratio of that overlap to the mean of the two falls between the same codes, and is printed as 1e+99 when that mean is not positive. max_power_mw is VDD times the mean supply current over whole cycles of either half, the reference current included. max_device_v is the largest voltage across any pair of terminals of any device under the core's instance in the netlist that the run simulated, over the measured cycles of both halves. The device list is read from that netlist, so the extracted core will be judged on its own devices.
 
@@ -357,6 +357,8 @@ The same test runs the transient at a step of 0.2 ps. It gives 28.715 GHz, so th
 5.5  Start-up rule and the pair's width
 =======================================
 
+This section records how step 6 set the pair at 15.2 um from the cells' rule. The start-up repair after step 7 measured the margin on the assembled core instead, raised the tail current and widened the pair to 19.2 um (Section 12), and the cells' rule is still judged in CI.
+
 chrtile architecture, Section 2.4, sets the pair at the least width whose negative conductance per node at 30 GHz is at least 1.5 times the tank loss per node in band 15 at the slow corner, at the current that the I1 and I2 table sets for code 15. benches/startup_ratio.sp holds both parts on one centre tap, which the extracted tail_mirror feeds with the legs of code 15 and a bench capacitor of 1 F holds at AC ground. The pair and the tank (the lumped inductor, the extracted cap_bank at code 15 and the extracted varactor at VTUNE = 0 V) are each driven from the tap through their own zero-volt sources, P at +1 and N at -1, from 20 to 40 GHz in 25 MHz steps. The post script chrtile.benches.startup_ratio takes the band 15 frequency where the summed susceptance of tank and pair rises through zero, the tank's conductance there and the pair's conductance at 30 GHz, each the mean of P and N, and prints their ratio as startup_ratio. It fails a run with a missing or garbled op line or sweep, legs other than those of code 15, bits not all on, VTUNE not at 0 V, no current in the pair, no 30 GHz point, or other than one resonance. `python3 -m chrtile.benches.startup_ratio --judge FOLDER` reads the ratio of each corner, names the least, and fails below 1.5; CI runs both (`make startup-ratio`).
 
 The table below was made by `make startup-ratio` on the extracted cells.
@@ -401,6 +403,8 @@ A second simulation checks the bench's conductance: tests/test_startup_ratio.py 
 
 5.6  The I1 and I2 table at three corners
 =========================================
+
+This section gives the check of step 6, on the schematic, with the legs of 12, 3 and 7 units. The table of the start-up repair is checked on the extracted core in Section 12.
 
 A resized pair, varactor or bank reopens the table of Section 3 (chrtile architecture, Section 2.5). Step 6 checked it again with the pair of 15.2 um and the varactor of 3.7 um, and left benches/legs.spice unchanged. The device voltage and start-up figures come from the `signoff run signoff/vco_core.toml` of Sections 5.2 and 5.3, and the mirror's from `signoff sim signoff/vco_core.toml mirror` on the extracted tail_mirror, which CI runs.
 
@@ -484,6 +488,11 @@ A trim added equally to both ends moves both capacitances and keeps their differ
 =====================================
 
 The band of the extracted core at typical (Section 9) runs from 26.416 to 30.041 GHz, against the prediction of 26.62 to 30.37 GHz above. The bottom lies 206 MHz (0.77 %) and the top 325 MHz (1.07 %) lower, because the core holds 366.66 fF per node at the bottom and 283.51 fF at the top, 5.65 and 6.03 fF more than predicted. The 10 fF allowance for the tank wiring is replaced by what the core holds beyond the schematic ends and the cells' own shares, 15.66 fF per node at the bottom and 16.03 fF at the top. `python3 -m chrtile.sizing.budget` prints it as the case "core", which reproduces the measured ends (a ratio of 1.293). The cells' shares were taken from their "rc" extractions and the core's band from its "c" extraction, which reads code 15 0.45 % higher at typical (Section 8.3), so in "rc" terms the wiring is about 19 fF per node. Most of it is the TopMetal2 tank routes and their via stacks (Section 7.2) and the coupling of the cells to each other, which no cell's own extraction holds.
+
+6.2  The wider pair
+===================
+
+The start-up repair widened the pair from 15.2 to 19.2 um and strapped its drains (Section 12), which adds 15.34 fF per node in the pair_op bench at typical (78.24 against 62.90 fF). `python3 -m chrtile.sizing.budget` prints the case "wide pair", the case "core" with that much more pair at both ends: 25.880 to 29.260 GHz, a ratio of 1.278. The extracted core of Section 9 gives 25.797 to 29.202 GHz, 0.32 % lower at the bottom and 0.20 % lower at the top. The rest was not split. The larger swing of the higher current moves the nonlinear capacitances of the pair and varactor, and the pair's routes moved with its outline, so both can contribute.
 
 --------------------
 7  Layout
@@ -671,7 +680,7 @@ KLU gives the same frequencies to every printed digit and cuts the "rc" transien
 8.2  Shortened and merged form against the full form
 =====================================================
 
-The bands bench runs each code for 1.6 ns with VTUNE stepped at 0.8 ns, skips 0.33 ns of each half and needs at least 11 whole cycles in the rest; the post script reads thalf and tsettle from the deck and refuses a deck without them. The full form runs 3.2 ns, skips 0.75 ns and needs 20 cycles. Codes are never stepped inside one transient (DR-21). `make forms` (`signoff sim signoff/vco_core.toml forms --samples 0`) runs codes 0, 7, 8 and 15 at each corner in the full form, on Magic's "c" netlist without KLU, and in the sign-off form, on the merged netlist with KLU, and fails when any frequency differs by more than 0.05 %. The table below gives the worst difference of each corner.
+The bands bench runs each code for 1.6 ns with VTUNE stepped at 0.8 ns, skips 0.33 ns of each half and needs at least 11 whole cycles in the rest; the post script reads thalf and tsettle from the deck and refuses a deck without them. The full form runs 3.2 ns, skips 0.75 ns and needs 20 cycles. Codes are never stepped inside one transient (DR-21). A rising zero crossing of OUTP - OUTN counts only after the wave has gone below half of the window's half swing under zero since the last counted one, so that a ring riding on the wave adds no crossing (DR-25). A window whose periods spread by more than 1 % of their mean is refused with the code and window named. The runs at typical, slow, fast and Monte Carlo sample 30 of the start-up repair spread by 0.05 to 0.07 %, and every trough before a counted crossing reaches at least 0.93 of the half swing. `make forms` (`signoff sim signoff/vco_core.toml forms --samples 0`) runs codes 0, 7, 8 and 15 at each corner in the full form, on Magic's "c" netlist without KLU, and in the sign-off form, on the merged netlist with KLU, and fails when any frequency differs by more than 0.05 %. The table below gives the worst difference of each corner.
 
 .. list-table::
    :header-rows: 1
@@ -757,7 +766,7 @@ The gap is larger than the 0.23 % of the cells' trial under the schematic top (D
 9  Extracted core at three corners
 --------------------------------------------
 
-The band table at typical is given below. It was made by `signoff run signoff/vco_core.toml` at step 7, whose bands bench ran the sign-off form of Section 8 on vco_core_c, and the clean-clone CI run of step 7 on two cores gave the same figures to every printed digit. The first extracted band, `signoff sim signoff/vco_core.toml bands --corner typical --samples 0`, gave the same figures.
+The band table at typical is given below. It was made by `signoff run signoff/vco_core.toml` after the start-up repair (pair of 19.2 um, legs of 18, 24, 30 and 36 units), whose bands bench ran the sign-off form of Section 8 on vco_core_c. The step 7 core gave 26.416 to 30.041 GHz in the same run. The wider pair and the larger swing moved the bottom down by 620 MHz (2.3 %) and the top by 839 MHz (2.8 %). The budget's case "wide pair" (Section 6), the core of step 7 with the pair_op bench's 15.34 fF more pair per node, predicts 25.880 to 29.260 GHz, and the measured band lies 83 MHz (0.32 %) lower at the bottom and 58 MHz (0.20 %) lower at the top.
 
 .. list-table::
    :header-rows: 1
@@ -769,103 +778,103 @@ The band table at typical is given below. It was made by `signoff run signoff/vc
      - Power (mW)
      - Mean CT at VTUNE 0 / 1.2 V (V)
    * - 0
-     - 29.3630
-     - 30.0410
-     - 934.1
-     - 1.632
-     - 0.561 / 0.551
+     - 28.5908
+     - 29.2017
+     - 1069.4
+     - 2.356
+     - 0.587 / 0.582
    * - 1
-     - 29.1356
-     - 29.8009
-     - 917.7
-     - 1.627
-     - 0.561 / 0.553
+     - 28.3846
+     - 28.9832
+     - 1056.9
+     - 2.354
+     - 0.585 / 0.580
    * - 2
-     - 28.9195
-     - 29.5726
-     - 902.1
-     - 1.623
-     - 0.561 / 0.554
+     - 28.1885
+     - 28.7757
+     - 1045.5
+     - 2.352
+     - 0.584 / 0.578
    * - 3
-     - 28.6743
-     - 29.3161
-     - 981.8
-     - 1.982
-     - 0.590 / 0.582
+     - 27.9218
+     - 28.5030
+     - 1195.6
+     - 3.049
+     - 0.638 / 0.640
    * - 4
-     - 28.4657
-     - 29.0957
-     - 967.6
-     - 1.982
-     - 0.590 / 0.582
+     - 27.7319
+     - 28.3020
+     - 1183.0
+     - 3.051
+     - 0.636 / 0.637
    * - 5
-     - 28.2586
-     - 28.8770
-     - 953.5
-     - 1.977
-     - 0.589 / 0.582
+     - 27.5434
+     - 28.1026
+     - 1170.2
+     - 3.050
+     - 0.634 / 0.635
    * - 6
-     - 28.0617
-     - 28.6693
-     - 940.0
-     - 1.975
-     - 0.589 / 0.582
+     - 27.3638
+     - 27.9132
+     - 1157.5
+     - 3.050
+     - 0.633 / 0.633
    * - 7
-     - 27.8322
-     - 28.4299
-     - 1041.1
-     - 2.450
-     - 0.626 / 0.621
+     - 27.1253
+     - 27.6688
+     - 1303.0
+     - 3.739
+     - 0.682 / 0.689
    * - 8
-     - 27.6471
-     - 28.2344
-     - 1029.7
-     - 2.459
-     - 0.625 / 0.620
+     - 26.9558
+     - 27.4897
+     - 1292.8
+     - 3.746
+     - 0.681 / 0.687
    * - 9
-     - 27.4634
-     - 28.0405
-     - 1018.2
-     - 2.455
-     - 0.625 / 0.620
+     - 26.7876
+     - 27.3120
+     - 1282.2
+     - 3.746
+     - 0.679 / 0.684
    * - 10
-     - 27.2839
-     - 27.8516
-     - 1006.5
-     - 2.453
-     - 0.625 / 0.619
+     - 26.6233
+     - 27.1388
+     - 1270.7
+     - 3.746
+     - 0.677 / 0.682
    * - 11
-     - 27.0868
-     - 27.6456
-     - 1073.3
-     - 2.805
-     - 0.651 / 0.648
+     - 26.4126
+     - 26.9225
+     - 1398.2
+     - 4.424
+     - 0.723 / 0.733
    * - 12
-     - 26.9149
-     - 27.4645
-     - 1065.8
-     - 2.807
-     - 0.651 / 0.647
+     - 26.2550
+     - 26.7560
+     - 1389.2
+     - 4.427
+     - 0.722 / 0.731
    * - 13
-     - 26.7453
-     - 27.2857
-     - 1055.5
-     - 2.803
-     - 0.650 / 0.646
+     - 26.0994
+     - 26.5918
+     - 1379.1
+     - 4.428
+     - 0.720 / 0.729
    * - 14
-     - 26.5797
-     - 27.1114
-     - 1045.3
-     - 2.802
-     - 0.650 / 0.645
+     - 25.9472
+     - 26.4314
+     - 1369.0
+     - 4.429
+     - 0.718 / 0.727
    * - 15
-     - 26.4161
-     - 26.9391
-     - 1035.0
-     - 2.798
-     - 0.649 / 0.645
+     - 25.7966
+     - 26.2728
+     - 1359.7
+     - 4.430
+     - 0.717 / 0.726
 
-The figures of the same run are given in the table below, with the corner or sample that sets each. Every binding row holds on the extracted core except bands_high, which stays printed under its out-of-reach record (Section 12), and phase_noise and tank_q_agreement, whose benches are not written yet.
+The figures of the same run are given in the table below, with the corner or sample that sets each. Every binding row holds on the extracted core except bands_high, which stays printed under its out-of-reach record (Section 13), and phase_noise and tank_q_agreement, whose benches are not written yet.
 
 .. list-table::
    :header-rows: 1
@@ -877,49 +886,49 @@ The figures of the same run are given in the table below, with the corner or sam
      - Range over the corners or samples
    * - bands_low
      - at most 28.46 GHz
-     - 26.416 GHz
+     - 25.797 GHz
      - typical
      -
    * - bands_high (out of reach)
      - at least 33.62 GHz
-     - 30.041 GHz
+     - 29.202 GHz
      - typical
      -
    * - monotonic
      - at least 10 MHz
-     - 151.3 MHz
+     - 138.81 MHz
      - fast
-     - 151.3 to 175.27
+     - 138.81 to 161.34
    * - overlap
      - at least 10 MHz
-     - 288.93 MHz
+     - 237.13 MHz
      - slow
-     - 288.93 to 449.43
+     - 237.13 to 377.58
    * - overlap_ratio
      - at most 3
-     - 2.8999
+     - 2.8792
      - fast
-     - 1.6182 to 2.8999
+     - 1.5791 to 2.8792
    * - monotonic_mc
      - at least 10 MHz
-     - 162.26 MHz
-     - sample 7
-     - 162.26 to 164.23
+     - 149.33 MHz
+     - sample 21
+     - 149.33 to 151.42
    * - overlap_mc
      - at least 10 MHz
-     - 355.08 MHz
-     - sample 5
-     - 355.08 to 362.46
+     - 293.86 MHz
+     - sample 17
+     - 293.86 to 302.64
    * - startup_band0
      - at least 200 mV
-     - 341.62 mV
-     - slow
-     - 341.62 to 404.56
+     - 670.35 mV
+     - fast
+     - 670.35 to 678.32
    * - startup_band15
      - at least 200 mV
-     - 564.41 mV
+     - 1005.71 mV
      - slow
-     - 564.41 to 674.65
+     - 1005.7 to 1025.3
    * - bank_q
      - at least 30
      - 31.037
@@ -927,59 +936,101 @@ The figures of the same run are given in the table below, with the corner or sam
      - 31.037 to 38.651
    * - core_power
      - at most 10.92 mW
-     - 2.807 mW
+     - 4.430 mW
      - typical
      -
    * - core_power_stretch (every corner)
      - at most 10.92 mW
-     - 2.817 mW
+     - 4.456 mW
      - slow
-     - 2.797 to 2.817
+     - 4.414 to 4.456
    * - device_voltage
      - at most 1.6 V
-     - 1.349 V
+     - 1.480 V
      - slow
-     - 1.338 to 1.349
+     - 1.397 to 1.480
 
-The clean-clone CI runs of step 7 gave every figure of the table the same to every printed digit, except the two start-up rows at slow, which lay between 340.77 and 341.74 mV and between 564.33 and 564.52 mV. Two of those runs were made at the same commit and differ there, so the spread comes from the "rc" extraction, which differs slightly from run to run, and not from the layout.
+The step 7 core gave 341.62 and 564.41 mV at slow in the two start-up rows and 2.807 mW at typical. The device voltage is now set at every corner by the MIM of a bit-3 unit at code 11, where that bit is on: its bottom plate sits near VSS through the closed switch and its top plate carries OUTN, so it sees the whole swing of the node above the centre tap.
 
-The greatest overlap ratio, 2.90 at fast, lies close to the row's 3, as DR-22 foresaw, because the varactor was sized on the schematic's bank step and the extracted step is smaller. The device voltage is set at every corner by the gate and source of a bit-0 unit switch at code 12, where that bit is off, as on the schematic. The start-up amplitudes are lower than on the schematic (781.2 and 991.5 mV at slow), because the "rc" extraction adds the loss of every via and strap to the tank.
+The greatest overlap ratio, 2.88 at fast, lies close to the row's 3, as DR-22 foresaw, because the varactor was sized on the schematic's bank step and the extracted step is smaller. Step 8 sizes the varactor on the extracted step.
 
 --------------------------------------------
 10  Feed inductance of the tank wiring
 --------------------------------------------
 
-Magic extracts no inductance, so the tank wiring of the core is in no netlist, while the 198 pH of the lumped model stands for the whole loop up to the bank and the pair (DR-13). chrtile.sizing.feed estimates the series inductance per side from the drawn centre lines of the tank routes, which the generator records and tests/test_vco_core_layout.py holds inside the drawn TopMetal2. Each straight piece gets the partial self-inductance of a rectangular bar of TopMetal2 3.0 um thick (SG13G2 Process Specification, Section 2.16), and every pair of parallel pieces its mutual partial inductance as filaments, signed by the directions of their currents. OUTN carries the opposite current, so half the loop is counted for each side. The path to each capacitor is weighted by its share of the node capacitance at code 15 (bank 259.76 fF, pair 62.90 fF, varactor 22.62 fF), which to first order gives the series inductance that moves the resonance. The via stacks and the cells' own wiring are not counted. `python3 -m chrtile.sizing.feed` prints the table below.
+Magic extracts no inductance, so the tank wiring of the core is in no netlist, while the 198 pH of the lumped model stands for the whole loop up to the bank and the pair (DR-13). chrtile.sizing.feed estimates the series inductance per side from the drawn centre lines of the tank routes, which the generator records and tests/test_vco_core_layout.py holds inside the drawn TopMetal2. The routes are cut into pieces wherever a load joins them: the bank's three buses on its bar, each taking a third of the bank's current, the varactor and the pair. Each piece gets the partial self-inductance of a rectangular bar of TopMetal2 3.0 um thick (SG13G2 Process Specification, Section 2.16), and every pair of parallel pieces its mutual partial inductance, signed by the directions of their currents. OUTN carries the opposite current, so half the loop is counted for each side. The via stacks and the cells' own wiring are not counted.
+
+Two estimates are printed. The energy figure weights each piece by the square of the share of the arm's current that it carries (DR-24). The resonance figure solves the route network with each cell's capacitance where it joins and the inductor's end capacitance at the port, and gives the inductance that, lumped at the port, resonates at the same frequency on the shortened arm. It is exact for the linear network and is the estimate that the CPW arms must lose. The figure of step 7 weighted each path by its share of the node capacitance and gave 40.4 pH per side. `python3 -m chrtile.sizing.feed` prints the table below, on the extracted cells' capacitances at typical (pair 78.24 fF, bank 191.85 and 259.76 fF, varactor 22.62 and 6.85 fF, 9.17 fF at the port).
 
 .. list-table::
    :header-rows: 1
 
-   * - Path from the feed point
-     - Length OUTP / OUTN (um)
-     - Per side (pH)
-   * - bank bar, near end
-     - 37.09 / 23.21
-     - 15.90
-   * - bank bar, middle
-     - 56.02 / 42.14
-     - 28.81
-   * - bank bar, far end
-     - 74.95 / 61.07
-     - 42.30
-   * - varactor
-     - 121.87 / 121.87
-     - 71.14
-   * - pair
-     - 136.74 / 136.74
-     - 76.99
+   * - Code, VTUNE
+     - Energy (pH)
+     - Capacitance share, step 7 weighting (pH)
+     - Resonance (pH)
+     - Arm left of 99 pH (pH)
+   * - 0, 0 V
+     - 31.74
+     - 45.05
+     - 33.31
+     - 65.69
+   * - 0, 1.2 V (top of the band)
+     - 30.44
+     - 43.57
+     - 31.87
+     - 67.13
+   * - 15, 0 V (bottom of the band)
+     - 29.85
+     - 41.99
+     - 31.06
+     - 67.94
+   * - 15, 1.2 V
+     - 28.83
+     - 40.66
+     - 29.93
+     - 69.07
 
-With the bank's current taken at the middle of its bar, the tank wiring adds 40.4 pH per side, and 30.6 to 50.5 pH with the near or the far end of the bar. The bank sets most of it, because the middles of its bars lie 42 to 56 um below the top edge, and both feed points must sit on one edge for the U of the inductor. The CPW arms of the later vco cell must be shortened by this inductance, to about 59 pH each, so that the whole loop stays 198 pH. Without that, the bottom of the band would move from 28.37 to about 23.9 GHz. The estimate is first order: the varactor and the pair sit at the end of a line of about 70 pH, whose own resonance with their 86 fF lies near 65 GHz, well above the band.
+The pieces near the feed point carry nearly the whole arm current and dominate, while the 42 pH between the bank's bar and the varactor and pair carry about 27 % of it at code 15 and count for about 7 % of their inductance. The estimate moves by 1 to 2 pH between the ends of VTUNE and between codes, which the CPW must split (about 0.5 to 1 % of frequency at the band's ends).
+
+`make feed` checks the estimate with a second simulation. chrtile.benches.feed writes the core's schematic with every route piece as a series inductor, with its mutual couplings and its TopMetal2 resistance, and the arms of the lumped inductor shortened by the resonance figure computed on the schematic's capacitances. It runs codes 0 and 15 at each end of VTUNE at typical as transients of 1.2 ns at a 0.25 ps step, reads the frequency with the band reader of Section 8.2, and compares each with the same core on the full 198 pH at the ports. It fails beyond 0.5 %. The run of the start-up repair gave the table below (40.3 s of CPU). The energy figure, run with `--figure energy`, read -0.545, -0.567, -0.209 and -0.166 %, beyond the limit at code 0. The residual of the resonance figure was not split. The pair's capacitance at full swing, which the linear network takes at its small-signal value, and the bank's buses, which are not mirror images of each other, are the likely parts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code, VTUNE
+     - Resonance figure (pH)
+     - With routes (GHz)
+     - Lumped 198 pH (GHz)
+     - Difference
+   * - 0, 0 V
+     - 33.41
+     - 33.6015
+     - 33.4969
+     - +0.312 %
+   * - 0, 1.2 V
+     - 31.36
+     - 34.5780
+     - 34.5154
+     - +0.181 %
+   * - 15, 0 V
+     - 29.98
+     - 28.1497
+     - 28.0493
+     - +0.358 %
+   * - 15, 1.2 V
+     - 28.63
+     - 28.7951
+     - 28.6995
+     - +0.333 %
+
+The CPW arms of the later vco cell must be shortened by the resonance figure, to about 68 pH each at the bottom of the band, so that the whole loop stays 198 pH. The vco cell's own extraction holds no inductance and cannot check this.
 
 --------------------------------------------
 11  Current density
 --------------------------------------------
 
-`signoff sim signoff/vco_core.toml currents --samples 0` runs code 15 at VTUNE = 0 V with the extracted cells of the core on the lumped inductor, each tank branch fed through its own zero-volt source, and a second copy whose pair is two bare devices of the pair's size with a source in each drain. The rms currents over the settled 0.8 ns are given in the table below. The bank current agrees within 1.3 % with the hand figure of 2 pi f C V at the run's amplitude (tests/test_current.py).
+`signoff sim signoff/vco_core.toml currents --samples 0` runs code 15 at VTUNE = 0 V with the extracted cells of the core on the lumped inductor, each tank branch fed through its own zero-volt source, and a second copy whose pair is two bare devices of the pair's schematic size with a source in each drain. The rms currents over the settled 0.8 ns are given in the table below, from that run after the start-up repair. The bank current agrees within 1.6 % with the hand figure of 2 pi f C V at the run's amplitude (tests/test_current.py).
 
 .. list-table::
    :header-rows: 1
@@ -989,31 +1040,31 @@ With the bank's current taken at the middle of its bar, the tank wiring adds 40.
      - slow
      - fast
    * - inductor arm (mA rms)
-     - 16.93
-     - 16.22
-     - 16.82
+     - 24.91
+     - 25.69
+     - 23.86
    * - bank (mA rms)
-     - 12.84
-     - 12.59
-     - 12.41
+     - 18.04
+     - 19.13
+     - 16.66
    * - varactor (mA rms)
-     - 1.08
-     - 0.96
-     - 1.18
+     - 1.49
+     - 1.40
+     - 1.57
    * - pair node (mA rms, of it DC)
-     - 3.36 (1.18)
-     - 3.05 (1.09)
-     - 3.54 (1.08)
+     - 5.87 (1.83)
+     - 5.70 (1.94)
+     - 6.07 (1.89)
    * - drain of one pair device (mA rms, of it DC)
-     - 1.92 (1.12)
-     - 1.87 (1.13)
-     - 1.95 (1.12)
+     - 3.25 (1.85)
+     - 3.16 (1.84)
+     - 3.28 (1.79)
    * - differential peak amplitude (mV)
-     - 853
-     - 808
-     - 862
+     - 1193
+     - 1198
+     - 1170
 
-The SG13G2 Process Specification, Section 2.15 (Maximum Current Densities), gives limits for 11 years at 105 C and does not say whether they hold for DC or rms, so the rms current of each conductor is held against them, as for the bank (doc/cap_bank.rst, Section 6). The table below gives each conductor at the greatest current of the three corners. chrtile.sizing.current holds the limits.
+The SG13G2 Process Specification, Section 2.15 (Maximum Current Densities), gives limits for 11 years at 105 C and does not say whether they hold for DC or rms, so the rms current of each conductor is held against them, as for the bank (doc/cap_bank.rst, Section 6). The table below gives each conductor at the greatest current of the three corners. chrtile.sizing.current holds the limits, and tests/test_current.py holds the same sums.
 
 .. list-table::
    :header-rows: 1
@@ -1023,42 +1074,207 @@ The SG13G2 Process Specification, Section 2.15 (Maximum Current Densities), give
      - Limit
      - Use
    * - TopMetal2 tank line, 3 um, inductor arm current
-     - 5.64 mA/um
+     - 8.56 mA/um
      - 16 mA/um
-     - 35 %
+     - 54 %
    * - TopMetal2 bank bar, 3 um (the bank's own)
-     - 4.28 mA/um
+     - 6.38 mA/um
      - 16 mA/um
-     - 27 %
+     - 40 %
    * - TopMetal2 close pair, 3 um, pair and varactor
-     - 1.57 mA/um
+     - 2.55 mA/um
      - 16 mA/um
-     - 10 %
+     - 16 %
    * - pair stack, 4 TopVia2, 18 TopVia1, 80 Via4, 40 Via3
-     - 0.88, 0.20, 0.044, 0.088 mA a cut
+     - 1.52, 0.34, 0.076, 0.15 mA a cut
      - 10, 1.4, 0.4, 0.4 mA
-     - 9, 14, 11, 22 %
+     - 15, 24, 19, 38 %
    * - varactor stack, 1 TopVia2, 4 TopVia1, 20 Via4, 4 Via3
-     - 1.18, 0.29, 0.059, 0.29 mA a cut
+     - 1.57, 0.39, 0.079, 0.39 mA a cut
      - 10, 1.4, 0.4, 0.4 mA
-     - 12, 21, 15, 74 %
-   * - pair drain stripe, Metal1 of 0.21 um, four a device
-     - 0.49 mA rms (0.28 mA DC)
+     - 16, 28, 20, 98 %
+   * - pair drain stripe, Metal1 of 0.21 um between two Via1 of its strap
+     - at most 0.23 mA (two of its seven contacts)
      - 0.36 mA a line
-     - 135 % (78 % for the DC part)
-   * - pair drain Via1, two a stripe
-     - 0.24 mA a cut
+     - 65 %
+   * - pair drain Via1, six along each stripe
+     - 0.14 mA a cut
      - 0.4 mA
-     - 61 %
-   * - pair Metal2 drain track, 0.62 um, two stripes
-     - 1.57 mA/um
-     - 2 mA/um
-     - 78 %
+     - 34 %
+   * - pair drain strap, Metal2 of 0.45 um, one stripe
+     - 0.82 mA
+     - 0.90 mA
+     - 91 %
+   * - far drain jumper, Metal3 of 0.45 um, one stripe
+     - 0.82 mA
+     - 0.90 mA
+     - 91 %
+   * - pair Metal2 drain track, 0.90 um, two stripes
+     - 1.64 mA
+     - 1.80 mA
+     - 91 %
+   * - Via2 from a drain track to its Metal3 strap, six
+     - 0.27 mA a cut
+     - 0.4 mA
+     - 68 %
+   * - Metal3 strap of a tank net, 1.12 um, fed between its drain tracks
+     - 1.64 mA
+     - 2.24 mA
+     - 73 %
+   * - pair source stripe, Metal1 of 0.21 um, between two units of one device
+     - about 0.82 mA rms
+     - 0.36 mA a line
+     - 228 %
 
-The pair's drain stripes exceed the limit of a narrow Metal1 line when their rms current is held against it. The DC part alone is within it. This is held open in Section 12 and as a listed miss (tests/test_current.py::test_pair_drain_stripes_within_their_limit). The tank routes and the via stacks stay well inside the limits. The figures of the pair's drain assume that its four drain stripes share the device current evenly and that each Metal2 drain track collects two of them.
+Step 7 held the drain current in bare 0.21 um Metal1 stripes, which carried 0.49 mA rms at code 15 (135 % of the limit). Each drain stripe now keeps its Metal1 and has a Metal2 strap of 0.45 um along it, joined by six Via1. A drain on the track near the row runs its strap into the track, and a drain on the far track rises on six Via2 to a Metal3 jumper that lands on the far track. A variant with Metal1 drain stripes widened to 0.90 um was also drawn and checked clean. It added 5.6 fF per node in the pair_op bench against 2.06 fF for the straps (76.19, 81.78 and 78.25 fF per node at typical for the bare stripes, the wide Metal1 and the straps), so the straps were kept (doc/cross_pair.rst). The figures assume that the four drain stripes of a device share its current evenly, and the Metal1 row assumes that the strap carries whatever passes a Via1, because it is the lower resistance path.
+
+Two conductors are close to or over their limit. The four Via3 of the varactor's stack carry 98 % of theirs, because the swing rose with the current. The source stripes of the pair are still bare 0.21 um Metal1 to the ring, and the stripe between two units of one device carries two of that device's fingers, so it exceeds the line limit about 2.3 times. A Metal2 strap cannot reach the ring past the drain tracks and jumpers, so this needs a new drawing of the source path. It is held open in Section 13 and as a listed miss (tests/test_current.py::test_pair_source_stripes_within_their_limit).
+
+--------------------------------------------
+12  Start-up margin of the assembled core
+--------------------------------------------
+
+12.1  Margin bench
+==================
+
+The start-up rule of Section 5.5 is judged on the separate cells, so it leaves out the loss of the core's own tank routes and via stacks. Runs of the step 7 core at the slow corner at 125 C (`signoff sim signoff/vco_core.toml startup --corner slow --at temp=125`) grew the 20 uA kick only to 2.29 mV in band 0 and 2.97 mV in band 15 in 6 ns, while the cells' rule still read 1.21. The margin is therefore measured on vco_core's own "rc" extraction, wiring included.
+
+chrtile.benches.margin runs under `signoff sim signoff/vco_core.toml margin` on the extracted netlist of vco_core. It writes a copy of the netlist with a zero-volt source in the drain of every pair finger, which it finds as the sg13_lv_nmos whose gate and one channel terminal lie on opposite tank nets, and refuses a netlist where the two sides differ in count or hold none. The core with the lumped inductor is biased as in the start-up bench (VTUNE at 0 V, the bits and legs of the code) and driven from CT through a zero-volt source at each tank port, OUTP at +1 and OUTN at -1, from 16 to 40 GHz in 25 MHz steps. At the band's small-signal resonance, where the total susceptance per node rises through zero, the margin is the pair's negative conductance per node (its drain current over the drive) over the conductance of everything else at the node: the inductor, bank, varactor, mirror, the pair's own gate and output losses and the core's wiring. It runs at bands 0 and 15, and the core starts when the margin exceeds 1. `python3 -m chrtile.benches.margin --judge FOLDER ...` reads every run and fails under 1.5 at the typical, slow and fast corners at 27 C and under 1.25 at slow and 125 C, where a margin of 1.25 grows the kick about four thousand times in 6 ns. The slow corner at -40 C is printed. `make margin` runs both sims and the judge, and CI runs it. One run of two bands costs about a minute of CPU.
+
+tests/test_margin.py compares the figure once with a hand calculation. A core made of the pair of 15.2 um on a 250 fF capacitor and a 2 kOhm resistor per node, fed 2 mA at CT, runs through the same bench at typical: the pair's negative conductance per node agrees within 10 % with gm - gds of one device at its operating point, and the rest of the node's conductance within 10 % with 1/2 kOhm plus the real part of the inductor arm's admittance at the resonance. A differential figure (gm / 2) or an arm counted twice falls outside.
+
+12.2  Current and pair
+======================
+
+Current was raised first, because the core drew 2.8 mW of the 10.92 mW of core_power, and the pair was widened only after the device voltage stopped the current. The table below states the trade at the slow corner. The first four rows were scratch runs: the margin bench with the benches' 100 uA reference scaled (which scales every leg), and the bands bench on vco_core_c with the same reference, on builds that were not kept. The last row is the kept design, from `make margin` and `signoff run signoff/vco_core.toml`.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Current, codes 0 to 2 / 11 to 15 (mA)
+     - Margin, slow 27 C, band 0 / 15
+     - Margin, slow 125 C, band 0 / 15
+     - max_device_v at slow (V)
+     - Power (mW)
+   * - step 7: pair 15.2 um, legs 12, 15, 19, 22 units
+     - 1.2 / 2.2
+     - 1.199 / 1.277
+     - 1.034 / 1.043
+     - 1.349
+     - 2.81 (typical)
+   * - pair 15.2 um, reference 200 uA
+     - 2.4 / 4.4
+     - 1.667 / 1.571
+     - 1.408 / 1.256
+     - 1.641 (over the row)
+     - 5.15 (typical)
+   * - pair 19.2 um, reference 100 uA
+     - 1.2 / 2.2
+     - 1.246 / 1.393
+     - 1.075 / 1.146
+     - not run
+     - not run
+   * - pair 19.2 um, reference 160 to 170 uA
+     - 1.9 to 2.0 / 3.5 to 3.7
+     - 1.625 / 1.693 (160 uA)
+     - 1.391 / 1.370 (160 uA)
+     - 1.495 (170 uA)
+     - 4.64 (170 uA, slow)
+   * - kept: pair 19.2 um with drain straps, legs 18, 24, 30, 36 units
+     - 1.8 / 3.6
+     - 1.601 / 1.765
+     - 1.378 / 1.432
+     - 1.480
+     - 4.43 (typical)
+
+With the pair of 15.2 um, doubling every current was the least that brought band 15 to 1.25 at 125 C, and it put the node 1.64 V above VSS, over the device_voltage row. The node's peak is about the mean CT plus half the differential amplitude, and both rise with current. The wider pair gives more gm at the same current, because at the doubled current the pair of 15.2 um ran at about 104 uA/um in band 15, where its gm grows little with current. The kept legs hold device_voltage with 7.5 % to spare at slow, against the 3 % that the step requires, and draw 4.43 mW at typical (4.41 to 4.46 mW at the three corners). Each change of current still lies on a step where bit 0 alone turns on (codes 2 to 3, 6 to 7 and 10 to 11).
+
+12.3  Figures
+=============
+
+The margins of the kept design are given in the table below, from `make margin` on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band 0: f (GHz), gneg / grest (mS), margin
+     - Band 15: f (GHz), gneg / grest (mS), margin
+     - Rule
+   * - typical, 27 C
+     - 28.29, 6.15 / 3.75, 1.640
+     - 25.55, 9.18 / 4.66, 1.969
+     - 1.5
+   * - slow, 27 C
+     - 27.82, 6.08 / 3.80, 1.601
+     - 24.89, 8.69 / 4.92, 1.765
+     - 1.5
+   * - fast, 27 C
+     - 28.78, 6.24 / 3.71, 1.684
+     - 26.26, 9.49 / 4.45, 2.134
+     - 1.5
+   * - slow, 125 C
+     - 27.88, 5.18 / 3.76, 1.378
+     - 24.96, 7.27 / 5.08, 1.432
+     - 1.25
+   * - slow, -40 C
+     - 27.77, 6.56 / 3.83, 1.712
+     - 24.84, 9.54 / 4.87, 1.960
+     - printed
+
+Band 0 sets the least margin at every corner, because codes 0 to 2 run at the lowest current to keep their larger tank resistance inside device_voltage. The cells' rule of Section 5.5 (`make startup-ratio`) gives 2.449, 2.160 and 2.705 at typical, slow and fast for the kept design, against 1.765 for band 15 of the assembled core at slow and 27 C. The cells' rule reads 22 % high there. The core's node loses 4.92 mS against the cells' 3.89 mS, because the tank routes, their via stacks and the coupling between the cells add loss that no cell's own extraction holds, and because the core's band 15 lies 0.6 GHz lower, where the inductor's loss is larger. The pair gives 8.69 mS in the core at 24.9 GHz against 8.40 mS at 30 GHz in the cells' bench.
+
+The judge holds bands 0 and 15 only. `make margin-codes` runs the same bench for every code at slow and 125 C, and the table below gives its margins. Within each leg state the margin falls with the code, because the bank adds loss and the band moves down, where the inductor's loss rises. The least is code 2, the last code of the lowest current, at 1.288, above the 1.25 of the hot corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Codes
+     - Current a device (mA)
+     - Margin at slow and 125 C, first to last code
+   * - 0 to 2
+     - 0.88
+     - 1.352, 1.318, 1.288
+   * - 3 to 6
+     - 1.16
+     - 1.461, 1.430, 1.401, 1.374
+   * - 7 to 10
+     - 1.41
+     - 1.491, 1.465, 1.441, 1.418
+   * - 11 to 15
+     - 1.65
+     - 1.498, 1.476, 1.455, 1.435, 1.415
+
+Band 0 reads 1.352 in this run against 1.378 in `make margin`, and band 15 1.415 against 1.432, at the same commit. The two runs extract the core separately, and Magic's "rc" extraction of vco_core splits the nets into different pieces from run to run (its netlists differ in resistor and piece names), so the margin varies by about 2 % between runs. The judged margins lie 6.7 % (slow, 27 C) and 10 % (slow, 125 C) above their rules.
+
+12.4  Start-up transient when hot and cold
+==========================================
+
+`make startup-hot` runs the start-up bench of Section 5.1 on the extracted core ("rc") at the slow corner at -40 and 125 C, and `python3 -m chrtile.benches.startup --judge` fails it under the 200 mV of the start-up rows. It is not a row and does not run in CI, where the margin judge of Section 12.1 holds the hot corner. The table below gives the differential peak amplitude over the last 0.5 ns of 6 ns, from that run and, at 27 C, from `signoff run signoff/vco_core.toml`. The step 7 core is given beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slow corner
+     - Band 0 (mV)
+     - Band 15 (mV)
+     - Step 7 core, band 0 / 15 (mV)
+   * - -40 C
+     - 690.9
+     - 1055.1
+     - 408.7 / 626.3
+   * - 27 C
+     - 674.9
+     - 1005.7
+     - 341.6 / 564.4
+   * - 125 C
+     - 603.2
+     - 864.4
+     - 2.29 / 2.97
 
 --------------------
-12  Open items
+13  Open items
 --------------------
 
-bands_high stays on the pending list, measured and printed: the extracted core reaches 30.04 GHz at typical, 3.58 GHz under the row, because the extracted bank switches 1.354 times its off capacitance against the 1.48 that both coverage rows need. Its three attempts are recorded in doc/attempts/ and named by the locked limits as out of reach. The band is to be placed on bands_low in step 8, with code 15 at VTUNE = 0 V at 28.37 GHz. phase_noise and tank_q_agreement have no bench yet. The pair's drain stripes carry more rms current than a narrow Metal1 line may (Section 11), which a wider stripe or a Metal2 strap along each stripe would mend at the cost of capacitance that the start-up rule must absorb. The feed inductance of Section 10 must be taken out of the CPW arms when the inductor is drawn. CI on a clean clone took 38.8 minutes on two cores (`taskset -c 0,1`, 71.5 CPU minutes) at the last commit of step 7, and 40.0 minutes at its first layout, within the 60 minutes of the plan, so the pending row ci:time:two_cores was removed.
+bands_high stays on the pending list, measured and printed: the extracted core reaches 29.20 GHz at typical, 4.42 GHz under the row, because the extracted bank switches 1.354 times its off capacitance against the 1.48 that both coverage rows need. Its three attempts are recorded in doc/attempts/ and named by the locked limits as out of reach. The band is to be placed on bands_low in step 8, with code 15 at VTUNE = 0 V at 28.37 GHz. phase_noise and tank_q_agreement have no bench yet. The pair's source stripes carry about 2.3 times the rms current of a narrow Metal1 line (Section 11), a listed miss, and the varactor's Via3 carry 98 % of theirs. The feed inductance of Section 10 must be taken out of the CPW arms when the inductor is drawn.

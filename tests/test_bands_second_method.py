@@ -8,6 +8,7 @@ import pytest
 from spicelib import RawRead
 
 from chrtile.benches.bands import MIN_CYCLES, frequency
+from chrtile.legs import CODE_SOURCES
 from chrtile.spice import models, simulate
 
 ROOT      = Path(__file__).resolve().parents[1]
@@ -41,13 +42,7 @@ xind   outp  outn  ct  0      tank_inductor
 vdd    vdd   0     dc {{vdd}}
 ibias  ibias 0     dc 100u
 vtune  vtune 0     dc {vtune}
-vb0    b0    0     dc {{vdd * (code - 2 * floor(code / 2))}}
-vb1    b1    0     dc {{vdd * (floor(code / 2) - 2 * floor(code / 4))}}
-vb2    b2    0     dc {{vdd * (floor(code / 4) - 2 * floor(code / 8))}}
-vb3    b3    0     dc {{vdd * floor(code / 8)}}
-vi1    i1    0     dc {{vdd * leg_i1(code)}}
-vi2    i2    0     dc {{vdd * leg_i2(code)}}
-iac    outn  outp  dc 0 ac 1
+{CODE_SOURCES}iac    outn  outp  dc 0 ac 1
 ikick  outn  outp  pulse(0 16m 1p 1p 1p 8p 1)
 .control
 tran {step} 1.6n 0 {step}

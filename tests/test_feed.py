@@ -460,6 +460,124 @@ def test_command_prints_both_codes(core):
 
 
 # ----------------------------------------------------------------------
+# Resonance of the route network
+# ----------------------------------------------------------------------
+
+def ladder_resonance(arm, inductances, capacitances):
+    # closed form of the two-capacitor ladder, as in hand_ladder, and the inductance over
+    # the arm that the whole capacitance resonates on there
+    near = arm + inductances[0]
+    a = near * inductances[1] * capacitances[0] * capacitances[1]
+    b = near * sum(capacitances) + inductances[1] * capacitances[1]
+    omega = math.sqrt((b - math.sqrt(b ** 2 - 4 * a)) / (2 * a))
+    return omega / (2 * math.pi), 1 / (omega ** 2 * sum(capacitances)) - arm
+
+
+def test_resonance_keeps_the_hand_ladder():
+    arm, inductances, capacitances, hand = hand_ladder()
+    found = feed.lumped_equivalent(feed.ladder_network(inductances, capacitances), arm)
+    assert on_arm(arm, found, sum(capacitances)) == pytest.approx(hand, rel=1e-3)
+    assert found == pytest.approx(ladder_resonance(arm, inductances, capacitances)[1], rel=1e-9)
+
+
+def test_resonance_tells_a_heavy_far_capacitor_from_the_energy():
+    # 80 pH, then 10 pH to 100 fF and 100 pH more to 300 fF: a = 2.7e-46, b = 6.6e-23,
+    # 20.275 GHz, 74.05 pH over the arm. The energy gives 10 + 100 x (3 / 4)^2 = 66.25 pH
+    # and 20.809 GHz, 2.6 % high.
+    arm, inductances, capacitances = 80e-12, [10e-12, 100e-12], [100e-15, 300e-15]
+    hand, exact = ladder_resonance(arm, inductances, capacitances)
+    assert hand == pytest.approx(20.275e9, rel=1e-4)
+    found = feed.lumped_equivalent(feed.ladder_network(inductances, capacitances), arm)
+    energy = feed.ladder_inductance(inductances, capacitances)
+    assert found == pytest.approx(exact, rel=1e-9)
+    assert feed.resonance(feed.ladder_network(inductances, capacitances), arm) == pytest.approx(hand, rel=1e-9)
+    assert energy == pytest.approx(66.25e-12, rel=1e-12)
+    assert abs(on_arm(arm, energy, sum(capacitances)) / hand - 1) > 0.01
+
+
+def test_resonance_figure_fits_the_arm_it_leaves():
+    # the network on what is left of 99 pH resonates where 99 pH does on the whole 400 fF
+    network = feed.ladder_network([10e-12, 100e-12], [100e-15, 300e-15], port=20e-15)
+    found = feed.resonance_inductance(network, 99e-12)
+    assert feed.resonance(network, 99e-12 - found) == pytest.approx(on_arm(99e-12, 0.0, 420e-15), rel=1e-9)
+    assert found > feed.ladder_inductance([10e-12, 100e-12], [100e-15, 300e-15], port=20e-15)
+
+
+def test_coupled_pair_of_inductors_adds_its_mutual():
+    # two 20 pH pieces in series on one line, 5 pH between them: 50 pH to one capacitor
+    network = feed.Network((("input", "middle"), ("middle", "end")), [[20e-12, 5e-12], [5e-12, 20e-12]],
+                           {"end": 400e-15}, {"input": 1})
+    assert feed.lumped_equivalent(network, 80e-12) == pytest.approx(50e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("inductances, capacitances, message", [
+    ([20e-12, 40e-12], [], "one inductance for each capacitance"),
+    ([], [], "one inductance for each capacitance"),
+    ([20e-12, -40e-12], [300e-15, 100e-15], "negative"),
+    ([20e-12, 40e-12], [300e-15, 0.0], "capacitance 1"),
+    ([20e-12, math.nan], [300e-15, 100e-15], "inductance 1"),
+])
+def test_refused_resonance_ladders(inductances, capacitances, message):
+    with pytest.raises(FeedError, match=message):
+        feed.lumped_equivalent(feed.ladder_network(inductances, capacitances), 80e-12)
+
+
+@pytest.mark.parametrize("matrix, capacitances, ports, message", [
+    ([[20e-12, 0.0], [0.0, 40e-12]], {}, {"input": 1}, "at least one capacitance"),
+    ([[20e-12, 0.0], [0.0, -40e-12]], {"end": 1e-13}, {"input": 1}, "negative"),
+    ([[20e-12, 30e-12], [30e-12, 40e-12]], {"end": 1e-13}, {"input": 1}, "positive definite"),
+    ([[20e-12, 1e-12], [0.0, 40e-12]], {"end": 1e-13}, {"input": 1}, "symmetric"),
+    ([[20e-12]], {"end": 1e-13}, {"input": 1}, "not 2 by 2"),
+    ([[20e-12, 0.0], [0.0, 40e-12]], {"far": 1e-13}, {"input": 1}, "no inductor reaches"),
+    ([[20e-12, 0.0], [0.0, 40e-12]], {"end": 1e-13}, {"input": 2}, "signs"),
+    ([[20e-12, 0.0], [0.0, 40e-12]], {"end": -1e-13}, {"input": 1}, "end capacitance"),
+])
+def test_refused_networks(matrix, capacitances, ports, message):
+    with pytest.raises(FeedError, match=message):
+        feed.Network((("input", "middle"), ("middle", "end")), matrix, capacitances, ports)
+
+
+def test_refused_loose_node():
+    with pytest.raises(FeedError, match="reach no port"):
+        feed.Network((("input", "middle"), ("loose", "end")), [[20e-12, 0.0], [0.0, 40e-12]],
+                     {"end": 1e-13}, {"input": 1})
+
+
+@pytest.mark.parametrize("arm", [0.0, -80e-12, math.nan])
+def test_refused_arm(arm):
+    with pytest.raises(FeedError, match="arm"):
+        feed.resonance(feed.ladder_network([20e-12, 40e-12], [300e-15, 100e-15]), arm)
+
+
+def test_tank_loads_hold_every_part():
+    pieces, ends = feed.tank_pieces(FakeBusCore().paths, 3, HAND_PARTS)
+    loads = feed.tank_loads(ends, HAND_PARTS)
+    network = feed.tank_network(pieces, ends, HAND_PARTS)
+    assert network.side_capacitance == pytest.approx(sum(HAND_PARTS.values()), rel=1e-12)
+    assert loads["OUTP"] == pytest.approx(HAND_PARTS["tank_inductor"])
+    assert loads[ends["OUTN"]["cross_pair"]] == pytest.approx(HAND_PARTS["cross_pair"])
+    assert loads[ends["OUTP"]["cap_bank_bus1"]] == pytest.approx(HAND_PARTS["cap_bank"] / 3)
+
+
+def test_resonance_of_the_core_lies_just_over_the_energy(core):
+    # the cells behind the long lines ring a little on them, which the energy misses
+    built, _ = core
+    for figure in feed.figures(built, 3.0):
+        assert figure.energy < figure.resonance < 1.1 * figure.energy
+
+
+def test_command_prints_the_resonance(core):
+    built, _ = core
+    done = run_feed()
+    assert done.returncode == 0, done.stderr
+    rows = [line.split() for line in done.stdout.splitlines() if line.split()[:1] in (["0"], ["15"])]
+    found = feed.figures(built, 3.0)
+    for row, figure in zip(rows, found):
+        assert row[8] == f"{figure.resonance * 1e12:.2f}"
+        assert row[9] == f"{(feed.ARM - figure.resonance) * 1e12:.2f}"
+
+
+# ----------------------------------------------------------------------
 # Feed bench: netlist, log reader and judge
 # ----------------------------------------------------------------------
 
@@ -588,3 +706,11 @@ def test_routes_deck_from_the_core(core):
         bench.deck("routes", runs)
     with pytest.raises(bench.FeedBenchError):
         bench.deck("routes", {(7, 0.0): (70e-12, 0.44)}, routed)
+
+
+def test_bench_figures_match_the_printout(core):
+    built, _ = core
+    found = bench.estimates(built, 3.0, feed.EXTRACTED, feed.ARM)
+    for figure in feed.figures(built, 3.0):
+        figures = found[(figure.code, figure.vtune)][2]
+        assert figures == pytest.approx({"resonance": figure.resonance, "energy": figure.energy}, rel=1e-12)

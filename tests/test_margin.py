@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from chrtile.benches import margin
+from chrtile.benches import least, margin
 from chrtile.spice import figures, kit_ngspice, run_ngspice
 
 ROOT  = Path(__file__).resolve().parents[1]
@@ -167,7 +167,12 @@ def test_judge_names_the_least_band_in_both_orders(tmp_path, bands, band):
 @pytest.mark.parametrize("values, key", [({"a": 1.3, "b": 1.2}, "b"), ({"b": 1.2, "a": 1.3}, "b"),
                                          ({"a": 1.2, "b": 1.3}, "a"), ({"b": 1.3, "a": 1.2}, "a")])
 def test_least_in_every_order(values, key):
-    assert margin.least(values) == (key, values[key])
+    assert least(values, margin.MarginError, "margin") == (key, values[key])
+
+
+def test_least_of_nothing_fails():
+    with pytest.raises(margin.MarginError, match="no margin to judge"):
+        least({}, margin.MarginError, "margin")
 
 
 def test_judge_over_two_folders(tmp_path):

@@ -4,7 +4,7 @@
 
 import pytest
 
-from chrtile.benches import startup
+from chrtile.benches import least, startup
 from tests import postrun
 
 
@@ -37,7 +37,7 @@ def test_least_named_in_any_order(tmp_path, values, where):
 
 @pytest.mark.parametrize("values, key", [({"a": 2.0, "b": 1.0}, "b"), ({"b": 1.0, "a": 2.0}, "b")])
 def test_least_in_both_orders(values, key):
-    assert startup.least(values) == (key, 1.0)
+    assert least(values, startup.StartupJudgeError, "amplitude") == (key, 1.0)
 
 
 @pytest.mark.parametrize("text, message", [

@@ -30,6 +30,14 @@ def bench_log(bench: str, given) -> Path:
     return Path(os.environ["SIGNOFF_DIR"]) / "run.log"
 
 
+def least(values: dict, error: type, what: str) -> tuple:
+    """Key with the least value; the first of equal ones in the given order."""
+    if not values:
+        raise error(f"no {what} to judge")
+    key = min(values, key=lambda name: values[name])
+    return key, values[key]
+
+
 def report(bench: str, compute, errors, number=lambda value: format(value, ".12g")) -> int:
     """Prints the figures that compute() returns as 'name = value', or the refusal and 1."""
     try:

@@ -18,11 +18,11 @@ from chrtile.benches import finite, tagged_rows
 from chrtile.benches.bands import MIN_CYCLES, BandsError, frequency
 from chrtile.blocks import vco_core
 from chrtile.kits import get_kit
-from chrtile.legs import TABLE, LegTableError, check_applied, read_table
+from chrtile.legs import CODE_SOURCES, TABLE, LegTableError, check_applied, read_table
 from chrtile.netlist import SCHEMATICS, instance_words, logical_lines
 from chrtile.place.patterns import binary_grid
 from chrtile.sizing.feed import (CODES, EXTRACTED, NETS, TOPMETAL2_SHEET, VTUNES, FeedError, NodeCapacitances,
-                                 energy_inductance, piece_mutual, tank_pieces)
+                                 energy_inductance, piece_mutual, resonance_inductance, tank_network, tank_pieces)
 from chrtile.sizing.inductor import MODEL, InductorError, read_model, spice_number
 from chrtile.spice import models, run_ngspice
 
@@ -32,6 +32,7 @@ FOLDER       = ROOT / "build" / "feed"
 CELLS        = ("cross_pair", "cap_bank_unit", "cap_bank", "varactor", "tail_mirror", "vco_core")
 LIBRARIES    = (("cornerMOSlv.lib", "mos_tt"), ("cornerCAP.lib", "cap_typ"), ("cornerRES.lib", "res_typ"))
 FORMS        = ("routes", "lumped")
+FIGURES      = ("resonance", "energy")
 RUNS         = tuple((code, vtune) for code in CODES for vtune in VTUNES)
 VDD          = 1.2
 LIMIT        = 0.005        # routes against lumped, relative
@@ -294,13 +295,7 @@ vdd    vdd   0     dc {{vdd}}
 ibias  ibias 0     dc 100u
 vtune  vtune 0     dc {{vtune_v}}
 ikick  outn  outp  pulse(0 16m 1p 1p 1p 8p 1)
-vb0    b0    0     dc {{vdd * (code - 2 * floor(code / 2))}}
-vb1    b1    0     dc {{vdd * (floor(code / 2) - 2 * floor(code / 4))}}
-vb2    b2    0     dc {{vdd * (floor(code / 4) - 2 * floor(code / 8))}}
-vb3    b3    0     dc {{vdd * floor(code / 8)}}
-vi1    i1    0     dc {{vdd * leg_i1(code)}}
-vi2    i2    0     dc {{vdd * leg_i2(code)}}
-
+{CODE_SOURCES}
 .control
 {chr(10).join(control)}.endc
 .end
@@ -400,12 +395,16 @@ def judge(frequencies, limit=LIMIT):
 # Command line
 # ----------------------------------------------------------------------
 
-def estimates(core, width, parts):
-    pieces = {}
-    for code in CODES:
-        for vtune in VTUNES:
-            pieces[(code, vtune)] = tank_pieces(core.paths, width, parts.at(code, vtune))
-    return pieces
+def estimates(core, width, parts, arm):
+    """Pieces, their ends and the feed figures per side by run, each figure by name."""
+    found = {}
+    for run in RUNS:
+        capacitance = parts.at(*run)
+        pieces, ends = tank_pieces(core.paths, width, capacitance)
+        network = tank_network(pieces, ends, capacitance)
+        found[run] = (pieces, ends, {"resonance": resonance_inductance(network, arm),
+                                     "energy":    energy_inductance(pieces)})
+    return found
 
 
 def main(argv=None) -> int:
@@ -414,6 +413,8 @@ def main(argv=None) -> int:
     parser.add_argument("--folder", type=Path, default=FOLDER, help=f"run folder (default {FOLDER})")
     parser.add_argument("--step", type=float, default=STEP * 1e12, metavar="PS",
                         help=f"transient step (default {STEP * 1e12:.2f})")
+    parser.add_argument("--figure", choices=FIGURES, default=FIGURES[0],
+                        help=f"feed figure that shortens the arms (default {FIGURES[0]})")
     args = parser.parse_args(argv)
     if not (math.isfinite(args.step) and args.step > 0):
         parser.error(f"step {args.step} ps must be positive")
@@ -422,13 +423,12 @@ def main(argv=None) -> int:
         inductance, resistance, port = read_arm()
         parts = NodeCapacitances(port=port, **SCHEMATIC)
         core, _ = vco_core.assemble(get_kit("sg13g2"))
-        found = estimates(core, vco_core.TANK_WIDTH, parts)
-        feeds = {run: energy_inductance(pieces) for run, (pieces, _) in found.items()}
-        extracted = {run: energy_inductance(pieces)
-                     for run, (pieces, _) in estimates(core, vco_core.TANK_WIDTH, EXTRACTED).items()}
+        found = estimates(core, vco_core.TANK_WIDTH, parts, inductance)
+        extracted = estimates(core, vco_core.TANK_WIDTH, EXTRACTED, inductance)
+        feeds = {run: figures[args.figure] for run, (_, _, figures) in found.items()}
 
         # The routes are the same at every run; only the shares, and so the arm, differ.
-        pieces, ends = found[RUNS[0]]
+        pieces, ends, _ = found[RUNS[0]]
         buses = len([key for key in ends["OUTP"] if key.startswith("cap_bank_bus")])
         routed = routed_core(pieces, ends)
         runs = {"routes": arms(feeds, inductance, resistance),
@@ -470,16 +470,18 @@ def main(argv=None) -> int:
         print(f"feed: {error}", file=sys.stderr)
         return 1
 
-    print(f"{'code':>4}{'VTUNE V':>9}{'feed pH':>9}{'extracted pH':>14}{'arm pH':>8}"
+    print(f"{'code':>4}{'VTUNE V':>9}{'resonance pH':>14}{'energy pH':>11}{'extracted pH':>14}{'arm pH':>8}"
           f"{'routes GHz':>12}{'lumped GHz':>12}{'diff %':>9}")
-    for (code, vtune), routed_frequency, lumped_frequency, difference, inside in rows:
-        arm = runs["routes"][(code, vtune)][0]
-        print(f"{code:4d}{vtune:9.1f}{feeds[(code, vtune)] * 1e12:9.2f}{extracted[(code, vtune)] * 1e12:14.2f}"
+    for run, routed_frequency, lumped_frequency, difference, inside in rows:
+        arm, figures = runs["routes"][run][0], found[run][2]
+        print(f"{run[0]:4d}{run[1]:9.1f}{figures['resonance'] * 1e12:14.2f}{figures['energy'] * 1e12:11.2f}"
+              f"{extracted[run][2][args.figure] * 1e12:14.2f}"
               f"{arm * 1e12:8.2f}{routed_frequency / 1e9:12.4f}{lumped_frequency / 1e9:12.4f}"
               f"{difference * 100:+9.3f}"
               f"{'' if inside else '  beyond'}")
-    print(f"feed: estimate on the schematic's capacitances; extracted: on the cells' extractions; "
-          f"limit {LIMIT * 100:.1f} %, step {args.step:.3g} ps")
+    print(f"resonance, energy: feed per side on the schematic's capacitances; extracted: the {args.figure} figure "
+          f"on the cells' extractions")
+    print(f"arms shortened by the {args.figure} figure; limit {LIMIT * 100:.1f} %, step {args.step:.3g} ps")
     print(f"cpu_s = {cpu:.1f}")
     print(f"wall_s = {wall:.1f}")
     return 0 if held else 1

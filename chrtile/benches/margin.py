@@ -20,7 +20,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from chrtile.benches import finite
+from chrtile.benches import finite, least
+from chrtile.legs import CODE_SOURCES
 
 CODES   = (0, 15)
 START   = 16e9              # Hz, ac sweep
@@ -114,13 +115,7 @@ ibias  ibias 0     dc 100u
 vtune  vtune 0     dc 0
 vp     outp  ct    dc 0  ac 1
 vn     outn  ct    dc 0  ac 1 180
-vb0    b0    0     dc {{vdd * (code - 2 * floor(code / 2))}}
-vb1    b1    0     dc {{vdd * (floor(code / 2) - 2 * floor(code / 4))}}
-vb2    b2    0     dc {{vdd * (floor(code / 4) - 2 * floor(code / 8))}}
-vb3    b3    0     dc {{vdd * floor(code / 8)}}
-vi1    i1    0     dc {{vdd * leg_i1(code)}}
-vi2    i2    0     dc {{vdd * leg_i2(code)}}
-
+{CODE_SOURCES}
 .control
 foreach band {loop}
   alterparam code = $band
@@ -279,14 +274,6 @@ def collect(folders) -> dict:
     return runs
 
 
-def least(margins: dict) -> tuple:
-    """Key with the least margin; the first of equal ones in the given order."""
-    if not margins:
-        raise MarginError("no margin to judge")
-    key = min(margins, key=lambda name: margins[name])
-    return key, margins[key]
-
-
 def judge(folders) -> tuple[list[str], bool]:
     """Lines of the verdict and whether every judged run holds its rule."""
     runs = collect(folders)
@@ -295,7 +282,8 @@ def judge(folders) -> tuple[list[str], bool]:
         raise MarginError(f"no run of {', '.join(missing)}")
     lines, held = [], True
     for corner, temp in (*JUDGED, *PRINTED):
-        band, value = least({f"band {band}": margin for band, margin in runs[(corner, temp)].items()})
+        band, value = least({f"band {band}": margin for band, margin in runs[(corner, temp)].items()},
+                            MarginError, "margin")
         rule = RULES.get(temp) if (corner, temp) in JUDGED else None
         shown = " / ".join(f"{runs[(corner, temp)][code]:.4f}" for code in CODES)
         if rule is None:

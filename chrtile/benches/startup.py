@@ -13,7 +13,7 @@ import re
 import sys
 from pathlib import Path
 
-from chrtile.benches import finite
+from chrtile.benches import finite, least
 
 FLOOR   = 200.0             # mV, startup_band0 and startup_band15
 BANDS   = (0, 15)
@@ -45,14 +45,6 @@ def read_amplitudes(path) -> dict[int, float]:
     return found
 
 
-def least(values: dict) -> tuple:
-    """Key with the least value; the first of equal ones in the given order."""
-    if not values:
-        raise StartupJudgeError("no amplitude to judge")
-    key = min(values, key=lambda name: values[name])
-    return key, values[key]
-
-
 def judge(folder, floor: float = FLOOR) -> tuple[list[str], bool]:
     """Lines of the verdict over every run folder under folder, and whether all reach the floor."""
     folder = Path(folder)
@@ -67,7 +59,7 @@ def judge(folder, floor: float = FLOOR) -> tuple[list[str], bool]:
         lines.append(f"startup at {log.parent.name}: " + ", ".join(f"band {band} {bands[band]:.1f} mV" for band in BANDS))
         for band, value in bands.items():
             amplitudes[f"band {band} at {log.parent.name}"] = value
-    where, value = least(amplitudes)
+    where, value = least(amplitudes, StartupJudgeError, "amplitude")
     held = value >= floor
     lines.append(f"least amplitude {value:.1f} mV, {where}, floor {floor:g} mV: {'met' if held else 'MISSED'}")
     return lines, held

@@ -365,7 +365,7 @@ def place(kit: Kit = None, schematic: Path = None) -> Placement:
 
     bbox = top.dbbox()
     area = (kit.snap(bbox.left), kit.snap(bbox.bottom), kit.snap(bbox.right), kit.snap(bbox.top))
-    # CT gathers up to 2.2 mA from the legs, so it runs wide into the bus
+    # CT gathers up to 3.6 mA from the legs, so it runs wide into the bus
     classes = {net: "wide" if net == "CT" else "signal" for net in terminals}
     return Placement(layout, top, [ring, switch_ring], terminals, classes, area,
                      groups=dict(GROUPS), dummies=[DUMMY_CELL, SPARE_CELL])

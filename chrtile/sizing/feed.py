@@ -8,6 +8,8 @@ import numbers
 import sys
 from dataclasses import dataclass
 
+import numpy as np
+
 from chrtile.sizing.budget import EXTRACTED_BOTTOM, INDUCTANCE
 
 MU0                 = 4e-7 * math.pi      # H/m
@@ -22,7 +24,7 @@ BOTTOM              = EXTRACTED_BOTTOM    # code 15 at VTUNE 0 V on the extracte
 # the varactor at VTUNE 0 V
 CAPACITANCES = {
     "cap_bank":   259.76e-15,
-    "cross_pair": 62.90e-15,
+    "cross_pair": 78.24e-15,
     "varactor":   22.62e-15,
 }
 
@@ -333,7 +335,7 @@ class NodeCapacitances:
 
 # Extracted at typical; the code 15 figures are those of CAPACITANCES.
 #   bank_off       191.85 fF, doc/cap_bank.rst, Section 5 (c_off_ff)
-#   pair           the same at every code, doc/cross_pair.rst, Section 3, of the 15.2 um pair
+#   pair           the same at every code, doc/cross_pair.rst, Section 3, of the 19.2 um pair
 #   varactor_high  6.85 fF at VTUNE 1.2 V, doc/varactor.rst, Section 3
 #   port           9.17 fF, CP and CN of models/tank_inductor.spice
 EXTRACTED = NodeCapacitances(
@@ -486,6 +488,206 @@ def energy_inductance(pieces):
     return stored_inductance(inductance_matrix(pieces), currents) / 2
 
 
+# ----------------------------------------------------------------------
+# Resonance of the route network
+# ----------------------------------------------------------------------
+
+SCAN     = 64        # trial frequencies from a tenth of the lumped resonance up to twice it
+BISECT   = 80
+SETTLED  = 1e-18     # H, change of the arm's share between passes
+PASSES   = 50
+
+
+@dataclass(frozen=True)
+class Network:
+    """Coupled inductors between nodes, capacitors to ground and the ports that the arms feed.
+
+    branches are (start, end) node pairs, the current flowing from start to end; matrix
+    holds their self and mutual inductances (H). ports maps a port node to the sign of
+    its arm's current, +1 and -1 for a differential pair.
+    """
+    branches:     tuple
+    matrix:       np.ndarray
+    capacitances: dict
+    ports:        dict
+
+    def __post_init__(self):
+        if not self.branches:
+            raise FeedError("a network needs at least one inductor")
+        matrix = np.asarray(self.matrix, dtype=float)
+        size = len(self.branches)
+        if matrix.shape != (size, size):
+            raise FeedError(f"the inductance matrix is {matrix.shape}, not {size} by {size}")
+        if not np.all(np.isfinite(matrix)):
+            raise FeedError("the inductance matrix is not finite")
+        for index, (start, end) in enumerate(self.branches):
+            if start == end:
+                raise FeedError(f"inductor {index} runs from {start} to itself")
+            if not matrix[index, index] > 0:
+                raise FeedError(f"inductor {index} from {start} to {end} has a negative or no inductance "
+                                f"({float(matrix[index, index])!r} H)")
+        if not np.allclose(matrix, matrix.T, rtol=1e-9, atol=0.0):
+            raise FeedError("the inductance matrix is not symmetric")
+        try:
+            np.linalg.cholesky(matrix)
+        except np.linalg.LinAlgError:
+            raise FeedError("the inductance matrix is not positive definite; "
+                            "some coupling stores negative energy") from None
+        object.__setattr__(self, "matrix", matrix)
+
+        if not self.capacitances:
+            raise FeedError("a network needs at least one capacitance")
+        nodes = self.nodes
+        for node, value in self.capacitances.items():
+            _positive(f"{node} capacitance", value)
+            if node not in nodes:
+                raise FeedError(f"capacitance at {node}, which no inductor reaches")
+        if not self.ports or any(sign not in (1, -1) for sign in self.ports.values()):
+            raise FeedError(f"ports {self.ports!r} need signs of +1 or -1")
+        for node in self.ports:
+            if node not in nodes:
+                raise FeedError(f"port {node} is on no inductor")
+
+        # every node must hang from a port, or its voltage is undefined
+        reached, stack = set(self.ports), list(self.ports)
+        while stack:
+            node = stack.pop()
+            for start, end in self.branches:
+                for near, far in ((start, end), (end, start)):
+                    if near == node and far not in reached:
+                        reached.add(far)
+                        stack.append(far)
+        if reached != set(nodes):
+            raise FeedError(f"{', '.join(sorted(set(nodes) - reached))} reach no port")
+
+    @property
+    def nodes(self):
+        found = []
+        for pair in self.branches:
+            found += [node for node in pair if node not in found]
+        return found
+
+    @property
+    def side_capacitance(self):
+        return sum(self.capacitances.values()) / len(self.ports)
+
+
+def susceptance(network, omega):
+    """Susceptance (S) per side into the ports at omega (rad/s), by modified nodal analysis."""
+    nodes = network.nodes
+    index = {node: number for number, node in enumerate(nodes)}
+    count, size = len(nodes), len(network.branches)
+    incidence = np.zeros((count, size))
+    for branch, (start, end) in enumerate(network.branches):
+        incidence[index[start], branch] = 1.0
+        incidence[index[end], branch] = -1.0
+    capacitance = np.zeros(count)
+    for node, value in network.capacitances.items():
+        capacitance[index[node]] = value
+
+    system = np.block([[np.diag(1j * omega * capacitance), incidence],
+                       [incidence.T, -1j * omega * network.matrix]])
+    drive = np.zeros(count + size, dtype=complex)
+    for node, sign in network.ports.items():
+        drive[index[node]] = sign
+    try:
+        solved = np.linalg.solve(system, drive)
+    except np.linalg.LinAlgError:
+        raise FeedError(f"the network is singular at {omega / (2 * math.pi) / 1e9:.4g} GHz") from None
+    impedance = sum(sign * solved[index[node]] for node, sign in network.ports.items()) / len(network.ports)
+    return float(np.imag(1 / impedance))
+
+
+def resonance(network, arm=ARM):
+    """Lowest resonance (Hz) of the network with an arm of arm (H) from each port to ground."""
+    _positive("arm", arm)
+    lumped = 1 / math.sqrt(arm * network.side_capacitance)
+
+    def balance(omega):
+        return susceptance(network, omega) - 1 / (omega * arm)
+
+    # Between its poles a lossless port's susceptance rises with frequency (Foster), so
+    # the first rise through zero is the lowest resonance and not a pole of the network.
+    trials = np.geomspace(lumped / 10, 2 * lumped, SCAN)
+    below = balance(trials[0])
+    if not below < 0:
+        raise FeedError(f"the network holds no resonance near {trials[0] / (2 * math.pi) / 1e9:.4g} GHz or above")
+    for low, high in zip(trials, trials[1:]):
+        above = balance(high)
+        if above >= 0:
+            break
+    else:
+        raise FeedError(f"no resonance below {trials[-1] / (2 * math.pi) / 1e9:.4g} GHz")
+
+    for _ in range(BISECT):
+        middle = math.sqrt(low * high)
+        if balance(middle) < 0:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high) / (2 * math.pi)
+
+
+def lumped_equivalent(network, arm=ARM):
+    """Series inductance per side (H) that, with the capacitance lumped at the port, resonates
+    with the arm where the network does."""
+    omega = 2 * math.pi * resonance(network, arm)
+    return 1 / (omega ** 2 * network.side_capacitance) - arm
+
+
+def resonance_inductance(network, arm=ARM):
+    """Lumped equivalent of the network behind the arm shortened by it, so that the network on
+    what is left of the arm resonates where the whole arm does with the capacitance lumped."""
+    _positive("arm", arm)
+    found = 0.0
+    for _ in range(PASSES):
+        if not found < arm:
+            raise FeedError(f"the network's {found * 1e12:.2f} pH leaves no arm of {arm * 1e12:.2f} pH")
+        following = lumped_equivalent(network, arm - found)
+        if abs(following - found) < SETTLED:
+            return following
+        found = following
+    raise FeedError(f"the arm's share did not settle in {PASSES} passes")
+
+
+def ladder_network(inductances, capacitances, port=0.0):
+    """Network of a ladder: inductances[k] leads on to capacitances[k], port at its input."""
+    if len(inductances) != len(capacitances) or not capacitances:
+        raise FeedError("a ladder needs one inductance for each capacitance")
+    for index, (inductance, capacitance) in enumerate(zip(inductances, capacitances)):
+        _finite(f"inductance {index}", inductance)
+        _positive(f"capacitance {index}", capacitance)
+    nodes = ["input"] + [f"node{index}" for index in range(1, len(inductances) + 1)]
+    shunts = dict(zip(nodes[1:], capacitances))
+    if port:
+        _positive("port capacitance", port)
+        shunts["input"] = port
+    return Network(tuple(zip(nodes, nodes[1:])), np.diag(np.asarray(inductances, dtype=float)), shunts,
+                   {"input": 1})
+
+
+def tank_loads(ends, capacitances):
+    """Capacitance (F) at each node of both sides: the cells where their lines end, a third of
+    the bank at each bus, and the inductor's own at the feed port."""
+    loads = {}
+    for net in NETS:
+        buses = [key for key in ends[net] if key.startswith("cap_bank_bus")]
+        if not buses:
+            raise FeedError(f"{net}: no bank buses among the loads")
+        for key, node in ends[net].items():
+            value = capacitances["cap_bank"] / len(buses) if key in buses else capacitances[key]
+            loads[node] = loads.get(node, 0.0) + value
+        loads[net] = loads.get(net, 0.0) + capacitances[PORT]
+    return loads
+
+
+def tank_network(pieces, ends, capacitances):
+    """Network of both sides' pieces with their mutuals and the cells' capacitances, driven
+    differentially at the feed ports."""
+    return Network(tuple((piece.start, piece.end) for piece in pieces), np.asarray(inductance_matrix(pieces)),
+                   tank_loads(ends, capacitances), dict(SIGNS))
+
+
 @dataclass
 class Figure:
     code:        int
@@ -493,36 +695,41 @@ class Figure:
     capacitance: dict    # part -> F
     energy:      float   # H per side
     share:       float   # H per side, capacitance share with the bank at the middle of its bar
+    resonance:   float   # H per side, lumped equivalent of the network behind the arm it leaves
 
 
-def figures(core, width, parts=EXTRACTED):
-    """Energy and capacitance-share figures at codes 0 and 15, each at both VTUNE ends."""
+def figures(core, width, parts=EXTRACTED, arm=ARM):
+    """Resonance, energy and capacitance-share figures at codes 0 and 15, each at both VTUNE ends."""
     routes = read_paths(core, width)
     found = []
     for code in CODES:
         for vtune in VTUNES:
             capacitance = parts.at(code, vtune)
-            pieces, _ = tank_pieces(core.paths, width, capacitance)
+            pieces, ends = tank_pieces(core.paths, width, capacitance)
             share = estimate(routes, {name: capacitance[name] for name in JOINS}).effective["middle"]
-            found.append(Figure(code, vtune, capacitance, energy_inductance(pieces), share))
+            network = tank_network(pieces, ends, capacitance)
+            found.append(Figure(code, vtune, capacitance, energy_inductance(pieces), share,
+                                resonance_inductance(network, arm)))
     return found
 
 
 def figure_table(found):
-    """Lines of the energy figures by code and VTUNE, with the capacitance share beside them."""
+    """Lines of the feed figures by code and VTUNE: energy and capacitance share, then resonance."""
     lines = [f"{'code':>4}{'VTUNE V':>9}{'bank fF':>9}{'pair fF':>9}{'varactor fF':>13}{'port fF':>9}"
-             f"{'energy pH':>11}{'share pH':>10}{'arm pH':>8}"]
+             f"{'energy pH':>11}{'share pH':>10}{'resonance pH':>14}{'arm pH':>8}"]
     for figure in found:
         femto = {name: value * 1e15 for name, value in figure.capacitance.items()}
         end = "  band end" if BAND_ENDS[figure.code] == figure.vtune else ""
         lines.append(f"{figure.code:4d}{figure.vtune:9.1f}{femto['cap_bank']:9.2f}{femto['cross_pair']:9.2f}"
                      f"{femto['varactor']:13.2f}{femto[PORT]:9.2f}{figure.energy * 1e12:11.2f}"
-                     f"{figure.share * 1e12:10.2f}"
-                     f"{(ARM - figure.energy) * 1e12:8.2f}{end}")
+                     f"{figure.share * 1e12:10.2f}{figure.resonance * 1e12:14.2f}"
+                     f"{(ARM - figure.resonance) * 1e12:8.2f}{end}")
     lines += ["energy: each piece weighted by the square of its share of the arm's current, a third of the bank's "
               "at each bus",
               "share: the old weighting by C_i / C_total, the bank at the middle of its bar",
-              f"arm: what is left of {ARM * 1e12:.0f} pH"]
+              "resonance: the network with the cells' capacitances where they hang, lumped at the port on the arm "
+              "it leaves; the estimate",
+              f"arm: what is left of {ARM * 1e12:.0f} pH after the resonance figure"]
     return lines
 
 

@@ -27,7 +27,7 @@ The machine needs the IHP SG13G2 kit under $PDK_ROOT, KLayout, Magic, Netgen, ng
 
 `make signoff` writes build/gds/CELL.gds for every cell, writes the merged extraction of vco_core_c (`make merged`) and runs `signoff run` on every configuration in signoff/. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-`make layout` alone writes the layouts, and `python3 -m chrtile.build cross_pair` writes one cell. For a routed cell it also prints each net's wire length and via count and the router's pass count. `make pair-op` prints the operating point of the extracted pair at the three corners, `make startup-ratio` prints the pair's negative conductance against the band 15 tank loss of the extracted cells at the three corners and fails if the least startup_ratio is under 1.5, `make cell-benches` prints the mirror currents and the varactor's capacitance and Q of the extracted cells, and `make centroid` runs the centroid check on every matched array. `make unit-split` prints the Cp split of the extracted bank unit at the three corners, and `signoff sim signoff/vco_core.toml bank_unit` prints its on and off capacitance, unit ratio and Q. `signoff sim signoff/vco_core.toml bands --samples 0` prints the band table of the extracted core at the three corners (after `make merged`), the same with --schematic that of its schematic, and the same with startup its start-up amplitudes. `make timing` prints the CPU time of one bands transient of code 15 in each extraction mode and form. `make forms` compares the sign-off form of the bands bench with the full 3.2 ns form at codes 0, 7, 8 and 15 and fails beyond 0.05 %, `make modes` prints the gap between the "rc" and "c" extractions at those codes, and `make currents` prints the rms currents of the tank branches at code 15. `make margin` prints the start-up margin of the assembled core (its "rc" extraction, wiring included) at bands 0 and 15 at the three corners at 27 C and at slow at -40 and 125 C, and fails under 1.5 at 27 C or under 1.25 at slow and 125 C. `make margin-codes` prints the same margin for every code at slow and 125 C, and `make startup-hot` runs the start-up transient of the extracted core at slow at -40 and 125 C and fails under 200 mV. `python3 -m chrtile.sizing.feed` prints the feed inductance of the core's tank wiring.
+`make layout` alone writes the layouts, and `python3 -m chrtile.build cross_pair` writes one cell. For a routed cell it also prints each net's wire length and via count and the router's pass count. `make pair-op` prints the operating point of the extracted pair at the three corners, `make startup-ratio` prints the pair's negative conductance against the band 15 tank loss of the extracted cells at the three corners and fails if the least startup_ratio is under 1.5, `make cell-benches` prints the mirror currents and the varactor's capacitance and Q of the extracted cells, and `make centroid` runs the centroid check on every matched array. `make unit-split` prints the Cp split of the extracted bank unit at the three corners, and `signoff sim signoff/vco_core.toml bank_unit` prints its on and off capacitance, unit ratio and Q. `signoff sim signoff/vco_core.toml bands --samples 0` prints the band table of the extracted core at the three corners (after `make merged`), the same with --schematic that of its schematic, and the same with startup its start-up amplitudes. `make timing` prints the CPU time of one bands transient of code 15 in each extraction mode and form. `make forms` compares the sign-off form of the bands bench with the full 3.2 ns form at codes 0, 7, 8 and 15 and fails beyond 0.05 %, `make modes` prints the gap between the "rc" and "c" extractions at those codes, and `make currents` prints the rms currents of the tank branches at code 15. `make margin` prints the start-up margin of the assembled core (its "rc" extraction, wiring included) at bands 0 and 15 at the three corners at 27 C and at slow at -40 and 125 C, and fails under 1.5 at 27 C or under 1.25 at slow and 125 C. `make margin-codes` prints the same margin for every code at slow and 125 C, and `make startup-hot` runs the start-up transient of the extracted core at slow at -40 and 125 C and fails under 200 mV. `python3 -m chrtile.sizing.feed` prints the feed inductance of the core's tank wiring, and `make feed` checks it with the core's schematic and its route pieces as inductors at codes 0 and 15 and fails beyond 0.5 % (not in CI).
 
 The state of the mirror's switched legs I1 and I2 for each bank code is set in benches/legs.spice, which sign-off adds to every bench. It is the only permitted setting.
 
