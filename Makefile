@@ -8,7 +8,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # a bare make writes every layout, vco_core's among them
 .DEFAULT_GOAL := layout
 
-.PHONY: setup layout merged signoff centroid pair-op startup-ratio margin margin-codes startup-hot cell-benches unit-split timing forms modes currents feed test clean
+.PHONY: setup layout merged signoff centroid pair-op startup-ratio margin margin-codes startup-hot cell-benches unit-split timing forms modes currents feed floorplan test clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -e .
@@ -96,6 +96,10 @@ currents: layout
 # beyond 0.5 %
 feed:
 	$(PYTHON) -m chrtile.benches.feed --folder build/feed
+
+# picture of the core's floor plan for its datasheet
+floorplan: layout
+	$(PYTHON) -m chrtile.views.floorplan build/gds/vco_core.gds --cell vco_core -o doc/vco_core_floorplan.png
 
 test:
 	$(PYTHON) -m pytest -q -rx

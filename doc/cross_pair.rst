@@ -211,6 +211,6 @@ The use of each conductor at 0.85 mA a stripe is given in the table below. It wa
      - 2.24
      - 0.759
 
-The current of the Metal1 stripe is a resistor-ladder estimate at its most loaded point, as the Via1 along the stripe take the current off it where the contacts bring it in. The bound that tests/test_current.py takes, the current of two contacts between neighbouring Via1, gives 0.243 mA and a use of 0.675. The Metal3 strap is fed by the core's via stack between the two drain tracks, and each half carries one track's current. Fed from one end it would carry both, a use of 1.52. The earlier path gave 2.361 on the Metal1 stripe, 1.062 on its two Via1 and 1.371 on the Metal2 track of 0.62 um at the same current.
+The current of the Metal1 stripe is a resistor-ladder estimate at its most loaded point, as the Via1 along the stripe take the current off it where the contacts bring it in. The ladder used the sheet and cut resistances of the kit's Magic extraction rules and was a scratch script that is not kept. The bound that tests/test_current.py takes, the current of two contacts between neighbouring Via1, gives 0.243 mA and a use of 0.675. The Metal3 strap is fed by the core's via stack between the two drain tracks, and each half carries one track's current. Fed from one end it would carry both, a use of 1.52. The earlier path gave 2.361 on the Metal1 stripe, 1.062 on its two Via1 and 1.371 on the Metal2 track of 0.62 um at the same current.
 
 The source stripes are still 0.21 um of Metal1 to the ring and carry about as much as a drain stripe, which exceeds the 0.36 mA of a narrow Metal1 line. This is an open item, held as a listed miss (tests/test_current.py::test_pair_source_stripes_within_their_limit).

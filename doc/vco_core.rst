@@ -525,7 +525,12 @@ chrtile.blocks.vco_core places the four signed-off cells as instances, reads the
      - 
      - either side of the mirror, top plates on CT
 
-The bank is turned because its TopMetal2 bars lie over its top and bottom dummy rows (doc/cap_bank.rst). Turned, they lie at x = -30 to -27 um and 27 to 30 um, mirror images about the axis, so that each tank route runs straight onto its bar. The bank is point-symmetric, so its OUTP bar spans a lower range of y than its OUTN bar (86.62 to 124.48 um against 100.50 to 138.36 um). The core measures 98.1 um by 162.0 um (15893 um2 with its ports).
+The floor plan is shown below. `make floorplan` renders it from build/gds/vco_core.gds with KLayout (chrtile.views.floorplan, the kit's layer colours, the device and metal layers only), and the PNG carries a comment that names its generator. The picture is of the core of the start-up repair.
+
+.. image:: vco_core_floorplan.png
+   :width: 60 %
+
+The bank is turned because its TopMetal2 bars lie over its top and bottom dummy rows (doc/cap_bank.rst). Turned, they lie at x = -30 to -27 um and 27 to 30 um, mirror images about the axis, so that each tank route runs straight onto its bar. The bank is point-symmetric, so its OUTP bar spans a range of y 13.88 um lower than its OUTN bar. After the start-up repair, with the wider mirror and pair, the core measures 105.9 um by 163.8 um (17353 um2 in `signoff run signoff/vco_core.toml`), against 98.1 um by 162.0 um at step 7.
 
 The block declares seven guard rings, which tests/test_rings.py requires closed on Activ and Metal1 around their inner boxes. They are listed in the table below.
 
