@@ -193,7 +193,7 @@ Design review of the chrtile plan, Section 6, lists four findings on the band pl
      - With the extracted core, CI would take about three hours on 2 cores and could not land.
      - high
      - The costs are measured, the levers taken in order, and the 2-core time measured under `taskset -c 0,1` before a CI form is chosen.
-     - Step 7. `make timing` times one bands transient of code 15 of the laid-out core on one thread: 428.9 s with "rc", 81.0 s with "rc" and KLU, 29.3 s with "c", 25.2 s with "c" and KLU. KLU changed no printed digit, so it is set for every bench. The bands bench runs 1.6 ns a code on the merged "c" netlist of vco_core_c (about 7 s a code), and a whole `signoff run signoff/vco_core.toml` took 71 CPU minutes. CI on a clean clone took 38.8 minutes under `taskset -c 0,1` (71.5 CPU minutes).
+     - Step 7. `make timing` times one bands transient of code 15 of the laid-out core on one thread: 428.9 s with "rc", 81.0 s with "rc" and KLU, 29.3 s with "c", 25.2 s with "c" and KLU. KLU changed no printed digit, so it is set for every bench. The bands bench runs 1.6 ns a code on the merged "c" netlist of vco_core_c (about 7 s a code), and a whole `signoff run signoff/vco_core.toml` took 71 CPU minutes. CI on a clean clone took 38.8 minutes under `taskset -c 0,1` (71.5 CPU minutes). Open again after the start-up repair: on the machine of that step a clean clone took 72.5 minutes under `taskset -c 0,1` (131 CPU minutes, exit 0), because one bands run of 16 transients costs about 3.1 CPU minutes there, the same for the step 7 and the repaired core on one idle core (21.8 and 22.5 s for two codes), and the margin judge adds about 4 minutes. ci:time:two_cores is back on the pending list with levers 6 and 7 to apply. The start-up runs, lever 6, settle by 2.5 ns at the three corners (a 4 ns scratch run of each, not kept: 0.68 to 0.75 V in band 0 and 1.01 to 1.03 V in band 15 at 2.5, 3.0, 3.5 and 4.0 ns).
    * - DR-21
      - A code-stepped bands transient does not settle in envelope time constants.
      - high
@@ -266,4 +266,4 @@ Design review of the chrtile plan, Section 7, lists two findings on the tank wir
      - chrtile.benches.bands counted every rising zero crossing, so a ring near 334 GHz at 15 % of the swing read 40.1 GHz for a 34.6 GHz oscillation, and a run with four extra crossings a period passed with nonsense figures.
      - medium
      - A rising crossing counts only after the wave has been below a negative threshold set from the window's swing, and a window whose periods spread beyond a stated fraction is refused with the code and window named.
-     - Closed in the repair after step 7. The reader arms at half the window's half swing below zero and refuses a spread of periods over 1 % of their mean (tests/test_band_reader.py: the 15 % ring at 334 GHz, which the plain count reads as 40.12 GHz, is refused at every phase tried, the two-tone of 30 and 36 GHz is refused, and a spread of 0.999 and 1.001 times the limit passes and is refused). The same reader serves the timing and forms commands. On the waveforms of the sign-off runs at typical, slow, fast and sample 30 of the start-up repair the new reader printed every figure of the old one to the last digit; the other 29 samples were not compared, because their waveforms are deleted after each run.
+     - Closed in the repair after step 7. The reader arms at half the window's half swing below zero and refuses a spread of periods over 1 % of their mean (tests/test_band_reader.py: the 15 % ring at 334 GHz, which the plain count reads as 40.12 GHz, is refused at every phase tried, the two-tone of 30 and 36 GHz is refused, and a spread of 0.999 and 1.001 times the limit passes and is refused). The same reader serves the timing and forms commands. The clean-clone CI run of the start-up repair (new reader) and the `signoff run signoff/vco_core.toml` made before the reader changed (old reader), on layouts that XOR equal on every layer, printed the same band rows, stress line and figures in all 33 bands runs (three corners and 30 samples) to the last digit.

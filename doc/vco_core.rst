@@ -955,7 +955,7 @@ The figures of the same run are given in the table below, with the corner or sam
      - slow
      - 1.397 to 1.480
 
-The step 7 core gave 341.62 and 564.41 mV at slow in the two start-up rows and 2.807 mW at typical. The device voltage is now set at every corner by the MIM of a bit-3 unit at code 11, where that bit is on: its bottom plate sits near VSS through the closed switch and its top plate carries OUTN, so it sees the whole swing of the node above the centre tap.
+The clean-clone CI run of the start-up repair gave every figure of the table the same to the last digit, except the two start-up rows, 664.60 mV (fast) and 1001.03 mV (slow), because Magic's "rc" extraction of vco_core differs slightly from run to run (Section 12.3). The step 7 core gave 341.62 and 564.41 mV at slow in the two start-up rows and 2.807 mW at typical. The device voltage is now set at every corner by the MIM of a bit-3 unit at code 11, where that bit is on: its bottom plate sits near VSS through the closed switch and its top plate carries OUTN, so it sees the whole swing of the node above the centre tap.
 
 The greatest overlap ratio, 2.88 at fast, lies close to the row's 3, as DR-22 foresaw, because the varactor was sized on the schematic's bank step and the extracted step is smaller. Step 8 sizes the varactor on the extracted step.
 
@@ -1251,7 +1251,7 @@ The judge holds bands 0 and 15 only. `make margin-codes` runs the same bench for
      - 1.65
      - 1.498, 1.476, 1.455, 1.435, 1.415
 
-Band 0 reads 1.352 in this run against 1.378 in `make margin`, and band 15 1.415 against 1.432, at the same commit. The two runs extract the core separately, and Magic's "rc" extraction of vco_core splits the nets into different pieces from run to run (its netlists differ in resistor and piece names), so the margin varies by about 2 % between runs. The judged margins lie 6.7 % (slow, 27 C) and 10 % (slow, 125 C) above their rules.
+Band 0 reads 1.352 in this run against 1.378 in `make margin`, and band 15 1.415 against 1.432, at the same commit. The two runs extract the core separately, and Magic's "rc" extraction of vco_core splits the nets into different pieces from run to run (its netlists differ in resistor and piece names), so the margin varies by about 2 % between runs. Over this run, `make margin` and the clean-clone CI run, the least judged margins lie 4.8 to 6.7 % above the rule at slow and 27 C (band 0, 1.572 to 1.601) and 8.2 to 10.2 % above it at slow and 125 C (band 0, 1.352 to 1.378).
 
 12.4  Start-up transient when hot and cold
 ==========================================
@@ -1282,4 +1282,4 @@ Band 0 reads 1.352 in this run against 1.378 in `make margin`, and band 15 1.415
 13  Open items
 --------------------
 
-bands_high stays on the pending list, measured and printed: the extracted core reaches 29.20 GHz at typical, 4.42 GHz under the row, because the extracted bank switches 1.354 times its off capacitance against the 1.48 that both coverage rows need. Its three attempts are recorded in doc/attempts/ and named by the locked limits as out of reach. The band is to be placed on bands_low in step 8, with code 15 at VTUNE = 0 V at 28.37 GHz. phase_noise and tank_q_agreement have no bench yet. The pair's source stripes carry about 2.3 times the rms current of a narrow Metal1 line (Section 11), a listed miss, and the varactor's Via3 carry 98 % of theirs. The feed inductance of Section 10 must be taken out of the CPW arms when the inductor is drawn.
+bands_high stays on the pending list, measured and printed: the extracted core reaches 29.20 GHz at typical, 4.42 GHz under the row, because the extracted bank switches 1.354 times its off capacitance against the 1.48 that both coverage rows need. Its three attempts are recorded in doc/attempts/ and named by the locked limits as out of reach. The band is to be placed on bands_low in step 8, with code 15 at VTUNE = 0 V at 28.37 GHz. phase_noise and tank_q_agreement have no bench yet. The pair's source stripes carry about 2.3 times the rms current of a narrow Metal1 line (Section 11), a listed miss, and the varactor's Via3 carry 98 % of theirs. The feed inductance of Section 10 must be taken out of the CPW arms when the inductor is drawn. CI on a clean clone took 72.5 minutes on two cores (`taskset -c 0,1`, 131 CPU minutes, exit 0) at the last code commit of the start-up repair, against 38.8 minutes at step 7 on a faster machine; one bands run costs about the same for both cores on one machine, so ci:time:two_cores is on the pending list again until levers 6 and 7 of chrtile architecture, Section 5.3, are applied. The same CI run gave the margins 1.608 / 1.942 (typical), 1.572 / 1.743 (slow), 1.649 / 2.102 (fast) at 27 C and 1.352 / 1.415 at slow and 125 C, within the run-to-run spread of Section 12.3.
