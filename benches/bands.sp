@@ -11,11 +11,15 @@ xind   outp  outn  ct  0      tank_inductor
 vdd    vdd   0     dc {vdd}
 ibias  ibias 0     dc 100u
 
-* VTUNE steps from 0 V to 1.2 V halfway through each run. The post script
-* counts cycles from tsettle after the start of each half.
-.param thalf   = 0.8n
-.param tsettle = 0.33n
-vtune  vtune 0     pwl(0 0 {thalf} 0 {thalf + 20p} 1.2)
+* VTUNE steps from 0 V to 1.2 V at tvtune. The post script counts cycles from
+* tsettle to the step and from tretune after the step to the end of the run.
+* The first window starts late because the centre tap and the swing settle for
+* about a nanosecond after the kick (code 0 moves most); after the step the
+* frequency settles within 0.2 ns.
+.param tvtune  = 1.1n
+.param tsettle = 0.6n
+.param tretune = 0.2n
+vtune  vtune 0     pwl(0 0 {tvtune} 0 {tvtune + 20p} 1.2)
 
 * Start near steady state from the operating point: 16 mA for 8 ps puts
 * about 0.14 pC on the tank, near its steady amplitude. An .ic across the
@@ -48,7 +52,7 @@ repeat 16
   reset
   setplot const
   let points = 0
-  tran 0.5p 1.6n 0 0.5p
+  tran 0.5p 1.8n 0 0.5p
   let points = length(time)
   if points < 2
     echo "Error: no transient of vco_core at code $&index"

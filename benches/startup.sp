@@ -1,6 +1,6 @@
 startup  start-up of vco_core from a current kick, codes 0 and 15
 * ----------------------------------------------------------------------
-* startup.sp   differential amplitude 6 ns after a 20 uA kick
+* startup.sp   differential amplitude 3.5 ns after a 20 uA kick
 * ----------------------------------------------------------------------
 
 * ----------------------------------------------------------------------
@@ -34,14 +34,14 @@ vi2    i2    0     dc {vdd * leg_i2(code)}
 foreach band 0 15
   alterparam code = $band
   reset
-  tran 0.5p 6n
+  tran 0.5p 3.5n
   let vi1 = v(i1)[0]
   let vi2 = v(i2)[0]
   echo "startup code $band i1_v $&vi1 i2_v $&vi2"
 
   * differential peak over the last 0.5 ns
   let swing = abs(v(outp) - v(outn))
-  meas tran peak max swing from=5.5n to=6n
+  meas tran peak max swing from=3n to=3.5n
   let amp_mv = 1e3 * peak
   if $band = 0
     echo "band0_amp_mv = $&amp_mv"

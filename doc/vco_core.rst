@@ -161,7 +161,7 @@ This section describes the bench as step 5 ran it on the schematic. The present 
 
 The figures are defined as follows. The band of code k runs from f(k, 0 V) to f(k, 1.2 V). least_step_mhz is the least fall of frequency from code k to code k + 1 at either end of VTUNE. least_overlap_mhz is the least f(k + 1, 1.2 V) - f(k, 0 V). greatest_overlap_ratio is the greatest ratio of that overlap to the mean of the two falls between the same codes, and is printed as 1e+99 when that mean is not positive. max_power_mw is VDD times the mean supply current over whole cycles of either half, the reference current included. max_device_v is the largest voltage across any pair of terminals of any device under the core's instance in the netlist that the run simulated, over the measured cycles of both halves. The device list is read from that netlist, so the extracted core will be judged on its own devices.
 
-benches/startup.sp holds VTUNE at 0 V, where the varactor's loss is largest, runs codes 0 and 15 from the operating point with a 20 uA kick of 5 ps, and prints the differential peak amplitude over the last 0.5 ns of 6 ns.
+benches/startup.sp holds VTUNE at 0 V, where the varactor's loss is largest, runs codes 0 and 15 from the operating point with a 20 uA kick of 5 ps, and prints the differential peak amplitude over the last 0.5 ns of the run. The run was 6 ns long until the CI-time repair and is 3.5 ns since (Section 8.4).
 
 The bands post script also prints ct_low_v and ct_high_v, the least and greatest mean of CT over the measured cycles of any code and either half, and vtune_range_steps (Section 4). The band table gives the mean CT of each code.
 
@@ -632,7 +632,7 @@ The router joins ten nets in one pass. The table below gives what `python3 -m ch
 8  Extraction modes and the sign-off form
 --------------------------------------------
 
-vco_core is extracted with "rc" and carries the rows that read a loss or an amplitude against a limit (startup_band0 and startup_band15, and later tank_q_agreement and phase_noise). vco_core_c is a wrapper cell, one instance of vco_core with the same ports, its own schematic (schematics/vco_core_c.spice) and its own GDS top, extracted with "c", and the locked limits name it for every row read from the bands bench (chrtile architecture, Section 5.2). Its netlist is the project's own: `make merged` takes Magic's "c" extraction from `signoff extract signoff/vco_core.toml vco_core_c -D core_c_netlist=` and chrtile.merge merges devices of the same model, nets and geometry by m, in either orientation of drain and source, and drops devices whose every terminal sits on one net. It keeps every capacitor and resistor. Of 303 devices, 58 are dropped (dummy transistors and dummy MIMs) and 128 instances remain. Sign-off holds the merged netlist to the schematic and to Magic's capacitance. chrtile architecture, Section 5.3, holds that the kit scales mismatch by the device's area, so that merging by m keeps the statistics of the mismatch samples. That was not checked here on the merged netlist.
+vco_core is extracted with "rc" and carries the rows that read a loss or an amplitude against a limit (startup_band0 and startup_band15, and later tank_q_agreement and phase_noise). vco_core_c is a wrapper cell, one instance of vco_core with the same ports, its own schematic (schematics/vco_core_c.spice) and its own GDS top, extracted with "c", and the locked limits name it for every row read from the bands bench (chrtile architecture, Section 5.2). Its netlist is the project's own. `make merged` takes Magic's "c" extraction from `signoff extract signoff/vco_core.toml vco_core_c -D core_c_netlist=`, merges the parallel fingers of each device by m with chrtile.merge, and drops devices whose every terminal sits on one net. Fingers merge when they share model, gate, bulk, both channel nets (in either orientation of drain and source) and channel width and length. Where their junctions differ, as between the two end fingers of a bank switch slice and its inner fingers, the merged card carries the mean drain and source area and perimeter of each channel net, so that each net keeps the sum of its junctions. The kit's MOS model passes given AS, AD, PS and PD to PSP unchanged. Every capacitor and resistor is kept. Of 327 devices, 54 are dropped (dummy transistors and dummy MIMs) and 96 instances remain, 17 of them with summed junctions (the 15 switch slices and the two varactor halves). Until the CI-time repair only fingers of equal junctions were merged, which left 128 instances. Sign-off holds the merged netlist to the schematic and to Magic's capacitance. The kit's mismatch model draws a threshold shift and a mobility factor for each instance with a sigma divided by the square root of m W L, so a merged instance keeps the spread of its fingers' mean. It draws the width and length offsets (4 nm and 2 nm sigma) once an instance, not once a finger, so a merged instance carries the offsets of one finger.
 
 8.1  Cost of one transient
 ==========================
@@ -680,30 +680,60 @@ vco_core is extracted with "rc" and carries the rows that read a loss or an ampl
 
 The run was made while other simulations held the machine's other cores, so the times may lie some percent above those of an idle machine. A first run on an earlier drawing of the tank routes, with fewer other simulations on the machine, gave 428.9, 81.0, 29.3 and 25.2 s for the first four forms.
 
-KLU gives the same frequencies to every printed digit and cuts the "rc" transient by a factor of 5, so signoff/vco_core.toml sets it for every bench. Of the other benches, only the start-up rule moved in its fourth digit with KLU (startup_ratio 1.5091 and 1.5096 at slow in the two CI runs of step 7, against 1.5087 before), and bank_q kept every printed digit (31.037 at slow). The merge gives the same frequencies to every printed digit and cuts the "c" transient by a factor of 3, because the devices, not the wiring capacitors, set the cost. With the shortened transient, a run of the bands bench over 16 codes costs about 114 CPU seconds a corner or sample.
+KLU gives the same frequencies to every printed digit and cuts the "rc" transient by a factor of 5, so signoff/vco_core.toml sets it for every bench. Of the other benches, only the start-up rule moved in its fourth digit with KLU (startup_ratio 1.5091 and 1.5096 at slow in the two CI runs of step 7, against 1.5087 before), and bank_q kept every printed digit (31.037 at slow). The merge of equal fingers gives the same frequencies to every printed digit and cuts the "c" transient by a factor of 3, because the devices, not the wiring capacitors, set the cost. The table and this paragraph date from step 7. The merge with summed junctions and the 1.8 ns form of the CI-time repair are timed in Section 8.4.
 
 8.2  Shortened and merged form against the full form
 =====================================================
 
-The bands bench runs each code for 1.6 ns with VTUNE stepped at 0.8 ns, skips 0.33 ns of each half and needs at least 11 whole cycles in the rest; the post script reads thalf and tsettle from the deck and refuses a deck without them. The full form runs 3.2 ns, skips 0.75 ns and needs 20 cycles. Codes are never stepped inside one transient (DR-21). A rising zero crossing of OUTP - OUTN counts only after the wave has gone below half of the window's half swing under zero since the last counted one, so that a ring riding on the wave adds no crossing (DR-25). A window whose periods spread by more than 1 % of their mean is refused with the code and window named. The runs at typical, slow, fast and Monte Carlo sample 30 of the start-up repair spread by 0.05 to 0.07 %, and every trough before a counted crossing reaches at least 0.93 of the half swing. `make forms` (`signoff sim signoff/vco_core.toml forms --samples 0`) runs codes 0, 7, 8 and 15 at each corner in the full form, on Magic's "c" netlist without KLU, and in the sign-off form, on the merged netlist with KLU, and fails when any frequency differs by more than 0.05 %. The table below gives the worst difference of each corner.
+The bands bench runs each code for 1.8 ns. VTUNE steps from 0 V to 1.2 V at 1.1 ns. Cycles are counted in two windows of 0.5 ns, from 0.6 ns to the step and from 0.2 ns after the step to the end, and each must hold at least 11 whole cycles. The post script reads tvtune, tsettle and tretune and the stop time of the deck's one transient, and refuses a deck without them or with windows that leave nothing. The full form runs 3.2 ns with the step at 1.6 ns, skips 0.75 ns at the start and after the step, and needs 20 cycles a window. Codes are never stepped inside one transient (DR-21). A rising zero crossing of OUTP - OUTN counts only after the wave has gone below half of the window's half swing under zero since the last counted one, so that a ring riding on the wave adds no crossing (DR-25). A window whose periods spread by more than 1 % of their mean is refused with the code and window named. The runs at typical, slow, fast and Monte Carlo sample 30 of the start-up repair spread by 0.05 to 0.07 %, and every trough before a counted crossing reaches at least 0.93 of the half swing. `make forms` (`signoff sim signoff/vco_core.toml forms --samples 0`) runs codes 0, 7, 8 and 15 at each corner in the full form, on Magic's "c" netlist without KLU, and in the sign-off form, on the merged netlist with KLU, and fails when any frequency differs by more than 0.05 %.
+
+Until the CI-time repair the form ran 1.6 ns, with the step at 0.8 ns and 0.33 ns skipped in each half. On the repaired core it read code 0 at VTUNE 0 V 0.050 % under the full form at slow, at the limit of `make forms` (0.04999 % with the merge of equal fingers, 0.05005 % with summed junctions). The full form's waveforms show why. At code 0 the period falls by 0.17 % over the first 1.5 ns with a time constant of about 0.35 ns, while the centre tap settles from 0.68 to 0.62 V and the swing from 1.15 to 1.07 V (slow corner). After the step the period settles within 0.2 ns. The table below gives the error of a 0.47 ns window at VTUNE 0 V against the full form's window, by its start, from the full form's waveforms of `make forms` at code 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Window start (ns)
+     - typical
+     - slow
+     - fast
+   * - 0.3
+     - -0.046 %
+     - -0.057 %
+     - -0.037 %
+   * - 0.4
+     - -0.033 %
+     - -0.039 %
+     - -0.025 %
+   * - 0.5
+     - -0.022 %
+     - -0.026 %
+     - -0.017 %
+   * - 0.6
+     - -0.014 %
+     - -0.018 %
+     - -0.010 %
+
+The first window therefore starts at 0.6 ns. The settling after the step was cut to 0.2 ns, which moved the second window's frequency by at most 0.004 % against 0.33 ns in scratch runs of codes 0, 7, 8 and 15 at the three corners. Each window is 0.5 ns long, because a window must hold 12 periods to be sure of 11 whole cycles, and 0.47 ns held only 10 cycles at slow code 15 (25.15 GHz) in the first run of the new form. 0.5 ns holds 12 periods down to 24.0 GHz. The table below gives the worst difference of each corner in `make forms` for the form of step 7 and for the present form, both on the merged netlist with summed junctions.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Worst difference
-     - Where
+     - 1.6 ns form of step 7
+     - 1.8 ns form
+     - Where (1.8 ns form)
    * - typical
-     - 0.0144 %
-     - code 0, VTUNE 1.2 V (30.045 against 30.041 GHz)
+     - 0.0424 %
+     - 0.0128 %
+     - code 0, VTUNE 1.2 V
    * - slow
-     - 0.0429 %
-     - code 0, VTUNE 0 V (28.844 against 28.857 GHz)
+     - 0.0500 %
+     - 0.0166 %
+     - code 0, VTUNE 0 V
    * - fast
-     - 0.0167 %
-     - code 0, VTUNE 0 V (29.909 against 29.904 GHz)
-
-At the lowest band of the slow corner (25.69 GHz), 0.47 ns of settled half holds 12 periods, so the form keeps at least 11 cycles there. A band more than about 4 % lower would fall under 11 cycles, and the post script then fails the run.
+     - 0.0326 %
+     - 0.0096 %
+     - code 0, VTUNE 0 V
 
 8.3  Gap between the modes
 ==========================
@@ -767,11 +797,44 @@ The gap is larger than the 0.23 % of the cells' trial under the schematic top (D
 * overlap_ratio: for the same reason "c" reads each ratio higher than "rc"; its 2.90 at fast is the conservative figure.
 * core_power and device_voltage: "c" swings larger (DR-23), which reads the device voltage high.
 
+8.4  Cost of CI
+===============
+
+After the start-up repair a clean clone's CI took 72.5 minutes on two cores (`taskset -c 0,1`, 131 CPU minutes), over the 60 minutes that the statement of work allows. Nearly all of it was sign-off's spec check, 33 bands runs and 3 start-up runs in "rc". The CI-time repair applied the levers of chrtile architecture, Section 5.3, as listed in the table below, each checked before it entered CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lever
+     - Change
+     - Check
+     - Effect
+   * - 3, merge
+     - Fingers of unequal junctions merged as well, with each channel net's junction summed (Section 8); 128 instances become 96, and 67 transistors 35
+     - Codes 0, 7, 8 and 15 at the three corners against the merge of equal fingers in the 1.6 ns form, at most 2 ppm apart (typical, code 0), and `make forms` against Magic's own netlist (Section 8.2)
+     - A run of the four codes took 31 to 39 % less time (19.5 against 31.9 s at typical, 23.3 against 33.9 s at slow, 18.2 against 28.8 s at fast, six such runs at a time on separate cores)
+   * - 1, form
+     - The bands transient lengthened from 1.6 to 1.8 ns so that its first window starts settled (Section 8.2)
+     - `make forms`, worst 0.0166 % (slow) against 0.0500 % before
+     - 12.5 % more time a bands run
+   * - 6, start-up
+     - The start-up transient shortened from 6 to 3.5 ns, peak over its last 0.5 ns
+     - Both bands above 580 mV at every corner at 27 C and at slow at -40 and 125 C (Section 12.4), where the 6 ns run gave the same decision
+     - A transient 42 % shorter (not timed alone)
+   * - 7, samples
+     - Not applied. A shorter settling at the start was tried on samples 1 and 2 in the 1.6 ns form (0.15, 0.2 and 0.25 ns against 0.33 ns). The least step moved by 0.027 to 0.097 % and the least overlap by -0.114 to +0.006 %, so no form read both within 0.05 % of the sign-off form, and a sample cannot be compared across netlists, because the kit draws mismatch by instance
+     - 
+     - 
+   * - 5, figures
+     - Not applied. pair_op, mirror, varactor, bank_unit and the Cp split took about 30 s together on 8 cores, and the mirror's post script checks the mirror against the leg table
+     - 
+     - 
+
 --------------------------------------------
 9  Extracted core at three corners
 --------------------------------------------
 
-The band table at typical is given below. It was made by `signoff run signoff/vco_core.toml` after the start-up repair (pair of 19.2 um, legs of 18, 24, 30 and 36 units), whose bands bench ran the sign-off form of Section 8 on vco_core_c. The step 7 core gave 26.416 to 30.041 GHz in the same run. The wider pair and the larger swing moved the bottom down by 620 MHz (2.3 %) and the top by 839 MHz (2.8 %). The budget's case "wide pair" (Section 6), the core of step 7 with the pair_op bench's 15.34 fF more pair per node, predicts 25.880 to 29.260 GHz, and the measured band lies 83 MHz (0.32 %) lower at the bottom and 58 MHz (0.20 %) lower at the top.
+The band table at typical is given below. It was made by `signoff run signoff/vco_core.toml` after the start-up repair (pair of 19.2 um, legs of 18, 24, 30 and 36 units) and the CI-time repair of Section 8.4, whose bands bench ran the 1.8 ns sign-off form of Section 8.2 on the merged netlist of vco_core_c. The step 7 core gave 26.416 to 30.041 GHz in the 1.6 ns form. The wider pair and the larger swing moved the bottom down by 621 MHz (2.4 %) and the top by 839 MHz (2.8 %). The budget's case "wide pair" (Section 6), the core of step 7 with the pair_op bench's 15.34 fF more pair per node, predicts 25.880 to 29.260 GHz, and the measured band lies 85 MHz (0.33 %) lower at the bottom and 58 MHz (0.20 %) lower at the top. The 1.6 ns form read the same core 25.797 to 29.202 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -783,101 +846,101 @@ The band table at typical is given below. It was made by `signoff run signoff/vc
      - Power (mW)
      - Mean CT at VTUNE 0 / 1.2 V (V)
    * - 0
-     - 28.5908
-     - 29.2017
-     - 1069.4
-     - 2.356
-     - 0.587 / 0.582
+     - 28.5994
+     - 29.2022
+     - 1051.3
+     - 2.344
+     - 0.581 / 0.582
    * - 1
-     - 28.3846
-     - 28.9832
-     - 1056.9
-     - 2.354
-     - 0.585 / 0.580
+     - 28.3928
+     - 28.9840
+     - 1034.7
+     - 2.343
+     - 0.580 / 0.580
    * - 2
-     - 28.1885
-     - 28.7757
-     - 1045.5
-     - 2.352
-     - 0.584 / 0.578
+     - 28.1960
+     - 28.7761
+     - 1022.9
+     - 2.342
+     - 0.578 / 0.578
    * - 3
-     - 27.9218
-     - 28.5030
-     - 1195.6
-     - 3.049
-     - 0.638 / 0.640
+     - 27.9250
+     - 28.5034
+     - 1194.9
+     - 3.044
+     - 0.635 / 0.639
    * - 4
-     - 27.7319
-     - 28.3020
-     - 1183.0
-     - 3.051
-     - 0.636 / 0.637
+     - 27.7352
+     - 28.3022
+     - 1183.8
+     - 3.044
+     - 0.634 / 0.637
    * - 5
-     - 27.5434
-     - 28.1026
-     - 1170.2
-     - 3.050
-     - 0.634 / 0.635
+     - 27.5468
+     - 28.1031
+     - 1169.5
+     - 3.044
+     - 0.632 / 0.635
    * - 6
-     - 27.3638
+     - 27.3674
      - 27.9132
-     - 1157.5
-     - 3.050
-     - 0.633 / 0.633
+     - 1159.1
+     - 3.044
+     - 0.630 / 0.633
    * - 7
-     - 27.1253
-     - 27.6688
-     - 1303.0
-     - 3.739
+     - 27.1254
+     - 27.6690
+     - 1303.4
+     - 3.736
      - 0.682 / 0.689
    * - 8
-     - 26.9558
-     - 27.4897
-     - 1292.8
-     - 3.746
-     - 0.681 / 0.687
+     - 26.9561
+     - 27.4898
+     - 1293.1
+     - 3.740
+     - 0.681 / 0.686
    * - 9
-     - 26.7876
+     - 26.7879
      - 27.3120
-     - 1282.2
-     - 3.746
-     - 0.679 / 0.684
+     - 1282.9
+     - 3.741
+     - 0.679 / 0.685
    * - 10
-     - 26.6233
+     - 26.6237
      - 27.1388
-     - 1270.7
-     - 3.746
+     - 1271.4
+     - 3.741
      - 0.677 / 0.682
    * - 11
-     - 26.4126
-     - 26.9225
-     - 1398.2
-     - 4.424
-     - 0.723 / 0.733
+     - 26.4103
+     - 26.9223
+     - 1399.5
+     - 4.421
+     - 0.725 / 0.733
    * - 12
-     - 26.2550
+     - 26.2529
      - 26.7560
-     - 1389.2
-     - 4.427
-     - 0.722 / 0.731
+     - 1390.1
+     - 4.423
+     - 0.724 / 0.731
    * - 13
-     - 26.0994
-     - 26.5918
-     - 1379.1
-     - 4.428
-     - 0.720 / 0.729
+     - 26.0972
+     - 26.5919
+     - 1379.2
+     - 4.425
+     - 0.722 / 0.729
    * - 14
-     - 25.9472
-     - 26.4314
-     - 1369.0
-     - 4.429
-     - 0.718 / 0.727
+     - 25.9450
+     - 26.4311
+     - 1371.8
+     - 4.426
+     - 0.720 / 0.728
    * - 15
-     - 25.7966
-     - 26.2728
-     - 1359.7
-     - 4.430
-     - 0.717 / 0.726
+     - 25.7946
+     - 26.2725
+     - 1362.4
+     - 4.428
+     - 0.719 / 0.726
 
 The figures of the same run are given in the table below, with the corner or sample that sets each. Every binding row holds on the extracted core except bands_high, which stays printed under its out-of-reach record (Section 13), and phase_noise and tank_q_agreement, whose benches are not written yet.
 
@@ -891,7 +954,7 @@ The figures of the same run are given in the table below, with the corner or sam
      - Range over the corners or samples
    * - bands_low
      - at most 28.46 GHz
-     - 25.797 GHz
+     - 25.795 GHz
      - typical
      -
    * - bands_high (out of reach)
@@ -901,39 +964,39 @@ The figures of the same run are given in the table below, with the corner or sam
      -
    * - monotonic
      - at least 10 MHz
-     - 138.81 MHz
+     - 138.58 MHz
      - fast
-     - 138.81 to 161.34
+     - 138.58 to 161.27
    * - overlap
      - at least 10 MHz
-     - 237.13 MHz
+     - 234.35 MHz
      - slow
-     - 237.13 to 377.58
+     - 234.35 to 378.87
    * - overlap_ratio
      - at most 3
-     - 2.8792
+     - 2.9076
      - fast
-     - 1.5791 to 2.8792
+     - 1.5811 to 2.9076
    * - monotonic_mc
      - at least 10 MHz
-     - 149.33 MHz
-     - sample 21
-     - 149.33 to 151.42
+     - 148.88 MHz
+     - sample 1
+     - 148.88 to 151.19
    * - overlap_mc
      - at least 10 MHz
-     - 293.86 MHz
+     - 293.15 MHz
      - sample 17
-     - 293.86 to 302.64
+     - 293.15 to 303.23
    * - startup_band0
      - at least 200 mV
-     - 670.35 mV
+     - 653.40 mV
      - fast
-     - 670.35 to 678.32
+     - 653.40 to 669.13
    * - startup_band15
      - at least 200 mV
-     - 1005.71 mV
+     - 997.88 mV
      - slow
-     - 1005.7 to 1025.3
+     - 997.88 to 1014.2
    * - bank_q
      - at least 30
      - 31.037
@@ -941,23 +1004,23 @@ The figures of the same run are given in the table below, with the corner or sam
      - 31.037 to 38.651
    * - core_power
      - at most 10.92 mW
-     - 4.430 mW
+     - 4.428 mW
      - typical
      -
    * - core_power_stretch (every corner)
      - at most 10.92 mW
-     - 4.456 mW
+     - 4.452 mW
      - slow
-     - 4.414 to 4.456
+     - 4.413 to 4.452
    * - device_voltage
      - at most 1.6 V
      - 1.480 V
      - slow
      - 1.397 to 1.480
 
-The clean-clone CI run of the start-up repair gave every figure of the table the same to the last digit, except the two start-up rows, 664.60 mV (fast) and 1001.03 mV (slow), because Magic's "rc" extraction of vco_core differs slightly from run to run (Section 12.3). The step 7 core gave 341.62 and 564.41 mV at slow in the two start-up rows and 2.807 mW at typical. The device voltage is now set at every corner by the MIM of a bit-3 unit at code 11, where that bit is on: its bottom plate sits near VSS through the closed switch and its top plate carries OUTN, so it sees the whole swing of the node above the centre tap.
+The start-up rows read the peak over 3.0 to 3.5 ns since the CI-time repair (Section 8.4). Magic's "rc" extraction of vco_core differs slightly from run to run (Section 12.3), so these two rows move by a few percent between runs: the first run with the 3.5 ns start-up bench gave 669.08 mV (fast) and 1009.1 mV (slow). The step 7 core gave 341.62 and 564.41 mV at slow in the two start-up rows after 6 ns and 2.807 mW at typical. The device voltage is now set at every corner by the MIM of a bit-3 unit at code 11, where that bit is on: its bottom plate sits near VSS through the closed switch and its top plate carries OUTN, so it sees the whole swing of the node above the centre tap.
 
-The greatest overlap ratio, 2.88 at fast, lies close to the row's 3, as DR-22 foresaw, because the varactor was sized on the schematic's bank step and the extracted step is smaller. Step 8 sizes the varactor on the extracted step.
+The greatest overlap ratio, 2.91 at fast (2.88 in the 1.6 ns form, whose first window had not settled), lies close to the row's 3, as DR-22 foresaw, because the varactor was sized on the schematic's bank step and the extracted step is smaller. Step 8 sizes the varactor on the extracted step.
 
 --------------------------------------------
 10  Feed inductance of the tank wiring
@@ -1256,26 +1319,26 @@ Band 0 reads 1.352 in this run against 1.378 in `make margin`, and band 15 1.415
 12.4  Start-up transient when hot and cold
 ==========================================
 
-`make startup-hot` runs the start-up bench of Section 5.1 on the extracted core ("rc") at the slow corner at -40 and 125 C, and `python3 -m chrtile.benches.startup --judge` fails it under the 200 mV of the start-up rows. It is not a row and does not run in CI, where the margin judge of Section 12.1 holds the hot corner. The table below gives the differential peak amplitude over the last 0.5 ns of 6 ns, from that run and, at 27 C, from `signoff run signoff/vco_core.toml`. The step 7 core is given beside it.
+`make startup-hot` runs the start-up bench of Section 5.1 on the extracted core ("rc") at the slow corner at -40 and 125 C, and `python3 -m chrtile.benches.startup --judge` fails it under the 200 mV of the start-up rows. It is not a row and does not run in CI, where the margin judge of Section 12.1 holds the hot corner. The table below gives the differential peak amplitude over the last 0.5 ns of the run. The 3.5 ns figures come from `make startup-hot` with the present bench and, at 27 C, from `signoff run signoff/vco_core.toml` of the CI-time repair. The 6 ns figures come from the same targets before the bench was shortened, and the step 7 core is given beside them. A 6 ns run of the hot and cold netlists that also printed the peak of every 0.5 ns from 2 ns gave the 3.5 ns figures to the last digit in its 3.0 to 3.5 ns window, and reached 200 mV in band 0 at 125 C between 2.0 and 2.5 ns (144 mV) and 2.5 and 3.0 ns (364 mV).
 
 .. list-table::
    :header-rows: 1
 
    * - Slow corner
-     - Band 0 (mV)
-     - Band 15 (mV)
-     - Step 7 core, band 0 / 15 (mV)
+     - After 3.5 ns, band 0 / 15 (mV)
+     - After 6 ns, band 0 / 15 (mV)
+     - Step 7 core after 6 ns, band 0 / 15 (mV)
    * - -40 C
-     - 690.9
-     - 1055.1
+     - 699.2 / 1064.9
+     - 690.9 / 1055.1
      - 408.7 / 626.3
    * - 27 C
-     - 674.9
-     - 1005.7
+     - 669.1 / 997.9
+     - 674.9 / 1005.7
      - 341.6 / 564.4
    * - 125 C
-     - 603.2
-     - 864.4
+     - 588.9 / 869.1
+     - 603.2 / 864.4
      - 2.29 / 2.97
 
 --------------------

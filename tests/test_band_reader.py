@@ -15,8 +15,9 @@ from chrtile.benches.bands import ARM, MIN_CYCLES, SPREAD, BandsError, frequency
 
 ROOT   = Path(__file__).resolve().parents[1]
 STEP   = 0.5e-12        # s, the bands bench's time step
-HALF   = 0.8e-9         # s, thalf of benches/bands.sp
-SETTLE = 0.33e-9        # s, tsettle of benches/bands.sp
+HALF   = 0.8e-9         # s, end of the first counting window of these cases
+SETTLE = 0.33e-9        # s, its start; 0.47 ns, as long as each window of benches/bands.sp
+WINDOWS = post.Windows(HALF, SETTLE, SETTLE, 2 * HALF)
 CORE   = 34.6e9         # Hz, code 0 at VTUNE 0 V in DR-25
 RING   = 334e9          # Hz, end capacitance of the inductor against the route
 WHERE  = "code 0, VTUNE 0 V"
@@ -193,12 +194,12 @@ def core_raw(path, wave):
 def test_read_code_refuses_a_ringing_window(tmp_path):
     path = core_raw(tmp_path / "bands_code0", ringing)
     with pytest.raises(BandsError, match=r"^code 0, VTUNE 0 V window 0.33 to 0.8 ns: periods spread"):
-        post.read_code(path, 0, HALF, SETTLE, [])
+        post.read_code(path, 0, WINDOWS, [])
 
 
 def test_read_code_reads_a_clean_window(tmp_path):
     path = core_raw(tmp_path / "bands_code7", lambda time: np.sin(2 * np.pi * CORE * time))
-    band = post.read_code(path, 7, HALF, SETTLE, [])
+    band = post.read_code(path, 7, WINDOWS, [])
     assert band.f_low_hz == pytest.approx(CORE, rel=1e-6)
     assert band.f_high_hz == pytest.approx(CORE, rel=1e-6)
 
@@ -206,7 +207,7 @@ def test_read_code_reads_a_clean_window(tmp_path):
 def test_fewer_cycles_than_the_least_still_fail(tmp_path):
     path = core_raw(tmp_path / "bands_code3", lambda time: np.sin(2 * np.pi * 19e9 * time))
     with pytest.raises(BandsError, match=f"^code 3: 8 cycles between 0.330 and 0.800 ns, fewer than {MIN_CYCLES}$"):
-        post.read_code(path, 3, HALF, SETTLE, [])
+        post.read_code(path, 3, WINDOWS, [])
 
 
 def test_timing_refuses_a_ringing_window(tmp_path, monkeypatch):

@@ -364,10 +364,10 @@ def test_missing_netlist_fails(run_folder, tmp_path):
 
 
 def test_too_few_cycles_fail(run_folder, tmp_path):
-    # A half of 0.8 ns leaves 0.05 ns of the first half to measure.
+    # A VTUNE step at 0.8 ns leaves 0.05 ns of the first window to measure.
     folder = broken_copy(run_folder, tmp_path)
     deck = folder / "run.sp"
-    deck.write_text(deck.read_text().replace(".param thalf = 1.6n", ".param thalf = 0.8n"))
+    deck.write_text(deck.read_text().replace(".param tvtune = 1.6n", ".param tvtune = 0.8n"))
     code, out, err = run_post(folder)
     assert code != 0 and "fewer than 11" in err and " = " not in out
 
@@ -401,14 +401,15 @@ def settled_window(tmp_path, run_folder, settle):
     """A copy of the fake run whose deck skips settle seconds of each half."""
     folder = broken_copy(run_folder, tmp_path)
     deck = folder / "run.sp"
-    deck.write_text(deck.read_text().replace(".param tsettle = 0.75n", f".param tsettle = {settle * 1e12:.6g}p"))
+    text = deck.read_text().replace(".param tsettle = 0.75n", f".param tsettle = {settle * 1e12:.6g}p")
+    deck.write_text(text.replace(".param tretune = 0.75n", f".param tretune = {settle * 1e12:.6g}p"))
     return folder
 
 
 def fake_cycles(settle, half=1.6e-9, stop=3.2e-9):
     """Fewest whole cycles of the fake run's OUTP - OUTN in a settled half, over every code.
 
-    OUTP - OUTN is 0.1 V plus a 1 V sine of phase flow min(t, thalf) + fhigh max(t - thalf, 0)
+    OUTP - OUTN is 0.1 V plus a 1 V sine of phase flow min(t, tvtune) + fhigh max(t - tvtune, 0)
     cycles, so it rises through zero where that phase plus asin(0.1) / 2 pi is whole."""
     shift = np.arcsin(0.1) / (2 * np.pi)
     fewest = None
@@ -439,6 +440,11 @@ def test_least_cycles_at_the_limit(run_folder, tmp_path, cycles, passes):
     (".param tsettle = 0.75n", ".param tsettle = 0.75n\n.param tsettle = 0.5n", "tsettle 2 times"),
     (".param tsettle = 0.75n", ".param tsettle = 1.6n", "leaves nothing"),
     (".param tsettle = 0.75n", ".param tsettle = 0n", "not a positive time"),
+    (".param tretune = 0.75n", "", "tretune 0 times"),
+    (".param tretune = 0.75n", ".param tretune = 1.6n", "leaves nothing of the run after the VTUNE step"),
+    (".param tretune = 0.75n", ".param tretune = 0.7x", "tretune 0 times"),
+    ("  tran 0.5p 3.2n 0 0.5p", "  tran 0.5p 0 0.5p", "not a positive time"),
+    ("  tran 0.5p 3.2n 0 0.5p", "", "runs tran 0 times"),
 ])
 def test_settling_that_is_missing_or_garbled_fails(run_folder, tmp_path, old, new, message):
     folder = broken_copy(run_folder, tmp_path)

@@ -91,22 +91,28 @@ def test_falls_between_measured_codes():
 def test_ci_form_is_the_bands_deck():
     form = timing.ci_form(BANDS)
     assert form.cell == "vco_core_c" and form.klu and not form.magic
-    assert (form.half, form.settle) == pytest.approx((0.8e-9, 0.33e-9))
+    assert (form.step, form.settle, form.retune, form.stop) == pytest.approx((1.1e-9, 0.6e-9, 0.2e-9, 1.8e-9))
     assert form.cycles == 11
 
 
-@pytest.mark.parametrize("old", [".param thalf   = 0.8n", ".param tsettle = 0.33n"])
+@pytest.mark.parametrize("old", [".param tvtune  = 1.1n", ".param tsettle = 0.6n", ".param tretune = 0.2n"])
 def test_ci_form_refuses_a_deck_without_its_times(old):
     assert old in BANDS
     with pytest.raises(timing.TimingError, match="0 times"):
         timing.ci_form(BANDS.replace(old, ""))
 
 
+def test_ci_form_refuses_a_deck_without_its_transient():
+    assert "  tran 0.5p 1.8n 0 0.5p" in BANDS
+    with pytest.raises(timing.TimingError, match="runs tran 0 times"):
+        timing.ci_form(BANDS.replace("  tran 0.5p 1.8n 0 0.5p", ""))
+
+
 def test_circuit_of_one_code_and_cell():
     form = next(form for form in timing.FORMS if form.name == "rc")
     body = timing.circuit(BANDS, form, 7)
     assert "0  vco_core\n" in body and "vco_core_c" not in body
-    assert ".param code = 7" in body and ".param thalf = 1.6n" in body
+    assert ".param code = 7" in body and ".param tvtune = 1.6n" in body
     assert ".control" not in body and "bands  oscillation" not in body
 
 

@@ -21,7 +21,7 @@ from chrtile.netlist import logical_lines
 CODES      = range(16)
 INSTANCE   = "xdut"
 CELLS      = ("vco_core_c", "vco_core")
-MIN_CYCLES = 11         # settled cycles a half, at least
+MIN_CYCLES = 11         # settled cycles a window, at least
 ARM        = 0.5        # of the window's half swing; settled troughs reach 0.93 of it, a 15 % ring 0.15
 SPREAD     = 0.01       # (longest - shortest) / mean period of a window; settled runs show 0.07 % at most
 INDUCTANCE = 198e-12    # tank inductance between OUTP and OUTN, models/tank_inductor.spice
@@ -31,8 +31,11 @@ SAME_DRAW  = 1e-4       # V, IBIAS spread over the codes of one run; ngspice giv
 TAG  = re.compile(r"^\s*bands\s+code\b")
 LINE = re.compile(r"^\s*bands\s+code\s+(\S+)\s+i1_v\s+(\S+)\s+i2_v\s+(\S+)\s+ibias_v\s+(\S+)"
                   r"\s+points\s+(\S+)\s*$")
-HALF = re.compile(r"^\s*\.param\s+thalf\s*=\s*([0-9.eE+-]+)(n|p)?\s*$", re.IGNORECASE | re.MULTILINE)
-SETTLE = re.compile(r"^\s*\.param\s+tsettle\s*=\s*([0-9.eE+-]+)(n|p)?\s*$", re.IGNORECASE | re.MULTILINE)
+TIME = r"\s*=\s*([0-9.eE+-]+)(n|p)?\s*$"
+VTUNE_STEP = re.compile(r"^\s*\.param\s+tvtune" + TIME, re.IGNORECASE | re.MULTILINE)
+SETTLE = re.compile(r"^\s*\.param\s+tsettle" + TIME, re.IGNORECASE | re.MULTILINE)
+RETUNE = re.compile(r"^\s*\.param\s+tretune" + TIME, re.IGNORECASE | re.MULTILINE)
+TRAN = re.compile(r"^\s*tran\s+\S+\s+([0-9.eE+-]+)(n|p)?(?:\s|$)", re.IGNORECASE | re.MULTILINE)
 
 # terminal names by model, in netlist order
 TERMINALS = {
@@ -68,6 +71,18 @@ class Band:
     amplitude_v:  float
     stress:       Stress
     ct_v:         tuple    # mean CT level in each window, V
+
+
+@dataclass(frozen=True)
+class Windows:
+    step:   float    # s, VTUNE steps from 0 V to 1.2 V
+    settle: float    # s, skipped from the start of the run
+    retune: float    # s, skipped after the VTUNE step
+    stop:   float    # s, end of the transient
+
+    def spans(self, end=None):
+        """(VTUNE, start, stop) of the two counting windows; end replaces the run's stop."""
+        return (("0 V", self.settle, self.step), ("1.2 V", self.step + self.retune, end or self.stop))
 
 
 # ----------------------------------------------------------------------
@@ -210,7 +225,7 @@ def trace(raw, name, path):
         raise BandsError(f"{path} has no trace {name}") from None
 
 
-def read_code(path, code, half, settle, device_list):
+def read_code(path, code, windows, device_list):
     path = Path(path)
     if not path.is_file():
         raise BandsError(f"no waveform file {path}")
@@ -238,14 +253,13 @@ def read_code(path, code, half, settle, device_list):
     if not np.all(np.isfinite(time)):
         raise BandsError(f"{path}: time is not finite")
     supply = checked("i(vdd)")
-    # the run ends at twice the half period, within rounding
-    if time[-1] < 2 * half * (1 - 1e-9):
-        raise BandsError(f"{path} ends at {time[-1]:.4g} s, before {2 * half:.4g} s")
+    # the run ends at the deck's stop time, within rounding
+    if time[-1] < windows.stop * (1 - 1e-9):
+        raise BandsError(f"{path} ends at {time[-1]:.4g} s, before {windows.stop:.4g} s")
 
     differential = wave("outp") - wave("outn")
-    windows = (("0 V", settle, half), ("1.2 V", half + settle, time[-1]))
     frequencies, cycles, power, amplitude, spans, levels = [], [], [], 0.0, [], []
-    for vtune, start, stop in windows:
+    for vtune, start, stop in windows.spans(time[-1]):
         found, count, crossings = frequency(time, differential, start, stop, f"code {code}, VTUNE {vtune}")
         if count < MIN_CYCLES:
             raise BandsError(f"code {code}: {count} cycles between {start * 1e9:.3f} and "
@@ -307,31 +321,45 @@ def read_log(path):
     return applied
 
 
-def _seconds(pattern, name, deck_text):
-    found = pattern.findall(deck_text)
-    if len(found) != 1:
-        raise BandsError(f"the deck sets .param {name} {len(found)} times, not once")
-    number, unit = found[0]
+def _time(number, unit, name):
     scale = {"n": 1e-9, "p": 1e-12, "": 1.0}[unit.lower()]
     try:
         value = float(number) * scale
     except ValueError:
-        raise BandsError(f".param {name} = {number}{unit} is not a time") from None
+        raise BandsError(f"{name} = {number}{unit} is not a time") from None
     if not math.isfinite(value) or not value > 0:
-        raise BandsError(f".param {name} = {number}{unit} is not a positive time")
+        raise BandsError(f"{name} = {number}{unit} is not a positive time")
     return value
 
 
-def half_period(deck_text):
-    return _seconds(HALF, "thalf", deck_text)
+def _seconds(pattern, name, deck_text):
+    found = pattern.findall(deck_text)
+    if len(found) != 1:
+        raise BandsError(f"the deck sets .param {name} {len(found)} times, not once")
+    return _time(*found[0], f".param {name}")
 
 
-def settle_time(deck_text):
-    """Settling skipped at the start of each half, which must leave some of the half."""
-    settle, half = _seconds(SETTLE, "tsettle", deck_text), half_period(deck_text)
-    if not settle < half:
-        raise BandsError(f"tsettle {settle:.4g} s leaves nothing of the half period {half:.4g} s")
-    return settle
+def run_stop(deck_text):
+    """Stop time of the deck's one transient."""
+    found = TRAN.findall(deck_text)
+    if len(found) != 1:
+        raise BandsError(f"the deck runs tran {len(found)} times, not once")
+    return _time(*found[0], "the tran stop time")
+
+
+def windows(deck_text):
+    """Counting windows of a bands deck: from tsettle to the VTUNE step at tvtune, and
+    from tretune after the step to the end of the run."""
+    step = _seconds(VTUNE_STEP, "tvtune", deck_text)
+    settle = _seconds(SETTLE, "tsettle", deck_text)
+    retune = _seconds(RETUNE, "tretune", deck_text)
+    stop = run_stop(deck_text)
+    if not settle < step:
+        raise BandsError(f"tsettle {settle:.4g} s leaves nothing before the VTUNE step at {step:.4g} s")
+    if not step + retune < stop:
+        raise BandsError(f"tretune {retune:.4g} s leaves nothing of the run after the VTUNE step "
+                         f"at {step:.4g} s, which stops at {stop:.4g} s")
+    return Windows(step, settle, retune, stop)
 
 
 def read_run(folder, vdd):
@@ -347,8 +375,8 @@ def read_run(folder, vdd):
         raise BandsError(f"I1 and I2 differ from the table: {error}") from None
 
     device_list = devices((folder / "cells.spice").read_text(), deck)
-    half, settle = half_period(deck), settle_time(deck)
-    return {code: read_code(folder / f"bands_code{code}", code, half, settle, device_list) for code in CODES}
+    counted = windows(deck)
+    return {code: read_code(folder / f"bands_code{code}", code, counted, device_list) for code in CODES}
 
 
 # ----------------------------------------------------------------------

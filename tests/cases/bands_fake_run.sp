@@ -19,15 +19,16 @@ r a b 1meg
 .ends fake_two
 
 .param vdd = 1.2
-.param thalf = 1.6n
+.param tvtune = 1.6n
 .param tsettle = 0.75n
+.param tretune = 0.75n
 .param code = 0
 .param flow = {38g - code * 0.45g}
 .param fhigh = {flow + 0.9g}
 
 xdut  outp outn ct vtune b0 b1 b2 b3 i1 i2 ibias vdd 0 vco_core
-bp    outp 0  v = 0.7 + 0.5 * sin(2 * pi * (flow * min(time, thalf) + fhigh * max(time - thalf, 0)))
-bn    outn 0  v = 0.6 - 0.5 * sin(2 * pi * (flow * min(time, thalf) + fhigh * max(time - thalf, 0)))
+bp    outp 0  v = 0.7 + 0.5 * sin(2 * pi * (flow * min(time, tvtune) + fhigh * max(time - tvtune, 0)))
+bn    outn 0  v = 0.6 - 0.5 * sin(2 * pi * (flow * min(time, tvtune) + fhigh * max(time - tvtune, 0)))
 vct   ct   0  dc {0.7 + 0.01 * code}
 vtune vtune 0 dc 0
 vdd   vdd  0  dc {vdd}
