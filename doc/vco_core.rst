@@ -637,7 +637,7 @@ vco_core is extracted with "rc" and carries the rows that read a loss or an ampl
 8.1  Cost of one transient
 ==========================
 
-`make timing` runs one bands transient of code 15 at typical on one thread in each form and prints its CPU time and frequencies. The table below gives its figures.
+`make timing` runs one bands transient of code 15 at typical on one thread in each form and prints its CPU time and frequencies. The table below gives its figures on the present core, from a run of the CI-time repair.
 
 .. list-table::
    :header-rows: 1
@@ -650,37 +650,37 @@ vco_core is extracted with "rc" and carries the rows that read a loss or an ampl
    * - rc
      - vco_core, Magic's "rc"
      - 3.2 ns
-     - 382.5
-     - 26.286 / 26.874
+     - 399.8
+     - 25.743 / 26.252
    * - rc_klu
      - the same, with KLU
      - 3.2 ns
-     - 75.8
-     - 26.286 / 26.874
+     - 95.8
+     - 25.743 / 26.252
    * - c
      - vco_core_c, Magic's "c"
      - 3.2 ns
-     - 36.6
-     - 26.418 / 26.941
+     - 40.8
+     - 25.794 / 26.274
    * - c_klu
      - the same, with KLU
      - 3.2 ns
-     - 28.7
-     - 26.418 / 26.941
+     - 40.9
+     - 25.794 / 26.274
    * - c_merged
-     - vco_core_c merged by m, with KLU
+     - vco_core_c merged by m with summed junctions, with KLU
      - 3.2 ns
-     - 9.5
-     - 26.418 / 26.941
+     - 8.9
+     - 25.794 / 26.274
    * - ci
      - the same, the sign-off form
-     - 1.6 ns
-     - 6.9
-     - 26.416 / 26.939
+     - 1.8 ns
+     - 4.4
+     - 25.795 / 26.273
 
-The run was made while other simulations held the machine's other cores, so the times may lie some percent above those of an idle machine. A first run on an earlier drawing of the tank routes, with fewer other simulations on the machine, gave 428.9, 81.0, 29.3 and 25.2 s for the first four forms.
+The run was made while a two-core CI run and `make modes` held six of the machine's eight cores, so the times may lie some percent above those of an idle machine. At step 7, on the core of that step and the merge of equal fingers, the same command gave 382.5, 75.8, 36.6, 28.7, 9.5 and 6.9 s (1.6 ns form), and a first run on an earlier drawing of the tank routes gave 428.9, 81.0, 29.3 and 25.2 s for the first four forms.
 
-KLU gives the same frequencies to every printed digit and cuts the "rc" transient by a factor of 5, so signoff/vco_core.toml sets it for every bench. Of the other benches, only the start-up rule moved in its fourth digit with KLU (startup_ratio 1.5091 and 1.5096 at slow in the two CI runs of step 7, against 1.5087 before), and bank_q kept every printed digit (31.037 at slow). The merge of equal fingers gives the same frequencies to every printed digit and cuts the "c" transient by a factor of 3, because the devices, not the wiring capacitors, set the cost. The table and this paragraph date from step 7. The merge with summed junctions and the 1.8 ns form of the CI-time repair are timed in Section 8.4.
+KLU gives the same frequencies to every printed digit and cuts the "rc" transient by a factor of 4 to 5, so signoff/vco_core.toml sets it for every bench. Of the other benches, only the start-up rule moved in its fourth digit with KLU (startup_ratio 1.5091 and 1.5096 at slow in the two CI runs of step 7, against 1.5087 before), and bank_q kept every printed digit (31.037 at slow). The merge gives the same frequencies to the sixth digit and cuts the "c" transient by a factor of 4.6, because the devices, not the wiring capacitors, set the cost.
 
 8.2  Shortened and merged form against the full form
 =====================================================
@@ -738,7 +738,7 @@ The first window therefore starts at 0.6 ns. The settling after the step was cut
 8.3  Gap between the modes
 ==========================
 
-`make modes` (`signoff sim signoff/vco_core.toml modes` at typical and slow) runs codes 0, 7, 8 and 15 in the sign-off form on vco_core ("rc") and vco_core_c ("c"). "c" reads every frequency higher, as the table below shows.
+`make modes` (`signoff sim signoff/vco_core.toml modes` at typical and slow) runs codes 0, 7, 8 and 15 in the sign-off form on vco_core ("rc") and vco_core_c ("c"). "c" reads every frequency higher, as the table below shows for the present core and form (run of the CI-time repair).
 
 .. list-table::
    :header-rows: 1
@@ -749,52 +749,52 @@ The first window therefore starts at 0.6 ns. The settling after the step was cut
      - slow "rc" / "c" (GHz)
      - gap
    * - 0, 0 V
-     - 29.219 / 29.363
-     - 0.49 %
-     - 28.696 / 28.857
-     - 0.56 %
+     - 28.506 / 28.599
+     - 0.33 %
+     - 28.037 / 28.150
+     - 0.40 %
    * - 0, 1.2 V
-     - 29.958 / 30.041
-     - 0.28 %
-     - 29.363 / 29.462
-     - 0.34 %
+     - 29.183 / 29.202
+     - 0.07 %
+     - 28.657 / 28.689
+     - 0.11 %
    * - 7, 0 V
-     - 27.715 / 27.832
-     - 0.42 %
-     - 27.065 / 27.205
-     - 0.52 %
-   * - 7, 1.2 V
-     - 28.375 / 28.430
-     - 0.19 %
-     - 27.662 / 27.737
-     - 0.27 %
-   * - 8, 0 V
-     - 27.527 / 27.647
-     - 0.44 %
-     - 26.862 / 27.004
-     - 0.53 %
-   * - 8, 1.2 V
-     - 28.176 / 28.234
-     - 0.21 %
-     - 27.447 / 27.527
-     - 0.29 %
-   * - 15, 0 V
-     - 26.298 / 26.416
-     - 0.45 %
-     - 25.548 / 25.687
-     - 0.55 %
-   * - 15, 1.2 V
-     - 26.874 / 26.939
+     - 27.078 / 27.125
+     - 0.18 %
+     - 26.507 / 26.571
      - 0.24 %
-     - 26.064 / 26.151
-     - 0.34 %
+   * - 7, 1.2 V
+     - 27.656 / 27.669
+     - 0.05 %
+     - 27.029 / 27.053
+     - 0.09 %
+   * - 8, 0 V
+     - 26.906 / 26.956
+     - 0.19 %
+     - 26.319 / 26.387
+     - 0.26 %
+   * - 8, 1.2 V
+     - 27.475 / 27.490
+     - 0.05 %
+     - 26.832 / 26.860
+     - 0.10 %
+   * - 15, 0 V
+     - 25.743 / 25.795
+     - 0.20 %
+     - 25.077 / 25.148
+     - 0.28 %
+   * - 15, 1.2 V
+     - 26.251 / 26.273
+     - 0.08 %
+     - 25.532 / 25.568
+     - 0.14 %
 
-The gap is larger than the 0.23 % of the cells' trial under the schematic top (DR-23), because the core's own wiring adds resistance in series with the tank. Each frequency row's margin exceeds it, as follows.
+The gap reaches 0.33 % at typical and 0.40 % at slow (code 0, VTUNE 0 V), more than the 0.23 % of the cells' trial under the schematic top (DR-23), because the core's own wiring adds resistance in series with the tank. The step 7 core gave up to 0.49 and 0.56 % in the 1.6 ns form. Each frequency row's margin exceeds the gap, as follows.
 
-* bands_low: "c" reads the bottom 0.45 % (typical) high, so "rc" lies further under the row's 28.46 GHz. The margin is 7.2 % today, and the band is to be placed 0.3 % under the row (step 8), in the same safe direction.
-* monotonic and monotonic_mc: the fall from code 7 to code 8 differs by 2.9 and 3.4 MHz between the modes at typical and by 1.2 and 4.3 MHz at slow, against 141 MHz of margin at fast (least step 151.3 MHz).
-* overlap and overlap_mc: the gap is larger at VTUNE = 0 V than at 1.2 V, so "c" reads the overlap of codes 7 and 8 smaller than "rc" (402 against 461 MHz at typical, 322 against 382 MHz at slow), which is the safe direction, and the least overlap keeps 279 MHz of margin.
-* overlap_ratio: for the same reason "c" reads each ratio higher than "rc"; its 2.90 at fast is the conservative figure.
+* bands_low: "c" reads the bottom 0.20 % (typical) high, so "rc" lies further under the row's 28.46 GHz. The margin is 9.4 % today, and the band is to be placed 0.3 % under the row (step 8), in the same safe direction.
+* monotonic and monotonic_mc: the fall from code 7 to code 8 differs by 3.0 and 2.4 MHz between the modes at typical and by 4.1 and 2.8 MHz at slow, against 128.6 MHz of margin at fast (least step 138.58 MHz).
+* overlap and overlap_mc: the gap is larger at VTUNE = 0 V than at 1.2 V, so "c" reads the overlap of codes 7 and 8 smaller than "rc" (365 against 397 MHz at typical, 289 against 326 MHz at slow), which is the safe direction, and the least overlap keeps 224 MHz of margin.
+* overlap_ratio: for the same reason "c" reads each ratio higher than "rc". Its 2.91 at fast is the conservative figure.
 * core_power and device_voltage: "c" swings larger (DR-23), which reads the device voltage high.
 
 8.4  Cost of CI
@@ -829,6 +829,8 @@ After the start-up repair a clean clone's CI took 72.5 minutes on two cores (`ta
      - Not applied. pair_op, mirror, varactor, bank_unit and the Cp split took about 30 s together on 8 cores, and the mirror's post script checks the mirror against the leg table
      - 
      - 
+
+A clean clone of the CI-time repair (commit 97f4a2d) took 42.6 minutes under `taskset -c 0,1` with an empty HOME (2555 s, 77 CPU minutes at 180 % of one core, exit 0). pytest took 165 s, sign-off's spec check 2055 s (3548 s before) and the benches after sign-off about 300 s. The last start-up run ran alone for about 4 minutes at the end of the spec check, because sign-off runs the benches in the order of the rows. The time depends on the machine's load. On this machine a bands run of 16 codes in the 1.6 ns form on the former netlist took 108.5 s on one idle core on the day of this measurement, against about 176 s when the 72.5 minutes were measured, so part of the gain is the machine's. The CI run was not repeated at that speed, where its CPU time would stretch to about 68 minutes if everything slowed alike.
 
 --------------------------------------------
 9  Extracted core at three corners
@@ -1345,4 +1347,4 @@ Band 0 reads 1.352 in this run against 1.378 in `make margin`, and band 15 1.415
 13  Open items
 --------------------
 
-bands_high stays on the pending list, measured and printed: the extracted core reaches 29.20 GHz at typical, 4.42 GHz under the row, because the extracted bank switches 1.354 times its off capacitance against the 1.48 that both coverage rows need. Its three attempts are recorded in doc/attempts/ and named by the locked limits as out of reach. The band is to be placed on bands_low in step 8, with code 15 at VTUNE = 0 V at 28.37 GHz. phase_noise and tank_q_agreement have no bench yet. The pair's source stripes carry about 2.3 times the rms current of a narrow Metal1 line (Section 11), a listed miss, and the varactor's Via3 carry 98 % of theirs. The feed inductance of Section 10 must be taken out of the CPW arms when the inductor is drawn. CI on a clean clone took 72.5 minutes on two cores (`taskset -c 0,1`, 131 CPU minutes, exit 0) at the last code commit of the start-up repair, against 38.8 minutes at step 7 on a faster machine; one bands run costs about the same for both cores on one machine, so ci:time:two_cores is on the pending list again until levers 6 and 7 of chrtile architecture, Section 5.3, are applied. The same CI run gave the margins 1.608 / 1.942 (typical), 1.572 / 1.743 (slow), 1.649 / 2.102 (fast) at 27 C and 1.352 / 1.415 at slow and 125 C, within the run-to-run spread of Section 12.3.
+bands_high stays on the pending list, measured and printed: the extracted core reaches 29.20 GHz at typical, 4.42 GHz under the row, because the extracted bank switches 1.354 times its off capacitance against the 1.48 that both coverage rows need. Its three attempts are recorded in doc/attempts/ and named by the locked limits as out of reach. The band is to be placed on bands_low in step 8, with code 15 at VTUNE = 0 V at 28.37 GHz. phase_noise and tank_q_agreement have no bench yet. The pair's source stripes carry about 2.3 times the rms current of a narrow Metal1 line (Section 11), a listed miss, and the varactor's Via3 carry 98 % of theirs. The feed inductance of Section 10 must be taken out of the CPW arms when the inductor is drawn. CI on a clean clone takes 42.6 minutes on two cores after the CI-time repair (Section 8.4), against 72.5 minutes at the start-up repair, and would take about 68 minutes if the machine ran as slowly as it did then. The CI run of the start-up repair gave the margins 1.608 / 1.942 (typical), 1.572 / 1.743 (slow), 1.649 / 2.102 (fast) at 27 C and 1.352 / 1.415 at slow and 125 C, and that of the CI-time repair 1.639 / 1.968, 1.601 / 1.765, 1.684 / 2.134 and 1.352 / 1.415, within the run-to-run spread of Section 12.3.
