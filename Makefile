@@ -8,7 +8,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # a bare make writes every layout, vco_core's among them
 .DEFAULT_GOAL := layout
 
-.PHONY: setup layout merged signoff centroid pair-op startup-ratio margin margin-codes startup-hot cell-benches unit-split timing forms modes currents feed floorplan test clean
+.PHONY: setup layout merged signoff centroid pair-op startup-ratio margin margin-codes startup-hot cell-benches unit-split timing forms modes currents feed floorplan band-map test clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -e .
@@ -100,6 +100,10 @@ feed:
 # picture of the core's floor plan for its datasheet
 floorplan: layout
 	$(PYTHON) -m chrtile.views.floorplan build/gds/vco_core.gds --cell vco_core -o doc/vco_core_floorplan.png
+
+# band map picture and typical band table of the core from the last sign-off run
+band-map:
+	$(PYTHON) -m chrtile.views.band_map build/signoff/vco_core/spec --png doc/vco_core_band_map.png --csv views/vco_core_bands.csv
 
 test:
 	$(PYTHON) -m pytest -q -rx

@@ -29,6 +29,8 @@ The machine needs the IHP SG13G2 kit under $PDK_ROOT, KLayout, Magic, Netgen, ng
 
 `make layout` alone writes the layouts, and `python3 -m chrtile.build cross_pair` writes one cell. For a routed cell it also prints each net's wire length and via count and the router's pass count. `make pair-op` prints the operating point of the extracted pair at the three corners, `make startup-ratio` prints the pair's negative conductance against the band 15 tank loss of the extracted cells at the three corners and fails if the least startup_ratio is under 1.5, `make cell-benches` prints the mirror currents and the varactor's capacitance and Q of the extracted cells, and `make centroid` runs the centroid check on every matched array. `make unit-split` prints the Cp split of the extracted bank unit at the three corners, and `signoff sim signoff/vco_core.toml bank_unit` prints its on and off capacitance, unit ratio and Q. `signoff sim signoff/vco_core.toml bands --samples 0` prints the band table of the extracted core at the three corners (after `make merged`), the same with --schematic that of its schematic, and the same with startup its start-up amplitudes. `make timing` prints the CPU time of one bands transient of code 15 in each extraction mode and form. `make forms` compares the sign-off form of the bands bench with the full 3.2 ns form at codes 0, 7, 8 and 15 and fails beyond 0.05 %, `make modes` prints the gap between the "rc" and "c" extractions at those codes, and `make currents` prints the rms currents of the tank branches at code 15. `make margin` prints the start-up margin of the assembled core (its "rc" extraction, wiring included) at bands 0 and 15 at the three corners at 27 C and at slow at -40 and 125 C, and fails under 1.5 at 27 C or under 1.25 at slow and 125 C. `make margin-codes` prints the same margin for every code at slow and 125 C, and `make startup-hot` runs the start-up transient of the extracted core at slow at -40 and 125 C and fails under 200 mV. `python3 -m chrtile.sizing.feed` prints the feed inductance of the core's tank wiring, and `make feed` checks it with the core's schematic and its route pieces as inductors at codes 0 and 15 and fails beyond 0.5 % (not in CI).
 
+`make band-map` reads the spec folder of the last sign-off run of vco_core (build/signoff/vco_core/spec) and writes the band map picture doc/vco_core_band_map.png and the band table at typical, views/vco_core_bands.csv. The picture shows the band of every code from VTUNE 0 V to 1.2 V at the three corners, and the spread of the least step and the least overlap over the 30 mismatch samples. The command refuses a run with a missing or unreadable band, fewer than 30 samples, or a printed least step or least overlap that its sixteen codes do not give to a relative 1e-6.
+
 The state of the mirror's switched legs I1 and I2 for each bank code is set in benches/legs.spice, which sign-off adds to every bench. It is the only permitted setting.
 
 ## 2. Sign-off
@@ -60,4 +62,5 @@ The project's own checks read the drawn GDS. They are listed below.
 | models/ | the lumped tank inductor model |
 | signoff/ | configurations, locked limits and the pending list |
 | doc/ | design review table and method notes |
+| views/ | tables written from sign-off runs by chrtile.views (`make band-map`) |
 | tests/ | pytest tests, tests/cases for inputs written here, tests/fixtures for files from elsewhere |
