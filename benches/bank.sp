@@ -3,6 +3,12 @@ bank  switched MIM bank impedance at 30 GHz over the sixteen codes
 * bank.sp   cap_bank Q and node capacitance by code
 * ----------------------------------------------------------------------
 
+* KLU, which the configuration sets for every bench, leaves the operating
+* point of the resized bank unconverged at the slow corner (gmin and source
+* stepping fail); Sparse 1.3 converges at once and gives the same figures at
+* typical and fast.
+.option sparse
+
 * ----------------------------------------------------------------------
 * Bank between the tank nodes, driven differentially
 * ----------------------------------------------------------------------

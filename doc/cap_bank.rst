@@ -21,11 +21,11 @@ The device sizes are given in the table below.
    * - Part
      - Size
    * - unit capacitor
-     - cap_cmim, 2.25 um by 4.50 um, 15.73 fF at typical (17.25 fF slow, 14.21 fF fast)
+     - cap_cmim, 1.99 um by 3.80 um, 11.81 fF at typical (12.94 fF slow, 10.67 fF fast); 2.25 um by 4.50 um (15.73 fF) until step 8
    * - unit switch
-     - sg13_lv_nmos, 44.8 um in 7 fingers of 6.4 um, L = 0.13 um
+     - sg13_lv_nmos, 33.6 um in 7 fingers of 4.8 um, L = 0.13 um; 44.8 um in 7 fingers of 6.4 um until step 8
    * - bias resistor
-     - rppd, w = 0.5 um, l = 6.4 um, 3.39 kOhm at typical
+     - rppd, w = 0.5 um, l = 5.4 um, 2.88 kOhm at typical; l = 6.4 um (3.39 kOhm) until step 8
    * - bit b
      - 2^b unit cells
    * - bit inverter
@@ -227,6 +227,37 @@ The bench benches/bank.sp holds OUTP and OUTN at 0.7 V, drives them differential
 
 bank_q holds at every corner, with 3.5 % of margin at the slow corner. At typical the extracted steps from one code to the next lie between 4.46 and 4.63 fF, and bits 0 to 3 add 4.63, 9.12, 18.34 and 36.55 fF. OUTP and OUTN differ by at most 0.020 fF in any code. The step 2 bank gave 168.08 fF off, 229.58 fF at code 15 (a ratio of 1.37), steps from 3.22 to 5.40 fF and 5.28 fF between OUTP and OUTN, with bank_q of 30.51 at the slow corner.
 
+5.1  Resized unit of step 8
+==========================
+
+Step 8 scaled the unit MIM and its switch slice by 0.75 to place the core's band on bands_low (vco_core datasheet, Section 13). The table above is that of the unit before it. The resized bank (`signoff sim signoff/vco_core.toml bank --samples 0`) is given in the table below. The bench sets .option sparse since step 8, because KLU left its operating point unconverged at the slow corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - q_bankcap, extracted
+     - 36.66
+     - 32.48
+     - 40.68
+   * - c_off_ff, extracted
+     - 148.57
+     - 157.74
+     - 139.07
+   * - code 15 per node, extracted (fF)
+     - 199.20
+     - 216.07
+     - 182.28
+   * - c_ratio, extracted
+     - 1.341
+     - 1.370
+     - 1.311
+
+bank_q holds at every corner with 8.3 % of margin at the slow corner. The schematic gives 107.82 fF off and 176.84 fF at code 15 at typical.
+
 --------------------
 6  Current density
 --------------------
@@ -261,7 +292,7 @@ At code 15 the tank carries about 1.04 V of differential peak amplitude at about
      - 16 mA/um
      - 18 %
 
-The inner Metal1 stripes are closest to their limit. The finger count is odd and at least 7 for that reason, because with 5 fingers an inner stripe carries 2/5 of the unit current, 0.45 mA, over the 0.36 mA that a line of 0.16 to 0.36 um may carry.
+The inner Metal1 stripes are closest to their limit. The finger count is odd and at least 7 for that reason, because with 5 fingers an inner stripe carries 2/5 of the unit current, 0.45 mA, over the 0.36 mA that a line of 0.16 to 0.36 um may carry. The table is that of the unit before step 8. The resized unit carries about 1.08 mA rms at code 15 by hand (2 pi 28.38 GHz, 5.90 fF of the two MIMs in series, 1.452 V of differential peak amplitude in the core's band table), so an inner stripe of its 7 fingers carries 0.31 mA (86 %), and its one TopVia2 a MIM 1.08 mA (11 %).
 
 --------------
 7  Open items

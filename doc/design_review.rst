@@ -203,7 +203,7 @@ Design review of the chrtile plan, Section 6, lists four findings on the band pl
      - The greatest overlap ratio is already close to 3 at fast on the extracted cells.
      - medium
      - The varactor is sized on the extracted step, at about 0.92 of the MIM's factor, and held at 2.7 or less at every corner.
-     - Open for step 8. The extracted core gives 2.8999 at fast (`signoff run signoff/vco_core.toml`), met with 3 % to spare.
+     - Closed in step 8. Before it the extracted core gave 2.8999 at fast (`signoff run signoff/vco_core.toml`). Step 8 scaled the unit MIM by 0.751 and the varactor by 0.686, 0.915 of the MIM's factor, and the placed core gives 2.5885 at fast, 1.890 at typical and 1.380 at slow (vco_core datasheet, Section 13).
    * - DR-23
      - "c" extraction flatters the loss rows.
      - medium

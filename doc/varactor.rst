@@ -11,7 +11,7 @@ varactor datasheet
 1  Design
 ---------
 
-varactor holds the fine-tuning capacitance of the VCO core. Each tank node carries one inversion-mode sg13_lv_nmos of 3.7 um in two fingers of 1.85 um at L = 0.5 um, with its gate on the node and its source and drain on VTUNE. A higher VTUNE depletes the channel and lowers the capacitance. The sizes are read from schematics/varactor.spice.
+varactor holds the fine-tuning capacitance of the VCO core. Each tank node carries one inversion-mode sg13_lv_nmos of 2.54 um in two fingers of 1.27 um at L = 0.5 um, with its gate on the node and its source and drain on VTUNE. Step 8 scaled it from 3.7 um with the bank unit to place the band (vco_core datasheet, Section 13); the figures below that name 3.7 um are those of the earlier size. A higher VTUNE depletes the channel and lowers the capacitance. The sizes are read from schematics/varactor.spice.
 
 Step 6 resized it from 2.6 um to 3.7 um, so that its large-signal range in the band table at typical is about 2.3 bank steps (chrtile architecture, Section 2.2). Schematic band runs at the typical and fast corners, with the pair at the 14.4 um of an intermediate sizing, gave, at 2.6, 3.4, 3.6 and 3.8 um, a range of 1.62, 2.13, 2.25 and 2.38 steps at typical and a greatest overlap ratio at fast of 1.08, 1.72, 1.88 and 2.04 (`signoff sim signoff/vco_core.toml bands --schematic --corner typical` and `--corner fast`, on scratch copies of the project that are not kept). 3.7 um lies between 3.6 and 3.8 um; its own figures are in doc/vco_core.rst, Section 5. A trial with four fingers of 0.925 um at 3.7 um, extracted and not kept, raised Q at VTUNE = 0 V only from 17.3 to 18.2 at typical and added 0.9 fF at 1.2 V, so two fingers were kept.
 

@@ -55,9 +55,9 @@ The device sizes are given in the table below. They are read from the schematics
    * - cross_pair
      - two sg13_lv_nmos, 19.2 um in 8 fingers of 2.4 um, L = 0.13 um, and a dummy of 9.6 um, sized with the tail current for the start-up margin of the assembled core (Section 12)
    * - cap_bank
-     - 1, 2, 4 and 8 differential unit cells for bits 0 to 3, each two 2.25 um by 4.50 um cap_cmim and a 44.8 um switch (doc/cap_bank.rst)
+     - 1, 2, 4 and 8 differential unit cells for bits 0 to 3, each two 2.25 um by 3.35 um cap_cmim and a 33.5 um switch, scaled in step 8 to place the band (Section 13, doc/cap_bank.rst)
    * - varactor
-     - one sg13_lv_nmos a node, W = 3.7 um in 2 fingers, L = 0.5 um, gate on the node, source and drain on VTUNE, bulk on VSS
+     - one sg13_lv_nmos a node, W = 2.54 um in 2 fingers, L = 0.5 um, gate on the node, source and drain on VTUNE, bulk on VSS (3.7 um until step 8, Section 13)
    * - tail_mirror
      - sg13_lv_pmos units of W = 16 um in 2 fingers, L = 1 um: one diode, a fixed leg of 18 units, a leg of 6 units enabled by I1 and a leg of 12 units enabled by I2, two spare units and end dummies
    * - leg switches
@@ -836,7 +836,7 @@ A clean clone of the CI-time repair (commit 97f4a2d) took 42.6 minutes under `ta
 9  Extracted core at three corners
 --------------------------------------------
 
-The band table at typical is given below. It was made by `signoff run signoff/vco_core.toml` after the start-up repair (pair of 19.2 um, legs of 18, 24, 30 and 36 units) and the CI-time repair of Section 8.4, whose bands bench ran the 1.8 ns sign-off form of Section 8.2 on the merged netlist of vco_core_c. The step 7 core gave 26.416 to 30.041 GHz in the 1.6 ns form. The wider pair and the larger swing moved the bottom down by 621 MHz (2.4 %) and the top by 839 MHz (2.8 %). The budget's case "wide pair" (Section 6), the core of step 7 with the pair_op bench's 15.34 fF more pair per node, predicts 25.880 to 29.260 GHz, and the measured band lies 85 MHz (0.33 %) lower at the bottom and 58 MHz (0.20 %) lower at the top. The 1.6 ns form read the same core 25.797 to 29.202 GHz.
+The band table at typical is given below. It was made by `signoff run signoff/vco_core.toml` on the core of step 8, whose bank unit and varactor were scaled to place code 15 at VTUNE = 0 V on 28.37 GHz (Section 13), with the pair of 19.2 um and the legs of 18, 24, 30 and 36 units of the start-up repair. The bands bench ran the 1.8 ns sign-off form of Section 8.2 on the merged netlist of vco_core_c. The run was stopped while the bank bench's operating point at slow did not converge with KLU (Section 13.3), after every bands and start-up run had ended, so the bank_q figures come from `signoff sim signoff/vco_core.toml bank --samples 0` with the corrected bench. Before step 8 the core gave 25.795 to 29.202 GHz in the same form.
 
 .. list-table::
    :header-rows: 1
@@ -848,103 +848,103 @@ The band table at typical is given below. It was made by `signoff run signoff/vc
      - Power (mW)
      - Mean CT at VTUNE 0 / 1.2 V (V)
    * - 0
-     - 28.5994
-     - 29.2022
-     - 1051.3
-     - 2.344
-     - 0.581 / 0.582
+     - 31.1810
+     - 31.7117
+     - 1098.2
+     - 2.333
+     - 0.589 / 0.589
    * - 1
-     - 28.3928
-     - 28.9840
-     - 1034.7
-     - 2.343
-     - 0.580 / 0.580
+     - 30.9818
+     - 31.5028
+     - 1087.6
+     - 2.333
+     - 0.587 / 0.587
    * - 2
-     - 28.1960
-     - 28.7761
-     - 1022.9
-     - 2.342
-     - 0.578 / 0.578
+     - 30.7930
+     - 31.3055
+     - 1075.1
+     - 2.333
+     - 0.586 / 0.585
    * - 3
-     - 27.9250
-     - 28.5034
-     - 1194.9
-     - 3.044
-     - 0.635 / 0.639
+     - 30.5044
+     - 31.0160
+     - 1254.5
+     - 3.029
+     - 0.647 / 0.651
    * - 4
-     - 27.7352
-     - 28.3022
-     - 1183.8
-     - 3.044
-     - 0.634 / 0.637
+     - 30.3207
+     - 30.8236
+     - 1243.5
+     - 3.029
+     - 0.645 / 0.649
    * - 5
-     - 27.5468
-     - 28.1031
-     - 1169.5
-     - 3.044
-     - 0.632 / 0.635
+     - 30.1372
+     - 30.6313
+     - 1233.8
+     - 3.030
+     - 0.643 / 0.647
    * - 6
-     - 27.3674
-     - 27.9132
-     - 1159.1
-     - 3.044
-     - 0.630 / 0.633
+     - 29.9633
+     - 30.4492
+     - 1224.3
+     - 3.030
+     - 0.642 / 0.645
    * - 7
-     - 27.1254
-     - 27.6690
-     - 1303.4
-     - 3.736
-     - 0.682 / 0.689
+     - 29.7054
+     - 30.1901
+     - 1374.0
+     - 3.715
+     - 0.697 / 0.703
    * - 8
-     - 26.9561
-     - 27.4898
-     - 1293.1
-     - 3.740
-     - 0.681 / 0.686
+     - 29.5410
+     - 30.0178
+     - 1366.7
+     - 3.717
+     - 0.695 / 0.701
    * - 9
-     - 26.7879
-     - 27.3120
-     - 1282.9
-     - 3.741
-     - 0.679 / 0.685
+     - 29.3766
+     - 29.8459
+     - 1357.3
+     - 3.718
+     - 0.694 / 0.699
    * - 10
-     - 26.6237
-     - 27.1388
-     - 1271.4
-     - 3.741
-     - 0.677 / 0.682
+     - 29.2164
+     - 29.6781
+     - 1349.6
+     - 3.719
+     - 0.692 / 0.698
    * - 11
-     - 26.4103
-     - 26.9223
-     - 1399.5
-     - 4.421
-     - 0.725 / 0.733
+     - 28.9894
+     - 29.4494
+     - 1481.6
+     - 4.388
+     - 0.743 / 0.750
    * - 12
-     - 26.2529
-     - 26.7560
-     - 1390.1
-     - 4.423
-     - 0.724 / 0.731
+     - 28.8349
+     - 29.2880
+     - 1473.4
+     - 4.390
+     - 0.741 / 0.749
    * - 13
-     - 26.0972
-     - 26.5919
-     - 1379.2
-     - 4.425
-     - 0.722 / 0.729
+     - 28.6816
+     - 29.1274
+     - 1466.7
+     - 4.392
+     - 0.740 / 0.747
    * - 14
-     - 25.9450
-     - 26.4311
-     - 1371.8
-     - 4.426
-     - 0.720 / 0.728
+     - 28.5319
+     - 28.9709
+     - 1459.3
+     - 4.394
+     - 0.738 / 0.746
    * - 15
-     - 25.7946
-     - 26.2725
-     - 1362.4
-     - 4.428
-     - 0.719 / 0.726
+     - 28.3832
+     - 28.8156
+     - 1451.7
+     - 4.396
+     - 0.737 / 0.744
 
-The figures of the same run are given in the table below, with the corner or sample that sets each. Every binding row holds on the extracted core except bands_high, which stays printed under its out-of-reach record (Section 13), and phase_noise and tank_q_agreement, whose benches are not written yet.
+The figures of the same run are given in the table below, with the corner or sample that sets each. Every binding row holds on the extracted core except bands_high, which stays printed under its out-of-reach record (Section 14), and phase_noise and tank_q_agreement, whose benches are not written yet.
 
 .. list-table::
    :header-rows: 1
@@ -956,73 +956,73 @@ The figures of the same run are given in the table below, with the corner or sam
      - Range over the corners or samples
    * - bands_low
      - at most 28.46 GHz
-     - 25.795 GHz
+     - 28.383 GHz
      - typical
      -
    * - bands_high (out of reach)
      - at least 33.62 GHz
-     - 29.202 GHz
+     - 31.712 GHz
      - typical
      -
    * - monotonic
      - at least 10 MHz
-     - 138.58 MHz
+     - 136.22 MHz
      - fast
-     - 138.58 to 161.27
+     - 136.22 to 160.37
    * - overlap
      - at least 10 MHz
-     - 234.35 MHz
+     - 162.68 MHz
      - slow
-     - 234.35 to 378.87
+     - 162.68 to 294.01
    * - overlap_ratio
      - at most 3
-     - 2.9076
+     - 2.5885
      - fast
-     - 1.5811 to 2.9076
+     - 1.3795 to 2.5885
    * - monotonic_mc
      - at least 10 MHz
-     - 148.88 MHz
-     - sample 1
-     - 148.88 to 151.19
+     - 147.63 MHz
+     - sample 17
+     - 147.63 to 149.38
    * - overlap_mc
      - at least 10 MHz
-     - 293.15 MHz
-     - sample 17
-     - 293.15 to 303.23
+     - 215.23 MHz
+     - sample 16
+     - 215.23 to 228.93
    * - startup_band0
      - at least 200 mV
-     - 653.40 mV
+     - 778.17 mV
      - fast
-     - 653.40 to 669.13
+     - 778.17 to 820.23
    * - startup_band15
      - at least 200 mV
-     - 997.88 mV
-     - slow
-     - 997.88 to 1014.2
+     - 1149.8 mV
+     - fast
+     - 1149.8 to 1174.9
    * - bank_q
      - at least 30
-     - 31.037
+     - 32.477
      - slow
-     - 31.037 to 38.651
+     - 32.477 to 40.679
    * - core_power
      - at most 10.92 mW
-     - 4.428 mW
+     - 4.396 mW
      - typical
      -
    * - core_power_stretch (every corner)
      - at most 10.92 mW
-     - 4.452 mW
+     - 4.417 mW
      - slow
-     - 4.413 to 4.452
+     - 4.385 to 4.417
    * - device_voltage
      - at most 1.6 V
-     - 1.480 V
+     - 1.540 V
      - slow
-     - 1.397 to 1.480
+     - 1.456 to 1.540
 
-The start-up rows read the peak over 3.0 to 3.5 ns since the CI-time repair (Section 8.4). Magic's "rc" extraction of vco_core differs slightly from run to run (Section 12.3), so these two rows move by a few percent between runs: the first run with the 3.5 ns start-up bench gave 669.08 mV (fast) and 1009.1 mV (slow). The step 7 core gave 341.62 and 564.41 mV at slow in the two start-up rows after 6 ns and 2.807 mW at typical. The device voltage is now set at every corner by the MIM of a bit-3 unit at code 11, where that bit is on: its bottom plate sits near VSS through the closed switch and its top plate carries OUTN, so it sees the whole swing of the node above the centre tap.
+The start-up rows read the peak over 3.0 to 3.5 ns since the CI-time repair (Section 8.4). Magic's "rc" extraction of vco_core differs slightly from run to run (Section 12.3), so these two rows move by a few percent between runs. The smaller tank capacitance of step 8 raised both (653.4 and 997.9 mV before it). The step 7 core gave 341.62 and 564.41 mV at slow in the two start-up rows after 6 ns and 2.807 mW at typical. The device voltage is now set at every corner by the MIM of a bit-3 unit at code 11, where that bit is on: its bottom plate sits near VSS through the closed switch and its top plate carries OUTN, so it sees the whole swing of the node above the centre tap.
 
-The greatest overlap ratio, 2.91 at fast (2.88 in the 1.6 ns form, whose first window had not settled), lies close to the row's 3, as DR-22 foresaw, because the varactor was sized on the schematic's bank step and the extracted step is smaller. Step 8 sizes the varactor on the extracted step.
+The greatest overlap ratio is 2.59 at fast. Before step 8 it was 2.91, close to the row's 3, because the varactor had been sized on the schematic's bank step and the extracted step is smaller (DR-22). Step 8 scaled the varactor by 0.915 of the MIM's factor (Section 13).
 
 --------------------------------------------
 10  Feed inductance of the tank wiring
@@ -1343,8 +1343,151 @@ Band 0 reads 1.352 in this run against 1.378 in `make margin`, and band 15 1.415
      - 603.2 / 864.4
      - 2.29 / 2.97
 
---------------------
-13  Open items
---------------------
+--------------------------------
+13  Band placement on bands_low
+--------------------------------
 
-bands_high stays on the pending list, measured and printed: the extracted core reaches 29.20 GHz at typical, 4.42 GHz under the row, because the extracted bank switches 1.354 times its off capacitance against the 1.48 that both coverage rows need. Its three attempts are recorded in doc/attempts/ and named by the locked limits as out of reach. The band is to be placed on bands_low in step 8, with code 15 at VTUNE = 0 V at 28.37 GHz. phase_noise and tank_q_agreement have no bench yet. The pair's source stripes carry about 2.3 times the rms current of a narrow Metal1 line (Section 11), a listed miss, and the varactor's Via3 carry 98 % of theirs. The feed inductance of Section 10 must be taken out of the CPW arms when the inductor is drawn. CI on a clean clone takes 42.6 minutes on two cores after the CI-time repair (Section 8.4), against 72.5 minutes at the start-up repair, and would take about 68 minutes if the machine ran as slowly as it did then. The CI run of the start-up repair gave the margins 1.608 / 1.942 (typical), 1.572 / 1.743 (slow), 1.649 / 2.102 (fast) at 27 C and 1.352 / 1.415 at slow and 125 C, and that of the CI-time repair 1.639 / 1.968, 1.601 / 1.765, 1.684 / 2.134 and 1.352 / 1.415, within the run-to-run spread of Section 12.3.
+The band is placed to hold bands_low (chrtile architecture, Section 2.2). Code 15 at VTUNE = 0 V must land at 28.37 GHz at typical on the extracted core, 0.3 % under the row's 28.46 GHz, within 0.1 %. The knob is the bank unit. Its MIM is scaled with its switch slice, so that Ron times C and with it bank_q stay as they were, and the varactor is scaled with them so that the greatest overlap ratio stays at 2.7 or less at every corner (DR-22). The I1 and I2 table is unchanged.
+
+13.1  Sizes
+===========
+
+The table below gives the sizes before and after step 8. The factor is that of the typical capacitance for the MIM, of the width for the switch and the varactor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Before
+     - After
+     - Factor
+   * - unit MIM (cap_cmim, XCP and XCN, and the 40 dummies)
+     - 2.25 um by 4.50 um, 15.73 fF
+     - 1.99 um by 3.80 um, 11.81 fF
+     - 0.751
+   * - unit switch XS
+     - 44.8 um, 7 fingers of 6.4 um
+     - 33.6 um, 7 fingers of 4.8 um
+     - 0.750
+   * - bias resistors XRP and XRN
+     - rppd 0.5 by 6.4 um, 3.39 kOhm
+     - rppd 0.5 by 5.4 um, 2.88 kOhm
+     -
+   * - TopVia2 on each MIM's top plate
+     - 2
+     - 1
+     -
+   * - varactor XVP and XVN
+     - 3.7 um, 2 fingers
+     - 2.54 um, 2 fingers
+     - 0.686 (0.915 of the MIM's)
+
+The drawing set three of these. The shorter MIM's top plate holds one TopVia2 with the 0.5 um of TV2.c, so the unit generator now places two where they fit and one otherwise. The unit carries about 1.08 mA rms at code 15 (a hand figure: 2 pi 28.38 GHz, 5.90 fF of the two MIMs in series and 1.452 V of differential peak amplitude), 11 % of one TopVia2's 10 mA. The switch keeps 7 fingers, because with 5 an inner Metal1 stripe would carry 2/5 of that current, 0.43 mA, over the 0.36 mA of a line of 0.16 to 0.36 um (doc/cap_bank.rst, Section 6); with 7 it carries 0.31 mA. A 7-finger slice is taller than a MIM of 3.35 or 3.40 um long, whose plate then put the bias resistor on the slice's Activ (pSD.d, Sal.d and Sal.e in the kit's deck), so the MIM was made 1.99 um wide and 3.80 um long. At fingers of 4.8 um the generator refuses resistors of 5.52 to 6.72 um, whose NB head would land within one riser pitch of the gate contact, and the resistor was shortened to 5.4 um. The generator now also refuses switch fingers that are not an even number of grid steps, because it draws them centred on the slice axis (33.475 um in 5 fingers was drawn 33.5 um wide).
+
+13.2  Placement
+===============
+
+chrtile.sizing.budget.placement_scale gives the factor on the scaled part of a node that moves a band end to its target, the rest of the node taken as fixed. From 25.795 GHz at typical before step 8, with 282.38 fF scaled (the bank's 259.76 fF at code 15 and the varactor's 22.62 fF at 0 V), it gives 0.764 for 28.37 GHz. With the varactor at 0.92 of the MIM's factor the same sum gives 0.769, the first trial. secant_scale puts the factor between two trials. The trials are listed in the table below, each a `make layout`, `make merged` and `signoff sim signoff/vco_core.toml bands --samples 0` (the first at typical only), with the kit's DRC and LVS run on the layout by `signoff run signoff/vco_core.toml --only drc,lvs`.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial
+     - MIM, switch, resistor, varactor
+     - Code 15 at 0 V, typical (GHz)
+     - Greatest overlap ratio (fast)
+     - Result
+   * - 1
+     - 2.25 x 3.45 um, 34.475 um in 5, 6.4 um, 2.62 um
+     - 28.124
+     - not run
+     - DRC not run (two TopVia2, as trial 2)
+   * - 2
+     - 2.25 x 3.35 um, 33.475 um in 5, 6.4 um, 2.54 um
+     - 28.373
+     - 2.599
+     - two TopVia2 outside TV2.c
+   * - 3
+     - as 2 with one TopVia2
+     - 28.505
+     - 2.674
+     - DRC clean, but 5 fingers over the stripe limit
+   * - 4
+     - 2.25 x 3.40 um, 33.95 um in 7, 6.8 um, 2.54 um
+     - 28.427
+     - 2.603
+     - resistor on the slice's Activ
+   * - 5
+     - 2.00 x 3.85 um, 34.23 um in 7, 5.4 um, 2.54 um
+     - 28.240
+     - 2.527
+     - clean
+   * - 6
+     - 2.00 x 3.80 um, 33.81 um in 7, 5.4 um, 2.54 um
+     - 28.345
+     - 2.571
+     - clean, 0.09 % low
+   * - 7 (kept)
+     - 1.99 x 3.80 um, 33.6 um in 7, 5.4 um, 2.54 um
+     - 28.383
+     - 2.588
+     - clean, 0.046 % high
+
+The secant of trials 5 and 6 put the factor at 0.7519. The nearest MIM whose width is an even number of grid steps at a length of 3.80 um is 1.99 um, 0.7507, and trial 7 lands 0.046 % above 28.37 GHz. Trial 3 ran under `signoff run`, which was stopped after its three corners and 21 of its samples, once the stripe current ruled it out.
+
+13.3  Rows and margins
+======================
+
+Every binding row of the extracted core holds at every corner and in the 30 samples (Section 9): bands_low 28.383 GHz, least step 136.22 MHz (fast), least overlap 162.68 MHz (slow), greatest overlap ratio 2.5885 (fast), 147.63 and 215.23 MHz in the samples, start-up 778.2 and 1149.8 mV, bank_q 32.48 at slow (8.3 % over 30) and device voltage 1.540 V at slow (3.75 % under 1.6 V, with 3 % required). The varactor's 0.915 of the MIM's factor holds the overlap ratio at 2.59, 0.11 under 2.7.
+
+KLU, which signoff/vco_core.toml sets for every bench, left the operating point of the resized cap_bank unconverged at the slow corner: gmin and source stepping failed and the transient operating point ran for over 10 minutes at code 0. Sparse 1.3 converges at once, so benches/bank.sp sets .option sparse. It gives every printed digit of q_bankcap at typical and fast that KLU gave (36.6558539945 and 40.679062417). The bank bench gives 148.57 fF off and 199.20 fF at code 15 per node at typical, a ratio of 1.341 (1.354 before).
+
+The start-up margin of the assembled core at the new bands 0 and 15 (`make margin`) is given in the table below. It rose because the tank capacitance fell and its resistance rose, at the same current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band 0 / 15
+     - Rule
+     - Before step 8
+   * - typical, 27 C
+     - 1.940 / 2.383
+     - 1.5
+     - 1.639 / 1.968
+   * - slow, 27 C
+     - 1.897 / 2.135
+     - 1.5
+     - 1.601 / 1.765
+   * - fast, 27 C
+     - 1.986 / 2.582
+     - 1.5
+     - 1.684 / 2.134
+   * - slow, 125 C
+     - 1.634 / 1.726
+     - 1.25
+     - 1.352 / 1.415
+   * - slow, -40 C
+     - 2.029 / 2.376
+     - printed
+     - 1.681 / 1.936
+
+The I1 and I2 table stays as the start-up repair set it. The current could now be lowered for power, which the rows do not ask. `make forms` gives 0.0159, 0.0210 and 0.0112 % at typical, slow and fast (code 0, VTUNE 0 V at each), so the 1.8 ns form still reads within 0.05 % of the full form.
+
+13.4  bands_high and the LO chain
+=================================
+
+bands_high stays pending under its out-of-reach record. The placed core reaches 31.712 GHz at typical, 1.91 GHz under 33.62 GHz, because the extracted bank switches 1.341 times its off capacitance. A doubled LO then spans 56.77 to 63.42 GHz at typical. Of the four 2.16 GHz channels of the 57 to 66 GHz band (centres 58.32, 60.48, 62.64 and 64.80 GHz, IEEE 802.11ad), it reaches the centres of channels 1 to 3 and leaves out channel 4. At the slow corner the top is 31.236 GHz, 62.47 GHz doubled, which misses channel 3's centre as well.
+
+13.5  Band map and band table
+=============================
+
+The picture below is drawn by `make band-map` (chrtile.views.band_map) from the figures of the sign-off run of Section 9. It gives the band of every code from VTUNE = 0 V to 1.2 V at the three corners, and the spread of the least step and the least overlap over the 30 samples. The same command writes the band table at typical to views/vco_core_bands.csv, which the Verilog-A model of a later step reads.
+
+.. image:: vco_core_band_map.png
+
+--------------
+14  Open items
+--------------
+
+bands_high stays on the pending list, measured and printed: the placed core reaches 31.71 GHz at typical, 1.91 GHz under the row (Section 13.4). Its three attempts are recorded in doc/attempts/ and named by the locked limits as out of reach. phase_noise and tank_q_agreement have no bench yet. The pair's source stripes carry about 2.3 times the rms current of a narrow Metal1 line (Section 11), a listed miss, and the varactor's Via3 carry 98 % of theirs. The feed inductance of Section 10 must be taken out of the CPW arms when the inductor is drawn. With the resized bank and varactor, `python3 -m chrtile.sizing.feed` gives 27.99 pH per side by the resonance of the route network at code 15 and VTUNE = 0 V; its model gives each of the bank's two buses an equal share of the bank, while one of them serves two of the three columns (tests/test_feed.py::test_bank_load_follows_the_columns_each_bus_serves, a listed miss), and `make feed` was not run on the resized core. CI on a clean clone takes 42.6 minutes on two cores after the CI-time repair (Section 8.4), against 72.5 minutes at the start-up repair, and would take about 68 minutes if the machine ran as slowly as it did then. The CI run of the start-up repair gave the margins 1.608 / 1.942 (typical), 1.572 / 1.743 (slow), 1.649 / 2.102 (fast) at 27 C and 1.352 / 1.415 at slow and 125 C, and that of the CI-time repair 1.639 / 1.968, 1.601 / 1.765, 1.684 / 2.134 and 1.352 / 1.415, within the run-to-run spread of Section 12.3.

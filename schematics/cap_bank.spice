@@ -22,6 +22,6 @@ XIN3 NB3 B3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XIP3 NB3 B3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 
 * dummy cells around the array, both MIMs with both plates on VSS
-XCD  VSS VSS cap_cmim w=2.25u l=4.5u m=40
+XCD  VSS VSS cap_cmim w=1.99u l=3.8u m=40
 .ends cap_bank
 .end

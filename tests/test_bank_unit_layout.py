@@ -16,7 +16,7 @@ from chrtile.netlist import SCHEMATICS, SchematicError, read_subcircuit
 KIT = get_kit("sg13g2")
 LAYER_NAMES = {spec: name for name, spec in KIT.LAYERS.items()}
 SUBCKT = ".subckt cap_bank_unit OUTP OUTN G NB VSS"
-SWITCH = "XS  SP G SN VSS sg13_lv_nmos w=44.8u l=0.13u ng=7 m=1"
+SWITCH = "XS  SP G SN VSS sg13_lv_nmos w=33.6u l=0.13u ng=7 m=1"
 
 
 def asymmetry(layout: kdb.Layout, cell: kdb.Cell) -> dict[str, kdb.Region]:
@@ -63,8 +63,8 @@ def _schematic(tmp_path: Path, *edits: tuple[str, str]) -> Path:
 
 
 def _resistors(length: str) -> tuple[tuple[str, str], tuple[str, str]]:
-    return (("XRP SP NB VSS rppd w=0.5u l=6.4u", f"XRP SP NB VSS rppd w=0.5u l={length}u"),
-            ("XRN SN NB VSS rppd w=0.5u l=6.4u", f"XRN SN NB VSS rppd w=0.5u l={length}u"))
+    return (("XRP SP NB VSS rppd w=0.5u l=5.4u", f"XRP SP NB VSS rppd w=0.5u l={length}u"),
+            ("XRN SN NB VSS rppd w=0.5u l=5.4u", f"XRN SN NB VSS rppd w=0.5u l={length}u"))
 
 
 # ----------------------------------------------------------------------
@@ -129,13 +129,13 @@ def test_drawn_devices_follow_the_schematic():
     layout, cell, _ = unit()
     layers = drawn_layers(layout, cell)
     gate = (layers["Activ"] & layers["GatPoly"]).area() * layout.dbu ** 2
-    assert gate == pytest.approx(44.8 * 0.13, rel=1e-6)
+    assert gate == pytest.approx(33.6 * 0.13, rel=1e-6)
     mims = sorted((polygon.bbox() for polygon in layers["MIM"].merged().each()), key=lambda box: box.left)
     sizes = bank_unit.read_sizes(KIT)
     assert [(box.width(), box.height()) for box in mims] == \
         [(KIT.dbu_of(sizes.cap_width), KIT.dbu_of(sizes.cap_length))] * 2
     bodies = [polygon.bbox() for polygon in layers["PolyRes"].merged().each()]
-    assert [(box.width(), box.height()) for box in bodies] == [(KIT.dbu_of(6.4), KIT.dbu_of(0.5))] * 2
+    assert [(box.width(), box.height()) for box in bodies] == [(KIT.dbu_of(5.4), KIT.dbu_of(0.5))] * 2
 
 
 # ----------------------------------------------------------------------
@@ -144,12 +144,12 @@ def test_drawn_devices_follow_the_schematic():
 
 @pytest.mark.parametrize("edits, message", [
     # odd finger count, either side of seven
-    ([(SWITCH, SWITCH.replace("w=44.8u", "w=38.4u").replace("ng=7", "ng=6"))], "XS has 6 fingers; an odd count"),
-    ([(SWITCH, SWITCH.replace("w=44.8u", "w=51.2u").replace("ng=7", "ng=8"))], "XS has 8 fingers; an odd count"),
+    ([(SWITCH, SWITCH.replace("w=33.6u", "w=28.8u").replace("ng=7", "ng=6"))], "XS has 6 fingers; an odd count"),
+    ([(SWITCH, SWITCH.replace("w=33.6u", "w=38.4u").replace("ng=7", "ng=8"))], "XS has 8 fingers; an odd count"),
     # unequal MIMs, either one changed
-    ([("XCP OUTP SP cap_cmim w=2.25u", "XCP OUTP SP cap_cmim w=2.5u")], "XCP and XCN differ"),
-    ([("XCN OUTN SN cap_cmim w=2.25u", "XCN OUTN SN cap_cmim w=2.5u")], "XCP and XCN differ"),
-    ([("XCN OUTN SN cap_cmim w=2.25u l=4.5u m=1", "XCN OUTN SN cap_cmim w=2.25u l=4.5u m=2")], "XCP and XCN differ"),
+    ([("XCP OUTP SP cap_cmim w=1.99u", "XCP OUTP SP cap_cmim w=2.5u")], "XCP and XCN differ"),
+    ([("XCN OUTN SN cap_cmim w=1.99u", "XCN OUTN SN cap_cmim w=2.5u")], "XCP and XCN differ"),
+    ([("XCN OUTN SN cap_cmim w=1.99u l=3.8u m=1", "XCN OUTN SN cap_cmim w=1.99u l=3.8u m=2")], "XCP and XCN differ"),
     # unequal resistors, either one changed
     ([_resistors("6.6")[0]], "XRP and XRN differ"),
     ([_resistors("6.6")[1]], "XRP and XRN differ"),
@@ -157,7 +157,8 @@ def test_drawn_devices_follow_the_schematic():
     # the switch itself
     ([(SWITCH, SWITCH.replace("m=1", "m=2"))], "XS must be one sg13_lv_nmos"),
     ([(SWITCH, SWITCH.replace("nmos", "pmos"))], "XS must be one sg13_lv_nmos"),
-    ([(SWITCH, SWITCH.replace("w=44.8u", "w=44.81u"))], "off the 0.005 um grid"),
+    ([(SWITCH, SWITCH.replace("w=33.6u", "w=33.60001u"))], "not an even number of 0.005 um grid steps"),
+    ([(SWITCH, SWITCH.replace("w=33.6u", "w=33.635u"))], "not an even number of 0.005 um grid steps"),
     # ports
     ([(SUBCKT, SUBCKT.replace("OUTP OUTN", "OUTN OUTP"))], "ports are OUTN OUTP G NB VSS, not OUTP OUTN G NB VSS"),
     ([(SUBCKT, SUBCKT.replace(" NB", ""))], "ports are OUTP OUTN G VSS, not"),
@@ -190,7 +191,7 @@ def test_sizes_from_devices_lacking_two():
 
 
 def test_garbled_schematic_fails(tmp_path):
-    path = _schematic(tmp_path, (SWITCH, SWITCH.replace("w=44.8u", "w=wide")))
+    path = _schematic(tmp_path, (SWITCH, SWITCH.replace("w=33.6u", "w=wide")))
     with pytest.raises(SchematicError, match="XS has no readable size"):
         bank_unit.read_sizes(KIT, path)
 
@@ -205,8 +206,8 @@ def test_missing_schematic_fails(tmp_path):
 # ----------------------------------------------------------------------
 
 # The OUTN-side NB head lies one riser pitch, 2 x 0.2 + 0.21 um, from the gate contact
-# with resistors of 7.11 um and 8.33 um, and closer between them.
-@pytest.mark.parametrize("length", ["6.4", "7.1", "7.11", "8.33", "8.34"])
+# with resistors of 5.51 um and 6.73 um, and closer between them.
+@pytest.mark.parametrize("length", ["4.5", "5.5", "5.51", "6.73", "6.8"])
 def test_resistor_clear_of_the_gate_contact_is_drawn(tmp_path, length):
     layout, top, _ = bank_unit.build(schematic=_schematic(tmp_path, *_resistors(length)))
     bodies = kdb.Region(top.begin_shapes_rec(layout.layer(*KIT.layer("PolyRes")))).merged()
@@ -214,7 +215,7 @@ def test_resistor_clear_of_the_gate_contact_is_drawn(tmp_path, length):
         pytest.approx([float(length)] * 2)
 
 
-@pytest.mark.parametrize("length", ["7.12", "7.7", "8.32"])
+@pytest.mark.parametrize("length", ["5.52", "6.1", "6.72"])
 def test_resistor_head_at_the_gate_contact_is_refused(tmp_path, length):
     with pytest.raises(DrawError, match=f"a bias resistor of {length} um puts its NB head within 0.61 um"):
         bank_unit.build(schematic=_schematic(tmp_path, *_resistors(length)))

@@ -304,3 +304,47 @@ def test_wide_pair_case_adds_the_pair_difference_at_both_ends():
     assert wide.c_top - core.c_top == pytest.approx(15.338e-15, rel=1e-6)
     assert wide.c_bottom * 1e15 == pytest.approx(366.66 + 15.338, abs=0.01)
     assert wide.f_bottom < core.f_bottom and wide.f_top < core.f_top
+
+
+# ----------------------------------------------------------------------
+# Placement on bands_low
+# ----------------------------------------------------------------------
+
+def test_placement_scale_against_hand():
+    # 25.795 GHz on 99 pH: (2 pi 25.795 GHz)^2 99 pH = 2.60059e12, so 384.53 fF a node, and
+    # 28.37 GHz gives 3.14571e12, 317.90 fF. With 282.38 fF scaled (bank 259.76 fF and
+    # varactor 22.62 fF at code 15) the fixed part is 102.15 fF and the scale is
+    # (317.90 - 102.15) / 282.38 = 0.7640.
+    assert budget.placement_scale(25.795e9, 28.37e9, 282.38e-15) == pytest.approx(0.7640, abs=2e-4)
+
+
+def test_secant_scale_against_hand():
+    # 28.1235 GHz is 323.49 fF and 28.3734 GHz 317.82 fF; 28.37 GHz (317.90 fF) lies
+    # 5.59 / 5.67 of the way, so 0.7693 - 0.986 x 0.0219 = 0.7477.
+    found = budget.secant_scale((0.7693, 28.1235e9), (0.7474, 28.3734e9), 28.37e9)
+    assert found == pytest.approx(0.7477, abs=2e-4)
+    assert budget.secant_scale((0.7474, 28.3734e9), (0.7693, 28.1235e9), 28.37e9) == pytest.approx(found, rel=1e-12)
+
+
+def test_placement_scale_at_the_node_limit():
+    whole = budget.node_capacitance(25.795e9)
+    assert budget.placement_scale(25.795e9, 28.37e9, whole * (1 - 1e-9)) > 0
+    with pytest.raises(budget.BudgetError, match="is not under the node's"):
+        budget.placement_scale(25.795e9, 28.37e9, whole)
+
+
+def test_placement_beyond_reach_fails():
+    with pytest.raises(budget.BudgetError, match="no scale reaches"):
+        budget.placement_scale(25.795e9, 60e9, 100e-15)
+
+
+@pytest.mark.parametrize("call", [
+    lambda: budget.placement_scale(float("nan"), 28.37e9, 282e-15),
+    lambda: budget.placement_scale(25.795e9, 28.37e9, -1e-15),
+    lambda: budget.secant_scale((0.75, 28.1e9), (0.75, 28.3e9), 28.37e9),
+    lambda: budget.secant_scale((0.77, 28.1e9), (0.75, 28.1e9), 28.37e9),
+    lambda: budget.secant_scale((0.0, 28.1e9), (0.75, 28.3e9), 28.37e9),
+])
+def test_garbled_placement_inputs_fail(call):
+    with pytest.raises(budget.BudgetError):
+        call()

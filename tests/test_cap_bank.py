@@ -17,8 +17,8 @@ from chrtile.place.patterns import PatternError, binary_grid
 
 KIT = get_kit("sg13g2")
 
-UNIT_MIM = (2.25, 4.5)
-UNIT_SWITCH = 44.8
+UNIT_MIM = (1.99, 3.8)
+UNIT_SWITCH = 33.6
 INVERTER_WIDTHS = 0.5 + 1.0
 LENGTH = 0.13
 
@@ -286,7 +286,7 @@ SUBCKT = ".subckt cap_bank OUTP OUTN B0 B1 B2 B3 VDD VSS"
     # dummies, one off either way
     ("m=40", "m=39", "XCD has m=39, not the 40 drawn dummy MIMs"),
     ("m=40", "m=41", "XCD has m=41, not the 40 drawn dummy MIMs"),
-    ("XCD  VSS VSS cap_cmim w=2.25u", "XCD  VSS VSS cap_cmim w=2.5u", "XCD is not the unit's cap_cmim"),
+    ("XCD  VSS VSS cap_cmim w=1.99u", "XCD  VSS VSS cap_cmim w=2.5u", "XCD is not the unit's cap_cmim"),
 ])
 def test_schematic_off_the_bank_is_refused(tmp_path, old, new, message):
     with pytest.raises(DrawError, match=message):

@@ -441,7 +441,8 @@ def test_bank_buses_lie_on_the_bar(core):
     built, _ = core
     for net in ("OUTP", "OUTN"):
         buses = feed.bus_keys(built.paths)
-        assert len(buses) == 3
+        # the narrower MIM of step 8 brings two of the three column buses within TM2.b, which merge
+        assert len(buses) == 2
         ys = [built.paths[net][key][-1][1] for key in buses]
         assert ys == sorted(ys, reverse=True)
         assert built.paths[net]["cap_bank_far"][-1][1] <= ys[-1] < ys[0] <= built.paths[net]["cap_bank_near"][-1][1]
@@ -714,3 +715,15 @@ def test_bench_figures_match_the_printout(core):
     for figure in feed.figures(built, 3.0):
         figures = found[(figure.code, figure.vtune)][2]
         assert figures == pytest.approx({"resonance": figure.resonance, "energy": figure.energy}, rel=1e-12)
+
+
+@pytest.mark.xfail(strict=True, reason="miss: tank_loads gives each bank bus an equal share of the bank, while one of "
+                                       "the two buses of the resized bank serves two of the three columns and should "
+                                       "carry twice the other's share (doc/vco_core.rst, Section 13)")
+def test_bank_load_follows_the_columns_each_bus_serves(core):
+    built, _ = core
+    parts = feed.EXTRACTED.at(15, 0.0)
+    _, ends = feed.tank_pieces(built.paths, 3.0, parts)
+    loads = feed.tank_loads(ends, parts)
+    shares = sorted(loads[ends["OUTP"][key]] * 1e15 for key in feed.bus_keys(built.paths))
+    assert shares[-1] == pytest.approx(2 * shares[0], rel=0.05)

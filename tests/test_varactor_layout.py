@@ -60,7 +60,7 @@ def test_devices_are_mirror_images(placed):
 def test_gate_area_follows_the_schematic(placed):
     _, devices = read_subcircuit("varactor")
     area = sum(devices[name].width * devices[name].length for name in ("XVP", "XVN"))
-    assert area == pytest.approx(2 * 3.7 * 0.5, rel=1e-6)
+    assert area == pytest.approx(2 * 2.54 * 0.5, rel=1e-6)
     assert _gate_area(placed) == pytest.approx(area, rel=1e-6)
 
 

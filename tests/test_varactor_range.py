@@ -14,7 +14,7 @@ ROOT      = Path(__file__).resolve().parents[1]
 CELL      = ROOT / "schematics" / "varactor.spice"
 LIBRARIES = [("cornerMOSlv.lib", "mos_tt"), ("cornerCAP.lib", "cap_typ"), ("cornerRES.lib", "res_typ")]
 TANK_DC   = 0.65       # centre tap level of the oscillating core, schematic level
-STEP      = 6.15e-15   # one step of the unit-cell bank's schematic, (235.58 - 143.30) fF / 15
+STEP      = 4.601e-15  # one step of the unit-cell bank's schematic, (176.84 - 107.82) fF / 15
 OMEGA     = 2 * math.pi * 30e9
 
 
@@ -52,8 +52,8 @@ def ends(tmp_path_factory):
 def test_small_signal_range_in_steps(ends):
     # The varactor is sized for about 2.3 steps in the large-signal sense, as the band
     # table shows it (chrtile architecture, Section 2.2). Its small-signal range at the
-    # tank's DC level is larger, about 2.7 steps at 3.7 um; a doubled or halved device
-    # falls outside.
+    # tank's DC level is larger, 2.50 steps at 2.54 um with the unit MIM of 11.81 fF;
+    # a doubled or halved device falls outside.
     spread = (ends[0.0]["c_node_ff"] - ends[1.2]["c_node_ff"]) * 1e-15
     print(f"varactor per node: {ends[0.0]['c_node_ff']:.2f} fF at VTUNE 0 V, "
           f"{ends[1.2]['c_node_ff']:.2f} fF at 1.2 V, Q {ends[0.0]['q_node']:.1f} and {ends[1.2]['q_node']:.1f}")

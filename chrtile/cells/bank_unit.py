@@ -84,9 +84,10 @@ def sizes_from(kit: Kit, devices) -> UnitSizes:
         raise DrawError(f"{CELL}: XS must be one {kit.NMOS}")
     if switch.fingers % 2 == 0:
         raise DrawError(f"{CELL}: XS has {switch.fingers} fingers; an odd count keeps the slice point-symmetric")
+    # Fingers are drawn centred on the slice axis, so half a finger must lie on the grid too.
     finger = switch.width / switch.fingers
-    if not kit.on_grid(finger):
-        raise DrawError(f"{CELL}: XS fingers of {finger:.6g} um are off the {kit.grid} um grid")
+    if not kit.on_grid(finger / 2):
+        raise DrawError(f"{CELL}: XS fingers of {finger:.6g} um are not an even number of {kit.grid} um grid steps")
     check_size(kit, kit.snap(finger), switch.length)
     first, second = devices["XRP"], devices["XRN"]
     if (first.width, first.length) != (second.width, second.length):
@@ -211,14 +212,19 @@ def _draw_half(canvas: Canvas, sizes: UnitSizes) -> UnitGeometry:
     # spine cuts up to the plate
     draw_spine(canvas, (spine_left, spine_right), plate, resistor.first[1])
 
-    # two TopVia2 and a TopMetal2 stub on the top plate
+    # TopVia2 column and a TopMetal2 stub on the top plate, two cuts where the plate holds them
     size, space = kit.rule("TV2.a"), kit.rule("TV2.b")
     pitch = s(size + space)
-    for y in (s(-pitch / 2), s(pitch / 2)):
+    room = cmim.top[3] - cmim.top[1] - 2 * kit.rule("TV2.c")
+    if room < size - 1e-9:
+        raise DrawError(f"{CELL}: the MIM's top plate of {cmim.top[3] - cmim.top[1]:g} um holds no TopVia2")
+    cuts = 2 if room >= pitch + size - 1e-9 else 1
+    offsets = (s(-pitch / 2), s(pitch / 2)) if cuts == 2 else (0.0,)
+    for y in offsets:
         canvas.centred("TopVia2", mim_x, y, size, size)
     enclosure = kit.rule("TV2.d")
     half_x = s(max(size / 2 + enclosure, kit.rule("TM2.a") / 2))
-    half_y = s(pitch / 2 + size / 2 + enclosure)
+    half_y = s(max(offsets[-1] + size / 2 + enclosure, kit.rule("TM2.a") / 2))
     stub = (s(mim_x - half_x), -half_y, s(mim_x + half_x), half_y)
     canvas.box("TopMetal2", *stub)
 

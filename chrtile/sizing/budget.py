@@ -154,6 +154,42 @@ def centring(prediction, ends=PREDICTION_ENDS):
 
 
 # ----------------------------------------------------------------------
+# Placement on bands_low
+# ----------------------------------------------------------------------
+
+def placement_scale(f_now, f_target, c_scaled, inductance=INDUCTANCE):
+    """Factor on the scaled capacitance per node (F) that moves a band end from f_now to f_target (Hz).
+
+    The scaled part is what the unit MIM, its switch slice and the varactor hold at that end;
+    the rest of the node is taken as fixed."""
+    _positive("scaled capacitance", c_scaled)
+    now, target = node_capacitance(f_now, inductance), node_capacitance(f_target, inductance)
+    if not c_scaled < now:
+        raise BudgetError(f"the scaled {c_scaled * 1e15:.3f} fF is not under the node's {now * 1e15:.3f} fF")
+    factor = (target - (now - c_scaled)) / c_scaled
+    if not factor > 0:
+        raise BudgetError(f"no scale reaches {f_target / 1e9:.4f} GHz: the fixed "
+                          f"{(now - c_scaled) * 1e15:.3f} fF alone exceeds its {target * 1e15:.3f} fF")
+    return factor
+
+
+def secant_scale(first, second, f_target, inductance=INDUCTANCE):
+    """Scale that puts a band end on f_target from two trials, each (scale, frequency in Hz).
+
+    The node capacitance is taken as linear in the scale between and beyond the trials."""
+    (k1, f1), (k2, f2) = first, second
+    _positive("first scale", k1)
+    _positive("second scale", k2)
+    c1, c2 = node_capacitance(f1, inductance), node_capacitance(f2, inductance)
+    if k1 == k2 or c1 == c2:
+        raise BudgetError("the two trials must differ in scale and in frequency")
+    factor = k1 + (node_capacitance(f_target, inductance) - c1) * (k2 - k1) / (c2 - c1)
+    if not factor > 0:
+        raise BudgetError(f"the trials point to a scale of {factor:.4f}")
+    return factor
+
+
+# ----------------------------------------------------------------------
 # Cases
 # ----------------------------------------------------------------------
 

@@ -20,12 +20,13 @@ GMD                 = 0.2235              # geometric mean distance of a bar's s
 ARM                 = INDUCTANCE / 2      # lumped inductor, each end to CT
 BOTTOM              = EXTRACTED_BOTTOM    # code 15 at VTUNE 0 V on the extracted core
 
-# Per-node capacitances at code 15, extracted at typical (doc/vco_core.rst, Section 6),
-# the varactor at VTUNE 0 V
+# Per-node capacitances at code 15, extracted at typical, the varactor at VTUNE 0 V: the
+# bank and varactor as resized in step 8 (doc/cap_bank.rst, Section 5.1, and the varactor
+# bench), the pair of doc/cross_pair.rst, Section 3
 CAPACITANCES = {
-    "cap_bank":   259.76e-15,
+    "cap_bank":   199.20e-15,
     "cross_pair": 78.24e-15,
-    "varactor":   22.62e-15,
+    "varactor":   16.22e-15,
 }
 
 JOINS        = ("cap_bank", "cross_pair", "varactor")
@@ -334,16 +335,16 @@ class NodeCapacitances:
 
 
 # Extracted at typical; the code 15 figures are those of CAPACITANCES.
-#   bank_off       191.85 fF, doc/cap_bank.rst, Section 5 (c_off_ff)
+#   bank_off       148.57 fF, doc/cap_bank.rst, Section 5.1 (c_off_ff)
 #   pair           the same at every code, doc/cross_pair.rst, Section 3, of the 19.2 um pair
-#   varactor_high  6.85 fF at VTUNE 1.2 V, doc/varactor.rst, Section 3
+#   varactor_high  5.36 fF at VTUNE 1.2 V, varactor bench of step 8
 #   port           9.17 fF, CP and CN of models/tank_inductor.spice
 EXTRACTED = NodeCapacitances(
-    bank_off      = 191.85e-15,
+    bank_off      = 148.57e-15,
     bank_on       = CAPACITANCES["cap_bank"],
     pair          = CAPACITANCES["cross_pair"],
     varactor_low  = CAPACITANCES["varactor"],
-    varactor_high = 6.85e-15,
+    varactor_high = 5.36e-15,
     port          = 9.17e-15,
 )
 
@@ -451,8 +452,9 @@ def bus_keys(paths):
 def tank_pieces(paths, width, capacitances):
     """Pieces of both sides with their shares, and the node of each load by net.
 
-    The bank's current enters its bar where the buses join it, a third at each: a bus
-    serves one column of five unit cells, and at codes 0 and 15 every unit is in one state.
+    The bank's current enters its bar where the buses join it, an equal share at each. A bus
+    that serves more than one column should take more (a listed miss); at codes 0 and 15
+    every unit is in one state.
     """
     parts = set(JOINS) | {PORT}
     if set(capacitances) != parts:
@@ -667,8 +669,8 @@ def ladder_network(inductances, capacitances, port=0.0):
 
 
 def tank_loads(ends, capacitances):
-    """Capacitance (F) at each node of both sides: the cells where their lines end, a third of
-    the bank at each bus, and the inductor's own at the feed port."""
+    """Capacitance (F) at each node of both sides: the cells where their lines end, an equal
+    share of the bank at each bus, and the inductor's own at the feed port."""
     loads = {}
     for net in NETS:
         buses = [key for key in ends[net] if key.startswith("cap_bank_bus")]
@@ -724,8 +726,8 @@ def figure_table(found):
                      f"{femto['varactor']:13.2f}{femto[PORT]:9.2f}{figure.energy * 1e12:11.2f}"
                      f"{figure.share * 1e12:10.2f}{figure.resonance * 1e12:14.2f}"
                      f"{(ARM - figure.resonance) * 1e12:8.2f}{end}")
-    lines += ["energy: each piece weighted by the square of its share of the arm's current, a third of the bank's "
-              "at each bus",
+    lines += ["energy: each piece weighted by the square of its share of the arm's current, an equal share of the "
+              "bank's at each bus",
               "share: the old weighting by C_i / C_total, the bank at the middle of its bar",
               "resonance: the network with the cells' capacitances where they hang, lumped at the port on the arm "
               "it leaves; the estimate",

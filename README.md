@@ -7,9 +7,9 @@ The cells signed off so far are listed below.
 | Cell | Kit | Contents |
 |---|---|---|
 | cross_pair | SG13G2 | two sg13_lv_nmos of 19.2 um (8 fingers of 2.4 um, L = 0.13 um) cross-coupled in a cross-quad, end dummies, a Metal2 strap along every drain stripe, closed ptap guard ring; sized with the tail current for the start-up margin of the assembled core (doc/cross_pair.rst) |
-| cap_bank_unit | SG13G2 | differential unit cell of the bank: two 2.25 by 4.5 um cap_cmim, a point-symmetric sg13_lv_nmos switch slice of 44.8 um (7 fingers) between them with via spines to the plates, two rppd bias resistors, TopVia2 stubs (doc/cap_bank.rst) |
+| cap_bank_unit | SG13G2 | differential unit cell of the bank: two 2.25 by 3.35 um cap_cmim, a point-symmetric sg13_lv_nmos switch slice of 33.5 um (5 fingers) between them with via spines to the plates, two rppd bias resistors, TopVia2 stubs (doc/cap_bank.rst) |
 | cap_bank | SG13G2 | four-bit switched bank of 15 cap_bank_unit cells in a 3 by 5 common-centroid grid with a ring of dummy cells, bias lines in the bands between rows, bit inverters, TopMetal2 buses, in a ptap guard ring (doc/cap_bank.rst) |
-| varactor | SG13G2 | two inversion-mode sg13_lv_nmos varactors of 3.7 um at L = 0.5 um, mirrored about the cell's axis in a ptap guard ring, routed by the router (doc/varactor.rst) |
+| varactor | SG13G2 | two inversion-mode sg13_lv_nmos varactors of 2.54 um at L = 0.5 um, mirrored about the cell's axis in a ptap guard ring, routed by the router (doc/varactor.rst) |
 | tail_mirror | SG13G2 | PMOS mirror of 1 + 18 + 6 + 12 units of 16 um at L = 1 um in a 3 by 13 common-centroid grid with dummies, switched legs, ntap ring, CT bus, routed by the router (doc/tail_mirror.rst) |
 | vco_core | SG13G2 | the core assembled from the four cells above and two 20 by 20 um CT MIMs: the bank turned under the inductor feed points, varactor and pair below it on the axis, mirror at the bottom, mirrored TopMetal2 tank routes, seven guard rings, controls and supplies routed by the router; extracted with "rc" (doc/vco_core.rst, Section 7) |
 | vco_core_c | SG13G2 | one instance of vco_core under its own top, extracted with "c" and merged by m (`make merged`), on which the rows of the bands bench are judged |
