@@ -193,7 +193,7 @@ Design review of the chrtile plan, Section 6, lists four findings on the band pl
      - With the extracted core, CI would take about three hours on 2 cores and could not land.
      - high
      - The costs are measured, the levers taken in order, and the 2-core time measured under `taskset -c 0,1` before a CI form is chosen.
-     - Step 7. `make timing` times one bands transient of code 15 of the laid-out core on one thread: 428.9 s with "rc", 81.0 s with "rc" and KLU, 29.3 s with "c", 25.2 s with "c" and KLU. KLU changed no printed digit, so it is set for every bench. The bands bench runs 1.6 ns a code on the merged "c" netlist of vco_core_c (about 7 s a code), and a whole `signoff run signoff/vco_core.toml` took 71 CPU minutes. CI on a clean clone took 38.8 minutes under `taskset -c 0,1` (71.5 CPU minutes). Open again after the start-up repair: on the machine of that step a clean clone took 72.5 minutes under `taskset -c 0,1` (131 CPU minutes, exit 0), because one bands run of 16 transients costs about 3.1 CPU minutes there, the same for the step 7 and the repaired core on one idle core (21.8 and 22.5 s for two codes), and the margin judge adds about 4 minutes. ci:time:two_cores is back on the pending list with levers 6 and 7 to apply. The start-up runs, lever 6, settle by 2.5 ns at the three corners (a 4 ns scratch run of each, not kept: 0.68 to 0.75 V in band 0 and 1.01 to 1.03 V in band 15 at 2.5, 3.0, 3.5 and 4.0 ns). Closed again at the CI-time repair (vco_core datasheet, Section 8.4). Lever 3 now merges fingers of unequal junctions with each channel net's junction summed (128 instances become 96). It moved no frequency at codes 0, 7, 8 and 15 at the three corners by more than 2 ppm against the merge of equal fingers, so the 2 % shift that chrtile architecture, Section 5.3, records for a first summed merge did not recur. The bands form grew to 1.8 ns with its first window from 0.6 ns, because the 1.6 ns form read code 0 0.050 % under the full form at slow on the repaired core, at the limit of `make forms`. The new form reads at most 0.0166 % off. Lever 6 shortened the start-up run to 3.5 ns. Lever 7 was tried (shorter settling for the samples) and not applied, because no form tried read the least step and the least overlap of samples 1 and 2 within 0.05 %. A clean clone then took 42.6 minutes under `taskset -c 0,1` (77 CPU minutes, exit 0). On that day this machine ran a bands run of the former form 1.6 times faster than at the 72.5-minute run, so part of the gain is the machine's.
+     - Step 7. `make timing` times one bands transient of code 15 of the laid-out core on one thread: 428.9 s with "rc", 81.0 s with "rc" and KLU, 29.3 s with "c", 25.2 s with "c" and KLU. KLU changed no printed digit, so it is set for every bench. The bands bench runs 1.6 ns a code on the merged "c" netlist of vco_core_c (about 7 s a code), and a whole `signoff run signoff/vco_core.toml` took 71 CPU minutes. CI on a clean clone took 38.8 minutes under `taskset -c 0,1` (71.5 CPU minutes). Open again after the start-up repair: on the machine of that step a clean clone took 72.5 minutes under `taskset -c 0,1` (131 CPU minutes, exit 0), because one bands run of 16 transients costs about 3.1 CPU minutes there, the same for the step 7 and the repaired core on one idle core (21.8 and 22.5 s for two codes), and the margin judge adds about 4 minutes. ci:time:two_cores is back on the pending list with levers 6 and 7 to apply. The start-up runs, lever 6, settle by 2.5 ns at the three corners (a 4 ns scratch run of each, not kept: 0.68 to 0.75 V in band 0 and 1.01 to 1.03 V in band 15 at 2.5, 3.0, 3.5 and 4.0 ns). Closed again at the CI-time repair (vco_core datasheet, Section 8.4). Lever 3 now merges fingers of unequal junctions with each channel net's junction summed (128 instances become 96). It moved no frequency at codes 0, 7, 8 and 15 at the three corners by more than 2 ppm against the merge of equal fingers, so the 2 % shift that chrtile architecture, Section 5.3, records for a first summed merge did not recur. The bands form grew to 1.8 ns with its first window from 0.6 ns, because the 1.6 ns form read code 0 0.050 % under the full form at slow on the repaired core, at the limit of `make forms`. The new form reads at most 0.0166 % off. Lever 6 shortened the start-up run to 3.5 ns. Lever 7 was tried (shorter settling for the samples) and not applied, because no form tried read the least step and the least overlap of samples 1 and 2 within 0.05 %. A clean clone then took 42.6 minutes under `taskset -c 0,1` (77 CPU minutes, exit 0). On that day this machine ran a bands run of the former form 1.6 times faster than at the 72.5-minute run, so part of the gain is the machine's. After step 8 a clean clone took 48.1 minutes under `taskset -c 0,1` (86 CPU minutes, exit 0).
    * - DR-21
      - A code-stepped bands transient does not settle in envelope time constants.
      - high

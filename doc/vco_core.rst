@@ -830,7 +830,7 @@ After the start-up repair a clean clone's CI took 72.5 minutes on two cores (`ta
      - 
      - 
 
-A clean clone of the CI-time repair (commit 97f4a2d) took 42.6 minutes under `taskset -c 0,1` with an empty HOME (2555 s, 77 CPU minutes at 180 % of one core, exit 0). pytest took 165 s, sign-off's spec check 2055 s (3548 s before) and the benches after sign-off about 300 s. The last start-up run ran alone for about 4 minutes at the end of the spec check, because sign-off runs the benches in the order of the rows. The time depends on the machine's load. On this machine a bands run of 16 codes in the 1.6 ns form on the former netlist took 108.5 s on one idle core on the day of this measurement, against about 176 s when the 72.5 minutes were measured, so part of the gain is the machine's. The CI run was not repeated at that speed, where its CPU time would stretch to about 68 minutes if everything slowed alike.
+A clean clone of the CI-time repair (commit 97f4a2d) took 42.6 minutes under `taskset -c 0,1` with an empty HOME (2555 s, 77 CPU minutes at 180 % of one core, exit 0). pytest took 165 s, sign-off's spec check 2055 s (3548 s before) and the benches after sign-off about 300 s. The last start-up run ran alone for about 4 minutes at the end of the spec check, because sign-off runs the benches in the order of the rows. The time depends on the machine's load. On this machine a bands run of 16 codes in the 1.6 ns form on the former netlist took 108.5 s on one idle core on the day of this measurement, against about 176 s when the 72.5 minutes were measured, so part of the gain is the machine's. The CI run was not repeated at that speed, where its CPU time would stretch to about 68 minutes if everything slowed alike. The placed core of step 8 (commit b1ddcaa) took 48.1 minutes under `taskset -c 0,1` on a clean clone (2885 s, 86 CPU minutes, exit 0), with 2386 s in the spec check, while a start-up run on four of the other cores shared the machine for its first minutes.
 
 --------------------------------------------
 9  Extracted core at three corners
@@ -1343,6 +1343,8 @@ Band 0 reads 1.352 in this run against 1.378 in `make margin`, and band 15 1.415
      - 603.2 / 864.4
      - 2.29 / 2.97
 
+The table is that of the core before step 8. On the placed core of step 8 (Section 13), `make startup-hot` gives 845.1 / 1224.3 mV at -40 C and 765.1 / 1060.2 mV at 125 C after 3.5 ns, and the sign-off run of Section 9 gives 820.2 / 1174.9 mV at 27 C.
+
 --------------------------------
 13  Band placement on bands_low
 --------------------------------
@@ -1472,7 +1474,7 @@ The start-up margin of the assembled core at the new bands 0 and 15 (`make margi
      - printed
      - 1.681 / 1.936
 
-The I1 and I2 table stays as the start-up repair set it. The current could now be lowered for power, which the rows do not ask. `make forms` gives 0.0159, 0.0210 and 0.0112 % at typical, slow and fast (code 0, VTUNE 0 V at each), so the 1.8 ns form still reads within 0.05 % of the full form.
+`make startup-hot` gives at least 765.1 mV after 3.5 ns (band 0 at slow and 125 C, Section 12.4). The I1 and I2 table stays as the start-up repair set it. The current could now be lowered for power, which the rows do not ask. `make forms` gives 0.0159, 0.0210 and 0.0112 % at typical, slow and fast (code 0, VTUNE 0 V at each), so the 1.8 ns form still reads within 0.05 % of the full form.
 
 13.4  bands_high and the LO chain
 =================================
@@ -1490,4 +1492,4 @@ The picture below is drawn by `make band-map` (chrtile.views.band_map) from the 
 14  Open items
 --------------
 
-bands_high stays on the pending list, measured and printed: the placed core reaches 31.71 GHz at typical, 1.91 GHz under the row (Section 13.4). Its three attempts are recorded in doc/attempts/ and named by the locked limits as out of reach. phase_noise and tank_q_agreement have no bench yet. The pair's source stripes carry about 2.3 times the rms current of a narrow Metal1 line (Section 11), a listed miss, and the varactor's Via3 carry 98 % of theirs. The feed inductance of Section 10 must be taken out of the CPW arms when the inductor is drawn. With the resized bank and varactor, `python3 -m chrtile.sizing.feed` gives 27.99 pH per side by the resonance of the route network at code 15 and VTUNE = 0 V; its model gives each of the bank's two buses an equal share of the bank, while one of them serves two of the three columns (tests/test_feed.py::test_bank_load_follows_the_columns_each_bus_serves, a listed miss), and `make feed` was not run on the resized core. CI on a clean clone takes 42.6 minutes on two cores after the CI-time repair (Section 8.4), against 72.5 minutes at the start-up repair, and would take about 68 minutes if the machine ran as slowly as it did then. The CI run of the start-up repair gave the margins 1.608 / 1.942 (typical), 1.572 / 1.743 (slow), 1.649 / 2.102 (fast) at 27 C and 1.352 / 1.415 at slow and 125 C, and that of the CI-time repair 1.639 / 1.968, 1.601 / 1.765, 1.684 / 2.134 and 1.352 / 1.415, within the run-to-run spread of Section 12.3.
+bands_high stays on the pending list, measured and printed: the placed core reaches 31.71 GHz at typical, 1.91 GHz under the row (Section 13.4). Its three attempts are recorded in doc/attempts/ and named by the locked limits as out of reach. phase_noise and tank_q_agreement have no bench yet. The pair's source stripes carry about 2.3 times the rms current of a narrow Metal1 line (Section 11), a listed miss, and the varactor's Via3 carry 98 % of theirs. The feed inductance of Section 10 must be taken out of the CPW arms when the inductor is drawn. With the resized bank and varactor, `python3 -m chrtile.sizing.feed` gives 27.99 pH per side by the resonance of the route network at code 15 and VTUNE = 0 V; its model gives each of the bank's two buses an equal share of the bank, while one of them serves two of the three columns (tests/test_feed.py::test_bank_load_follows_the_columns_each_bus_serves, a listed miss), and `make feed` was not run on the resized core. CI on a clean clone took 42.6 minutes on two cores after the CI-time repair and 48.1 minutes after step 8 (Section 8.4), against 72.5 minutes at the start-up repair, and the machine has run 1.6 times slower than on the day of these measurements. The CI run of the start-up repair gave the margins 1.608 / 1.942 (typical), 1.572 / 1.743 (slow), 1.649 / 2.102 (fast) at 27 C and 1.352 / 1.415 at slow and 125 C, and that of the CI-time repair 1.639 / 1.968, 1.601 / 1.765, 1.684 / 2.134 and 1.352 / 1.415, within the run-to-run spread of Section 12.3.
