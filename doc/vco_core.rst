@@ -1384,7 +1384,7 @@ The table below gives the sizes before and after step 8. The factor is that of t
      - 2.54 um, 2 fingers
      - 0.686 (0.915 of the MIM's)
 
-The drawing set three of these. The shorter MIM's top plate holds one TopVia2 with the 0.5 um of TV2.c, so the unit generator now places two where they fit and one otherwise. The unit carries about 1.08 mA rms at code 15 (a hand figure: 2 pi 28.38 GHz, 5.90 fF of the two MIMs in series and 1.452 V of differential peak amplitude), 11 % of one TopVia2's 10 mA. The switch keeps 7 fingers, because with 5 an inner Metal1 stripe would carry 2/5 of that current, 0.43 mA, over the 0.36 mA of a line of 0.16 to 0.36 um (doc/cap_bank.rst, Section 6); with 7 it carries 0.31 mA. A 7-finger slice is taller than a MIM of 3.35 or 3.40 um long, whose plate then put the bias resistor on the slice's Activ (pSD.d, Sal.d and Sal.e in the kit's deck), so the MIM was made 1.99 um wide and 3.80 um long. At fingers of 4.8 um the generator refuses resistors of 5.52 to 6.72 um, whose NB head would land within one riser pitch of the gate contact, and the resistor was shortened to 5.4 um. The generator now also refuses switch fingers that are not an even number of grid steps, because it draws them centred on the slice axis (33.475 um in 5 fingers was drawn 33.5 um wide).
+The drawing set three of these. The shorter MIM's top plate holds one TopVia2 with the 0.5 um of TV2.c, so the unit generator now places two where they fit and one otherwise. The unit carries about 1.08 mA rms at code 15 (a hand figure: 2 pi 28.38 GHz, 5.90 fF of the two MIMs in series and 1.452 V of differential peak amplitude), 11 % of one TopVia2's 10 mA. The switch keeps 7 fingers, because with 5 an inner Metal1 stripe would carry 2/5 of that current, 0.43 mA, over the 0.36 mA of a line of 0.16 to 0.36 um (doc/cap_bank.rst, Section 6); with 7 it carries 0.31 mA. A 7-finger slice is taller than a MIM of 3.40 um long (trial 4 below), whose plate then put the bias resistor on the slice's Activ (pSD.d, Sal.d and Sal.e in the kit's deck), so the MIM was made 1.99 um wide and 3.80 um long. At fingers of 4.8 um the generator refuses resistors of 5.52 to 6.72 um, whose NB head would land within one riser pitch of the gate contact, and the resistor was shortened to 5.4 um. The generator now also refuses switch fingers that are not an even number of grid steps, because it draws them centred on the slice axis (33.475 um in 5 fingers was drawn 33.5 um wide).
 
 13.2  Placement
 ===============
