@@ -800,7 +800,7 @@ The gap reaches 0.33 % at typical and 0.40 % at slow (code 0, VTUNE 0 V), more t
 8.4  Cost of CI
 ===============
 
-After the start-up repair a clean clone's CI took 72.5 minutes on two cores (`taskset -c 0,1`, 131 CPU minutes), over the 60 minutes that the statement of work allows. Nearly all of it was sign-off's spec check, 33 bands runs and 3 start-up runs in "rc". The CI-time repair applied the levers of chrtile architecture, Section 5.3, as listed in the table below, each checked before it entered CI.
+After the start-up repair a clean clone's CI took 72.5 minutes on two cores (`taskset -c 0,1`, 131 CPU minutes), over the 60 minutes that the specification gives CI. Nearly all of it was sign-off's spec check, 33 bands runs and 3 start-up runs in "rc". The CI-time repair applied the levers of chrtile architecture, Section 5.3, as listed in the table below, each checked before it entered CI.
 
 .. list-table::
    :header-rows: 1

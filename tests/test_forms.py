@@ -91,7 +91,8 @@ def test_falls_between_measured_codes():
 def test_ci_form_is_the_bands_deck():
     form = timing.ci_form(BANDS)
     assert form.cell == "vco_core_c" and form.klu and not form.magic
-    assert (form.step, form.settle, form.retune, form.stop) == pytest.approx((1.1e-9, 0.6e-9, 0.2e-9, 1.8e-9))
+    windows = form.windows
+    assert (windows.step, windows.settle, windows.retune, windows.stop) == pytest.approx((1.1e-9, 0.6e-9, 0.2e-9, 1.8e-9))
     assert form.cycles == 11
 
 

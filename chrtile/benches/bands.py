@@ -80,9 +80,9 @@ class Windows:
     retune: float    # s, skipped after the VTUNE step
     stop:   float    # s, end of the transient
 
-    def spans(self, end=None):
-        """(VTUNE, start, stop) of the two counting windows; end replaces the run's stop."""
-        return (("0 V", self.settle, self.step), ("1.2 V", self.step + self.retune, end or self.stop))
+    def spans(self, end):
+        """(VTUNE, start, stop) of the two counting windows of a run whose last point is at end."""
+        return (("0 V", self.settle, self.step), ("1.2 V", self.step + self.retune, end))
 
 
 # ----------------------------------------------------------------------
@@ -383,6 +383,18 @@ def read_run(folder, vdd):
 # Figures
 # ----------------------------------------------------------------------
 
+def falls(low, high):
+    """Fall of frequency from code k to k + 1 at VTUNE 0 V and 1.2 V, by k.
+
+    A higher code adds capacitance, so a monotonic map falls at every step."""
+    return {code: (low[code] - low[code + 1], high[code] - high[code + 1]) for code in CODES[:-1]}
+
+
+def overlaps(low, high):
+    """f(k + 1, 1.2 V) - f(k, 0 V), by k: how far band k + 1 reaches over band k."""
+    return {code: high[code + 1] - low[code] for code in CODES[:-1]}
+
+
 def figures(bands):
     """Row figures and the band table, in print order."""
     missing = [code for code in CODES if code not in bands]
@@ -401,18 +413,16 @@ def figures(bands):
     low  = [bands[code].f_low_hz for code in CODES]
     high = [bands[code].f_high_hz for code in CODES]
 
-    # A higher code adds capacitance, so the frequency falls from code k to k + 1.
-    falls_low  = [low[code] - low[code + 1] for code in CODES[:-1]]
-    falls_high = [high[code] - high[code + 1] for code in CODES[:-1]]
-    overlaps   = [high[code + 1] - low[code] for code in CODES[:-1]]
-    steps      = [(a + b) / 2 for a, b in zip(falls_low, falls_high)]
-    ratios     = [overlap / step if step > 0 else math.inf for overlap, step in zip(overlaps, steps)]
+    fall     = falls(low, high)
+    overlap  = overlaps(low, high)
+    steps    = [(a + b) / 2 for a, b in fall.values()]
+    ratios   = [value / step if step > 0 else math.inf for value, step in zip(overlap.values(), steps)]
 
     found = {
         "f_low_ghz":              min(low + high) / 1e9,
         "f_high_ghz":             max(low + high) / 1e9,
-        "least_step_mhz":         min(falls_low + falls_high) / 1e6,
-        "least_overlap_mhz":      min(overlaps) / 1e6,
+        "least_step_mhz":         min(min(pair) for pair in fall.values()) / 1e6,
+        "least_overlap_mhz":      min(overlap.values()) / 1e6,
         "greatest_overlap_ratio": max(ratios),
         "max_power_mw":           max(bands[code].power_w for code in CODES) * 1e3,
         "max_device_v":           max(bands[code].stress.volts for code in CODES),

@@ -14,7 +14,7 @@ from pathlib import Path
 
 from spicelib import RawRead
 
-from chrtile.benches.bands import MIN_CYCLES, BandsError, frequency, trace, windows
+from chrtile.benches.bands import MIN_CYCLES, BandsError, Windows, frequency, trace, windows
 from chrtile.netlist import ROOT
 
 CODE  = 15
@@ -31,10 +31,7 @@ class TimingError(ValueError):
 class Form:
     name:   str
     cell:   str        # vco_core ("rc") or vco_core_c ("c")
-    step:   float      # s, VTUNE steps from 0 V to 1.2 V here
-    settle: float      # s, skipped at the start
-    retune: float      # s, skipped after the step
-    stop:   float      # s, end of the transient
+    windows: Windows   # VTUNE step, counting windows and end of the transient
     klu:    bool
     magic:  bool       # vco_core_c as Magic extracted it, not the merged netlist
     cycles: int = FULL_CYCLES
@@ -42,12 +39,13 @@ class Form:
 
 # The first five are the full bands transient of 3.2 ns; "ci" is the form that the
 # bands bench runs in sign-off.
+FULL = Windows(step=1.6e-9, settle=0.75e-9, retune=0.75e-9, stop=3.2e-9)
 FORMS = (
-    Form("rc",       "vco_core",   1.6e-9, 0.75e-9, 0.75e-9, 3.2e-9, False, False),
-    Form("rc_klu",   "vco_core",   1.6e-9, 0.75e-9, 0.75e-9, 3.2e-9, True,  False),
-    Form("c",        "vco_core_c", 1.6e-9, 0.75e-9, 0.75e-9, 3.2e-9, False, True),
-    Form("c_klu",    "vco_core_c", 1.6e-9, 0.75e-9, 0.75e-9, 3.2e-9, True,  True),
-    Form("c_merged", "vco_core_c", 1.6e-9, 0.75e-9, 0.75e-9, 3.2e-9, True,  False),
+    Form("rc",       "vco_core",   FULL, False, False),
+    Form("rc_klu",   "vco_core",   FULL, True,  False),
+    Form("c",        "vco_core_c", FULL, False, True),
+    Form("c_klu",    "vco_core_c", FULL, True,  True),
+    Form("c_merged", "vco_core_c", FULL, True,  False),
 )
 MAGIC = ROOT / "build" / "extracted" / "vco_core_c.spice"
 
@@ -58,8 +56,7 @@ def ci_form(deck_text: str) -> Form:
         counted = windows(deck_text)
     except BandsError as error:
         raise TimingError(f"{BANDS}: {error}") from None
-    return Form("ci", "vco_core_c", counted.step, counted.settle, counted.retune, counted.stop, True, False,
-                MIN_CYCLES)
+    return Form("ci", "vco_core_c", counted, True, False, MIN_CYCLES)
 
 
 def circuit(deck_text: str, form: Form, code: int = CODE) -> str:
@@ -70,7 +67,7 @@ def circuit(deck_text: str, form: Form, code: int = CODE) -> str:
     if not instance.search(body):
         raise TimingError(f"{BANDS} has no xdut instance of vco_core or vco_core_c")
     body = instance.sub(lambda match: match[1] + form.cell, body)
-    body = re.sub(r"(?im)^\s*\.param\s+tvtune\s*=.*$", f".param tvtune = {form.step * 1e9:g}n", body)
+    body = re.sub(r"(?im)^\s*\.param\s+tvtune\s*=.*$", f".param tvtune = {form.windows.step * 1e9:g}n", body)
     body = re.sub(r"(?im)^\s*\.param\s+code\s*=.*$", f".param code = {code}", body)
     return body
 
@@ -94,7 +91,7 @@ def run(folder: Path, form: Form, header_text: str, netlist: Path, deck_text: st
         if not MAGIC.is_file() or not MAGIC.read_text(errors="replace").startswith("* vco_core_c, extracted by Magic"):
             raise TimingError(f"{MAGIC} is not Magic's extraction of vco_core_c; run make merged")
         netlist = MAGIC
-    stop = form.stop
+    stop = form.windows.stop
     deck = folder / "timing.sp"
     deck.write_text(f"timing {form.name}  one bands transient of code {code}\n"
                     f"{header(header_text, form.klu)}"
@@ -127,7 +124,7 @@ def run(folder: Path, form: Form, header_text: str, netlist: Path, deck_text: st
         raise TimingError(f"form {form.name}: the traces of {wave} differ in length")
     differential = outp - outn
     found = []
-    for vtune, start, end in (("0 V", form.settle, form.step), ("1.2 V", form.step + form.retune, stop)):
+    for vtune, start, end in form.windows.spans(stop):
         try:
             value, cycles, _ = frequency(seconds, differential, start, end, f"code {code}, VTUNE {vtune}")
         except BandsError as error:
@@ -167,7 +164,7 @@ def main(argv=None) -> int:
         for name in chosen:
             form = forms[name]
             cpu, wall, low, high = run(folder / name, form, header_text, netlist, deck_text)
-            print(f"timing {name}: {form.cell}, {form.stop * 1e9:.2f} ns, klu {'on' if form.klu else 'off'}")
+            print(f"timing {name}: {form.cell}, {form.windows.stop * 1e9:.2f} ns, klu {'on' if form.klu else 'off'}")
             print(f"timing_{name}_cpu_s = {cpu:.2f}")
             print(f"timing_{name}_wall_s = {wall:.2f}")
             print(f"timing_{name}_f_vtune_0_ghz = {low / 1e9:.6f}")

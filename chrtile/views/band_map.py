@@ -13,13 +13,13 @@ import klayout.db as kdb
 import klayout.lay as lay
 
 from chrtile.benches import finite, least
+from chrtile.benches.bands import CODES, falls, overlaps
 from chrtile.views.floorplan import FloorplanError, stamp
 
 SPEC      = Path("build/signoff/vco_core/spec")
 PNG       = Path("doc/vco_core_band_map.png")
 CSV       = Path("views/vco_core_bands.csv")
 CORNERS   = ("slow", "typical", "fast")
-CODES     = range(16)
 SAMPLES   = 30
 TOLERANCE = 1e-6            # relative, printed least figures against the codes
 FLOOR     = 1.0             # MHz, least figure the tolerance is taken of, for overlaps near zero
@@ -58,14 +58,12 @@ class Spec:
 
 def least_step(low, high) -> tuple[int, float]:
     """Code k with the least fall from k to k + 1 at either VTUNE end, and the fall in MHz."""
-    falls = {code: 1e3 * min(low[code] - low[code + 1], high[code] - high[code + 1]) for code in CODES[:-1]}
-    return least(falls, BandMapError, "step")
+    return least({code: 1e3 * min(pair) for code, pair in falls(low, high).items()}, BandMapError, "step")
 
 
 def least_overlap(low, high) -> tuple[int, float]:
     """Code k with the least f(k + 1, 1.2 V) - f(k, 0 V), and that overlap in MHz."""
-    overlaps = {code: 1e3 * (high[code + 1] - low[code]) for code in CODES[:-1]}
-    return least(overlaps, BandMapError, "overlap")
+    return least({code: 1e3 * value for code, value in overlaps(low, high).items()}, BandMapError, "overlap")
 
 
 def agrees(printed: float, found: float) -> bool:
