@@ -210,7 +210,7 @@ Design review of the chrtile plan, Section 6, lists four findings on the band pl
      - Loss and amplitude rows on "rc", frequency rows on "c" with the gap recorded.
      - Step 7. startup_band0 and startup_band15 run on vco_core ("rc"), the band rows on vco_core_c ("c"). The gap, measured by `signoff sim signoff/vco_core.toml modes` at typical and slow at codes 0, 7, 8 and 15, is 0.19 to 0.49 % at typical and 0.27 to 0.56 % at slow, with "c" higher everywhere; each frequency row's margin exceeds it (vco_core datasheet, Section 8.3).
 
-Four cases were found while the core was laid out and after it. They are given in Table 6.
+Five cases were found while the core was laid out and after it. They are given in Table 6.
 
 .. list-table:: Table 6. Cases from the assembly of the core
    :header-rows: 1
@@ -241,6 +241,11 @@ Four cases were found while the core was laid out and after it. They are given i
      - medium
      - A new drawing of the source path, since a Metal2 strap cannot pass the drain tracks and jumpers to reach the ring.
      - Open. A listed miss, tests/test_current.py::test_pair_source_stripes_within_their_limit.
+   * - A-5
+     - The band table's amplitude column, read on "c", did not say so, and the tail current's slow settling after power-up or a leg change was not stated.
+     - low
+     - Datasheet wording.
+     - Closed: vco_core datasheet, Sections 3 and 9.
 
 --------------------------------------------------------
 7  Cases from the review after the assembly

@@ -138,6 +138,8 @@ The state of I1 and I2 for each code is set in one file, benches/legs.spice, whi
 
 The current rises with the code because the tank resistance falls as bank capacitors are switched in, and the amplitude at one current falls by about 3.7 % a code. The lowest codes, which have the highest tank resistance, run at the lowest current because of the device voltage limit (Section 5.3). A change of current shifts the frequency, by about 0.33 MHz per uA at code 0 in trial runs at the slow corner with one leg state at every code, because the amplitude moves the nonlinear capacitances. Each change therefore lies on a step in which only bit 0 turns on (codes 2 to 3, 6 to 7 and 10 to 11), where the overlap is largest. A first trial table, which changed the current at codes 4, 8 and 12, left 5 MHz of overlap between codes 7 and 8 at the slow corner. The trial tables were scratch copies and are not kept.
 
+The mirror gate is charged by the 100 uA reference alone, and the gate of a switched leg waits at VDD while its enable is low. When a code change turns I1 or I2 on, that gate's charge is shared with the mirror gate, so every leg's current first falls below its value before the change. After power-up, and after such a change, the tail current, and with it the amplitude and the frequency, therefore settle slowly. This settling is not characterised here: every bench starts each code from its operating point and none changes the code within a run (design review, DR-21). A frequency read before the settling ends can lie outside the code's band.
+
 The extracted tail_mirror cell (`signoff sim signoff/vco_core.toml mirror`, typical, CT = 0.7 V) delivers 0.5 to 1.1 % more than the schematic in every state, and each code gives the current of its state within 0.1 % (doc/tail_mirror.rst). The worst state's error from its ratio is at most 1.43 % over CT = 0.5 to 0.7 V at the three corners, which brackets every mean CT of the running core, 3.08 % at 0.8 V and 7.52 % at 0.9 V (slow). CT sits at 0.84 V at slow before the core starts in band 15, and the margin of Section 12 is measured with the mirror's own current at that level.
 
 --------------
@@ -836,7 +838,7 @@ A clean clone of the CI-time repair (commit 97f4a2d) took 42.6 minutes under `ta
 9  Extracted core at three corners
 --------------------------------------------
 
-The band table at typical is given below. It was made by `signoff run signoff/vco_core.toml` on the core of step 8, whose bank unit and varactor were scaled to place code 15 at VTUNE = 0 V on 28.37 GHz (Section 13), with the pair of 19.2 um and the legs of 18, 24, 30 and 36 units of the start-up repair. The bands bench ran the 1.8 ns sign-off form of Section 8.2 on the merged netlist of vco_core_c. The run was stopped while the bank bench's operating point at slow did not converge with KLU (Section 13.3), after every bands and start-up run had ended, so the bank_q figures come from `signoff sim signoff/vco_core.toml bank --samples 0` with the corrected bench. Before step 8 the core gave 25.795 to 29.202 GHz in the same form.
+The band table at typical is given below. It was made by `signoff run signoff/vco_core.toml` on the core of step 8, whose bank unit and varactor were scaled to place code 15 at VTUNE = 0 V on 28.37 GHz (Section 13), with the pair of 19.2 um and the legs of 18, 24, 30 and 36 units of the start-up repair. The bands bench ran the 1.8 ns sign-off form of Section 8.2 on the merged netlist of vco_core_c. Its amplitude column, the greatest differential peak over the two counting windows, is read on "c", which leaves out the wiring resistance and so reads the swing high. The start-up rows of the same run, read on "rc" over 3.0 to 3.5 ns, give the swing of the laid-out core: at typical 804.2 mV in band 0 and 1171.4 mV in band 15, against 1098.2 and 1451.7 mV in the amplitude column. The run was stopped while the bank bench's operating point at slow did not converge with KLU (Section 13.3), after every bands and start-up run had ended, so the bank_q figures come from `signoff sim signoff/vco_core.toml bank --samples 0` with the corrected bench. Before step 8 the core gave 25.795 to 29.202 GHz in the same form.
 
 .. list-table::
    :header-rows: 1
