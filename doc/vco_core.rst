@@ -838,7 +838,7 @@ A clean clone of the CI-time repair (commit 97f4a2d) took 42.6 minutes under `ta
 9  Extracted core at three corners
 --------------------------------------------
 
-The band table at typical is given below. It was made by `signoff run signoff/vco_core.toml` on the core of step 8, whose bank unit and varactor were scaled to place code 15 at VTUNE = 0 V on 28.37 GHz (Section 13), with the pair of 19.2 um and the legs of 18, 24, 30 and 36 units of the start-up repair. The bands bench ran the 1.8 ns sign-off form of Section 8.2 on the merged netlist of vco_core_c. Its amplitude column, the greatest differential peak over the two counting windows, is read on "c", which leaves out the wiring resistance and so reads the swing high. The start-up rows of the same run, read on "rc" over 3.0 to 3.5 ns, give the swing of the laid-out core: at typical 804.2 mV in band 0 and 1171.4 mV in band 15, against 1098.2 and 1451.7 mV in the amplitude column. The run was stopped while the bank bench's operating point at slow did not converge with KLU (Section 13.3), after every bands and start-up run had ended, so the bank_q figures come from `signoff sim signoff/vco_core.toml bank --samples 0` with the corrected bench. Before step 8 the core gave 25.795 to 29.202 GHz in the same form.
+The band table at typical is given below. It was made by `signoff run signoff/vco_core.toml` on the core of step 8, whose bank unit and varactor were scaled to place code 15 at VTUNE = 0 V on 28.37 GHz (Section 13), with the pair of 19.2 um and the legs of 18, 24, 30 and 36 units of the start-up repair. The bands bench ran the 1.8 ns sign-off form of Section 8.2 on the merged netlist of vco_core_c. Its amplitude column, the greatest differential peak over the two counting windows, is read on "c", which leaves out the wiring resistance and so reads the swing high. The start-up rows of the same run, read on "rc", give the swing of the laid-out core: at typical 804.2 mV in band 0 and 1171.4 mV in band 15, against 1098.2 and 1451.7 mV in the amplitude column. The run was stopped while the bank bench's operating point at slow did not converge with KLU (Section 13.3), after every bands and start-up run had ended, so the bank_q figures come from `signoff sim signoff/vco_core.toml bank --samples 0` with the corrected bench. Before step 8 the core gave 25.795 to 29.202 GHz in the same form.
 
 .. list-table::
    :header-rows: 1
